@@ -1,6 +1,6 @@
 # kirtrim build
 
-CELLS := bias drivers core ota feedback
+CELLS := replica bias drivers core dump ota feedback
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST := build/netlist
 PYTHON ?= python3

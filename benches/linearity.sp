@@ -62,9 +62,9 @@ while code < 256
   op
   let vout = v(out)
   let vsum = v(xdut.sum)
-  let vdump = v(xdut.xcore.dump)
+  let vdump = v(xdut.dump)
   let vrfb = v(rfout) - v(rfsum)
-  let vxr = v(xdut.xbias.xr)
+  let vxr = v(xdut.xreplica.xr)
   let vxt = v(xdut.xcore.xt)
   let vx7 = v(xdut.xcore.x7)
   let vx6 = v(xdut.xcore.x6)

@@ -35,7 +35,7 @@ while code < 256
   alter iref acmag = 0
   ac dec 10 1 100meg
   let ota = v(xdut.sum) / v(vref)
-  let dump = v(xdut.xcore.dump) / v(xdut.sum)
+  let dump = v(xdut.dump) / v(xdut.sum)
   wrdata stability_ota.txt ota
   wrdata stability_dump.txt dump
 

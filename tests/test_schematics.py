@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["bias", "drivers", "core", "ota", "feedback"]
+CELLS = ["replica", "bias", "drivers", "core", "dump", "ota", "feedback"]
 LENGTH_MAX = 10e-6
 FINGER_MAX = 10e-6
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
@@ -31,7 +31,7 @@ def devices(cell):
             yield fields[0], parameters
 
 
-@pytest.mark.parametrize("cell", ["bias", "drivers", "core", "ota"])
+@pytest.mark.parametrize("cell", ["replica", "bias", "drivers", "core", "dump", "ota"])
 def test_devices_within_model_range(cell):
     found = 0
     for name, parameters in devices(cell):

@@ -4,30 +4,29 @@ K {}
 V {}
 S {}
 E {}
-T {kirtrim core: M-2M ladder, cascodes, switches and dump follower} 0 -160 0 0 0.5 0.5 {}
+T {kirtrim core: M-2M ladder, cascodes and steering switches} 0 -160 0 0 0.5 0.5 {}
 T {Written by xschem/generate.py. Change the generator, then run make schematics.} 0 -110 0 0 0.25 0.25 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=VG}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=VC}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=VD}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=DP7}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=DP6}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=DP5}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=DP4}
-C {ipin.sym} -400 360 0 0 {name=p10 lab=DP3}
-C {ipin.sym} -400 400 0 0 {name=p11 lab=DP2}
-C {ipin.sym} -400 440 0 0 {name=p12 lab=DP1}
-C {ipin.sym} -400 480 0 0 {name=p13 lab=DP0}
-C {ipin.sym} -400 520 0 0 {name=p14 lab=DN7}
-C {ipin.sym} -400 560 0 0 {name=p15 lab=DN6}
-C {ipin.sym} -400 600 0 0 {name=p16 lab=DN5}
-C {ipin.sym} -400 640 0 0 {name=p17 lab=DN4}
-C {ipin.sym} -400 680 0 0 {name=p18 lab=DN3}
-C {ipin.sym} -400 720 0 0 {name=p19 lab=DN2}
-C {ipin.sym} -400 760 0 0 {name=p20 lab=DN1}
-C {ipin.sym} -400 800 0 0 {name=p21 lab=DN0}
-C {iopin.sym} -400 840 0 0 {name=p22 lab=SUM}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=VSS}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=VG}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=VC}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=DP7}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=DP6}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=DP5}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=DP4}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=DP3}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=DP2}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=DP1}
+C {ipin.sym} -400 400 0 0 {name=p11 lab=DP0}
+C {ipin.sym} -400 440 0 0 {name=p12 lab=DN7}
+C {ipin.sym} -400 480 0 0 {name=p13 lab=DN6}
+C {ipin.sym} -400 520 0 0 {name=p14 lab=DN5}
+C {ipin.sym} -400 560 0 0 {name=p15 lab=DN4}
+C {ipin.sym} -400 600 0 0 {name=p16 lab=DN3}
+C {ipin.sym} -400 640 0 0 {name=p17 lab=DN2}
+C {ipin.sym} -400 680 0 0 {name=p18 lab=DN1}
+C {ipin.sym} -400 720 0 0 {name=p19 lab=DN0}
+C {iopin.sym} -400 760 0 0 {name=p20 lab=SUM}
+C {iopin.sym} -400 800 0 0 {name=p21 lab=DUMP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=ML7saa w=24u l=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=L7sa_m}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=VG}
@@ -478,71 +477,3 @@ C {lab_pin.sym} 620 1640 0 0 {name=l298 lab=DN0}
 C {lab_pin.sym} 660 1670 0 0 {name=l299 lab=Y0}
 C {lab_pin.sym} 660 1640 0 0 {name=l300 lab=VSS}
 T {minimum switch} 680 1680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1640 0 0 {name=MFT w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1670 0 0 {name=l301 lab=FT}
-C {lab_pin.sym} 940 1640 0 0 {name=l302 lab=VD}
-C {lab_pin.sym} 980 1610 0 0 {name=l303 lab=VDD}
-C {lab_pin.sym} 980 1640 0 0 {name=l304 lab=VDD}
-T {1 uA tail, mirrors the VD diode} 1000 1680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1640 0 0 {name=MFA w=8u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1670 0 0 {name=l305 lab=FA}
-C {lab_pin.sym} 1260 1640 0 0 {name=l306 lab=SUM}
-C {lab_pin.sym} 1300 1610 0 0 {name=l307 lab=FT}
-C {lab_pin.sym} 1300 1640 0 0 {name=l308 lab=VDD}
-T {input on SUM} 1320 1680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1640 0 0 {name=MFB w=8u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1670 0 0 {name=l309 lab=FB}
-C {lab_pin.sym} 1580 1640 0 0 {name=l310 lab=DUMP}
-C {lab_pin.sym} 1620 1610 0 0 {name=l311 lab=FT}
-C {lab_pin.sym} 1620 1640 0 0 {name=l312 lab=VDD}
-T {input on DUMP} 1640 1680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1640 0 0 {name=MFC w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 1610 0 0 {name=l313 lab=FA}
-C {lab_pin.sym} 1900 1640 0 0 {name=l314 lab=FB}
-C {lab_pin.sym} 1940 1670 0 0 {name=l315 lab=VSS}
-C {lab_pin.sym} 1940 1640 0 0 {name=l316 lab=VSS}
-T {long mirror, low offset} 1960 1680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1640 0 0 {name=MFD w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 1610 0 0 {name=l317 lab=FB}
-C {lab_pin.sym} 2220 1640 0 0 {name=l318 lab=FB}
-C {lab_pin.sym} 2260 1670 0 0 {name=l319 lab=VSS}
-C {lab_pin.sym} 2260 1640 0 0 {name=l320 lab=VSS}
-T {mirror diode} 2280 1680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MFP w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1830 0 0 {name=l321 lab=DUMP}
-C {lab_pin.sym} -20 1800 0 0 {name=l322 lab=FA}
-C {lab_pin.sym} 20 1770 0 0 {name=l323 lab=VDD}
-C {lab_pin.sym} 20 1800 0 0 {name=l324 lab=VDD}
-T {sources up to 9 uA, gate well below FT} 40 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1800 0 0 {name=MFSa w=6u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1770 0 0 {name=l325 lab=MFSm}
-C {lab_pin.sym} 300 1800 0 0 {name=l326 lab=VG}
-C {lab_pin.sym} 340 1830 0 0 {name=l327 lab=VSS}
-C {lab_pin.sym} 340 1800 0 0 {name=l328 lab=VSS}
-T {2 uA standing load, keeps MFP's gm at code 255} 360 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1800 0 0 {name=MFSb w=6u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1770 0 0 {name=l329 lab=DUMP}
-C {lab_pin.sym} 620 1800 0 0 {name=l330 lab=VG}
-C {lab_pin.sym} 660 1830 0 0 {name=l331 lab=MFSm}
-C {lab_pin.sym} 660 1800 0 0 {name=l332 lab=VSS}
-T {second half} 680 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 960 1800 0 0 {name=RFZ w=0.5u l=34u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 1770 0 0 {name=l333 lab=FA}
-C {lab_pin.sym} 960 1830 0 0 {name=l334 lab=FZ}
-T {100 kOhm nulling resistor, above 1/gm of MFP} 1000 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 1800 0 0 {name=CFC model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 1770 0 0 {name=l335 lab=FZ}
-C {lab_pin.sym} 1280 1830 0 0 {name=l336 lab=DUMP}
-T {Miller capacitor, about 2 pF} 1320 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1800 0 0 {name=CWSUM model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 1600 1770 0 0 {name=l337 lab=SUM}
-C {lab_pin.sym} 1600 1830 0 0 {name=l338 lab=VSS}
-T {estimated wire load} 1640 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1920 1800 0 0 {name=CWDUMP model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 1920 1770 0 0 {name=l339 lab=DUMP}
-C {lab_pin.sym} 1920 1830 0 0 {name=l340 lab=VSS}
-T {estimated wire load} 1960 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2240 1800 0 0 {name=CWVG model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 2240 1770 0 0 {name=l341 lab=VG}
-C {lab_pin.sym} 2240 1830 0 0 {name=l342 lab=VSS}
-T {estimated wire load} 2280 1840 0 0 0.15 0.15 {}

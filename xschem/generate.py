@@ -49,12 +49,19 @@ def cascode(sheet, name, drain, source, fingers, note):
     sheet.nmos(name, drain, "VC", source, "VSS", f"{CAS_W * fingers:g}u", CAS_L, fingers, note)
 
 
+def replica():
+    sheet = Sheet("replica", [("VSS", "io"), ("VG", "in"), ("VC", "in"), ("IREF", "io")],
+                  "kirtrim replica: the ladder network with its drains joined, behind one cascode")
+    ladder(sheet, {**{bit: "XR" for bit in range(BITS)}, "T": "XR"}, "VG", "R")
+    cascode(sheet, "MCR", "IREF", "XR", 256, "256 fingers, the density of every branch cascode")
+    sheet.wire_load("CWVG", "VG", "VSS", "200f")
+    return sheet
+
+
 def bias():
     sheet = Sheet("bias", [("VDD", "io"), ("VSS", "io"), ("IREF", "io"), ("VREF", "in"),
                            ("VG", "out"), ("VC", "out"), ("VD", "out"), ("IBP", "out")],
-                  "kirtrim bias: ladder replica, VG follower, VC, VD and IBP")
-    ladder(sheet, {**{bit: "XR" for bit in range(BITS)}, "T": "XR"}, "VG", "R")
-    cascode(sheet, "MCR", "IREF", "XR", 256, "256 fingers, the density of every branch cascode")
+                  "kirtrim bias: VG follower, VC, VD and IBP")
 
     # VG follower and its load
     sheet.nmos("MF", "VDD", "IREF", "VG", "VSS", "4u", "1u", 1, "follower, IREF pin one Vgs above VG")
@@ -79,16 +86,15 @@ def bias():
     sheet.nmos("MB2a", "MB2m", "VG", "VSS", "VSS", "3u", UNIT_L, 1, "1 uA from VG")
     sheet.nmos("MB2b", "IBP", "VG", "MB2m", "VSS", "3u", UNIT_L, 1, "second half")
     sheet.pmos("MP3", "IBP", "IBP", "VDD", "VDD", "4u", "2u", 1, "1 uA diode, IBP line")
-    sheet.wire_load("CWVG", "VG", "VSS", "200f")
     return sheet
 
 
 def core():
-    ports = [("VDD", "io"), ("VSS", "io"), ("VG", "in"), ("VC", "in"), ("VD", "in")]
+    ports = [("VSS", "io"), ("VG", "in"), ("VC", "in")]
     ports += [(f"DP{bit}", "in") for bit in range(BITS - 1, -1, -1)]
     ports += [(f"DN{bit}", "in") for bit in range(BITS - 1, -1, -1)]
-    ports += [("SUM", "io")]
-    sheet = Sheet("core", ports, "kirtrim core: M-2M ladder, cascodes, switches and dump follower")
+    ports += [("SUM", "io"), ("DUMP", "io")]
+    sheet = Sheet("core", ports, "kirtrim core: M-2M ladder, cascodes and steering switches")
     ladder(sheet, {**{bit: f"X{bit}" for bit in range(BITS)}, "T": "XT"}, "VG", "L")
     for bit in range(BITS - 1, -1, -1):
         cascode(sheet, f"MC{bit}", f"Y{bit}", f"X{bit}", 2 ** bit,
@@ -99,8 +105,15 @@ def core():
         note = "wider for the MSB current" if bit in SWITCH_W else "minimum switch"
         sheet.nmos(f"MS{bit}", "SUM", f"DP{bit}", f"Y{bit}", "VSS", width, "0.13u", 1, note)
         sheet.nmos(f"MD{bit}", "DUMP", f"DN{bit}", f"Y{bit}", "VSS", width, "0.13u", 1, note)
+    return sheet
 
-    # dump follower: error amplifier on SUM, PMOS pass device
+
+def dump():
+    sheet = Sheet("dump", [("VDD", "io"), ("VSS", "io"), ("VG", "in"), ("VD", "in"),
+                           ("SUM", "in"), ("DUMP", "io")],
+                  "kirtrim dump follower: holds DUMP at SUM")
+
+    # error amplifier on SUM, PMOS pass device
     sheet.pmos("MFT", "FT", "VD", "VDD", "VDD", "4u", "4u", 1, "1 uA tail, mirrors the VD diode")
     sheet.pmos("MFA", "FA", "SUM", "FT", "VDD", "8u", "4u", 1, "input on SUM")
     sheet.pmos("MFB", "FB", "DUMP", "FT", "VDD", "8u", "4u", 1, "input on DUMP")
@@ -111,9 +124,6 @@ def core():
     sheet.nmos("MFSb", "DUMP", "VG", "MFSm", "VSS", "6u", UNIT_L, 1, "second half")
     sheet.rhigh("RFZ", "FA", "FZ", "VSS", "0.5u", "34u", "100 kOhm nulling resistor, above 1/gm of MFP")
     sheet.cmim("CFC", "FZ", "DUMP", "37u", "37u", "Miller capacitor, about 2 pF")
-    sheet.wire_load("CWSUM", "SUM", "VSS", "100f")
-    sheet.wire_load("CWDUMP", "DUMP", "VSS", "100f")
-    sheet.wire_load("CWVG", "VG", "VSS", "200f")
     return sheet
 
 
@@ -156,7 +166,8 @@ def drivers():
     return sheet
 
 
-BLOCKS = {"bias": bias, "core": core, "ota": ota, "feedback": feedback, "drivers": drivers}
+BLOCKS = {"replica": replica, "bias": bias, "core": core, "dump": dump, "ota": ota,
+          "feedback": feedback, "drivers": drivers}
 
 
 def main():
