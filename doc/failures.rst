@@ -47,3 +47,51 @@ These miss a budget of the architecture but no row of the specification, and are
 - The dump follower holds DUMP within 5 mV of SUM at tt and 19 mV at fast, but 49 mV at slow, against 20 mV. x_shift_mv stays at 0.24 mV at slow.
 - The ladder gate current is 0.81 nA a branch at fast, against 0.5 nA.
 - A single 1 um by 8 um cascode finger at 31 nA and 0.15 V has a gm/gds of about 45 in a one-device ngspice sweep at tt, not 50. The shift of X between steered and dumped states, which the budget protects, is 0.02 mV at tt and at most 0.24 mV over the corners, against 3 mV.
+
+Systematic DNL not from gate current
+------------------------------------
+
+The first cut blamed the ladder's gate tunnelling current for its systematic DNL of 0.21 LSB at tt and 0.34 LSB at fast. One linearity run at fast and one at tt were repeated in ngspice, outside the sign-off, on copies of the decks that ``signoff sim signoff/kirtrim.toml linearity`` wrote, with the 50 core ladder halves moved to a copy of the kit's NMOS model that has its gate current switched off (PSP ``swigate = 0``). Nothing of that model copy is kept. DNL fell from 0.342 LSB to 0.261 LSB at fast and from 0.210 LSB to 0.189 LSB at tt, so gate current is only a quarter of the error at fast and a tenth at tt.
+
+The rest comes from the drain conductance of the shunts. The top half of every shunt is saturated, so a shunt conducts a little more than twice a series unit and takes a little more than half the current at its node. The error compounds toward the LSB (bit 0 is 0.47 % low and bit 7 is 0.10 % high at tt). A ladder on its own, with every drain held by a source at the same voltage, showed the bit 0 error growing with the drain voltage: -0.36 % at 0.18 V, -0.59 % at 0.2285 V (the first cut's X at tt), -0.97 % at 0.26 V and -4.1 % at 0.40 V.
+
+Systematic DNL, lowering X
+--------------------------
+
+X is set by the VC generator, whose diode MV2 runs a cascode finger at a higher current density than the branches. Fewer volts across the shunts' top halves lower the division error, at the price of a larger sensitivity of each branch to its cascode. These attempts changed only the finger count of MV2, each run at tt and fast on copies of the sign-off decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MV2 fingers
+     - X at tt
+     - DNL tt
+     - DNL fast
+     - Gain error tt, fast
+   * - 2 (first cut)
+     - 228 mV
+     - 0.210 LSB
+     - 0.342 LSB
+     - 0.74 %, 1.30 %
+   * - 3
+     - 202 mV
+     - 0.204 LSB
+     - 0.351 LSB
+     - 0.88 %, 1.37 %
+   * - 4
+     - 186 mV
+     - 0.168 LSB
+     - 0.320 LSB
+     - 1.02 %, 1.45 %
+   * - 6
+     - 166 mV
+     - 0.121 LSB
+     - 0.273 LSB
+     - 1.28 %, 1.60 %
+   * - 8
+     - 154 mV
+     - 0.101 LSB
+     - 0.255 LSB
+     - 1.49 %, 1.73 %
+
+Six fingers put X at 166 mV at tt and 194 mV at fast, below the ladder's knee, and gave 0.061 LSB at slow and 0.121 LSB at rhigh. The 20-seed mismatch run with six fingers (``signoff sim signoff/kirtrim.toml linearity --corner tt --samples 20``) gave a worst DNL of 0.427 LSB against 0.511 LSB with two, so the extra sensitivity to the cascodes costs less than the systematic error saves. The gain error grows because the replica's drain sits 4 mV above the branch drains, and the ladder is now more sensitive to its drain voltage. It stays under the 3 % limit but over the 1 % budget. MV2 now has six fingers, and eight were not taken, because they gain 0.02 LSB for another 0.2 % of gain error.

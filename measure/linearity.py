@@ -15,20 +15,20 @@ class SweepError(ValueError):
     pass
 
 
-def read_sweep(path):
-    """Read the records that the deck printed, one "name = value" line each"""
+def read_records(path, header, columns):
+    """Read the records that a deck printed, one "name = value" line each"""
     lines = Path(path).read_text().splitlines()
-    if not lines or lines[0].strip() != "kirtrim linearity sweep":
-        raise SweepError(f"{path}: not a linearity sweep")
-    data = {name: [] for name in COLUMNS}
+    if not lines or lines[0].strip() != header:
+        raise SweepError(f"{path}: not a {header.split()[1]} sweep")
+    data = {name: [] for name in columns}
     expected = 0
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
             continue
         name, equals, value = line.partition("=")
         name = name.strip().rpartition(".")[2]
-        if not equals or name != COLUMNS[expected]:
-            raise SweepError(f"{path}:{number}: expected {COLUMNS[expected]}, read {line.strip()!r}")
+        if not equals or name != columns[expected]:
+            raise SweepError(f"{path}:{number}: expected {columns[expected]}, read {line.strip()!r}")
         try:
             number_value = float(value)
         except ValueError:
@@ -36,10 +36,14 @@ def read_sweep(path):
         if not math.isfinite(number_value):
             raise SweepError(f"{path}:{number}: value not finite")
         data[name].append(number_value)
-        expected = (expected + 1) % len(COLUMNS)
+        expected = (expected + 1) % len(columns)
     if expected:
-        raise SweepError(f"{path}: last record stops after {COLUMNS[expected - 1]}")
+        raise SweepError(f"{path}: last record stops after {columns[expected - 1]}")
     return data
+
+
+def read_sweep(path):
+    return read_records(path, "kirtrim linearity sweep", COLUMNS)
 
 
 def check_codes(codes):

@@ -35,6 +35,16 @@ def vg_step(times, vg):
     return overshoot, settle
 
 
+def powerup_peaks(times, out, vg):
+    """Highest OUT and VG before the reference current step, with their times"""
+    window = [(time, level, gate) for time, level, gate in zip(times, out, vg) if time <= IREF_STEP_TIME]
+    if len(window) < 2:
+        raise WaveformError("no samples before the reference current step")
+    out_peak = max(window, key=lambda sample: sample[1])
+    vg_peak = max(window, key=lambda sample: sample[2])
+    return out_peak[1], out_peak[0], vg_peak[2], vg_peak[0], window[-1][2]
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"startup: reading {folder / 'startup.txt'}")
@@ -44,12 +54,19 @@ def main():
         times = [row[0] for row in rows]
         time = startup(times, [row[1] for row in rows], final, lsb)
         overshoot, settle = vg_step(times, [row[2] for row in rows])
+        out_peak, out_time, vg_peak, vg_time, vg_final = powerup_peaks(
+            times, [row[1] for row in rows], [row[2] for row in rows])
     except (OSError, WaveformError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
     print(f"startup_us = {time * 1e6:.5g}")
     print(f"vg_overshoot_pct = {overshoot:.4g}")
     print(f"vg_settle_us = {settle * 1e6:.4g}")
+    print(f"out_peak_v = {out_peak:.4g}")
+    print(f"out_peak_us = {out_time * 1e6:.4g}")
+    print(f"vg_peak_v = {vg_peak:.4g}")
+    print(f"vg_peak_us = {vg_time * 1e6:.4g}")
+    print(f"vg_above_final_mv = {(vg_peak - vg_final) * 1e3:.4g}")
     return 0
 
 

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from measure.startup import IREF_STEP_TIME, startup, vg_step
+from measure.startup import IREF_STEP_TIME, powerup_peaks, startup, vg_step
 from measure.waveform import WaveformError
 
 LSB = 2e-3
@@ -56,3 +56,34 @@ def test_vg_that_does_not_move_fails():
     grid = times()
     with pytest.raises(WaveformError):
         vg_step(grid, [0.37 for _ in grid])
+
+
+def bump(grid, centre, height):
+    return [height * math.exp(-((time - centre) / 2e-6) ** 2) for time in grid]
+
+
+@pytest.mark.parametrize("first, second", [(1.15, 0.9), (0.9, 1.15)])
+def test_powerup_peaks_pick_the_higher_bump(first, second):
+    grid = times()
+    out = [a + b for a, b in zip(bump(grid, 10e-6, first), bump(grid, 40e-6, second))]
+    vg = [0.35 + a for a in bump(grid, 20e-6 if first > second else 60e-6, 0.3)]
+    out_peak, out_time, vg_peak, vg_time, vg_final = powerup_peaks(grid, out, vg)
+    assert out_peak == pytest.approx(max(first, second), rel=1e-3)
+    assert out_time == pytest.approx(10e-6 if first > second else 40e-6, abs=0.1e-6)
+    assert vg_peak == pytest.approx(0.65, rel=1e-3)
+    assert vg_time == pytest.approx(20e-6 if first > second else 60e-6, abs=0.1e-6)
+    assert vg_final == pytest.approx(0.35, abs=1e-6)
+
+
+def test_powerup_peaks_ignore_the_reference_step():
+    grid = times()
+    out = [0.6 if time <= IREF_STEP_TIME else 1.2 for time in grid]
+    vg = [0.35 if time <= IREF_STEP_TIME else 0.9 for time in grid]
+    out_peak, _, vg_peak, _, _ = powerup_peaks(grid, out, vg)
+    assert out_peak == pytest.approx(0.6)
+    assert vg_peak == pytest.approx(0.35)
+
+
+def test_powerup_peaks_need_samples():
+    with pytest.raises(WaveformError):
+        powerup_peaks([200e-6, 210e-6], [0.6, 0.6], [0.35, 0.35])
