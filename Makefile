@@ -3,9 +3,12 @@
 CELLS := replica bias drivers core dump ota feedback
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST := build/netlist
+GDS := build/gds
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all netlist schematics test pytest signoff main clean
+.PHONY: all netlist schematics layout rules layout-png test pytest signoff main clean
 
 all: netlist
 
@@ -23,18 +26,34 @@ $(NETLIST)/%.spice: xschem/%.sch
 schematics:
 	cd xschem && $(PYTHON) generate.py
 
+layout: $(GDS)/core.gds
+
+# Draw the core from the kit's PCells
+$(GDS)/core.gds: layout/core.py
+	@mkdir -p $(GDS)
+	rm -f $@
+	$(KLAYOUT) -zz -rd output=$@ -r layout/core.py
+
+# The project's own LU.b and wide-metal spacing rules on the drawn core
+rules: layout
+	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)/core.gds core
+
+# Picture of the core for doc/
+layout-png: layout
+	$(KLAYOUT) -zz -rd gds=$(GDS)/core.gds -rd png=doc/core_layout.png -r layout/plot.py
+
 pytest: netlist
 	$(PYTHON) -m pytest -v tests
 
 # Sign off every configuration, then list what is still open.
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: signoff pytest
+test: signoff pytest rules
 
 # Transfer curve and DNL at the typical corner
 main: netlist

@@ -1,0 +1,405 @@
+# kirtrim core layout
+
+import pya
+
+# Device sizes, as in the core schematic
+HALF_W = 24.0
+HALF_L = 9.0
+HALF_NG = 4
+CASCODE_FINGER_W = 1.0
+CASCODE_L = 8.0
+SWITCH_L = 0.13
+SWITCH_W = {7: 2.0, 6: 1.0}
+SWITCH_W_DEFAULT = 0.5
+BITS = 8
+
+# Cascode rows from the top, 16 fingers of one bit each, then bits 3 to 0 and the termination in one row
+ROW_FINGERS = 16
+ROW_BITS = [7, 6, 7, 5, 7, 6, 7, 4, 7, 6, 7, 5, 7, 6, 7, "low"]
+LOW_ROW = [3, 2, 1, 0, "T"]
+TIE_AFTER_ROWS = {3, 7, 11}
+
+OUTPUT = globals().get("output", "build/gds/core.gds")
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+          "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+          "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0)}
+METAL = [None, "Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+LABEL_DATATYPE = 25
+CUT = 0.19
+TRACK = 0.3
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("core")
+index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+ties = []
+
+
+def snap(value, grid=0.05):
+    return round(value / grid) * grid
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.shapes(index[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def label(level, text, x, y):
+    top.shapes(layout.layer(LAYERS[METAL[level]][0], LABEL_DATATYPE)).insert(pya.DText(text, x, y))
+
+
+def hline(level, x0, x1, y, width=TRACK):
+    rect(METAL[level], min(x0, x1) - 0.15, y - width / 2, max(x0, x1) + 0.15, y + width / 2)
+
+
+def vline(level, x, y0, y1, width=TRACK):
+    rect(METAL[level], x - width / 2, min(y0, y1) - 0.15, x + width / 2, max(y0, y1) + 0.15)
+
+
+def via(level, x, y):
+    rect(f"Via{level}", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+
+def stack(x, y, low, high):
+    """Vias from metal low up to metal high, with a pad on each metal between"""
+    for level in range(low, high):
+        via(level, x, y)
+        if level > low:
+            rect(METAL[level], x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+
+
+def tie(x0, y0, x1, y1):
+    """A substrate tie strip, given by its pSD box; it is drawn at the end"""
+    ties.append(pya.DBox(x0, y0, x1, y1))
+
+
+class Device:
+    """One nmos PCell variant and where its source/drain columns and gates lie"""
+
+    def __init__(self, width, length, fingers):
+        self.cell = layout.create_cell("nmos", "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers})
+        boxes = {name: [shape.dbbox() for shape in self.cell.each_shape(index[name])] for name in ("Metal1", "GatPoly", "Activ")}
+        self.columns = sorted(box.center().x for box in boxes["Metal1"])
+        self.gates = sorted((box.left, box.right) for box in boxes["GatPoly"])
+        self.length = max(box.right for box in boxes["Activ"])
+        self.width = width / fingers
+
+    def place(self, trans):
+        top.insert(pya.DCellInstArray(self.cell.cell_index(), trans))
+
+
+def ladder_units():
+    """The 25 units in chain order: (name, source, drain)"""
+    units, node = [], "VSS"
+    for bit in range(BITS - 1, -1, -1):
+        units += [(f"L{bit}sa", node, f"Ln{bit}s"), (f"L{bit}sb", f"Ln{bit}s", f"X{bit}")]
+        if bit:
+            units.append((f"L{bit}r", node, f"Ln{bit - 1}"))
+            node = f"Ln{bit - 1}"
+    return units + [("Lta", node, "Lnts"), ("Ltb", "Lnts", "XT")]
+
+
+# Colour the ladder's nodes, a tree, so that every unit joins an upper-row node to a lower-row one
+units = ladder_units()
+upper = {"VSS": True}
+for name, source, drain in units:
+    upper[drain] = not upper[source]
+
+# Ladder geometry, with the halves turned so that their fingers run across the rows
+half = Device(HALF_W, HALF_L, HALF_NG)
+FW = half.width
+H = half.length
+PITCH = FW + 1.3
+BAR = min(2.0, (FW - 1.2) / 2)
+COLUMNS = len(units) + 2
+TIE_X = -0.52
+assert BAR >= 1.2, "the half's fingers are too narrow for two bars"
+
+y_low = 0.6
+t = y_low + H
+y_high = t + 1.9
+row_y = {"lower": y_low, "upper": y_high}
+facing = {"lower": -1, "upper": 1}
+edge = {"lower": t, "upper": y_high}
+MIDDLE, LOCAL, X_TRACK = snap(0.2 * H), snap(0.4 * H), snap(0.5 * H)
+
+
+def hx(column):
+    return column * PITCH
+
+
+def bar_x(column, terminal):
+    return hx(column) + (0.4 if terminal == "S" else FW - 0.4 - BAR)
+
+
+def track_y(row, offset):
+    """A track at offset from the row's edge next to the centre, going into the row"""
+    return edge[row] + facing[row] * offset
+
+
+# Place the two halves of every unit point-symmetric about the array centre (columns c and 26 - c of
+# opposite rows). Every unit then has its centroid at the centre, so a linear gradient in any
+# direction moves all 25 units alike and the division stays exact.
+halves = []
+for sequence, (name, source, drain) in enumerate(units):
+    middle = f"{name}_m"
+    source_row = "upper" if upper[source] else "lower"
+    drain_row = "lower" if upper[source] else "upper"
+    for row, nets in ((source_row, {"S": source, "D": middle}), (drain_row, {"S": middle, "D": drain})):
+        column = sequence + 1 if row == "upper" else COLUMNS - 2 - sequence
+        halves.append({"row": row, "column": column, "nets": nets, "middle": middle, "jog": sequence})
+active = list(halves)
+for row in row_y:
+    for column in (0, COLUMNS - 1):
+        halves.append({"row": row, "column": column, "nets": None})
+
+print(f"core: {len(halves)} ladder halves of {HALF_W:g}/{HALF_L:g} um, the dummies included, in two rows of {COLUMNS}")
+for item in halves:
+    x, y = hx(item["column"]), row_y[item["row"]]
+    half.place(pya.DTrans(pya.DVector(x + FW, y)) * pya.DTrans.R90)
+
+    # Strap the gates on the right-hand side
+    rect("GatPoly", x + FW + 0.1, y + half.gates[0][0], x + FW + 0.46, y + half.gates[-1][1])
+    contacts = [y + snap(low + (high - low) * share) for low, high in half.gates for share in (0.2, 0.5, 0.8)]
+    for contact in contacts:
+        rect("Cont", x + FW + 0.22, contact - 0.08, x + FW + 0.38, contact + 0.08)
+    strap_low, strap_high = min(contacts) - 0.13, max(contacts) + 0.13
+
+    # Short a dummy's gate, source and drain to the tie columns beside it
+    if item["nets"] is None:
+        rect("Metal1", x + FW + 0.22, strap_low, x + FW + 0.38, strap_high)
+        rect("Metal1", x + FW + 0.22, y + H / 2 - 0.08, x + PITCH + TIE_X + 0.08, y + H / 2 + 0.08)
+        rect("Metal1", x, y, x + 0.16, y + H)
+        rect("Metal1", x + TIE_X - 0.08, y + H / 2 - 0.08, x + 0.16, y + H / 2 + 0.08)
+        continue
+
+    # Take the gate strap to VG beyond the active edge
+    via_y = edge[item["row"]] - facing[item["row"]] * 0.445
+    rect("Metal1", x + FW + 0.22, strap_low if item["row"] == "lower" else strap_high, x + FW + 0.38, via_y)
+    rect("Metal1", x + FW + 0.155, via_y - 0.145, x + FW + 0.445, via_y + 0.145)
+    via(1, x + FW + 0.3, via_y)
+
+    # Join the sources and the drains on two Metal2 bars
+    for terminal, parity in (("S", 0), ("D", 1)):
+        left = bar_x(item["column"], terminal)
+        rect("Metal2", left, y + half.columns[0] - 0.145, left + BAR, y + half.columns[-1] + 0.145)
+        for number, centre in enumerate(half.columns):
+            if number % 2 == parity:
+                rect("Metal1", left + 0.005, y + centre - 0.105, left + BAR - 0.005, y + centre + 0.105)
+                for step in range(int((BAR + 0.11) / 0.41)):
+                    via(1, left + 0.15 + 0.41 * step, y + centre)
+
+# Tie the substrate along the centre, and on each side a column left of every half and the ring beyond
+ring_low, ring_high = y_low - 0.6, y_high + H + 0.6
+left_end, right_end = hx(0) + TIE_X - 0.18, hx(COLUMNS) + TIE_X + 0.18
+tie(left_end, t + 0.77, right_end, t + 1.13)
+for row, (inner, outer) in {"lower": (t + 1.13, ring_low), "upper": (t + 0.77, ring_high)}.items():
+    for column in range(COLUMNS + 1):
+        tie(hx(column) + TIE_X - 0.18, inner, hx(column) + TIE_X + 0.18, outer)
+    tie(left_end, outer, right_end, outer + 0.36 if row == "lower" else outer - 0.36)
+
+# Run VG along the centre, under the straps of both rows
+rect("Metal2", left_end - 0.5, t + 0.3, right_end, y_high - 0.3)
+label(2, "VG", left_end - 0.25, (t + y_high) / 2)
+
+# Join each row's local nodes on one Metal3 track, and the ground node to the tie beside it
+local = {}
+for item in active:
+    for terminal, net in item["nets"].items():
+        if net != item["middle"] and not net.startswith("X"):
+            local.setdefault((item["row"], net), []).append((item["column"], bar_x(item["column"], terminal) + BAR / 2))
+for (row, net), pins in local.items():
+    y = track_y(row, LOCAL)
+    hline(3, min(x for _, x in pins), max(x for _, x in pins), y)
+    for _, x in pins:
+        via(2, x, y)
+    if net == "VSS":
+        tie_x = hx(min(column for column, _ in pins) + 1) + TIE_X
+        stack(tie_x, y, 1, 3)
+        rect("Metal1", tie_x - 0.145, y - 0.105, tie_x + 0.145, y + 0.105)
+
+# Take the branch drains X on Metal3 tracks to Metal4 trunks over the left dummies
+X_NETS = ["XT"] + [f"X{bit}" for bit in range(BITS)]
+x_trunk = {net: 0.9 + 0.6 * number for number, net in enumerate(X_NETS)}
+trunk_span = {}
+count = {"upper": 0, "lower": 0}
+for item in active:
+    for terminal, net in item["nets"].items():
+        if net.startswith("X"):
+            y = track_y(item["row"], X_TRACK + 0.8 * count[item["row"]])
+            count[item["row"]] += 1
+            start = bar_x(item["column"], terminal) + BAR / 2
+            hline(3, x_trunk[net], start, y)
+            via(2, start, y)
+            via(3, x_trunk[net], y)
+            trunk_span.setdefault(net, []).append(y)
+
+# Cross the array with the middle nodes: a Metal4 stub from each half, a Metal5 jog between them
+centre_y = (t + y_high) / 2
+for item in active:
+    terminal = "S" if item["nets"]["S"] == item["middle"] else "D"
+    x = bar_x(item["column"], terminal) + (0.3 if item["row"] == "upper" else BAR - 0.3)
+    y = track_y(item["row"], MIDDLE)
+    jog = centre_y + 0.6 * (item["jog"] - len(units) // 2)
+    stack(x, y, 2, 4)
+    vline(4, x, y, jog)
+    via(4, x, jog)
+    item["stub"] = x
+for sequence in range(len(units)):
+    ends = [item["stub"] for item in active if item["jog"] == sequence]
+    hline(5, min(ends), max(ends), centre_y + 0.6 * (sequence - len(units) // 2))
+
+# Stack the cascode rows below the ladder, with a tie row after every fourth
+cascode_x = hx(1) - 0.6
+x_vc = 0.3
+rows, tie_rows, y = [], [], ring_low - 0.1
+for number, bits in enumerate(ROW_BITS):
+    members = LOW_ROW if bits == "low" else [bits]
+    y_row = y - 2.03 - 0.5 * (len(members) - 1)
+    x, devices = cascode_x, []
+    for level, bit in enumerate(members):
+        fingers = ROW_FINGERS if bits != "low" else 1 if bit == "T" else 2 ** bit
+        device = Device(CASCODE_FINGER_W * fingers, CASCODE_L, fingers)
+        devices.append((bit, device, x, level, len(members) - 1 - level))
+        x += device.length + 0.6
+    rows.append((y_row, devices))
+    bottom = y_row - 0.55 - 0.5 * (len(members) - 1)
+    if number in TIE_AFTER_ROWS or number == len(ROW_BITS) - 1:
+        tie_rows.append(bottom - 0.46)
+        y = bottom - 0.56
+    else:
+        y = bottom - 0.22
+cascode_right = max(x0 + device.length for _, devices in rows for _, device, x0, _, _ in devices)
+Y_NETS = [f"Y{bit}" for bit in range(BITS - 1, -1, -1)] + ["DUMP"]
+y_trunk = {net: cascode_right + 1.0 + 0.6 * number for number, net in enumerate(Y_NETS)}
+
+# Wire every cascode: sources down to a bus that runs left to its X trunk, drains up to a bus that
+# runs right to its Y trunk. In the low row each device has a bus level of its own, counted so
+# that no bus passes under or over the strips of another device.
+vc_places = []
+print(f"core: {sum(len(devices) for _, devices in rows)} cascode PCells in {len(rows)} rows of {CASCODE_FINGER_W:g}/{CASCODE_L:g} um fingers")
+for y_row, devices in rows:
+    for bit, device, x0, source_level, drain_level in devices:
+        device.place(pya.DTrans(pya.DVector(x0, y_row)))
+        source_net, drain_net = ("XT", "DUMP") if bit == "T" else (f"X{bit}", f"Y{bit}")
+        source_y = y_row - 0.41 - 0.5 * source_level
+        drain_y = y_row + 1.89 + 0.5 * drain_level
+        sources = [x0 + centre for number, centre in enumerate(device.columns) if number % 2 == 0]
+        drains = [x0 + centre for number, centre in enumerate(device.columns) if number % 2 == 1]
+        for x in sources:
+            rect("Metal1", x - 0.08, source_y - 0.14, x + 0.08, y_row + 0.5)
+        for x in drains:
+            rect("Metal1", x - 0.08, y_row + 0.5, x + 0.08, drain_y + 0.14)
+        rect("Metal1", x_trunk[source_net] - 0.2, source_y - 0.14, max(sources) + 0.08, source_y + 0.14)
+        rect("Metal1", min(drains) - 0.08, drain_y - 0.14, y_trunk[drain_net] + 0.2, drain_y + 0.14)
+        stack(x_trunk[source_net], source_y, 1, 4)
+        stack(y_trunk[drain_net], drain_y, 1, 4)
+        trunk_span[source_net].append(source_y)
+        trunk_span.setdefault(drain_net, []).append(drain_y)
+
+        # Strap the gates above the active and run VC over the strap
+        rect("GatPoly", x0 + device.gates[0][0], y_row + 1.1, x0 + device.gates[-1][1], y_row + 1.46)
+        for low, high in device.gates:
+            middle = x0 + (low + high) / 2
+            rect("Cont", middle - 0.3, y_row + 1.2, middle - 0.14, y_row + 1.36)
+            rect("Metal1", middle - 0.35, y_row + 1.17, middle + 0.24, y_row + 1.41)
+            via(1, middle + 0.095, y_row + 1.29)
+        rect("Metal2", x_vc - 0.25, y_row + 1.04, x0 + device.length, y_row + 1.54)
+    via(2, x_vc, y_row + 1.29)
+    vc_places.append(y_row + 1.29)
+vline(3, x_vc, min(vc_places), max(vc_places))
+label(3, "VC", x_vc, max(vc_places))
+
+# Place the steering switches beside the Y trunks: MS mirrored with its drain on SUM at the left,
+# MD with its drain on DUMP at the right, their sources joined between them
+switches = {bit: Device(SWITCH_W.get(bit, SWITCH_W_DEFAULT), SWITCH_L, 1) for bit in range(BITS)}
+switch = switches[0]
+gate_x = sum(switch.gates[0]) / 2
+x_ms = y_trunk["DUMP"] + 1.0 + switch.length
+x_md = x_ms + 0.9
+sum_x, dump_x = x_ms - switch.columns[1], x_md + switch.columns[1]
+join_x = (x_ms - switch.columns[0] + x_md + switch.columns[0]) / 2
+right_tie = dump_x + 0.9
+pin_x = right_tie + 1.5
+pairs = []
+print(f"core: {2 * BITS} switches beside the cascode drains")
+for number, bit in enumerate(range(BITS)):
+    device = switches[bit]
+    yc = rows[2 * number][0] + 0.5
+    low, high = yc - device.width / 2, yc + device.width / 2
+    device.place(pya.DTrans(pya.DVector(x_ms, low)) * pya.DTrans.M90)
+    device.place(pya.DTrans(pya.DVector(x_md, low)))
+    pairs.append((low, high))
+
+    # Land both drains on their tracks and feed the joined sources from the Y trunk
+    steps = max(1, int((device.width - 0.09) / 0.41))
+    for x in (sum_x, dump_x):
+        rect("Metal1", x - 0.105, low, x + 0.105, low + 0.29 + 0.41 * (steps - 1))
+        for step in range(steps):
+            via(1, x, low + 0.145 + 0.41 * step)
+    rect("Metal1", x_ms - switch.columns[0] - 0.08, yc - 0.105, x_md + switch.columns[0] + 0.08, yc + 0.105)
+    stack(join_x, yc, 1, 3)
+    hline(3, y_trunk[f"Y{bit}"], join_x, yc)
+    via(3, y_trunk[f"Y{bit}"], yc)
+    trunk_span[f"Y{bit}"].append(yc)
+
+    # Contact MS's gate above its active and MD's below, and take both to pins on Metal3
+    for gate, pin_via, side, name in ((x_ms - gate_x, x_ms - switch.columns[0], 1, f"DP{bit}"),
+                                      (x_md + gate_x, x_md + switch.columns[0], -1, f"DN{bit}")):
+        base = high if side > 0 else low
+        rect("GatPoly", gate - 0.15, base + side * 0.12, gate + 0.15, base + side * 0.48)
+        rect("Cont", gate - 0.08, base + side * 0.25, gate + 0.08, base + side * 0.41)
+        rect("Metal1", min(gate - 0.08, pin_via - 0.145), base + side * 0.2, max(gate + 0.08, pin_via + 0.145), base + side * 0.7)
+        pin_y = base + side * 0.55
+        stack(pin_via, pin_y, 1, 3)
+        hline(3, pin_via, pin_x, pin_y)
+        label(3, name, pin_x, pin_y)
+
+# Bring the termination's drain to DUMP below the switches
+dump_y = rows[-1][0] + 0.5
+hline(3, y_trunk["DUMP"], dump_x, dump_y)
+via(3, y_trunk["DUMP"], dump_y)
+via(2, dump_x, dump_y)
+trunk_span["DUMP"].append(dump_y)
+top_pair = max(high for _, high in pairs)
+vline(2, sum_x, min(low for low, _ in pairs), top_pair, width=0.2)
+vline(2, dump_x, dump_y, top_pair, width=0.2)
+label(2, "SUM", sum_x, top_pair)
+label(2, "DUMP", dump_x, top_pair)
+
+# Draw the trunks
+for net, places in trunk_span.items():
+    vline(4, x_trunk[net] if net in x_trunk else y_trunk[net], min(places), max(places))
+
+# Tie the cascode and switch area to the ring: tie rows, a bottom row and the two sides
+bottom_tie = tie_rows[-1]
+for y0 in tie_rows[:-1]:
+    tie(left_end, y0, cascode_right + 0.5, y0 + 0.36)
+tie(left_end, bottom_tie, right_tie + 0.18, bottom_tie + 0.36)
+tie(left_end, bottom_tie, left_end + 0.36, ring_low + 0.36)
+tie(right_tie - 0.18, bottom_tie, right_tie + 0.18, ring_low + 0.36)
+label(1, "VSS", left_end + 0.18, ring_low + 2.0)
+
+# Draw the ties. Contacts keep 0.3 um clear of every other strip, so that none crowd at a junction.
+print(f"core: {len(ties)} substrate tie strips")
+for box in ties:
+    rect("pSD", box.left, box.bottom, box.right, box.top)
+    rect("Activ", box.left + 0.03, box.bottom + 0.03, box.right - 0.03, box.top - 0.03)
+    rect("Metal1", box.left + 0.1, box.bottom + 0.1, box.right - 0.1, box.top - 0.1)
+    along_x = box.width() > box.height()
+    start, stop = (box.left, box.right) if along_x else (box.bottom, box.top)
+    middle = box.center().y if along_x else box.center().x
+    others = [other.enlarged(pya.DVector(0.3, 0.3)) for other in ties if other is not box]
+    position = start + 0.1
+    while position + 0.16 <= stop - 0.1:
+        contact = pya.DBox(position, middle - 0.08, position + 0.16, middle + 0.08) if along_x else \
+            pya.DBox(middle - 0.08, position, middle + 0.08, position + 0.16)
+        if not any(other.overlaps(contact) for other in others):
+            rect("Cont", contact.left, contact.bottom, contact.right, contact.top)
+        position += 0.36
+
+# Write the cell
+layout.write(OUTPUT)
+box = top.dbbox()
+print(f"wrote {OUTPUT}: core {box.width():.2f} um x {box.height():.2f} um, {box.width() * box.height():.0f} um2")

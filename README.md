@@ -81,11 +81,30 @@ Run the tests, which build every netlist from its schematic, run the measurement
 | D7 to D0 | input | 0 or VDD | code, D7 is the MSB |
 | OUT | output | VREF + code x LSB | up to 10 pF |
 
+## Core layout
+
+The core is the one block drawn so far. `layout/core.py` places the kit's nmos PCells one at a time and wires them, and `make layout` writes `build/gds/core.gds`. Its device sizes are constants at the top of the script and must equal those of the core schematic, which LVS checks.
+
+![Core layout](doc/core_layout.png)
+
+The 50 ladder halves stand in two rows of 27, with a dummy half at each end. The two halves of every unit lie point-symmetric about the array centre, so every unit has its centroid there and a linear gradient moves all 25 units alike. Each row joins its ladder nodes on Metal3, and the units' middle nodes cross the array on Metal4 and Metal5. VG runs on Metal2 between the rows, under the gate straps of both. A substrate tie column stands beside every half, inside a tie ring and with a tie row along the centre. Below the ladder the cascodes are 16 rows of 1 um fingers, with the rows of the bits interleaved (7, 6, 7, 5, 7, 6, 7, 4 and again), and bits 3 to 0 share the last row with the termination. The switches stand beside the cascode drains, with SUM and DUMP on two straight Metal2 tracks.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation |
+| LVS, Magic and netgen | 75 devices and 21 ports match |
+| Area (core.area_um2) | 25,517 um2, 0.0255 mm2 |
+| Wiring capacitance (core.wiring_fF) | 4,225 fF |
+| LU.b and wide-metal spacing (`make rules`) | no violation |
+
+The first four rows come from `signoff run signoff/kirtrim_core.toml --only drc,lvs,pex`. `make rules` runs `layout/rules.py`, the project's own measure of LU.b and of the wide-metal spacing rules of the specification. It is stricter than the kit's deck in two places: the deck reports LU.b only for an N+ area that lies wholly out of a tie's reach, and it misses a space under the wide-metal limit between two lines that are both wide. `tests/test_rules.py` runs the script on a passing and a failing case for each rule, which `tests/cases/rule_cases.py` writes. `layout/plot.py` draws the picture (`make layout-png`).
+
 ## Layout of the repository
 
 | Path | Content |
 |---|---|
 | `xschem/` | leaf schematics, written by `xschem/generate.py` |
+| `layout/` | the core's layout script, the project's rule script and the layout picture script |
 | `spice/kirtrim.spice` | hand-written top level |
 | `benches/` | ngspice testbenches, one for each figure group |
 | `measure/` | Python measurements that the benches' posts run |
