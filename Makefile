@@ -8,7 +8,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all netlist schematics layout rules layout-png test pytest signoff main clean
+.PHONY: all netlist schematics layout extract rules layout-png test pytest signoff main clean
 
 all: netlist
 
@@ -34,6 +34,17 @@ $(GDS)/core.gds: layout/core.py
 	rm -f $@
 	$(KLAYOUT) -zz -rd output=$@ -r layout/core.py
 
+# Extract the core with Magic, then join its parallel fingers so that the benches run the
+# schematic's device count. The configuration names the joined netlist, so the raw extraction
+# runs with that entry cleared.
+EXTRACTED := build/extracted
+
+extract: $(EXTRACTED)/core.merged.spice
+
+$(EXTRACTED)/core.merged.spice: $(GDS)/core.gds $(NETLIST)/core.spice layout/merge.py
+	signoff extract -D extracted= --out build/signoff/extract --to $(EXTRACTED)/magic signoff/kirtrim_core.toml core
+	$(PYTHON) layout/merge.py $(EXTRACTED)/magic/core.spice $@
+
 # The project's own LU.b and wide-metal spacing rules on the drawn core
 rules: layout
 	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)/core.gds core
@@ -46,7 +57,7 @@ pytest: netlist
 	$(PYTHON) -m pytest -v tests
 
 # Sign off every configuration, then list what is still open.
-signoff: netlist layout
+signoff: netlist layout extract
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; signoff run $$config || status=1; \
@@ -56,7 +67,7 @@ signoff: netlist layout
 test: signoff pytest rules
 
 # Transfer curve and DNL at the typical corner
-main: netlist
+main: netlist extract
 	signoff sim signoff/kirtrim.toml linearity --corner tt --samples 0
 	$(PYTHON) scripts/plot.py transfer build/signoff/kirtrim.sim.linearity/spec/linearity/tt/linearity.txt \
 	    doc/transfer.png --title "kirtrim at tt, schematic, signoff sim linearity --corner tt"

@@ -78,59 +78,5 @@ while code < 256
   let code = code + 1
 end
 
-* ladder gate current at code 255, for the gate-leakage budget of each branch
-let gate = 0
-let gate = gate + @n.xdut.xcore.xml7saa.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml7sab.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml7sba.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml7sbb.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml7ra.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml7rb.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml6saa.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml6sab.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml6sba.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml6sbb.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml6ra.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml6rb.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml5saa.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml5sab.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml5sba.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml5sbb.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml5ra.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml5rb.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml4saa.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml4sab.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml4sba.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml4sbb.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml4ra.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml4rb.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml3saa.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml3sab.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml3sba.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml3sbb.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml3ra.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml3rb.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml2saa.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml2sab.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml2sba.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml2sbb.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml2ra.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml2rb.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml1saa.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml1sab.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml1sba.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml1sbb.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml1ra.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml1rb.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml0saa.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml0sab.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml0sba.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xml0sbb.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xmltaa.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xmltab.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xmltba.nsg13_lv_nmos[ige]
-let gate = gate + @n.xdut.xcore.xmltbb.nsg13_lv_nmos[ige]
-let gate_na_per_branch = gate / 9 * 1e9
-print gate_na_per_branch
 .endc
 .end

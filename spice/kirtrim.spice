@@ -12,12 +12,8 @@ xfeedback OUT SUM VSS feedback
 
 * estimated wire loads between the blocks
 xwsum SUM VSS cparasitic c=60f
+xwdump DUMP VSS cparasitic c=60f
 xwout OUT VSS cparasitic c=40f
 xwvg VG VSS cparasitic c=120f
 xwvc VC VSS cparasitic c=120f
-
-* estimated wiring inside the core, until its extraction replaces it
-xwcoresum SUM VSS cparasitic c=100f
-xwcoredump DUMP VSS cparasitic c=100f
-xwcorevg VG VSS cparasitic c=200f
 .ends kirtrim
