@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["replica", "bias", "drivers", "core", "dump", "ota", "feedback"]
+GENERATED = ["replica", "core", "drivers"]
 LENGTH_MAX = 10e-6
 FINGER_MAX = 10e-6
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
@@ -53,7 +53,13 @@ def test_range_check_reads_sizes():
 
 def test_committed_schematics_match_the_generator(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "xschem" / "generate.py"), str(tmp_path)], check=True)
-    for cell in CELLS:
-        written = (tmp_path / f"{cell}.sch").read_text()
+
+    # bias, dump, ota and feedback are drawn by hand, so the generator must not write them
+    written = sorted(path.stem for path in tmp_path.glob("*.sch"))
+    assert written == sorted(GENERATED), f"generator wrote {written}, expected {sorted(GENERATED)}"
+
+    for cell in GENERATED:
+        print(f"comparing xschem/{cell}.sch with the generator's output")
+        text = (tmp_path / f"{cell}.sch").read_text()
         committed = (ROOT / "xschem" / f"{cell}.sch").read_text()
-        assert written == committed, f"xschem/{cell}.sch differs from its generator's output"
+        assert text == committed, f"xschem/{cell}.sch differs from its generator's output"

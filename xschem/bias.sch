@@ -4,101 +4,147 @@ K {}
 V {}
 S {}
 E {}
-T {kirtrim bias: VG follower, VC, VD and IBP} 0 -160 0 0 0.5 0.5 {}
-T {Written by xschem/generate.py. Change the generator, then run make schematics.} 0 -110 0 0 0.25 0.25 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=IREF}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=VREF}
-C {opin.sym} -400 160 0 0 {name=p5 lab=VG}
-C {opin.sym} -400 200 0 0 {name=p6 lab=VC}
-C {opin.sym} -400 240 0 0 {name=p7 lab=VD}
-C {opin.sym} -400 280 0 0 {name=p8 lab=IBP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MF w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 200 0 0 {name=l2 lab=IREF}
-C {lab_pin.sym} 20 230 0 0 {name=l3 lab=VG}
-C {lab_pin.sym} 20 200 0 0 {name=l4 lab=VSS}
-T {follower, IREF pin one Vgs above VG} 40 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=MSa w=6u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 170 0 0 {name=l5 lab=MSm}
-C {lab_pin.sym} 300 200 0 0 {name=l6 lab=VG}
-C {lab_pin.sym} 340 230 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 340 200 0 0 {name=l8 lab=VSS}
-T {VG load, about 2 uA} 360 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 200 0 0 {name=MSb w=6u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 170 0 0 {name=l9 lab=VG}
-C {lab_pin.sym} 620 200 0 0 {name=l10 lab=VG}
-C {lab_pin.sym} 660 230 0 0 {name=l11 lab=MSm}
-C {lab_pin.sym} 660 200 0 0 {name=l12 lab=VSS}
-T {second half of the VG load} 680 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 960 200 0 0 {name=RZ w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 170 0 0 {name=l13 lab=IREF}
-C {lab_pin.sym} 960 230 0 0 {name=l14 lab=CZ}
-T {41 kOhm, zero near the VG pole} 1000 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MCZ w=240u l=10u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 170 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 1260 200 0 0 {name=l16 lab=CZ}
-C {lab_pin.sym} 1300 230 0 0 {name=l17 lab=VSS}
-C {lab_pin.sym} 1300 200 0 0 {name=l18 lab=VSS}
-T {about 36 pF gate capacitor, 85 degrees} 1320 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MB1a w=3u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 0 {name=l19 lab=MB1m}
-C {lab_pin.sym} 1580 200 0 0 {name=l20 lab=VG}
-C {lab_pin.sym} 1620 230 0 0 {name=l21 lab=VSS}
-C {lab_pin.sym} 1620 200 0 0 {name=l22 lab=VSS}
-T {3/4 of MV1, sets 1 uA} 1640 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 200 0 0 {name=MB1b w=3u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 170 0 0 {name=l23 lab=VD}
-C {lab_pin.sym} 1900 200 0 0 {name=l24 lab=VG}
-C {lab_pin.sym} 1940 230 0 0 {name=l25 lab=MB1m}
-C {lab_pin.sym} 1940 200 0 0 {name=l26 lab=VSS}
-T {second half} 1960 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 200 0 0 {name=MP1 w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 230 0 0 {name=l27 lab=VD}
-C {lab_pin.sym} 2220 200 0 0 {name=l28 lab=VD}
-C {lab_pin.sym} 2260 170 0 0 {name=l29 lab=VDD}
-C {lab_pin.sym} 2260 200 0 0 {name=l30 lab=VDD}
-T {1 uA diode, VD line} 2280 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MP2 w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 390 0 0 {name=l31 lab=VC}
-C {lab_pin.sym} -20 360 0 0 {name=l32 lab=VD}
-C {lab_pin.sym} 20 330 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 20 360 0 0 {name=l34 lab=VDD}
-T {1 uA into the VC stack} 40 400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 360 0 0 {name=MV2 w=2u l=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 330 0 0 {name=l35 lab=VC}
-C {lab_pin.sym} 300 360 0 0 {name=l36 lab=VC}
-C {lab_pin.sym} 340 390 0 0 {name=l37 lab=VP}
-C {lab_pin.sym} 340 360 0 0 {name=l38 lab=VSS}
-T {two cascode fingers at 16 times the density, X above pinch-off} 360 400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 360 0 0 {name=MV1a w=4u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 330 0 0 {name=l39 lab=MV1m}
-C {lab_pin.sym} 620 360 0 0 {name=l40 lab=VG}
-C {lab_pin.sym} 660 390 0 0 {name=l41 lab=VSS}
-C {lab_pin.sym} 660 360 0 0 {name=l42 lab=VSS}
-T {unit slice, P below its pinch-off} 680 400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 360 0 0 {name=MV1b w=4u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 330 0 0 {name=l43 lab=VP}
-C {lab_pin.sym} 940 360 0 0 {name=l44 lab=VG}
-C {lab_pin.sym} 980 390 0 0 {name=l45 lab=MV1m}
-C {lab_pin.sym} 980 360 0 0 {name=l46 lab=VSS}
-T {second half} 1000 400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 360 0 0 {name=MB2a w=3u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 330 0 0 {name=l47 lab=MB2m}
-C {lab_pin.sym} 1260 360 0 0 {name=l48 lab=VG}
-C {lab_pin.sym} 1300 390 0 0 {name=l49 lab=VSS}
-C {lab_pin.sym} 1300 360 0 0 {name=l50 lab=VSS}
-T {1 uA from VG} 1320 400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 360 0 0 {name=MB2b w=3u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 330 0 0 {name=l51 lab=IBP}
-C {lab_pin.sym} 1580 360 0 0 {name=l52 lab=VG}
-C {lab_pin.sym} 1620 390 0 0 {name=l53 lab=MB2m}
-C {lab_pin.sym} 1620 360 0 0 {name=l54 lab=VSS}
-T {second half} 1640 400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 360 0 0 {name=MP3 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 390 0 0 {name=l55 lab=IBP}
-C {lab_pin.sym} 1900 360 0 0 {name=l56 lab=IBP}
-C {lab_pin.sym} 1940 330 0 0 {name=l57 lab=VDD}
-C {lab_pin.sym} 1940 360 0 0 {name=l58 lab=VDD}
-T {1 uA diode, IBP line} 1960 400 0 0 0.15 0.15 {}
+T {kirtrim bias: VG follower, VC, VD and IBP} 0 -420 0 0 0.5 0.5 {}
+T {VG loop compensation} 140 -350 0 0 0.3 0.3 {}
+T {VG follower and its load} 440 -350 0 0 0.3 0.3 {}
+T {IBP line} 760 -350 0 0 0.3 0.3 {}
+T {VC generator and VD line} 1060 -350 0 0 0.3 0.3 {}
+T {follower, IREF pin one Vgs above VG} 550 -150 0 0 0.2 0.2 {}
+T {VG load, about 2 uA} 509 245 0 1 0.2 0.2 {}
+T {second half of the VG load} 509 145 0 1 0.2 0.2 {}
+T {41 kOhm, zero near the VG pole} 175 -70 0 0 0.2 0.2 {}
+T {about 36 pF gate capacitor, 85 degrees} 270 45 0 0 0.2 0.2 {}
+T {3/4 of MV1, sets 1 uA} 1089 245 0 1 0.2 0.2 {}
+T {second half} 1089 145 0 1 0.2 0.2 {}
+T {1 uA diode, VD line} 1089 -150 0 1 0.2 0.2 {}
+T {1 uA into the VC stack} 1430 -150 0 0 0.2 0.2 {}
+T {two cascode fingers at 16 times the density, X above pinch-off} 1430 45 0 0 0.2 0.2 {}
+T {unit slice, P below its pinch-off} 1430 245 0 0 0.2 0.2 {}
+T {second half} 1430 145 0 0 0.2 0.2 {}
+T {1 uA from VG} 830 245 0 0 0.2 0.2 {}
+T {second half} 830 145 0 0 0.2 0.2 {}
+T {1 uA diode, IBP line} 830 -150 0 0 0.2 0.2 {}
+T {no connection inside} 20 390 0 0 0.2 0.2 {}
+N 0 -300 520 -300 {lab=VDD}
+N 520 -300 800 -300 {lab=VDD}
+N 800 -300 1100 -300 {lab=VDD}
+N 1100 -300 1400 -300 {lab=VDD}
+N 0 320 260 320 {lab=VSS}
+N 260 320 520 320 {lab=VSS}
+N 520 320 800 320 {lab=VSS}
+N 800 320 1100 320 {lab=VSS}
+N 1100 320 1400 320 {lab=VSS}
+N 0 -200 160 -200 {lab=IREF}
+N 160 -200 480 -200 {lab=IREF}
+N 160 -200 160 -140 {lab=IREF}
+N 160 -80 160 0 {lab=CZ}
+N 160 0 190 0 {lab=CZ}
+N 190 0 220 0 {lab=CZ}
+N 260 -30 260 0 {lab=VSS}
+N 260 0 260 30 {lab=VSS}
+N 260 30 260 320 {lab=VSS}
+N 520 -230 520 -300 {lab=VDD}
+N 520 -200 590 -200 {lab=VSS}
+N 520 -170 520 -100 {lab=VG}
+N 520 -100 520 70 {lab=VG}
+N 520 -100 600 -100 {lab=VG}
+N 600 -100 700 -100 {lab=VG}
+N 600 -100 600 100 {lab=VG}
+N 600 100 560 100 {lab=VG}
+N 600 100 600 200 {lab=VG}
+N 600 200 560 200 {lab=VG}
+N 520 100 450 100 {lab=VSS}
+N 520 130 520 150 {lab=MSm}
+N 520 150 520 170 {lab=MSm}
+N 520 200 520 230 {lab=VSS}
+N 520 230 520 320 {lab=VSS}
+N 800 -230 800 -300 {lab=VDD}
+N 800 -200 800 -230 {lab=VDD}
+N 760 -200 760 -140 {lab=IBP}
+N 760 -140 800 -140 {lab=IBP}
+N 800 -170 800 -140 {lab=IBP}
+N 800 -140 800 70 {lab=IBP}
+N 700 -100 700 100 {lab=VG}
+N 700 100 760 100 {lab=VG}
+N 700 100 700 200 {lab=VG}
+N 700 200 760 200 {lab=VG}
+N 800 100 870 100 {lab=VSS}
+N 800 130 800 150 {lab=MB2m}
+N 800 150 800 170 {lab=MB2m}
+N 800 200 800 230 {lab=VSS}
+N 800 230 800 320 {lab=VSS}
+N 1100 -230 1100 -300 {lab=VDD}
+N 1100 -200 1100 -230 {lab=VDD}
+N 1140 -200 1200 -200 {lab=VD}
+N 1200 -200 1360 -200 {lab=VD}
+N 1200 -200 1200 -140 {lab=VD}
+N 1200 -140 1100 -140 {lab=VD}
+N 1100 -170 1100 -140 {lab=VD}
+N 1100 -140 1100 70 {lab=VD}
+N 1100 100 1030 100 {lab=VSS}
+N 1100 130 1100 150 {lab=MB1m}
+N 1100 150 1100 170 {lab=MB1m}
+N 1100 200 1100 230 {lab=VSS}
+N 1100 230 1100 320 {lab=VSS}
+N 1140 100 1250 100 {lab=VG}
+N 1250 100 1360 100 {lab=VG}
+N 1140 200 1250 200 {lab=VG}
+N 1250 200 1360 200 {lab=VG}
+N 1250 100 1250 150 {lab=VG}
+N 1250 150 1250 200 {lab=VG}
+N 1400 -230 1400 -300 {lab=VDD}
+N 1400 -200 1400 -230 {lab=VDD}
+N 1400 -170 1400 -120 {lab=VC}
+N 1400 -120 1400 -80 {lab=VC}
+N 1400 -80 1400 -30 {lab=VC}
+N 1400 -120 1800 -120 {lab=VC}
+N 1360 0 1330 0 {lab=VC}
+N 1330 0 1330 -80 {lab=VC}
+N 1330 -80 1400 -80 {lab=VC}
+N 1400 0 1470 0 {lab=VSS}
+N 1400 30 1400 50 {lab=VP}
+N 1400 50 1400 70 {lab=VP}
+N 1400 100 1470 100 {lab=VSS}
+N 1400 130 1400 150 {lab=MV1m}
+N 1400 150 1400 170 {lab=MV1m}
+N 1400 200 1400 230 {lab=VSS}
+N 1400 230 1400 320 {lab=VSS}
+C {iopin.sym} 0 -300 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 0 320 0 1 {name=p2 lab=VSS}
+C {iopin.sym} 0 -200 0 1 {name=p3 lab=IREF}
+C {ipin.sym} 0 400 0 0 {name=p4 lab=VREF}
+C {opin.sym} 1800 60 0 0 {name=p5 lab=VG}
+C {opin.sym} 1800 -120 0 0 {name=p6 lab=VC}
+C {opin.sym} 1800 100 0 0 {name=p7 lab=VD}
+C {opin.sym} 1800 140 0 0 {name=p8 lab=IBP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=MF w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 200 0 1 {name=MSa w=6u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 100 0 1 {name=MSb w=6u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 160 -110 0 0 {name=RZ w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MCZ w=240u l=10u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 200 0 1 {name=MB1a w=3u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 100 0 1 {name=MB1b w=3u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -200 0 1 {name=MP1 w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -200 0 0 {name=MP2 w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 0 0 0 {name=MV2 w=2u l=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 200 0 0 {name=MV1a w=4u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 100 0 0 {name=MV1b w=4u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MB2a w=3u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 100 0 0 {name=MB2b w=3u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=MP3 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 590 -200 0 1 {name=l1 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 450 100 0 0 {name=l2 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 870 100 0 1 {name=l3 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1030 100 0 0 {name=l4 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1470 0 0 1 {name=l5 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1470 100 0 1 {name=l6 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1250 150 0 0 {name=l7 lab=VG}
+C {lab_wire.sym} 190 0 0 0 {name=l8 lab=CZ}
+C {lab_wire.sym} 520 -100 0 1 {name=l9 lab=VG}
+C {lab_wire.sym} 520 150 0 1 {name=l10 lab=MSm}
+C {lab_wire.sym} 800 -140 0 1 {name=l11 lab=IBP}
+C {lab_wire.sym} 800 150 0 0 {name=l12 lab=MB2m}
+C {lab_wire.sym} 1100 -140 0 1 {name=l13 lab=VD}
+C {lab_wire.sym} 1100 150 0 1 {name=l14 lab=MB1m}
+C {lab_wire.sym} 1400 50 0 0 {name=l15 lab=VP}
+C {lab_wire.sym} 1400 150 0 0 {name=l16 lab=MV1m}

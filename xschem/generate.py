@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Leaf schematics of kirtrim"""
+"""Regular kirtrim leaves only: replica, core and drivers"""
 
 import sys
 from pathlib import Path
@@ -58,37 +58,6 @@ def replica():
     return sheet
 
 
-def bias():
-    sheet = Sheet("bias", [("VDD", "io"), ("VSS", "io"), ("IREF", "io"), ("VREF", "in"),
-                           ("VG", "out"), ("VC", "out"), ("VD", "out"), ("IBP", "out")],
-                  "kirtrim bias: VG follower, VC, VD and IBP")
-
-    # VG follower and its load
-    sheet.nmos("MF", "VDD", "IREF", "VG", "VSS", "4u", "1u", 1, "follower, IREF pin one Vgs above VG")
-    sheet.nmos("MSa", "MSm", "VG", "VSS", "VSS", "6u", UNIT_L, 1, "VG load, about 2 uA")
-    sheet.nmos("MSb", "VG", "VG", "MSm", "VSS", "6u", UNIT_L, 1, "second half of the VG load")
-
-    # VG loop compensation
-    sheet.rppd("RZ", "IREF", "CZ", "VSS", "0.5u", "80u", "41 kOhm, zero near the VG pole")
-    sheet.nmos("MCZ", "VSS", "CZ", "VSS", "VSS", "240u", "10u", 24, "about 36 pF gate capacitor, 85 degrees")
-
-    # VC: cascode-finger diode at 32 times the density, over a VG-gated unit slice
-    sheet.nmos("MB1a", "MB1m", "VG", "VSS", "VSS", "3u", UNIT_L, 1, "3/4 of MV1, sets 1 uA")
-    sheet.nmos("MB1b", "VD", "VG", "MB1m", "VSS", "3u", UNIT_L, 1, "second half")
-    sheet.pmos("MP1", "VD", "VD", "VDD", "VDD", "4u", "4u", 1, "1 uA diode, VD line")
-    sheet.pmos("MP2", "VC", "VD", "VDD", "VDD", "4u", "4u", 1, "1 uA into the VC stack")
-    sheet.nmos("MV2", "VC", "VC", "VP", "VSS", f"{2 * CAS_W:g}u", CAS_L, 2,
-               "two cascode fingers at 16 times the density, X above pinch-off")
-    sheet.nmos("MV1a", "MV1m", "VG", "VSS", "VSS", "4u", UNIT_L, 1, "unit slice, P below its pinch-off")
-    sheet.nmos("MV1b", "VP", "VG", "MV1m", "VSS", "4u", UNIT_L, 1, "second half")
-
-    # IBP line for the ota
-    sheet.nmos("MB2a", "MB2m", "VG", "VSS", "VSS", "3u", UNIT_L, 1, "1 uA from VG")
-    sheet.nmos("MB2b", "IBP", "VG", "MB2m", "VSS", "3u", UNIT_L, 1, "second half")
-    sheet.pmos("MP3", "IBP", "IBP", "VDD", "VDD", "4u", "2u", 1, "1 uA diode, IBP line")
-    return sheet
-
-
 def core():
     ports = [("VSS", "io"), ("VG", "in"), ("VC", "in")]
     ports += [(f"DP{bit}", "in") for bit in range(BITS - 1, -1, -1)]
@@ -108,50 +77,6 @@ def core():
     return sheet
 
 
-def dump():
-    sheet = Sheet("dump", [("VDD", "io"), ("VSS", "io"), ("VG", "in"), ("VD", "in"),
-                           ("SUM", "in"), ("DUMP", "io")],
-                  "kirtrim dump follower: holds DUMP at SUM")
-
-    # error amplifier on SUM, PMOS pass device
-    sheet.pmos("MFT", "FT", "VD", "VDD", "VDD", "4u", "4u", 1, "1 uA tail, mirrors the VD diode")
-    sheet.pmos("MFA", "FA", "SUM", "FT", "VDD", "8u", "4u", 1, "input on SUM")
-    sheet.pmos("MFB", "FB", "DUMP", "FT", "VDD", "8u", "4u", 1, "input on DUMP")
-    sheet.nmos("MFC", "FA", "FB", "VSS", "VSS", "2u", "8u", 1, "long mirror, low offset")
-    sheet.nmos("MFD", "FB", "FB", "VSS", "VSS", "2u", "8u", 1, "mirror diode")
-    sheet.pmos("MFP", "DUMP", "FA", "VDD", "VDD", "1u", "2u", 1, "sources up to 9 uA, gate well below FT")
-    sheet.nmos("MFSa", "MFSm", "VG", "VSS", "VSS", "6u", UNIT_L, 1, "2 uA standing load, keeps MFP's gm at code 255")
-    sheet.nmos("MFSb", "DUMP", "VG", "MFSm", "VSS", "6u", UNIT_L, 1, "second half")
-    sheet.rhigh("RFZ", "FA", "FZ", "VSS", "0.5u", "34u", "100 kOhm nulling resistor, above 1/gm of MFP")
-    sheet.cmim("CFC", "FZ", "DUMP", "37u", "37u", "Miller capacitor, about 2 pF")
-    return sheet
-
-
-def ota():
-    sheet = Sheet("ota", [("VDD", "io"), ("VSS", "io"), ("INP", "in"), ("INN", "in"),
-                          ("OUT", "out"), ("IBP", "in")],
-                  "kirtrim ota: two-stage Miller, PMOS input")
-    sheet.pmos("MT", "TAIL", "IBP", "VDD", "VDD", "16u", "2u", 4, "4 uA tail, four IBP fingers")
-    sheet.pmos("M1", "Y", "INP", "TAIL", "VDD", "26u", "5u", 4, "130 um2 for flicker")
-    sheet.pmos("M2", "Z", "INN", "TAIL", "VDD", "26u", "5u", 4, "130 um2 for flicker")
-    sheet.nmos("M3", "Z", "Z", "VSS", "VSS", "2u", "4u", 1, "mirror diode")
-    sheet.nmos("M4", "Y", "Z", "VSS", "VSS", "2u", "4u", 1, "mirror output")
-    sheet.nmos("M6", "OUT", "Y", "VSS", "VSS", "16u", "4u", 8, "eight mirror fingers, 16 uA")
-    sheet.pmos("M7", "OUT", "IBP", "VDD", "VDD", "80u", "2u", 20, "20 uA, sources 8 uA at full scale")
-    sheet.rppd("RZ", "Y", "NZ", "VSS", "0.5u", "28u", "15 kOhm, zero ahead of the output pole")
-    sheet.cmim("CC", "OUT", "NZ", "63u", "63u", "Miller capacitor, about 6 pF")
-    return sheet
-
-
-def feedback():
-    sheet = Sheet("feedback", [("OUT", "io"), ("SUM", "io"), ("VSS", "io")],
-                  "kirtrim feedback: 64 kOhm rhigh with Cf")
-    sheet.rhigh("R1", "OUT", "MID", "VSS", "2u", "45.05u", "half of 64.0 kOhm, 2 um wide for flicker")
-    sheet.rhigh("R2", "MID", "SUM", "VSS", "2u", "45.05u", "second half")
-    sheet.cmim("CF", "OUT", "SUM", "26u", "26u", "Cf, about 1 pF")
-    return sheet
-
-
 def drivers():
     ports = [("VDD", "io"), ("VSS", "io")]
     ports += [(f"D{bit}", "in") for bit in range(BITS - 1, -1, -1)]
@@ -166,8 +91,7 @@ def drivers():
     return sheet
 
 
-BLOCKS = {"replica": replica, "bias": bias, "core": core, "dump": dump, "ota": ota,
-          "feedback": feedback, "drivers": drivers}
+BLOCKS = {"replica": replica, "core": core, "drivers": drivers}
 
 
 def main():

@@ -4,9 +4,6 @@ PRIMITIVES = {
     # symbol, pin offsets in symbol order
     "nmos": ("sg13g2_pr/sg13_lv_nmos.sym", {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}),
     "pmos": ("sg13g2_pr/sg13_lv_pmos.sym", {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}),
-    "rhigh": ("sg13g2_pr/rhigh.sym", {"P": (0, -30), "M": (0, 30)}),
-    "rppd": ("sg13g2_pr/rppd.sym", {"P": (0, -30), "M": (0, 30)}),
-    "cmim": ("sg13g2_pr/cap_cmim.sym", {"c0": (0, -30), "c1": (0, 30)}),
     "cpara": ("sg13g2_pr/cap_cpara.sym", {"c0": (0, -30), "c1": (0, 30)}),
 }
 
@@ -22,10 +19,6 @@ class Sheet:
         self.title = title
         self.items = []
 
-    def _place(self):
-        index = len(self.items)
-        return (index % PER_ROW) * COLUMN, 200 + (index // PER_ROW) * ROW
-
     def _add(self, kind, name, pins, attributes, note):
         self.items.append((kind, name, pins, attributes, note))
 
@@ -36,18 +29,6 @@ class Sheet:
     def pmos(self, name, d, g, s, b, w, l, ng=1, note=""):
         self._add("pmos", name, {"D": d, "G": g, "S": s, "B": b},
                   f"w={w} l={l} ng={ng} m=1 model=sg13_lv_pmos spiceprefix=X", note)
-
-    def rhigh(self, name, p, m, body, w, l, note=""):
-        self._add("rhigh", name, {"P": p, "M": m},
-                  f"w={w} l={l} model=rhigh body={body} spiceprefix=X b=0 m=1", note)
-
-    def rppd(self, name, p, m, body, w, l, note=""):
-        self._add("rppd", name, {"P": p, "M": m},
-                  f"w={w} l={l} model=rppd body={body} spiceprefix=X b=0 m=1", note)
-
-    def cmim(self, name, top, bottom, w, l, note=""):
-        self._add("cmim", name, {"c0": top, "c1": bottom},
-                  f"model=cap_cmim w={w} l={l} m=1 spiceprefix=X", note)
 
     def wire_load(self, name, net, ground, c, note="estimated wire load"):
         self._add("cpara", name, {"c0": net, "c1": ground},

@@ -85,7 +85,7 @@ Run the tests, which build every netlist from its schematic, run the measurement
 
 | Path | Content |
 |---|---|
-| `xschem/` | leaf schematics, written by `xschem/generate.py` |
+| `xschem/` | leaf schematics, drawn in xschem or written by `xschem/generate.py` |
 | `spice/kirtrim.spice` | hand-written top level |
 | `benches/` | ngspice testbenches, one for each figure group |
 | `measure/` | Python measurements that the benches' posts run |
@@ -93,4 +93,4 @@ Run the tests, which build every netlist from its schematic, run the measurement
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `doc/` | design review, failure notes and plots |
 
-The schematics are regular enough that a script writes them. Change `xschem/generate.py` and run `make schematics`, then `make netlist`.
+The irregular leaves (bias, dump, ota and feedback) are drawn in xschem, so you edit them there and then run `make netlist`. The regular leaves (replica, core and drivers) are written by a script. To change one of them, change `xschem/generate.py` and run `make schematics`, then `make netlist`.
