@@ -18,7 +18,7 @@ T {3/4 of MV1, sets 1 uA} 1089 245 0 1 0.2 0.2 {}
 T {second half} 1089 145 0 1 0.2 0.2 {}
 T {1 uA diode, VD line} 1089 -150 0 1 0.2 0.2 {}
 T {1 uA into the VC stack} 1430 -150 0 0 0.2 0.2 {}
-T {two cascode fingers at 16 times the density, X above pinch-off} 1430 45 0 0 0.2 0.2 {}
+T {six cascode fingers at 5.3 times the density, X below the knee where the division error is least} 1430 45 0 0 0.2 0.2 {}
 T {unit slice, P below its pinch-off} 1430 245 0 0 0.2 0.2 {}
 T {second half} 1430 145 0 0 0.2 0.2 {}
 T {1 uA from VG} 830 245 0 0 0.2 0.2 {}
@@ -126,7 +126,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1120 200 0 1 {name=MB1a w=3u l=9u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 100 0 1 {name=MB1b w=3u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -200 0 1 {name=MP1 w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -200 0 0 {name=MP2 w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 0 0 0 {name=MV2 w=2u l=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 0 0 0 {name=MV2 w=6u l=8u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 200 0 0 {name=MV1a w=4u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 100 0 0 {name=MV1b w=4u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MB2a w=3u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
