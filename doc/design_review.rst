@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how serious it is, what changed, and the bench or run that shows it. Findings R1 to R8 and m1 to m7 come from the first review, S1 and S2 from the second. Where a part is not built yet, the row names the part that will carry the check.
+The plan was reviewed twice before design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how serious it is, what changed, and the bench or run that shows it. Findings R1 to R8 and m1 to m7 come from the first review, S1 and S2 from the second, and D1 to D6 from a review of the first cut on transistors. C1 is a change made after D3 that moves the plan's node budget for X; it was worked through in the runs named in its row, but no reviewer outside the design has read it yet. Where a part is not built yet, the row names the part that will carry the check.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
    * - R1
      - At ff, 1.32 V and 70 C the ladder's pinch-off rises, so a drain window set at 0 C leaves the ladder out of saturation.
      - serious
-     - VC comes from a diode of two cascode fingers at 16 times the branch density, stacked on a VG-gated slice of the ladder unit. X then sits a weak-inversion step above the slice's drain, and both terms rise with temperature.
+     - VC comes from a diode of cascode fingers at a higher density than the branches, stacked on a VG-gated slice of the ladder unit, so X follows the ladder's pinch-off with temperature. The first cut held X above pinch-off with two fingers. C1 now puts it below the knee with six.
      - dnl and inl at fast, with x_spread_mv printed by the linearity bench at every corner
    * - R2
      - At ss, 1.08 V and 0 C full scale is 138 mV below VDD, and with rhigh at wcs the top codes clip at 1.08 V.
@@ -97,3 +97,38 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
      - serious
      - startup_us is timed against V(128) from a separate operating point at full supply, and OUT must stay within 0.5 LSB of it until the IREF step at 150 us.
      - startup at every corner; tests/test_settling.py checks that the band must hold at the end
+   * - D1
+     - The core, the block to be drawn, held the dump follower with its rhigh and cap_cmim, so its layout could not match a schematic of the ladder, cascodes and switches alone.
+     - serious
+     - The dump follower is a leaf of its own (``dump``), simulated as a schematic. The core holds the ladder, the 9 cascodes and the 16 switches, which is what ``layout/core.py`` draws.
+     - LVS of the core in ``signoff/kirtrim_core.toml`` (75 devices and 21 ports match); the stability bench still prints pm_dump_deg
+   * - D2
+     - The irregular leaves were rows of symbols with net labels written by a script, so the OTA's or the VC generator's topology could not be read off the sheet.
+     - serious
+     - bias, dump, ota and feedback are drawn in xschem with wires. The generator writes only the regular leaves (replica, core and drivers).
+     - a one-off comparison of the netlists before and after the redrawing (equal devices and parameters, netgen "Circuits match uniquely" for each leaf) and unchanged linearity and stability figures at tt
+   * - D3
+     - The systematic DNL (0.21 LSB at tt, 0.34 LSB at fast) exceeded its budget, and the 20-seed worst (0.511 LSB) missed the 0.5 LSB stretch. Gate tunnelling was suspected.
+     - serious for the stretch
+     - A linearity run with the ladder's gate current switched off in a copy of the model gave 0.19 LSB at tt and 0.26 LSB at fast, so gate current is a minor part. The main cause is the drain conductance of the saturated shunt halves. See C1 for the fix.
+     - dnl at every corner, core_dnl of the extracted core alone, dnl_mismatch_stretch; the diagnosis runs are described in the design failures
+   * - D4
+     - r3_cmc prints "vmax" warnings in every run, which would hide a real overstress.
+     - minor
+     - None needed. The kit gives its resistors no vmax, so the model's default of 9.9e9 V applies (a lone rhigh at 9e9 V is silent and at 2e10 V warns). Every warning of a fast linearity run (658 of 658) falls inside dynamic gmin stepping, where the Newton iterates leave the solution by that much. No converged point is concerned. Because the bound is 9.9 GV, the warning could never flag a real overstress either.
+     - a count of the warnings inside and outside gmin stepping in the run log of ``signoff sim signoff/kirtrim.toml linearity --corner fast``
+   * - D5
+     - During the supply ramp OUT reaches about 1.15 V and VG about 0.65 V, and no figure reports it.
+     - minor
+     - The startup bench prints out_peak_v, out_peak_us, vg_peak_v, vg_peak_us and vg_above_final_mv as diagnostic figures. The datasheet will state them.
+     - startup at every corner; ``tests/test_startup.py`` picks the higher of two bumps in both orders
+   * - D6
+     - The gate-current probe named schematic devices, which the extracted core renames.
+     - minor
+     - The linearity bench no longer probes devices. The ladder bench feeds the core's VG port through a 0 V source of the bench and prints gate_na_per_branch, the whole gate-line current over the nine branches, which is the same on the schematic and the extraction.
+     - ladder at every corner
+   * - C1
+     - Lowering X below the ladder's knee (166 mV at tt, 194 mV at fast) takes the shunts out of saturation. A branch's current then follows its drain, so a cascode's threshold mismatch moves it about three times more than before (estimated from a ladder run with one drain moved by 1 mV), and the gain error grows with the replica's 4 mV higher drain.
+     - serious for mismatch
+     - Taken, because the drain-conductance error that it removes is larger. The VC diode MV2 has six fingers (5.3 times the branch density). Systematic DNL fell from 0.21 LSB to 0.12 LSB at tt and the 20-seed worst from 0.511 LSB to 0.427 LSB on the schematic. Gain error rose from 0.74 % to 1.28 % at tt, under the 3 % limit but over the 1 % budget.
+     - dnl_mismatch and dnl_mismatch_stretch over 20 seeds on the extracted core, gain_error at every corner, x_spread_mv

@@ -5,18 +5,18 @@ kirtrim is an 8-bit threshold-trim DAC for the column discriminators of a pixel-
 An NMOS M-2M ladder divides a copy of the 8 uA reference current into binary-weighted branch currents. A common-gate cascode on every branch holds its drain at the same voltage whatever the code, and each cascode drain is steered either to the summing node or to a dump line that a follower holds at the summing node's voltage. A two-stage Miller OTA holds the summing node at VREF, so the steered current flows through a 64 kOhm rhigh feedback resistor and sets OUT = VREF + code x IREF / 256 x R_fb. The amplifier is outside the division path, so its offset moves the output but not the branch ratios.
 
 ```
-  VDD --> dump follower --DUMP (follows SUM)---------------.
-                                                            | dump switches (DN[k])
-  IREF --> bias --VG--> core: ladder -> cascodes -> switches --SUM--+-- feedback (64k rhigh || Cf) --.
-             |   --VC-->          ^                                  |                               |
-             |   --VD-->          |  DP[k], DN[k]                    '--> ota INN            OUT <---+--> OUT (10 pF)
-             |             drivers <-- D[7:0]                VREF --> ota INP
-             '--IBP--------------------------------------------------------> ota bias
+            .--------------------- dump (follows SUM) --DUMP-------------.
+            |                                                             | dump switches (DN[k])
+  IREF --> replica + bias --VG--> core: ladder -> cascodes -> switches --SUM--+-- feedback (64k rhigh || Cf) --.
+             |          --VC-->            ^                                  |                               |
+             |          --VD--> dump       |  DP[k], DN[k]                    '--> ota INN            OUT <---+--> OUT (10 pF)
+             |                      drivers <-- D[7:0]                VREF --> ota INP
+             '--IBP---------------------------------------------------------------> ota bias
 ```
 
 ## Results
 
-Every figure below comes from transistor-level simulation of the schematics, with the kit's junction areas and estimated wire loads. None comes from an extracted layout yet, and rows of the specification that name the extracted ladder are held to the schematic until the core is drawn.
+The core (ladder, cascodes and switches) is drawn, and every bench simulates its extraction with wiring capacitance. The other leaves are simulated as schematics, with the kit's junction areas and estimated wire loads on the nets between the blocks. The Netlist column says which the figures come from.
 
 <!-- results: written by scripts/results.py, do not edit -->
 
@@ -98,6 +98,26 @@ The 50 ladder halves stand in two rows of 27, with a dummy half at each end. The
 | LU.b and wide-metal spacing (`make rules`) | no violation |
 
 The first four rows come from `signoff run signoff/kirtrim_core.toml --only drc,lvs,pex`. `make rules` runs `layout/rules.py`, the project's own measure of LU.b and of the wide-metal spacing rules of the specification. It is stricter than the kit's deck in two places: the deck reports LU.b only for an N+ area that lies wholly out of a tie's reach, and it misses a space under the wide-metal limit between two lines that are both wide. `tests/test_rules.py` runs the script on a passing and a failing case for each rule, which `tests/cases/rule_cases.py` writes. `layout/plot.py` draws the picture (`make layout-png`).
+
+Magic extracts every finger as a device of its own, 488 in all, which made a linearity sweep three to four times slower. `make extract` runs `signoff extract` and then `layout/merge.py`, which joins parallel fingers of equal width and length into one device with their junction areas summed. The result, `build/extracted/core.merged.spice`, holds 76 devices and all of Magic's wiring capacitance, and both configurations name it as the core's extracted netlist, so LVS compares it with the schematic. On the nets of bit 0 the extraction gives the same junction areas as the model computes for the schematic (4.56 um2 and 25.5 um of junction on the half, 0.34 um2 and 2.68 um on the cascode) and adds 81 fF of wiring.
+
+## Blocks
+
+| Block | Content | Source |
+|---|---|---|
+| replica | the ladder's 25-unit network with its drains joined, behind a 256-finger cascode | `xschem/replica.sch`, written by `xschem/generate.py` |
+| bias | VG follower with its compensation, VC generator, VD and IBP lines | `xschem/bias.sch`, drawn |
+| drivers | eight complementary switch drivers | `xschem/drivers.sch`, written by `xschem/generate.py` |
+| core | M-2M ladder, one cascode a branch and one for the termination, 16 steering switches | `xschem/core.sch`, written by `xschem/generate.py`, and `layout/core.py` |
+| dump | follower that holds DUMP at SUM and returns the unused current to VDD | `xschem/dump.sch`, drawn |
+| ota | two-stage Miller OTA with a PMOS input pair | `xschem/ota.sch`, drawn |
+| feedback | 64 kOhm rhigh with Cf | `xschem/feedback.sch`, drawn |
+
+`spice/kirtrim.spice` is the hand-written top level. The X nodes of the ladder sit at about 166 mV at tt, below the knee of the ladder units, because the division error from the drain conductance of saturated shunts is larger than the sensitivity that the lower drain voltage brings (`doc/design_review.rst`, finding C1).
+
+## Crossings
+
+The corners of CI do not reach every combination of process, supply, temperature and passives that the specification's ranges allow. `make crossings` runs the shortest bench of each block at the crossings, outside CI, and writes `doc/crossings.rst`, which also gives the highest code that meets INL at res wcs for each supply and temperature.
 
 ## Layout of the repository
 
