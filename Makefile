@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST := build/netlist
 PYTHON ?= python3
 
-.PHONY: all netlist schematics test pytest signoff main clean
+.PHONY: all netlist schematics test pytest signoff main crossings clean
 
 all: netlist
 
@@ -41,6 +41,12 @@ main: netlist
 	signoff sim signoff/kirtrim.toml linearity --corner tt --samples 0
 	$(PYTHON) scripts/plot.py transfer build/signoff/kirtrim.sim.linearity/spec/linearity/tt/linearity.txt \
 	    doc/transfer.png --title "kirtrim at tt, schematic, signoff sim linearity --corner tt"
+
+# Crossing runs outside CI, at most JOBS simulations at a time
+JOBS ?= 3
+
+crossings: netlist
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -63,6 +63,18 @@ def transfer(codes, volts):
     return lsb, dnl, inl
 
 
+def operating_limit(codes, volts, bound):
+    """Highest code N whose endpoint INL over codes 0 to N, against the line through 0 and N, is within bound"""
+    check_codes(codes)
+    if len(volts) != CODES:
+        raise SweepError(f"{len(volts)} output values for {CODES} codes")
+    for top in range(CODES - 1, 0, -1):
+        lsb = (volts[top] - volts[0]) / top
+        if lsb > 0 and all(abs((volts[code] - volts[0]) / lsb - code) <= bound for code in range(top + 1)):
+            return top
+    raise SweepError(f"no code range from 0 holds INL within {bound:g} LSB")
+
+
 def worst(values):
     """Largest magnitude and its index"""
     index = max(range(len(values)), key=lambda position: abs(values[position]))

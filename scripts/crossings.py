@@ -1,0 +1,378 @@
+#!/usr/bin/env python3
+"""Crossing runs outside CI"""
+
+import argparse
+import csv
+import datetime
+import json
+import math
+import os
+import signal
+import subprocess
+import sys
+import threading
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.linearity import SweepError, operating_limit, read_sweep  # noqa: E402
+
+CONFIG = "crossings/kirtrim_crossings.toml"
+OUT = "build/crossings"
+DOC = "doc/crossings.rst"
+
+# Longest first, so that the last runs to start are short ones.
+BENCHES = ["stability", "startup", "linearity"]
+BLOCKS = {
+    "linearity": "core and feedback",
+    "stability": "OTA, dump follower and VG loop",
+    "startup": "bias and replica",
+}
+RECORD = "crossing.json"
+LOG = "sim.log"
+
+
+def load(path):
+    """A configuration and everything that it includes, first file first"""
+    data = tomllib.loads((ROOT / path).read_text())
+    included = data.get("include", [])
+    parts = []
+    for name in [included] if isinstance(included, str) else included:
+        parts += load(name)
+    return [(path, data)] + parts
+
+
+def corners(config=CONFIG):
+    """Corners of the crossing file, then those of the files it includes"""
+    own, others = [], []
+    for path, data in load(config):
+        (own if path == config else others).extend(data.get("corner", []))
+    return own, others
+
+
+def rows(config=CONFIG):
+    """Rows that hold the benches at every corner, in the order of the files"""
+    found = []
+    for _, data in reversed(load(config)):
+        for row in data.get("spec", []):
+            bench = row["figure"].partition(".")[0]
+            if bench in BENCHES and not (row.get("samples") or row.get("stretch") or row.get("corners")):
+                found.append(row)
+    return found
+
+
+def plan(config=CONFIG):
+    """Every crossing and bench, and the linearity runs at CI's own res wcs corners"""
+    own, others = corners(config)
+    runs = [(corner["name"], bench) for corner in own for bench in BENCHES]
+    runs += [(corner["name"], "linearity") for corner in others if corner.get("res") == "wcs"]
+    return runs
+
+
+def folder(corner, bench):
+    return f"{OUT}/{corner}/{bench}"
+
+
+def command(corner, bench):
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+            "--out", folder(corner, bench)]
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode:
+        return "no commit"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" with local changes" if changed else "")
+
+
+def run(corner, bench, revision, timeout):
+    """One signoff sim, its output and a record of how it ended"""
+    line = command(corner, bench)
+    started = datetime.datetime.now(datetime.timezone.utc)
+    # Start each run in its own session, so that a time-out ends ngspice with it.
+    process = subprocess.Popen(line, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                               start_new_session=True)
+    timed_out = False
+    try:
+        output, _ = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        timed_out = True
+        os.killpg(process.pid, signal.SIGTERM)
+        output, _ = process.communicate()
+    seconds = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
+
+    out = ROOT / folder(corner, bench)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / LOG).write_text(output)
+    record = {
+        "command": " ".join(line),
+        "commit": revision,
+        "date": started.strftime("%Y-%m-%d %H:%M UTC"),
+        "exit": process.returncode,
+        "timed_out": timed_out,
+        "seconds": round(seconds),
+    }
+    (out / RECORD).write_text(json.dumps(record, indent=1) + "\n")
+    return record
+
+
+def printed(log, bench, corner):
+    """Figures of the line 'BENCH CORNER: a=1, b=2', or the reason printed in their place"""
+    head = f"{bench} {corner}: "
+    for line in log.splitlines():
+        if not line.startswith(head):
+            continue
+        text = line[len(head):]
+        figures = {}
+        for pair in text.split(", "):
+            name, equals, value = pair.partition("=")
+            try:
+                figures[name] = float(value) if equals else None
+            except ValueError:
+                figures[name] = None
+            if figures[name] is None or not math.isfinite(figures[name]):
+                return {}, text
+        return figures, ""
+    return {}, "signoff sim printed no figures"
+
+
+def judged(out):
+    """Row values from spec/values.csv"""
+    path = out / "spec" / "values.csv"
+    if not path.exists():
+        return {}
+    with open(path, newline="") as handle:
+        return {row["row"]: float(row["value"]) for row in csv.DictReader(handle) if row["value"]}
+
+
+def holds(row, value):
+    return not (("max" in row and value > row["max"]) or ("min" in row and value < row["min"]))
+
+
+def result(corner, bench, bench_rows):
+    """Figures, row values and verdict of one run from its folder"""
+    out = ROOT / folder(corner, bench)
+    entry = {"corner": corner, "bench": bench, "figures": {}, "values": {}, "record": None}
+    if not (out / RECORD).exists():
+        entry["verdict"] = "failed, not run"
+        return entry
+    record = json.loads((out / RECORD).read_text())
+    entry["record"] = record
+    log = (out / LOG).read_text() if (out / LOG).exists() else ""
+    entry["figures"], reason = printed(log, bench, corner)
+    values = judged(out)
+    entry["values"] = {row["name"]: values.get(row["name"]) for row in bench_rows}
+
+    missing = [name for name, value in entry["values"].items() if value is None]
+    if record["timed_out"]:
+        entry["verdict"] = f"failed, timed out after {record['seconds']} s"
+    elif reason:
+        entry["verdict"] = f"failed, {reason}"
+    elif missing:
+        entry["verdict"] = f"failed, no figure for {', '.join(missing)}"
+    else:
+        missed = [row["name"] for row in bench_rows if not holds(row, entry["values"][row["name"]])]
+        if missed:
+            entry["verdict"] = f"missed {', '.join(missed)}"
+        elif record["exit"]:
+            entry["verdict"] = f"failed, signoff sim exited with {record['exit']}"
+        else:
+            entry["verdict"] = "met"
+    return entry
+
+
+def limit_entry(corner, bound):
+    """Operating limit at one res wcs corner from its linearity sweep"""
+    path = (ROOT / folder(corner["name"], "linearity") / "spec" / "linearity" / corner["name"]
+            / "linearity.txt")
+    try:
+        data = read_sweep(path)
+        top = operating_limit(data["code"], data["vout"], bound)
+    except (OSError, SweepError) as error:
+        return {"corner": corner, "code": None, "reason": str(error).replace(str(ROOT) + "/", "")}
+    return {"corner": corner, "code": top, "out": data["vout"][top], "full": data["vout"][-1]}
+
+
+def table(headers, lines):
+    """A reStructuredText simple table"""
+    lines = [[str(cell) for cell in line] for line in lines]
+    widths = [max(len(text) for text in column) for column in zip(headers, *lines)]
+    border = "  ".join("=" * width for width in widths)
+    text = [border, "  ".join(header.ljust(width) for header, width in zip(headers, widths)).rstrip(), border]
+    text += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
+    return "\n".join(text + [border, ""])
+
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def bound(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts)
+
+
+def describe(corner):
+    return [corner["name"], corner["process"], corner.get("res", "typ"), corner.get("cap", "typ"),
+            f"{corner['vdd']:.2f}", f"{corner['temp']:g}"]
+
+
+def report(config=CONFIG, doc=DOC):
+    """Write the crossing page from the run folders"""
+    own, others = corners(config)
+    by_name = {corner["name"]: corner for corner in own + others}
+    all_rows = rows(config)
+    inl = next(row for row in all_rows if row["figure"] == "linearity.inl_lsb")
+    entries = []
+    for corner, bench in plan(config):
+        bench_rows = [row for row in all_rows if row["figure"].startswith(bench + ".")]
+        entries.append(result(corner, bench, bench_rows))
+
+    ok = sum(entry["verdict"] == "met" for entry in entries)
+    dates = sorted(entry["record"]["date"] for entry in entries if entry["record"])
+    revisions = sorted({entry["record"]["commit"] for entry in entries if entry["record"]})
+
+    page = [
+        f".. Generated by scripts/crossings.py from the runs in {OUT}/. Do not edit it by hand.",
+        "",
+        "Crossing runs",
+        "=============",
+        "",
+        "kirtrim is signed off in CI at the tt, slow, fast and rhigh corners. The crossings on this page "
+        "combine the ends of the specification's supply, temperature, resistor and MOS ranges that those "
+        "corners leave out. Every crossing runs the shortest bench of each block once: linearity for the "
+        "core and feedback, stability for the OTA, the dump follower and the VG loop, and startup for the "
+        "bias and the replica. hbt stays typical, because no bipolar device is used.",
+        "",
+        f"The runs are signoff's own simulations of ``{config}``, which includes ``signoff/kirtrim.toml``, "
+        "so they use the netlists, models and benches of CI, and they follow that configuration when it "
+        "changes. CI never runs them. You can repeat every run and rewrite this page with ``make crossings``, "
+        "or rewrite the page alone from the existing run folders with ``python3 scripts/crossings.py --report``.",
+        "",
+        f"{ok} of {len(entries)} runs met every row. The runs were made on commit "
+        f"{', '.join(revisions) or 'none'}, from {dates[0] if dates else 'never'} to "
+        f"{dates[-1] if dates else 'never'}. A run that crashed, timed out or printed no figure is listed "
+        "as failed.",
+        "",
+        "Crossings",
+        "---------",
+        "",
+        table(["Crossing", "MOS", "res", "cap", "VDD (V)", "Temperature (C)"],
+              [describe(corner) for corner in own]
+              + [describe(corner) for corner in others if corner.get("res") == "wcs"]),
+        "The last line is the rhigh corner of CI, whose linearity is run here again for the operating limit.",
+        "",
+        "Rows",
+        "----",
+        "",
+        table(["Row", "Figure", "Limit", "Unit", "Held by"],
+              [[row["name"], row["figure"], bound(row), row.get("unit", ""),
+                BLOCKS[row["figure"].partition(".")[0]]] for row in all_rows]),
+    ]
+
+    for bench in BENCHES:
+        bench_rows = [row for row in all_rows if row["figure"].startswith(bench + ".")]
+        chosen = [entry for entry in entries if entry["bench"] == bench]
+        page += [bench.capitalize(), "-" * len(bench), ""]
+        page.append(table(["Crossing"] + [f"{row['name']} ({bound(row)})" for row in bench_rows] + ["Verdict"],
+                          [[entry["corner"]] + [number(entry["values"].get(row["name"])) for row in bench_rows]
+                           + [entry["verdict"]] for entry in chosen]))
+        names = []
+        for entry in chosen:
+            names += [name for name in entry["figures"] if name not in names]
+        if names:
+            page += ["Every figure that the bench printed:", ""]
+            page.append(table(["Crossing"] + names,
+                              [[entry["corner"]] + [number(entry["figures"].get(name)) for name in names]
+                               for entry in chosen]))
+
+    limits = [limit_entry(corner, inl["max"]) for corner in own + others if corner.get("res") == "wcs"]
+    limits.sort(key=lambda entry: (entry["corner"]["vdd"], entry["corner"]["temp"],
+                                   "stf".index(entry["corner"]["process"][0])))
+    page += [
+        "Operating limit at res wcs",
+        "--------------------------",
+        "",
+        "With rhigh at wcs the feedback resistor, and with it the full scale, is largest, so the top codes "
+        "can reach the output stage's headroom below VDD. The table gives, for each supply, temperature and "
+        f"MOS corner run at res wcs, the highest code N whose endpoint INL over codes 0 to N, against the line "
+        f"through codes 0 and N, stays within {inl['max']:g} LSB (the limit of the {inl['name']} row). "
+        "Codes 0 to N can be used there. N is 255 where the whole range meets the row.",
+        "",
+        table(["VDD (V)", "Temperature (C)", "MOS", "N", "OUT at N (V)", "OUT at 255 (V)", "Crossing"],
+              [[f"{entry['corner']['vdd']:.2f}", f"{entry['corner']['temp']:g}", entry["corner"]["process"],
+                entry["code"] if entry["code"] is not None else f"failed, {entry['reason']}",
+                f"{entry['out']:.4f}" if entry["code"] is not None else "",
+                f"{entry['full']:.4f}" if entry["code"] is not None else "",
+                entry["corner"]["name"]] for entry in limits]),
+        "Runs",
+        "----",
+        "",
+        "Each run is one signoff sim of one bench at one crossing, with an output folder of its own.",
+        "",
+        table(["Crossing", "Bench", "Command", "Commit", "Date", "Exit", "Time (s)"],
+              [[entry["corner"], entry["bench"]]
+               + ([f"``{entry['record']['command']}``", entry["record"]["commit"], entry["record"]["date"],
+                   "timed out" if entry["record"]["timed_out"] else entry["record"]["exit"],
+                   entry["record"]["seconds"]] if entry["record"] else ["not run", "", "", "", ""])
+               for entry in entries]),
+    ]
+    (ROOT / doc).write_text("\n".join(page))
+    print(f"crossings: wrote {doc}, {ok} of {len(entries)} runs met every row")
+    return entries
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-j", "--jobs", type=int, default=3, help="simulations at a time (default 3)")
+    parser.add_argument("--report", action="store_true", help=f"only rewrite {DOC} from the run folders")
+    parser.add_argument("--corner", action="append", help="run only this crossing (repeatable)")
+    parser.add_argument("--timeout", type=float, default=60, help="minutes before a run is ended (default 60)")
+    arguments = parser.parse_args()
+    if arguments.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+
+    if not arguments.report:
+        runs = [(corner, bench) for corner, bench in plan()
+                if not arguments.corner or corner in arguments.corner]
+        if not runs:
+            parser.error("no crossing of that name")
+        revision = commit()
+        lock = threading.Lock()
+        done = []
+        begun = time.monotonic()
+
+        def one(job):
+            corner, bench = job
+            with lock:
+                print(f"crossings: start {corner} {bench}", flush=True)
+            record = run(corner, bench, revision, arguments.timeout * 60)
+            with lock:
+                done.append(job)
+                state = "timed out" if record["timed_out"] else f"exit {record['exit']}"
+                print(f"crossings: [{len(done)}/{len(runs)}] {corner} {bench}, {state}, {record['seconds']} s, "
+                      f"{round(time.monotonic() - begun)} s in all", flush=True)
+
+        print(f"crossings: {len(runs)} runs, {arguments.jobs} at a time, on commit {revision}", flush=True)
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            list(pool.map(one, sorted(runs, key=lambda job: BENCHES.index(job[1]))))
+
+    entries = report()
+    for entry in entries:
+        if entry["verdict"] != "met":
+            print(f"crossings: {entry['corner']} {entry['bench']}: {entry['verdict']}")
+    return 0 if all(entry["verdict"] == "met" for entry in entries) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

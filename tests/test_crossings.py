@@ -1,0 +1,136 @@
+"""Operating limit and crossing verdict tests"""
+
+import importlib.util
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from measure.linearity import COLUMNS, SweepError, operating_limit, read_sweep
+
+LSB = 2.6e-3
+CODES = list(range(256))
+BOUND = 0.75
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def ramp():
+    return [0.4 + code * LSB for code in CODES]
+
+
+def clipped(knee_code, width_lsb=2.0):
+    """Ramp that bends into a ceiling at knee_code, as an output stage does near its rail"""
+    ceiling = 0.4 + knee_code * LSB
+    width = width_lsb * LSB
+    return [ceiling - width * math.log1p(math.exp((ceiling - volt) / width)) for volt in ramp()]
+
+
+def write_sweep(path, volts, codes=None):
+    codes = CODES if codes is None else codes
+    lines = ["kirtrim linearity sweep"]
+    for code, volt in zip(codes, volts):
+        values = dict.fromkeys(COLUMNS, 0.23)
+        values.update(code=code, vout=volt, vsum=0.4, vdump=0.4)
+        lines += [f"{name} = {values[name]:.12e}" for name in COLUMNS]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("crossings", ROOT / "scripts" / "crossings.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_ideal_ramp_gives_full_range():
+    print("operating limit of an ideal ramp")
+    assert operating_limit(CODES, ramp(), BOUND) == 255
+
+
+def test_clip_from_200_stops_just_below():
+    print("operating limit of a ramp clipped from code 200")
+    top = operating_limit(CODES, clipped(200), BOUND)
+    assert 190 <= top < 200
+
+
+def test_hard_clip_matches_its_code():
+    volts = [min(volt, 0.4 + 150 * LSB) for volt in ramp()]
+    assert operating_limit(CODES, volts, BOUND) == 150
+
+
+def test_limit_from_file(tmp_path):
+    path = tmp_path / "linearity.txt"
+    write_sweep(path, clipped(200))
+    data = read_sweep(path)
+    assert operating_limit(data["code"], data["vout"], BOUND) == operating_limit(CODES, clipped(200), BOUND)
+
+
+def test_truncated_sweep_fails(tmp_path):
+    print("truncated sweep")
+    path = tmp_path / "linearity.txt"
+    write_sweep(path, ramp()[:180], CODES[:180])
+    data = read_sweep(path)
+    with pytest.raises(SweepError):
+        operating_limit(data["code"], data["vout"], BOUND)
+
+
+def test_garbled_sweep_fails(tmp_path):
+    print("garbled sweep")
+    path = tmp_path / "linearity.txt"
+    write_sweep(path, ramp())
+    path.write_text(path.read_text().replace("vout = ", "vout = x", 1))
+    with pytest.raises(SweepError):
+        read_sweep(path)
+
+
+def test_flat_sweep_fails():
+    with pytest.raises(SweepError):
+        operating_limit(CODES, [0.4] * 256, BOUND)
+
+
+def test_run_without_figures_fails(tmp_path, monkeypatch):
+    print("crossing verdicts from run folders")
+    script = load_script()
+    monkeypatch.setattr(script, "ROOT", tmp_path)
+    rows = [{"name": "inl", "figure": "linearity.inl_lsb", "max": 0.75}]
+
+    # no run folder at all
+    assert script.result("hot", "linearity", rows)["verdict"].startswith("failed")
+
+    # a run whose post crashed
+    out = tmp_path / script.folder("hot", "linearity")
+    out.mkdir(parents=True)
+    record = {"command": "signoff sim", "commit": "abc", "date": "today", "exit": 1, "timed_out": False,
+              "seconds": 5}
+    (out / script.RECORD).write_text(json.dumps(record))
+    (out / script.LOG).write_text("linearity hot: the post of bench linearity exited with 1: no file\n")
+    assert script.result("hot", "linearity", rows)["verdict"].startswith("failed")
+
+    # figures printed, but no judged value
+    (out / script.LOG).write_text("linearity hot: inl_lsb=0.2, dnl_lsb=0.1\n")
+    assert script.result("hot", "linearity", rows)["verdict"].startswith("failed")
+
+    # judged and met, but signoff exited non-zero
+    (out / "spec").mkdir()
+    (out / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ninl,hot,0.2,LSB,schematic\n")
+    assert script.result("hot", "linearity", rows)["verdict"].startswith("failed")
+
+    # a time-out is never a pass
+    (out / script.RECORD).write_text(json.dumps(dict(record, exit=0, timed_out=True)))
+    assert script.result("hot", "linearity", rows)["verdict"].startswith("failed")
+
+    (out / script.RECORD).write_text(json.dumps(dict(record, exit=0)))
+    assert script.result("hot", "linearity", rows)["verdict"] == "met"
+    (out / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ninl,hot,0.9,LSB,schematic\n")
+    assert script.result("hot", "linearity", rows)["verdict"] == "missed inl"
+
+
+def test_plan_covers_every_crossing():
+    script = load_script()
+    own, others = script.corners()
+    runs = script.plan()
+    assert len(own) == 14
+    assert {bench for _, bench in runs} == set(script.BENCHES)
+    assert ("rhigh", "linearity") in runs
+    assert len(runs) == 14 * 3 + 1
