@@ -6,8 +6,6 @@ import csv
 import datetime
 import json
 import math
-import os
-import signal
 import subprocess
 import sys
 import threading
@@ -78,6 +76,7 @@ def folder(corner, bench):
 
 
 def command(corner, bench):
+    # Leave the mismatch rows out, or each linearity run also draws their 20 samples at the crossing.
     return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
             "--out", folder(corner, bench)]
 
@@ -91,31 +90,21 @@ def commit():
     return head.stdout.strip() + (" with local changes" if changed else "")
 
 
-def run(corner, bench, revision, timeout):
+def run(corner, bench, revision):
     """One signoff sim, its output and a record of how it ended"""
     line = command(corner, bench)
     started = datetime.datetime.now(datetime.timezone.utc)
-    # Start each run in its own session, so that a time-out ends ngspice with it.
-    process = subprocess.Popen(line, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                               start_new_session=True)
-    timed_out = False
-    try:
-        output, _ = process.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        timed_out = True
-        os.killpg(process.pid, signal.SIGTERM)
-        output, _ = process.communicate()
+    process = subprocess.run(line, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     seconds = (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds()
 
     out = ROOT / folder(corner, bench)
     out.mkdir(parents=True, exist_ok=True)
-    (out / LOG).write_text(output)
+    (out / LOG).write_text(process.stdout)
     record = {
         "command": " ".join(line),
         "commit": revision,
         "date": started.strftime("%Y-%m-%d %H:%M UTC"),
         "exit": process.returncode,
-        "timed_out": timed_out,
         "seconds": round(seconds),
     }
     (out / RECORD).write_text(json.dumps(record, indent=1) + "\n")
@@ -128,7 +117,7 @@ def printed(log, bench, corner):
     for line in log.splitlines():
         if not line.startswith(head):
             continue
-        text = line[len(head):]
+        text = line[len(head):].partition("; see ")[0]
         figures = {}
         for pair in text.split(", "):
             name, equals, value = pair.partition("=")
@@ -140,6 +129,17 @@ def printed(log, bench, corner):
                 return {}, text
         return figures, ""
     return {}, "signoff sim printed no figures"
+
+
+def verdicts(log):
+    """signoff's own verdict on each row, from lines 'row NAME, met ...'"""
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("row ") and ", " in line:
+            name, _, rest = line[4:].partition(", ")
+            found[name] = next((word for word in ("met", "missed", "not measured") if rest.startswith(word)),
+                               rest)
+    return found
 
 
 def judged(out):
@@ -158,7 +158,7 @@ def holds(row, value):
 def result(corner, bench, bench_rows):
     """Figures, row values and verdict of one run from its folder"""
     out = ROOT / folder(corner, bench)
-    entry = {"corner": corner, "bench": bench, "figures": {}, "values": {}, "record": None}
+    entry = {"corner": corner, "bench": bench, "figures": {}, "values": {}, "others": [], "record": None}
     if not (out / RECORD).exists():
         entry["verdict"] = "failed, not run"
         return entry
@@ -169,19 +169,27 @@ def result(corner, bench, bench_rows):
     values = judged(out)
     entry["values"] = {row["name"]: values.get(row["name"]) for row in bench_rows}
 
+    # signoff sim exits 1 when any row it judged is missed, also one that this page leaves out
+    said = verdicts(log)
+    explained = "missed" in said.values() and all(word in ("met", "missed") for word in said.values())
+    entry["others"] = sorted(name for name, word in said.items()
+                             if word == "missed" and name not in entry["values"])
+
     missing = [name for name, value in entry["values"].items() if value is None]
-    if record["timed_out"]:
-        entry["verdict"] = f"failed, timed out after {record['seconds']} s"
-    elif reason:
+    if reason:
         entry["verdict"] = f"failed, {reason}"
     elif missing:
         entry["verdict"] = f"failed, no figure for {', '.join(missing)}"
+    elif record["exit"] and not explained:
+        entry["verdict"] = f"failed, signoff sim exited with {record['exit']}"
     else:
         missed = [row["name"] for row in bench_rows if not holds(row, entry["values"][row["name"]])]
-        if missed:
+        disagree = [name for name in entry["values"]
+                    if said.get(name) != ("missed" if name in missed else "met")]
+        if disagree:
+            entry["verdict"] = f"failed, signoff's verdict differs for {', '.join(disagree)}"
+        elif missed:
             entry["verdict"] = f"missed {', '.join(missed)}"
-        elif record["exit"]:
-            entry["verdict"] = f"failed, signoff sim exited with {record['exit']}"
         else:
             entry["verdict"] = "met"
     return entry
@@ -230,7 +238,6 @@ def describe(corner):
 def report(config=CONFIG, doc=DOC):
     """Write the crossing page from the run folders"""
     own, others = corners(config)
-    by_name = {corner["name"]: corner for corner in own + others}
     all_rows = rows(config)
     inl = next(row for row in all_rows if row["figure"] == "linearity.inl_lsb")
     entries = []
@@ -248,7 +255,8 @@ def report(config=CONFIG, doc=DOC):
         "Crossing runs",
         "=============",
         "",
-        "kirtrim is signed off in CI at the tt, slow, fast and rhigh corners. The crossings on this page "
+        f"kirtrim is signed off in CI at the {', '.join(corner['name'] for corner in others[:-1])} and "
+        f"{others[-1]['name']} corners. The crossings on this page "
         "combine the ends of the specification's supply, temperature, resistor and MOS ranges that those "
         "corners leave out. Every crossing runs the shortest bench of each block once: linearity for the "
         "core and feedback, stability for the OTA, the dump follower and the VG loop, and startup for the "
@@ -262,7 +270,8 @@ def report(config=CONFIG, doc=DOC):
         f"{ok} of {len(entries)} runs met every row. The runs were made on commit "
         f"{', '.join(revisions) or 'none'}, from {dates[0] if dates else 'never'} to "
         f"{dates[-1] if dates else 'never'}. A run that crashed, timed out or printed no figure is listed "
-        "as failed.",
+        "as failed. signoff ends a run that exceeds its bench's time and prints the reason in place of "
+        "the figures.",
         "",
         "Crossings",
         "---------",
@@ -275,10 +284,19 @@ def report(config=CONFIG, doc=DOC):
         "Rows",
         "----",
         "",
-        table(["Row", "Figure", "Limit", "Unit", "Held by"],
+        table(["Row", "Figure", "Limit", "Unit", "Blocks"],
               [[row["name"], row["figure"], bound(row), row.get("unit", ""),
                 BLOCKS[row["figure"].partition(".")[0]]] for row in all_rows]),
     ]
+
+    left_out = sorted({name for entry in entries for name in entry["others"]})
+    if left_out:
+        page += [
+            f"signoff sim also judges {', '.join(left_out)} at each crossing, because ``--corner`` replaces the "
+            "corners that a row names. The specification holds those rows at fewer corners, so this page "
+            "leaves them out. Their misses are why signoff sim exits with 1 on runs that met every row here.",
+            "",
+        ]
 
     for bench in BENCHES:
         bench_rows = [row for row in all_rows if row["figure"].startswith(bench + ".")]
@@ -307,14 +325,17 @@ def report(config=CONFIG, doc=DOC):
         "can reach the output stage's headroom below VDD. The table gives, for each supply, temperature and "
         f"MOS corner run at res wcs, the highest code N whose endpoint INL over codes 0 to N, against the line "
         f"through codes 0 and N, stays within {inl['max']:g} LSB (the limit of the {inl['name']} row). "
-        "Codes 0 to N can be used there. N is 255 where the whole range meets the row.",
+        "Codes 0 to N can be used there. N is 255 where the whole range meets the row. Where N is below 255 "
+        "and VDD - OUT at N is large, N is set by low codes that fail, not by the headroom, and the linearity "
+        "table above shows the cause.",
         "",
-        table(["VDD (V)", "Temperature (C)", "MOS", "N", "OUT at N (V)", "OUT at 255 (V)", "Crossing"],
-              [[f"{entry['corner']['vdd']:.2f}", f"{entry['corner']['temp']:g}", entry["corner"]["process"],
-                entry["code"] if entry["code"] is not None else f"failed, {entry['reason']}",
-                f"{entry['out']:.4f}" if entry["code"] is not None else "",
-                f"{entry['full']:.4f}" if entry["code"] is not None else "",
-                entry["corner"]["name"]] for entry in limits]),
+        table(["VDD (V)", "Temperature (C)", "MOS", "N", "OUT at N (V)", "VDD - OUT at N (mV)", "OUT at 255 (V)",
+               "Crossing"],
+              [[f"{entry['corner']['vdd']:.2f}", f"{entry['corner']['temp']:g}", entry["corner"]["process"]]
+               + ([entry["code"], f"{entry['out']:.4f}", f"{(entry['corner']['vdd'] - entry['out']) * 1e3:.0f}",
+                   f"{entry['full']:.4f}"] if entry["code"] is not None
+                  else [f"failed, {entry['reason']}", "", "", ""])
+               + [entry["corner"]["name"]] for entry in limits]),
         "Runs",
         "----",
         "",
@@ -323,7 +344,7 @@ def report(config=CONFIG, doc=DOC):
         table(["Crossing", "Bench", "Command", "Commit", "Date", "Exit", "Time (s)"],
               [[entry["corner"], entry["bench"]]
                + ([f"``{entry['record']['command']}``", entry["record"]["commit"], entry["record"]["date"],
-                   "timed out" if entry["record"]["timed_out"] else entry["record"]["exit"],
+                   entry["record"]["exit"],
                    entry["record"]["seconds"]] if entry["record"] else ["not run", "", "", "", ""])
                for entry in entries]),
     ]
@@ -337,7 +358,6 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=3, help="simulations at a time (default 3)")
     parser.add_argument("--report", action="store_true", help=f"only rewrite {DOC} from the run folders")
     parser.add_argument("--corner", action="append", help="run only this crossing (repeatable)")
-    parser.add_argument("--timeout", type=float, default=60, help="minutes before a run is ended (default 60)")
     arguments = parser.parse_args()
     if arguments.jobs < 1:
         parser.error("--jobs must be 1 or more")
@@ -356,11 +376,11 @@ def main():
             corner, bench = job
             with lock:
                 print(f"crossings: start {corner} {bench}", flush=True)
-            record = run(corner, bench, revision, arguments.timeout * 60)
+            record = run(corner, bench, revision)
             with lock:
                 done.append(job)
-                state = "timed out" if record["timed_out"] else f"exit {record['exit']}"
-                print(f"crossings: [{len(done)}/{len(runs)}] {corner} {bench}, {state}, {record['seconds']} s, "
+                print(f"crossings: [{len(done)}/{len(runs)}] {corner} {bench}, exit {record['exit']}, "
+                      f"{record['seconds']} s, "
                       f"{round(time.monotonic() - begun)} s in all", flush=True)
 
         print(f"crossings: {len(runs)} runs, {arguments.jobs} at a time, on commit {revision}", flush=True)

@@ -101,8 +101,7 @@ def test_run_without_figures_fails(tmp_path, monkeypatch):
     # a run whose post crashed
     out = tmp_path / script.folder("hot", "linearity")
     out.mkdir(parents=True)
-    record = {"command": "signoff sim", "commit": "abc", "date": "today", "exit": 1, "timed_out": False,
-              "seconds": 5}
+    record = {"command": "signoff sim", "commit": "abc", "date": "today", "exit": 1, "seconds": 5}
     (out / script.RECORD).write_text(json.dumps(record))
     (out / script.LOG).write_text("linearity hot: the post of bench linearity exited with 1: no file\n")
     assert script.result("hot", "linearity", rows)["verdict"].startswith("failed")
@@ -111,17 +110,30 @@ def test_run_without_figures_fails(tmp_path, monkeypatch):
     (out / script.LOG).write_text("linearity hot: inl_lsb=0.2, dnl_lsb=0.1\n")
     assert script.result("hot", "linearity", rows)["verdict"].startswith("failed")
 
-    # judged and met, but signoff exited non-zero
+    # judged and met, but signoff exited non-zero with no row to explain it
     (out / "spec").mkdir()
     (out / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ninl,hot,0.2,LSB,schematic\n")
     assert script.result("hot", "linearity", rows)["verdict"].startswith("failed")
 
+    # a row held at fewer corners explains the exit code
+    figures = "linearity hot: inl_lsb=0.2, dnl_lsb=0.1\n"
+    met = "row inl, met on the schematic: 0.2 LSB (at most 0.75) at hot\n"
+    other = "row lsb_typ, missed on the schematic: 2.5 mV (at least 1.94, at most 2.06) at hot\n"
+    (out / script.LOG).write_text(figures + met + other)
+    entry = script.result("hot", "linearity", rows)
+    assert entry["verdict"] == "met"
+    assert entry["others"] == ["lsb_typ"]
+
     # a time-out is never a pass
-    (out / script.RECORD).write_text(json.dumps(dict(record, exit=0, timed_out=True)))
+    (out / script.LOG).write_text("linearity hot: timed out after 30 minutes\n" + met + other)
     assert script.result("hot", "linearity", rows)["verdict"].startswith("failed")
 
+    # signoff's own verdict must agree
     (out / script.RECORD).write_text(json.dumps(dict(record, exit=0)))
-    assert script.result("hot", "linearity", rows)["verdict"] == "met"
+    (out / script.LOG).write_text(figures + met.replace("met", "missed", 1))
+    assert script.result("hot", "linearity", rows)["verdict"].startswith("failed")
+
+    (out / script.LOG).write_text(figures + met.replace("met", "missed", 1))
     (out / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ninl,hot,0.9,LSB,schematic\n")
     assert script.result("hot", "linearity", rows)["verdict"] == "missed inl"
 

@@ -70,6 +70,12 @@ Run the tests, which build every netlist from its schematic, run the measurement
 
     make test
 
+Run the crossings of supply, temperature, resistor and MOS corners that CI leaves out, three simulations at a time, and rewrite `doc/crossings.rst` with their figures and the operating limit at res wcs:
+
+    make crossings
+
+They take about half an hour and are never part of `make test`. `python3 scripts/crossings.py --report` rewrites the page from the existing runs.
+
 ## Ports
 
 | Port | Direction | Level | Function |
@@ -91,6 +97,7 @@ Run the tests, which build every netlist from its schematic, run the measurement
 | `measure/` | Python measurements that the benches' posts run |
 | `tests/` | pytest tests and the planted faults |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `crossings/` | the configuration of the crossing runs, outside CI |
 | `doc/` | design review, failure notes and plots |
 
 The schematics are regular enough that a script writes them. Change `xschem/generate.py` and run `make schematics`, then `make netlist`.
