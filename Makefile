@@ -8,7 +8,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all netlist schematics layout extract rules layout-png test pytest signoff main clean
+.PHONY: all netlist schematics layout extract rules layout-png test pytest signoff main crossings clean
 
 all: netlist
 
@@ -71,6 +71,12 @@ main: netlist extract
 	signoff sim signoff/kirtrim.toml linearity --corner tt --samples 0
 	$(PYTHON) scripts/plot.py transfer build/signoff/kirtrim.sim.linearity/spec/linearity/tt/linearity.txt \
 	    doc/transfer.png --title "kirtrim at tt, schematic, signoff sim linearity --corner tt"
+
+# Crossing runs outside CI, at most JOBS simulations at a time
+JOBS ?= 3
+
+crossings: netlist
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
 clean:
 	rm -rf build
