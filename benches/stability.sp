@@ -45,7 +45,11 @@ while code < 256
   ac dec 10 1 100meg
   let vg = v(xdut.vg)
   wrdata stability_vg.txt vg
+
+  * Drop this code's plots, which would otherwise hold every node of 512 AC sweeps in memory
+  setplot const
   let code = code + 1
+  destroy all
 end
 .endc
 .end

@@ -10,16 +10,14 @@ T {input on DUMP} 310 -75 0 0 0.2 0.2 {}
 T {input on SUM} 590 -75 0 1 0.2 0.2 {}
 T {mirror diode} 290 445 0 1 0.2 0.2 {}
 T {long mirror, low offset} 610 445 0 0 0.2 0.2 {}
-T {100 kOhm nulling resistor, above 1/gm of MFP} 815 95 0 0 0.2 0.2 {}
-T {Miller capacitor, about 2 pF} 815 195 0 0 0.2 0.2 {}
-T {sources up to 9 uA, gate well below FT} 1110 45 0 0 0.2 0.2 {}
-T {second half} 1110 343 0 0 0.2 0.2 {}
-T {2 uA standing load, keeps MFP's gm at code 255} 1110 445 0 0 0.2 0.2 {}
+T {100 kOhm nulling resistor, above 1/gm of MFN} 1160 45 0 1 0.2 0.2 {}
+T {Miller capacitor, about 2 pF} 1160 145 0 1 0.2 0.2 {}
+T {10 uA from the VD line, 2 uA more than the ladder carries} 1410 -185 0 0 0.2 0.2 {}
+T {sinks 2 uA to 10 uA, so its gate stays in the swing of FA at every supply} 1410 345 0 0 0.2 0.2 {}
+T {no connection inside} 20 360 0 0 0.2 0.2 {}
 N 0 -320 450 -320 {lab=VDD}
-N 450 -320 1100 -320 {lab=VDD}
 N 0 480 300 480 {lab=VSS}
 N 300 480 600 480 {lab=VSS}
-N 600 480 1100 480 {lab=VSS}
 N 0 -240 410 -240 {lab=VD}
 N 450 -270 450 -320 {lab=VDD}
 N 450 -240 450 -270 {lab=VDD}
@@ -44,53 +42,46 @@ N 600 400 600 430 {lab=VSS}
 N 600 430 600 480 {lab=VSS}
 N 600 -90 600 0 {lab=FA}
 N 600 0 600 370 {lab=FA}
-N 600 0 800 0 {lab=FA}
-N 800 0 1060 0 {lab=FA}
-N 800 0 800 30 {lab=FA}
-N 800 90 800 110 {lab=FZ}
-N 800 110 800 130 {lab=FZ}
-N 800 190 800 230 {lab=DUMP}
-N 800 230 1100 230 {lab=DUMP}
-N 1100 -30 1100 -320 {lab=VDD}
-N 1100 0 1100 -30 {lab=VDD}
-N 1100 30 1100 120 {lab=DUMP}
-N 1100 120 1100 230 {lab=DUMP}
-N 1100 230 1100 270 {lab=DUMP}
-N 1100 120 1300 120 {lab=DUMP}
-N 1100 300 1170 300 {lab=VSS}
-N 1100 330 1100 350 {lab=MFSm}
-N 1100 350 1100 370 {lab=MFSm}
-N 1100 400 1100 430 {lab=VSS}
-N 1100 430 1100 480 {lab=VSS}
-N 1060 300 1040 300 {lab=VG}
-N 1040 300 1040 350 {lab=VG}
-N 1040 350 1040 400 {lab=VG}
-N 1040 400 1060 400 {lab=VG}
-N 1040 350 990 350 {lab=VG}
+N 450 -320 1400 -320 {lab=VDD}
+N 600 480 1400 480 {lab=VSS}
+N 600 0 1040 0 {lab=FA}
+N 1040 0 1200 0 {lab=FA}
+N 1200 0 1200 30 {lab=FA}
+N 1040 0 1040 300 {lab=FA}
+N 1040 300 1360 300 {lab=FA}
+N 1200 90 1200 130 {lab=FZ}
+N 1200 190 1400 190 {lab=DUMP}
+N 1400 -150 1400 -320 {lab=VDD}
+N 1400 -120 1400 -150 {lab=VDD}
+N 1300 -120 1360 -120 {lab=VD}
+N 1400 -90 1400 120 {lab=DUMP}
+N 1400 120 1400 190 {lab=DUMP}
+N 1400 190 1400 270 {lab=DUMP}
+N 1400 120 1600 120 {lab=DUMP}
+N 1400 300 1470 300 {lab=VSS}
+N 1400 330 1400 480 {lab=VSS}
 C {iopin.sym} 0 -320 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 0 480 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 0 350 0 0 {name=p3 lab=VG}
 C {ipin.sym} 0 -240 0 0 {name=p4 lab=VD}
 C {ipin.sym} 0 -40 0 0 {name=p5 lab=SUM}
-C {iopin.sym} 1300 120 0 0 {name=p6 lab=DUMP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 430 -240 0 0 {name=MFT w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -120 0 1 {name=MFA w=8u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -120 0 0 {name=MFB w=8u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 400 0 0 {name=MFC w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 1 {name=MFD w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MFP w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 400 0 0 {name=MFSa w=6u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 300 0 0 {name=MFSb w=6u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 800 60 0 0 {name=RFZ w=0.5u l=34u model=rhigh body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-C {sg13g2_pr/cap_cmim.sym} 800 160 0 0 {name=CFC model=cap_cmim w=37u l=37u m=1 spiceprefix=X text_size_5=0}
 C {lab_pin.sym} 200 -120 0 0 {name=l1 lab=DUMP}
 C {lab_pin.sym} 370 -120 0 1 {name=l2 lab=VDD text_size_0=0.2}
 C {lab_pin.sym} 530 -120 0 0 {name=l3 lab=VDD text_size_0=0.2}
 C {lab_pin.sym} 690 -120 0 1 {name=l4 lab=SUM}
-C {lab_pin.sym} 1170 300 0 1 {name=l5 lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 990 350 0 0 {name=l6 lab=VG}
 C {lab_wire.sym} 450 -170 0 0 {name=l7 lab=FT}
 C {lab_wire.sym} 300 330 0 0 {name=l8 lab=FB}
 C {lab_wire.sym} 600 0 0 1 {name=l9 lab=FA}
-C {lab_wire.sym} 800 110 0 0 {name=l10 lab=FZ}
-C {lab_wire.sym} 1100 350 0 0 {name=l11 lab=MFSm}
+C {iopin.sym} 1600 120 0 0 {name=p6 lab=DUMP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -120 0 0 {name=MFQ w=40u l=4u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 300 0 0 {name=MFN w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1200 60 0 0 {name=RFZ w=0.5u l=34u model=rhigh body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/cap_cmim.sym} 1200 160 0 0 {name=CFC model=cap_cmim w=37u l=37u m=1 spiceprefix=X text_size_5=0}
+C {lab_pin.sym} 1470 300 0 1 {name=l5 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1300 -120 0 0 {name=l6 lab=VD}
+C {lab_wire.sym} 1200 110 0 0 {name=l10 lab=FZ}
