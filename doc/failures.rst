@@ -95,3 +95,43 @@ X is set by the VC generator, whose diode MV2 runs a cascode finger at a higher 
      - 1.49 %, 1.73 %
 
 Six fingers put X at 166 mV at tt and 194 mV at fast, below the ladder's knee, and gave 0.061 LSB at slow and 0.121 LSB at rhigh. The 20-seed mismatch run with six fingers (``signoff sim signoff/kirtrim.toml linearity --corner tt --samples 20``) gave a worst DNL of 0.427 LSB against 0.511 LSB with two, so the extra sensitivity to the cascodes costs less than the systematic error saves. The gain error grows because the replica's drain sits 4 mV above the branch drains, and the ladder is now more sensitive to its drain voltage. It stays under the 3 % limit but over the 1 % budget. MV2 now has six fingers, and eight were not taken, because they gain 0.02 LSB for another 0.2 % of gain error.
+
+Core layout, first LVS run
+--------------------------
+
+The first layout extracted 104 nets against the schematic's 79. The drain bar of each ladder half covered only the inner drain columns, so the vias of the middle nodes landed beside it and left them open. Both bars of a half now run its full height.
+
+Core layout, DRC
+----------------
+
+The kit's deck reported M1.b twice. Separate via pads on the switch drain strips left 0.12 um notches between them, and the bit 7 gate metal sat 0.03 um from the tie ring. Each strip now has one pad, and the switch pairs are ordered so that the smallest stands next to the ring. Track positions computed as fractions of a half's length also fell off the 5 nm grid, and are now snapped to 0.05 um.
+
+Rule script missed every failing spacing case
+---------------------------------------------
+
+The first ``layout/rules.py`` measured wide-metal spacing as the kit's deck does, where the edge of a wide line shields its own wide neighbour. Every failing case in ``tests/cases/rule_cases.py`` then passed. The script now measures the space between two wide lines without that shielding. The kit's deck keeps the shielding, and it also reports LU.b only for an N+ area that lies wholly out of a tie's reach, so ``make rules`` is the stricter of the two.
+
+Layout fault rejected
+---------------------
+
+The first entry of the substrate-tie fault expected the output "LU.b", which the rule script prints in its progress lines on a clean layout too. The fault now expects "FAIL LU.b".
+
+Extracted core four times slower
+--------------------------------
+
+Magic extracts every finger as a device, 488 in all against 75 in the schematic, and a linearity sweep at tt took 6.8 minutes instead of 1.5. A whole CI run would have passed 30 minutes. ``layout/merge.py`` now joins parallel fingers of equal width and length into one device with their junction areas summed, which gives 76 devices, and the sweep takes 2 minutes with the same figures (DNL 0.21019 LSB against 0.21013 LSB).
+
+Stability runs killed for memory
+--------------------------------
+
+Eight stability runs side by side were stopped by the kernel's out-of-memory killer. Each ngspice kept every node of its 512 AC sweeps, about 4.3 GB. The bench now destroys each code's plots after writing them, and a run holds about 41 MB.
+
+Top codes clip at res wcs, 1.08 V and 0 C
+-----------------------------------------
+
+At every MOS corner with rhigh at wcs, 1.08 V and 0 C, INL reached 5.8 LSB to 7.8 LSB and gain error 3.6 % to 3.8 %. The full scale there is 0.4 V + 255/256 x 8 uA x 85.0 kOhm = 1.078 V, and OUT stops near 1.052 V once the OTA's PMOS load leaves saturation. The OTA loop is open at the clipped codes, so the stability bench gives no figure there. This is an operating limit of the specification's ranges, not a fault of a block, and the highest code that meets INL there is recorded in the crossing runs for the datasheet. A feedback resistor of rppd, with its smaller spread, would remove it, but the specification asks for rhigh.
+
+Dump follower out of range at ss, 70 C and 1.08 V
+-------------------------------------------------
+
+At ss, 70 C and 1.08 V, with rhigh at typ or wcs, DNL was 1.87 LSB at code 0 and DUMP sat 211 mV below SUM. The PMOS pass device (1 um by 2 um) had to source 9.4 uA, the dumped current and the 2 uA standing load, and with its gate driven to 1 mV it still could not. The error amplifier's output then pinned its mirror in triode, and the dumped cascodes pulled the ladder drains apart. A wider pass device held DUMP at ss but could no longer turn down far enough at ff, 70 C and 1.32 V, where the dump loop gain fell below one at codes 228 to 255. The error amplifier's output swings between fixed voltages above VSS, while the gate of a PMOS source must follow VDD. The follower now takes a fixed 10 uA from the VD line (MFQ, ten fingers of the VD diode) and returns what the cascodes do not take to VSS through an NMOS (MFN) whose gate the amplifier drives, so the control range no longer depends on the supply. At ss, 70 C and 1.08 V DNL is 0.13 LSB and DUMP is within 2.1 mV of SUM, and at ff, 70 C and 1.32 V within 2.0 mV.

@@ -13,7 +13,7 @@ T {follower, IREF pin one Vgs above VG} 550 -150 0 0 0.2 0.2 {}
 T {VG load, about 2 uA} 509 245 0 1 0.2 0.2 {}
 T {second half of the VG load} 509 145 0 1 0.2 0.2 {}
 T {41 kOhm, zero near the VG pole} 175 -70 0 0 0.2 0.2 {}
-T {about 36 pF gate capacitor, 85 degrees} 270 45 0 0 0.2 0.2 {}
+T {about 60 pF gate capacitor, for the larger gate load of the ladder below its knee} 270 45 0 0 0.2 0.2 {}
 T {3/4 of MV1, sets 1 uA} 1089 245 0 1 0.2 0.2 {}
 T {second half} 1089 145 0 1 0.2 0.2 {}
 T {1 uA diode, VD line} 1089 -150 0 1 0.2 0.2 {}
@@ -121,7 +121,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=MF w=4u l=1u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 200 0 1 {name=MSa w=6u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 100 0 1 {name=MSb w=6u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 160 -110 0 0 {name=RZ w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MCZ w=240u l=10u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MCZ w=400u l=10u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 200 0 1 {name=MB1a w=3u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 100 0 1 {name=MB1b w=3u l=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -200 0 1 {name=MP1 w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
