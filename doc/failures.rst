@@ -135,3 +135,8 @@ Dump follower out of range at ss, 70 C and 1.08 V
 -------------------------------------------------
 
 At ss, 70 C and 1.08 V, with rhigh at typ or wcs, DNL was 1.87 LSB at code 0 and DUMP sat 211 mV below SUM. The PMOS pass device (1 um by 2 um) had to source 9.4 uA, the dumped current and the 2 uA standing load, and with its gate driven to 1 mV it still could not. The error amplifier's output then pinned its mirror in triode, and the dumped cascodes pulled the ladder drains apart. A wider pass device held DUMP at ss but could no longer turn down far enough at ff, 70 C and 1.32 V, where the dump loop gain fell below one at codes 228 to 255. The error amplifier's output swings between fixed voltages above VSS, while the gate of a PMOS source must follow VDD. The follower now takes a fixed 10 uA from the VD line (MFQ, ten fingers of the VD diode) and returns what the cascodes do not take to VSS through an NMOS (MFN) whose gate the amplifier drives, so the control range no longer depends on the supply. At ss, 70 C and 1.08 V DNL is 0.13 LSB and DUMP is within 2.1 mV of SUM, and at ff, 70 C and 1.32 V within 2.0 mV.
+
+VG loop margin lost with the ladder below its knee
+--------------------------------------------------
+
+With X lowered below the knee, the VG loop's phase margin fell from 88.9 degrees to 68.5 degrees at tt and from 83.2 degrees to 62.8 degrees at fast, and to 59.1 degrees at ss, 70 C and 1.08 V. Its unity-gain frequency fell too (442 kHz to 372 kHz at tt), so the zero of the 41 kOhm and 36 pF network on the IREF node no longer sat where the loop needed it. Two trials, each run with the stability bench at fast and at ss, 70 C and 1.08 V: a 62 kOhm RZ gave 67.4 and 60.8 degrees, and a 60 pF MCZ gave 82.7 and 81.2 degrees. MCZ is now 60 pF.
