@@ -70,7 +70,7 @@ test: signoff pytest rules
 main: netlist extract
 	signoff sim signoff/kirtrim.toml linearity --corner tt --samples 0
 	$(PYTHON) scripts/plot.py transfer build/signoff/kirtrim.sim.linearity/spec/linearity/tt/linearity.txt \
-	    doc/transfer.png --title "kirtrim at tt, schematic, signoff sim linearity --corner tt"
+	    doc/transfer.png --title "kirtrim at tt, extracted core, signoff sim linearity --corner tt"
 
 # Crossing runs outside CI, at most JOBS simulations at a time
 JOBS ?= 3

@@ -33,7 +33,7 @@ def worst(row, figures):
 
 def read_rows():
     rows = []
-    for name in ("kirtrim.limits.toml", "kirtrim.toml"):
+    for name in ("kirtrim.limits.toml", "kirtrim.toml", "kirtrim_core.limits.toml", "kirtrim_core.toml"):
         rows += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
     return rows
 

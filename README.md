@@ -54,7 +54,7 @@ Rows that are not met yet, and parts not built yet, are listed in `signoff/pendi
 
 ![Code 127 to 128 step at tt](doc/settling.png)
 
-The plots come from `signoff sim signoff/kirtrim.toml linearity --corner tt` and `signoff sim signoff/kirtrim.toml settling --corner tt` on the schematic netlists, and `scripts/plot.py` draws them.
+The plots come from `signoff sim signoff/kirtrim.toml linearity --corner tt` and `signoff sim signoff/kirtrim.toml settling --corner tt` with the extracted core, and `scripts/plot.py` draws them.
 
 ## Using it
 
@@ -70,11 +70,11 @@ Run the tests, which build every netlist from its schematic, run the measurement
 
     make test
 
-Run the crossings of supply, temperature, resistor and MOS corners that CI leaves out, three simulations at a time, and rewrite `doc/crossings.rst` with their figures and the operating limit at res wcs:
+Run the crossings of supply, temperature, resistor and MOS corners that CI leaves out, three simulations at a time (`make crossings JOBS=7` for seven), and rewrite `doc/crossings.rst` with their figures and the operating limit at res wcs:
 
     make crossings
 
-They take about half an hour and are never part of `make test`. `python3 scripts/crossings.py --report` rewrites the page from the existing runs.
+They take about half an hour at three at a time, and are never part of `make test`. `python3 scripts/crossings.py --report` rewrites the page from the existing runs.
 
 ## Ports
 
@@ -123,7 +123,7 @@ Magic extracts every finger as a device of its own, 488 in all, which made a lin
 
 ## Crossings
 
-The corners of CI do not reach every combination of process, supply, temperature and passives that the specification's ranges allow. `make crossings` runs the shortest bench of each block at the crossings, outside CI, and writes `doc/crossings.rst`, which also gives the highest code that meets INL at res wcs for each supply and temperature.
+The corners of CI do not reach every combination of process, supply, temperature and passives that the specification's ranges allow. `make crossings` runs the shortest bench of each block at the 14 crossings and writes `doc/crossings.rst`, which also gives the highest code that meets INL at res wcs for each supply and temperature. In the runs that the page names, every block works and meets its rows at every crossing but one. With rhigh at wcs, 1.08 V and 0 C the full scale (1.078 V) is more than the output can swing, so the top codes clip at every MOS corner, and only codes 0 to 248 meet INL (249 at ff). That is an operating limit of the specification's ranges, and `signoff/pending` lists it.
 
 ## Layout of the repository
 
