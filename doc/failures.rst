@@ -139,4 +139,4 @@ At ss, 70 C and 1.08 V, with rhigh at typ or wcs, DNL was 1.87 LSB at code 0 and
 VG loop margin lost with the ladder below its knee
 --------------------------------------------------
 
-With X lowered below the knee, the VG loop's phase margin fell from 88.9 degrees to 68.5 degrees at tt and from 83.2 degrees to 62.8 degrees at fast, and to 59.1 degrees at ss, 70 C and 1.08 V. Its unity-gain frequency fell too (442 kHz to 372 kHz at tt), so the zero of the 41 kOhm and 36 pF network on the IREF node no longer sat where the loop needed it. Two trials, each run with the stability bench at fast and at ss, 70 C and 1.08 V: a 62 kOhm RZ gave 67.4 and 60.8 degrees, and a 60 pF MCZ gave 82.7 and 81.2 degrees. MCZ is now 60 pF.
+With X lowered below the knee, the VG loop's phase margin fell from 88.9 degrees to 68.5 degrees at tt and from 83.2 degrees to 62.8 degrees at fast, and to 59.1 degrees at ss, 70 C and 1.08 V. Below the knee the gate couples to the whole channel, and an AC run of the core's ladder alone with VG at 0.37 V gave 66.8 pF of gate capacitance with its drains at 166 mV against 44.8 pF at 228.5 mV. The VG pole moved down with it, its unity-gain frequency fell from 442 kHz to 372 kHz at tt, and the zero of the 41 kOhm and 36 pF network on the IREF node no longer sat where the loop needed it. Two trials, each run with the stability bench at fast and at ss, 70 C and 1.08 V: a 62 kOhm RZ gave 67.4 and 60.8 degrees, and a 60 pF MCZ gave 82.7 and 81.2 degrees. MCZ is now 60 pF.
