@@ -130,5 +130,5 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
    * - C1
      - Lowering X below the ladder's knee (166 mV at tt, 194 mV at fast) takes the shunts out of saturation. A branch's current then follows its drain, so a cascode's threshold mismatch moves it about three times more than before (estimated from a ladder run with one drain moved by 1 mV), and the gain error grows with the replica's 4 mV higher drain.
      - serious for mismatch
-     - Taken, because the drain-conductance error that it removes is larger. The VC diode MV2 has six fingers (5.3 times the branch density). Systematic DNL fell from 0.21 LSB to 0.12 LSB at tt and the 20-seed worst from 0.511 LSB to 0.427 LSB on the schematic. Gain error rose from 0.74 % to 1.28 % at tt, under the 3 % limit but over the 1 % budget.
+     - Taken, because the drain-conductance error that it removes is larger. The VC diode MV2 has six fingers (5.3 times the branch density). Systematic DNL fell from 0.21 LSB to 0.12 LSB at tt and the 20-seed worst from 0.511 LSB to 0.427 LSB on the schematic. Gain error rose from 0.74 % to 1.28 % at tt. The VG loop then needed a larger capacitor, and the one on the IREF node is now MIM, whose lack of gate current brings the gain error to 0.82 % at tt and 1.24 % at slow, against the 1 % budget.
      - dnl_mismatch and dnl_mismatch_stretch over 20 seeds on the extracted core, gain_error at every corner, x_spread_mv

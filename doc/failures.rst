@@ -140,3 +140,8 @@ VG loop margin lost with the ladder below its knee
 --------------------------------------------------
 
 With X lowered below the knee, the VG loop's phase margin fell from 88.9 degrees to 68.5 degrees at tt and from 83.2 degrees to 62.8 degrees at fast, and to 59.1 degrees at ss, 70 C and 1.08 V. Below the knee the gate couples to the whole channel, and an AC run of the core's ladder alone with VG at 0.37 V gave 66.8 pF of gate capacitance with its drains at 166 mV against 44.8 pF at 228.5 mV. The VG pole moved down with it, its unity-gain frequency fell from 442 kHz to 372 kHz at tt, and the zero of the 41 kOhm and 36 pF network on the IREF node no longer sat where the loop needed it. Two trials, each run with the stability bench at fast and at ss, 70 C and 1.08 V: a 62 kOhm RZ gave 67.4 and 60.8 degrees, and a 60 pF MCZ gave 82.7 and 81.2 degrees. MCZ is now 60 pF.
+
+Reference current lost to the VG loop capacitor
+-----------------------------------------------
+
+With the 60 pF MOS capacitor the gain error rose to 2.22 % at fast and 1.58 % at tt in the sign-off run. An operating point of the linearity deck at fast showed 131 nA of gate tunnelling current into MCZ, a thin-oxide NMOS whose gate sat on the IREF node at 0.53 V. That current is taken from IREF before the replica sees it, 1.6 % of the reference, and the 36 pF capacitor of the first cut had already drawn most of the gain error at fast in the same way. A PMOS capacitor to VDD leaked 200 nA in the other direction. The capacitor is now eight cap_cmim of 70 um by 70 um (58.8 pF, each below the kit's 5625 um2 MIM.g limit), which draw no current. Gain error is 0.82 % at tt, 1.24 % at slow and 0.60 % at fast, the VG loop margin 82 to 87 degrees, and start-up 42 us to 49 us against 33 us to 38 us before, because the MIM capacitor has its full value from the first volt.

@@ -56,7 +56,23 @@ def status(row, figures):
     return "missed" if failed else "met"
 
 
+def drawn_cells():
+    """Cells that the whole circuit's configuration simulates from their layout"""
+    config = tomllib.loads((ROOT / "signoff" / "kirtrim.toml").read_text())
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+
+
+def netlist_label(netlist, drawn):
+    """signoff calls a run "schematic" when any of its cells is one, so name the drawn ones"""
+    if netlist == "layout":
+        return "extracted core"
+    if netlist == "schematic" and drawn:
+        return f"{', '.join(drawn)} extracted, the rest schematic"
+    return netlist
+
+
 def table(rows, values, run):
+    drawn = drawn_cells()
     lines = [BEGIN, "", run, "",
              "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist | Status |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
@@ -75,7 +91,7 @@ def table(rows, values, run):
             seeds = f" ({len(found)} seeds)" if row.get("samples") else ""
             cells.append(f"{figure:.4g}{seeds}")
             figures.append(figure)
-            netlists.update(netlist for _, netlist in found)
+            netlists.update(netlist_label(netlist, drawn) for _, netlist in found)
         lines.append(f"| {row['name']} | {bound(row)} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {', '.join(sorted(netlists)) or ''} | {status(row, figures)} |")
     lines += ["", END]

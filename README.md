@@ -20,22 +20,22 @@ The core (ladder, cascodes and switches) is drawn, and every bench simulates its
 
 <!-- results: written by scripts/results.py, do not edit -->
 
-Figures from `signoff run signoff/kirtrim.toml, from .ci/run on a clean clone` on 2026-12-23, on the tree after commit 9d0f660.
+Figures from `signoff run on each configuration in signoff/, from .ci/run on a clean clone (14.5 minutes)` on 2026-12-24, on the tree after commit c80e169.
 
 | Row | Limit | Unit | tt | slow | fast | rhigh | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| dnl | ≤ 0.5 | LSB | 0.2102 | 0.1473 | 0.3421 | 0.2103 | schematic | met |
-| inl | ≤ 0.75 | LSB | 0.1598 | 0.1332 | 0.2467 | 0.1656 | schematic | met |
-| dnl_mismatch | ≤ 0.9 | LSB | 0.5109 (20 seeds) |  |  |  | schematic | met |
-| dnl_mismatch_stretch | ≤ 0.5 | LSB | 0.5109 (20 seeds) |  |  |  | schematic | stretch, missed |
-| lsb_typ | ≥ 1.94 and ≤ 2.06 | mV | 1.985 |  |  |  | schematic | met |
-| gain_error | ≤ 3 | % | 0.7373 | 0.5896 | 1.302 | 0.7038 | schematic | met |
-| noise | ≤ 120 | uVrms | 33.83 | 33.89 | 31.57 | 36.95 | schematic | met |
-| noise_stretch | ≤ 60 | uVrms | 33.83 | 33.89 | 31.57 | 36.95 | schematic | stretch, met |
-| settle | ≤ 10 | us | 0.3018 | 0.2955 | 0.3185 | 0.3441 | schematic | met |
-| phase_margin | ≥ 55 | deg | 67.68 | 70.51 | 61.97 | 71.1 | schematic | met |
-| startup | ≤ 100 | us | 38.91 | 40.38 | 35.28 | 38.77 | schematic | met |
-| supply_current | ≤ 80 | uA | 38.07 |  |  |  | schematic | met |
+| dnl | ≤ 0.5 | LSB | 0.1216 | 0.06259 | 0.2716 | 0.1216 | core extracted, the rest schematic | met |
+| inl | ≤ 0.75 | LSB | 0.08744 | 0.07416 | 0.1759 | 0.0902 | core extracted, the rest schematic | met |
+| dnl_mismatch | ≤ 0.9 | LSB | 0.3707 (20 seeds) |  |  |  | core extracted, the rest schematic | met |
+| dnl_mismatch_stretch | ≤ 0.5 | LSB | 0.3707 (20 seeds) |  |  |  | core extracted, the rest schematic | stretch, met |
+| lsb_typ | ≥ 1.94 and ≤ 2.06 | mV | 1.968 |  |  |  | core extracted, the rest schematic | met |
+| gain_error | ≤ 3 | % | 1.581 | 1.585 | 2.223 | 1.548 | core extracted, the rest schematic | met |
+| noise | ≤ 120 | uVrms | 34.68 | 34.71 | 32.28 | 37.94 | core extracted, the rest schematic | met |
+| noise_stretch | ≤ 60 | uVrms | 34.68 | 34.71 | 32.28 | 37.94 | core extracted, the rest schematic | stretch, met |
+| settle | ≤ 10 | us | 0.2823 | 0.2871 | 0.2831 | 0.3213 | core extracted, the rest schematic | met |
+| phase_margin | ≥ 55 | deg | 67.89 | 71.06 | 63.42 | 71.14 | core extracted, the rest schematic | met |
+| startup | ≤ 100 | us | 34.79 | 33.53 | 37.84 | 32.32 | core extracted, the rest schematic | met |
+| supply_current | ≤ 80 | uA | 46.87 |  |  |  | core extracted, the rest schematic | met |
 | model_agreement | ≤ 0.2 | LSB | not run |  |  |  |  | not run |
 | logic_failures | ≤ 0 |  | not run |  |  |  |  | not run |
 | logic_unknowns | ≤ 0 |  | not run |  |  |  |  | not run |
@@ -44,7 +44,8 @@ Figures from `signoff run signoff/kirtrim.toml, from .ci/run on a clean clone` o
 | flow_hold_slack | ≥ 0 | ns | not run |  |  |  |  | not run |
 | flow_period | ≤ 25 | ns | not run |  |  |  |  | not run |
 | flow_derate | ≥ 5 | % | not run |  |  |  |  | not run |
-| vg_loop_margin | ≥ 55 | deg | 88.87 | 88.63 | 83.19 | 89.21 | schematic | met |
+| vg_loop_margin | ≥ 55 | deg | 81.79 | 77.25 | 82.65 | 78.54 | core extracted, the rest schematic | met |
+| core_dnl | ≤ 0.5 | LSB | 0.1212 | 0.06206 | 0.2712 | 0.1212 | extracted core | met |
 
 <!-- end of results -->
 
