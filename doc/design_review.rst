@@ -21,12 +21,12 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
      - At ss, 1.08 V and 0 C full scale is 138 mV below VDD, and with rhigh at wcs the top codes clip at 1.08 V.
      - serious
      - The OTA's PMOS load runs in weak inversion, 20 uA from IBP, so it keeps its gain within 0.1 V of VDD. The supply limit at res wcs goes in the datasheet.
-     - inl and gain_error at slow and rhigh; the crossing runs at res wcs are not run yet and stand in the pending list
+     - inl and gain_error at slow and rhigh; the crossing runs in ``doc/crossings.rst``, where res wcs at 1.08 V and 0 C clips above code 248 and stands in the pending list
    * - R3
      - Dumping to VDD shorts VDD to SUM during a switch overlap and moves X with the bit state.
      - serious
-     - A dump follower holds DUMP at SUM: a PMOS-input error amplifier on SUM drives a PMOS pass device, with a 2 uA standing load from VG. Cascodes are 8 um long.
-     - x_shift_mv and sum_dump_mv from the linearity bench, glitch_mv from the settling bench
+     - A dump follower holds DUMP at SUM. It takes a fixed 10 uA from the VD line, and a PMOS-input error amplifier on SUM drives an NMOS that returns to VSS what the cascodes do not take. The first cut's PMOS pass device ran out of range at ss, 70 C and 1.08 V (see the design failures). Cascodes are 8 um long.
+     - x_shift_mv and sum_dump_mv from the linearity bench (1.7 mV to 2.0 mV at the four corners), glitch_mv from the settling bench, and the crossing runs
    * - R4
      - A 450 um2 unit at moderate inversion needs L above the model's 10 um.
      - serious
@@ -55,8 +55,8 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
    * - m1
      - Gate tunnelling current at fast shifts the mid-scale DNL.
      - minor
-     - None yet. The linearity bench prints gate_na_per_branch.
-     - linearity at fast gave 0.81 nA a branch against a 0.5 nA budget, with dnl 0.34 LSB
+     - None, because a smaller gate would break the mismatch budget. With the gate current switched off in a copy of the model, DNL at fast fell by 0.08 LSB (D3), so it is a minor part of the systematic error.
+     - the ladder bench prints gate_na_per_branch at every corner: 1.02 nA a branch at fast and 0.27 nA at tt with the extracted core, against the 0.5 nA budget, with dnl 0.27 LSB at fast
    * - m2
      - Reset leaves SDO unknown if only the code register is reset.
      - minor
@@ -90,7 +90,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
    * - S1
      - The VG follower closes a two-pole loop (the IREF node and about 200 pF on VG) with only a few degrees of margin, and no row checked it.
      - serious
-     - A 41 kOhm rppd in series with a 36 pF MOS capacitor on the IREF node puts a zero near the VG pole. The stability bench reports the VG loop and the dump follower beside the OTA, and pm_deg is the lowest of the three.
+     - A 41 kOhm rppd in series with a capacitor on the IREF node puts a zero near the VG pole. The capacitor is now 58.8 pF of MIM, which takes no gate current from IREF and suits the larger gate load of the ladder below its knee (C1). The stability bench reports the VG loop and the dump follower beside the OTA, and pm_deg is the lowest of the three.
      - phase_margin at every corner; before the fix the VG loop had 40 degrees at tt and overshot by 47 % after an IREF step
    * - S2
      - The start-up row can pass when the circuit settles in a wrong state, because the output is timed against its own last sample.
