@@ -145,3 +145,8 @@ Reference current lost to the VG loop capacitor
 -----------------------------------------------
 
 With the 60 pF MOS capacitor the gain error rose to 2.22 % at fast and 1.58 % at tt in the sign-off run. An operating point of the linearity deck at fast showed 131 nA of gate tunnelling current into MCZ, a thin-oxide NMOS whose gate sat on the IREF node at 0.53 V. That current is taken from IREF before the replica sees it, 1.6 % of the reference, and the 36 pF capacitor of the first cut had already drawn most of the gain error at fast in the same way. A PMOS capacitor to VDD leaked 200 nA in the other direction. The capacitor is now eight cap_cmim of 70 um by 70 um (58.8 pF, each below the kit's 5625 um2 MIM.g limit), which draw no current. Gain error is 0.82 % at tt, 1.24 % at slow and 0.60 % at fast, the VG loop margin 82 to 87 degrees, and start-up 42 us to 49 us against 33 us to 38 us before, because the MIM capacitor has its full value from the first volt.
+
+Wrong operating point at one code of a crossing
+-----------------------------------------------
+
+At res wcs, 1.20 V and 0 C the stability bench gave 6 degrees for the VG loop at code 183 alone, with a unity-gain frequency of 7 MHz. The operating point of that code failed dynamic gmin stepping, true gmin stepping and source stepping, and ngspice then took the state of a short transient instead, with the IREF node at 92 mV and the MIM capacitor of the VG loop still uncharged. Raising the Newton iteration limits (``itl1=400 itl2=200``) let dynamic gmin stepping converge to the right state (IREF node at 0.684 V), and both configurations now set them.
