@@ -115,8 +115,8 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
    * - D4
      - r3_cmc prints "vmax" warnings in every run, which would hide a real overstress.
      - minor
-     - None needed. The kit gives its resistors no vmax, so the model's default of 9.9e9 V applies (a lone rhigh at 9e9 V is silent and at 2e10 V warns). Every warning of a fast linearity run (658 of 658) falls inside dynamic gmin stepping, where the Newton iterates leave the solution by that much. No converged point is concerned. Because the bound is 9.9 GV, the warning could never flag a real overstress either.
-     - a count of the warnings inside and outside gmin stepping in the run log of ``signoff sim signoff/kirtrim.toml linearity --corner fast``
+     - None needed. The kit gives its resistors no vmax, so the model's default of 9.9e9 V applies (a lone rhigh at 9e9 V is silent and at 2e10 V warns). Every warning of a fast linearity run (658 of 658) falls inside dynamic gmin stepping, where the Newton iterates leave the solution by that much. No converged point is concerned, and in the last clean-clone sign-off run all 18,810 warnings of all benches fall inside gmin or source stepping. Because the bound is 9.9 GV, the warning could never flag a real overstress either.
+     - a count of the warnings inside and outside the stepping phases in the run logs of ``signoff sim signoff/kirtrim.toml linearity --corner fast`` and of the clean-clone sign-off run
    * - D5
      - During the supply ramp OUT reaches about 1.15 V and VG about 0.65 V, and no figure reports it.
      - minor

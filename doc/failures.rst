@@ -149,4 +149,4 @@ With the 60 pF MOS capacitor the gain error rose to 2.22 % at fast and 1.58 % at
 Wrong operating point at one code of a crossing
 -----------------------------------------------
 
-At res wcs, 1.20 V and 0 C the stability bench gave 6 degrees for the VG loop at code 183 alone, with a unity-gain frequency of 7 MHz. The operating point of that code failed dynamic gmin stepping, true gmin stepping and source stepping, and ngspice then took the state of a short transient instead, with the IREF node at 92 mV and the MIM capacitor of the VG loop still uncharged. Raising the Newton iteration limits (``itl1=400 itl2=200``) let dynamic gmin stepping converge to the right state (IREF node at 0.684 V), and both configurations now set them.
+At res wcs, 1.20 V and 0 C the stability bench gave 6 degrees for the VG loop at code 183 alone, with a unity-gain frequency of 7 MHz. The operating point of that code failed dynamic gmin stepping, true gmin stepping and source stepping, and ngspice then took the state of a short transient instead, with the IREF node at 92 mV and the MIM capacitor of the VG loop still uncharged. Raising the iteration limit of each stepping point (``itl2=200``) let dynamic gmin stepping converge to the right state (IREF node at 0.684 V), while ``itl1=400`` alone did not. Both configurations set both limits. Some codes still fail gmin stepping and then converge by source stepping, which makes a whole CI run take about 24 minutes instead of 15.

@@ -20,22 +20,22 @@ The core (ladder, cascodes and switches) is drawn, and every bench simulates its
 
 <!-- results: written by scripts/results.py, do not edit -->
 
-Figures from `signoff run on each configuration in signoff/, from .ci/run on a clean clone (14.5 minutes)` on 2026-12-24, on the tree after commit c80e169.
+Figures from `signoff run on each configuration in signoff/, from .ci/run on a clean clone (24 minutes)` on 2026-12-24, on the tree after commit 960a0c3.
 
 | Row | Limit | Unit | tt | slow | fast | rhigh | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| dnl | ≤ 0.5 | LSB | 0.1216 | 0.06259 | 0.2716 | 0.1216 | core extracted, the rest schematic | met |
-| inl | ≤ 0.75 | LSB | 0.08744 | 0.07416 | 0.1759 | 0.0902 | core extracted, the rest schematic | met |
-| dnl_mismatch | ≤ 0.9 | LSB | 0.3707 (20 seeds) |  |  |  | core extracted, the rest schematic | met |
-| dnl_mismatch_stretch | ≤ 0.5 | LSB | 0.3707 (20 seeds) |  |  |  | core extracted, the rest schematic | stretch, met |
-| lsb_typ | ≥ 1.94 and ≤ 2.06 | mV | 1.968 |  |  |  | core extracted, the rest schematic | met |
-| gain_error | ≤ 3 | % | 1.581 | 1.585 | 2.223 | 1.548 | core extracted, the rest schematic | met |
-| noise | ≤ 120 | uVrms | 34.68 | 34.71 | 32.28 | 37.94 | core extracted, the rest schematic | met |
-| noise_stretch | ≤ 60 | uVrms | 34.68 | 34.71 | 32.28 | 37.94 | core extracted, the rest schematic | stretch, met |
-| settle | ≤ 10 | us | 0.2823 | 0.2871 | 0.2831 | 0.3213 | core extracted, the rest schematic | met |
-| phase_margin | ≥ 55 | deg | 67.89 | 71.06 | 63.42 | 71.14 | core extracted, the rest schematic | met |
-| startup | ≤ 100 | us | 34.79 | 33.53 | 37.84 | 32.32 | core extracted, the rest schematic | met |
-| supply_current | ≤ 80 | uA | 46.87 |  |  |  | core extracted, the rest schematic | met |
+| dnl | ≤ 0.5 | LSB | 0.121 | 0.06242 | 0.2703 | 0.1211 | core extracted, the rest schematic | met |
+| inl | ≤ 0.75 | LSB | 0.08719 | 0.07464 | 0.1748 | 0.09059 | core extracted, the rest schematic | met |
+| dnl_mismatch | ≤ 0.9 | LSB | 0.5438 (20 seeds) |  |  |  | core extracted, the rest schematic | met |
+| dnl_mismatch_stretch | ≤ 0.5 | LSB | 0.5438 (20 seeds) |  |  |  | core extracted, the rest schematic | stretch, missed |
+| lsb_typ | ≥ 1.94 and ≤ 2.06 | mV | 1.983 |  |  |  | core extracted, the rest schematic | met |
+| gain_error | ≤ 3 | % | 0.8192 | 1.243 | 0.5967 | 0.788 | core extracted, the rest schematic | met |
+| noise | ≤ 120 | uVrms | 34.22 | 34.02 | 32.22 | 37.12 | core extracted, the rest schematic | met |
+| noise_stretch | ≤ 60 | uVrms | 34.22 | 34.02 | 32.22 | 37.12 | core extracted, the rest schematic | stretch, met |
+| settle | ≤ 10 | us | 0.2811 | 0.2865 | 0.2802 | 0.32 | core extracted, the rest schematic | met |
+| phase_margin | ≥ 55 | deg | 67.92 | 71.04 | 63.51 | 71.17 | core extracted, the rest schematic | met |
+| startup | ≤ 100 | us | 44.75 | 43.55 | 49.16 | 42.3 | core extracted, the rest schematic | met |
+| supply_current | ≤ 80 | uA | 47.16 |  |  |  | core extracted, the rest schematic | met |
 | model_agreement | ≤ 0.2 | LSB | not run |  |  |  |  | not run |
 | logic_failures | ≤ 0 |  | not run |  |  |  |  | not run |
 | logic_unknowns | ≤ 0 |  | not run |  |  |  |  | not run |
@@ -44,8 +44,8 @@ Figures from `signoff run on each configuration in signoff/, from .ci/run on a c
 | flow_hold_slack | ≥ 0 | ns | not run |  |  |  |  | not run |
 | flow_period | ≤ 25 | ns | not run |  |  |  |  | not run |
 | flow_derate | ≥ 5 | % | not run |  |  |  |  | not run |
-| vg_loop_margin | ≥ 55 | deg | 81.79 | 77.25 | 82.65 | 78.54 | core extracted, the rest schematic | met |
-| core_dnl | ≤ 0.5 | LSB | 0.1212 | 0.06206 | 0.2712 | 0.1212 | extracted core | met |
+| vg_loop_margin | ≥ 55 | deg | 86.05 | 81.99 | 87.26 | 82.84 | core extracted, the rest schematic | met |
+| core_dnl | ≤ 0.5 | LSB | 0.1206 | 0.06189 | 0.27 | 0.1206 | extracted core | met |
 
 <!-- end of results -->
 
@@ -104,7 +104,7 @@ The 50 ladder halves stand in two rows of 27, with a dummy half at each end. The
 | Wiring capacitance (core.wiring_fF) | 4,225 fF |
 | LU.b and wide-metal spacing (`make rules`) | no violation |
 
-The first four rows come from `signoff run signoff/kirtrim_core.toml --only drc,lvs,pex`. `make rules` runs `layout/rules.py`, the project's own measure of LU.b and of the wide-metal spacing rules of the specification. It is stricter than the kit's deck in two places: the deck reports LU.b only for an N+ area that lies wholly out of a tie's reach, and it misses a space under the wide-metal limit between two lines that are both wide. `tests/test_rules.py` runs the script on a passing and a failing case for each rule, which `tests/cases/rule_cases.py` writes. `layout/plot.py` draws the picture (`make layout-png`).
+The first four rows come from `signoff run signoff/kirtrim_core.toml` in the clean-clone CI run that the results name. `make rules` runs `layout/rules.py`, the project's own measure of LU.b and of the wide-metal spacing rules of the specification. It is stricter than the kit's deck in two places: the deck reports LU.b only for an N+ area that lies wholly out of a tie's reach, and it misses a space under the wide-metal limit between two lines that are both wide. `tests/test_rules.py` runs the script on a passing and a failing case for each rule, which `tests/cases/rule_cases.py` writes. `layout/plot.py` draws the picture (`make layout-png`).
 
 Magic extracts every finger as a device of its own, 488 in all, which made a linearity sweep three to four times slower. `make extract` runs `signoff extract` and then `layout/merge.py`, which joins parallel fingers of equal width and length into one device with their junction areas summed. The result, `build/extracted/core.merged.spice`, holds 76 devices and all of Magic's wiring capacitance, and both configurations name it as the core's extracted netlist, so LVS compares it with the schematic. On the nets of bit 0 the extraction gives the same junction areas as the model computes for the schematic (4.56 um2 and 25.5 um of junction on the half, 0.34 um2 and 2.68 um on the cascode) and adds 81 fF of wiring.
 
@@ -116,7 +116,7 @@ Magic extracts every finger as a device of its own, 488 in all, which made a lin
 | bias | VG follower with its compensation, VC generator, VD and IBP lines | `xschem/bias.sch`, drawn |
 | drivers | eight complementary switch drivers | `xschem/drivers.sch`, written by `xschem/generate.py` |
 | core | M-2M ladder, one cascode a branch and one for the termination, 16 steering switches | `xschem/core.sch`, written by `xschem/generate.py`, and `layout/core.py` |
-| dump | follower that holds DUMP at SUM and returns the unused current to VDD | `xschem/dump.sch`, drawn |
+| dump | follower that holds DUMP at SUM, with a fixed source from VDD and an NMOS sink that it controls | `xschem/dump.sch`, drawn |
 | ota | two-stage Miller OTA with a PMOS input pair | `xschem/ota.sch`, drawn |
 | feedback | 64 kOhm rhigh with Cf | `xschem/feedback.sch`, drawn |
 
