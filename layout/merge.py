@@ -41,6 +41,7 @@ def device(fields, line_number):
 def merge(lines):
     """The netlist with every group of parallel, equal fingers as one device, and a count"""
     groups, order, output = {}, [], []
+    devices = 0
     for line_number, line in enumerate(lines, start=1):
         if line.startswith("+"):
             raise NetlistError(f"line {line_number}: continuation lines are not read")
@@ -48,6 +49,7 @@ def merge(lines):
         if found is None:
             output.append(line)
             continue
+        devices += 1
         name, (drain, gate, source, bulk), model, parameters = found
         fingers = int(parameters.get("ng", "1"))
         finger_width = number(parameters["w"]) / fingers
@@ -80,7 +82,6 @@ def merge(lines):
                   f"w={finger_width * group['fingers'] * 1e-3:.6g}u", f"ng={group['fingers']}"]
         fields += [f"{key}={value}" for key, value in others]
         text.append(" ".join(fields))
-    devices = sum(1 for line in lines if device(line.split(), 0) is not None)
     return text, devices, len(order)
 
 

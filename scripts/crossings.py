@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.linearity import SweepError, operating_limit, read_sweep  # noqa: E402
+from scripts.results import bound  # noqa: E402
 
 CONFIG = "crossings/kirtrim_crossings.toml"
 OUT = "build/crossings"
@@ -219,15 +220,6 @@ def table(headers, lines):
 
 def number(value):
     return "" if value is None else f"{value:.4g}"
-
-
-def bound(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"≥ {row['min']:g}")
-    if "max" in row:
-        parts.append(f"≤ {row['max']:g}")
-    return " and ".join(parts)
 
 
 def describe(corner):
