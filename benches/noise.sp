@@ -11,6 +11,10 @@ print v(out)
 
 * integrate 1 Hz to 100 kHz
 noise v(out) vrefsrc dec 20 1 100k 1
+
+* keep the spectrum for the datasheet
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 let noise_uvrms = onoise_total * 1e6
 print noise_uvrms
