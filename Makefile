@@ -9,6 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 .PHONY: all netlist schematics layout extract rules layout-png test pytest signoff main crossings clean
+.PHONY: logic flow
 
 all: netlist
 
@@ -77,6 +78,14 @@ JOBS ?= 3
 
 crossings: netlist
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# Trim register in Icarus, and through the OpenROAD flow on two cores
+logic:
+	signoff sim signoff/kirtrim.toml logic --out build/sim-logic
+
+flow:
+	flow/run.sh build/flow
+	$(PYTHON) -m measure.flow build/flow
 
 clean:
 	rm -rf build

@@ -1,0 +1,6 @@
+# kirtrim_reg global routing
+
+# Reserve 30 % of every routing layer, to leave the detailed router room on the new tracks
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
