@@ -34,3 +34,6 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # Fill without decap cells, placed before detailed routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill.tcl
+
+# Port timing for the datasheet
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/ports.tcl

@@ -145,6 +145,22 @@ def layout_violations(lyrdb):
     return len(items.findall("item"))
 
 
+def port_timing(report):
+    """Setup, hold, recovery, removal and clock to output of every port at every corner"""
+    figures = []
+    for line in report.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = re.fullmatch(rf"(\w+) (\w+) (\w+) ({NUMBER})", line.strip())
+        if not match or match.group(2) not in CORNERS:
+            raise FlowError(f"unparsed port timing: {line.strip()}")
+        figures.append((match.group(1), match.group(2), match.group(3), float(match.group(4))))
+    for corner in CORNERS:
+        if not any(figure[1] == corner for figure in figures):
+            raise FlowError(f"port timing has no figure at {corner}")
+    return figures
+
+
 def constraints(sdc):
     """Clock period and the smallest global derate of the final SDC"""
     periods = []
@@ -204,7 +220,9 @@ def figures(work):
         **electrical,
     }
     period, derate = constraints(read(results / "6_final.sdc"))
+    ports = port_timing(read(reports / "6_ports.rpt"))
     return {
+        "ports": ports,
         "counts": counts,
         "setup": setup,
         "hold": hold,
@@ -223,6 +241,8 @@ def main():
         return 1
     for name, count in result["counts"].items():
         print(f"flow: {count} {name} violations")
+    for port, corner, name, value in result["ports"]:
+        print(f"flow: {port} {name.replace('_', ' ')} at {corner} {value:.3f} ns")
     print(f"flow: worst setup at {result['setup'][0]}, worst hold at {result['hold'][0]}")
     print(f"violations = {sum(result['counts'].values())}")
     print(f"setup_slack_ns = {result['setup'][1]:.4g}")

@@ -14,6 +14,7 @@ PLACES = {
     "6_finish.rpt": "reports",
     "5_route_drc.rpt": "reports",
     "6_drc.lyrdb": "reports",
+    "6_ports.rpt": "reports",
     "5_2_route.log": "logs",
     "6_final.sdc": "results",
 }
@@ -56,6 +57,9 @@ def test_known_answer(tmp_path):
     assert result["hold"] == ("fast", pytest.approx(0.13))
     assert result["period_ns"] == pytest.approx(25.0)
     assert result["derate_pct"] == pytest.approx(5.0)
+    assert len(result["ports"]) == 20
+    assert ("SDI", "slow", "setup", pytest.approx(1.089)) in result["ports"]
+    assert ("D", "fast", "clock_to_output_min", pytest.approx(0.293)) in result["ports"]
 
 
 @pytest.mark.parametrize("paths", [[("slow", 2.5), ("fast", 1.5)], [("fast", 1.5), ("slow", 2.5)]])
@@ -108,6 +112,8 @@ def test_missing_report_fails(tmp_path, name):
     ("5_2_route.log", "ANT-0002", "ANT-9999"),
     ("6_drc.lyrdb", "</items>", ""),
     ("6_final.sdc", "-period 25.0000", "-period soon"),
+    ("6_ports.rpt", "SDI slow setup 1.089", "SDI slow setup late"),
+    ("6_ports.rpt", " fast ", " typical "),
     ("6_final.sdc", "-late 1.0500", "-late much"),
 ])
 def test_garbled_report_fails(tmp_path, name, old, new):
