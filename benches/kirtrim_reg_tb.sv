@@ -16,7 +16,7 @@ module kirtrim_reg_tb;
     logic       sdo_first, sdo_second;
     logic [7:0] d_first, d_second;
 
-    // Two registers in a daisy chain, as on the chip
+    // Chain two registers, as on the chip
     kirtrim_reg first (
         .SCK(sck), .SDI(sdi), .SDO(sdo_first), .LOAD(load), .RST_N(rst_n), .D(d_first)
     );
@@ -25,7 +25,7 @@ module kirtrim_reg_tb;
         .SCK(sck), .SDI(sdo_first), .SDO(sdo_second), .LOAD(load), .RST_N(rst_n), .D(d_second)
     );
 
-    // Reference model of the chain
+    // Model the chain
     logic [7:0] shift_model [2];
     logic [7:0] code_model [2];
     bit         model_reset = 1'b0;
@@ -103,8 +103,8 @@ module kirtrim_reg_tb;
         resets_done++;
     endtask
 
-    // One SCK period with SDI and LOAD set on the falling edge. A reset may be asserted
-    // at a random point of either phase, never within 1 ns of an edge.
+    // Run one SCK period with SDI and LOAD set just after the falling edge. A reset may be
+    // asserted at a random point of either phase, never within 1 ns of an edge.
     task automatic cycle(logic data, logic strobe, bit with_reset);
         real reset_at;
         real reset_width;
@@ -173,7 +173,7 @@ module kirtrim_reg_tb;
         #0.5 check("reset released between edges");
         #(PERIOD - 0.5);
 
-        // Daisy-chained word writes, some with a reset in the middle of the word
+        // Write chained words, some with a reset in the middle of a word
         $display("word writes: %0d", WORDS);
         for (int word = 0; word < WORDS; word++) begin
             reset_bit = pick(8) == 0 ? pick(16) : -2;
@@ -183,7 +183,7 @@ module kirtrim_reg_tb;
         end
         $display("  %0d edges, %0d checks, %0d failures", edges, checks, failures);
 
-        // Random SDI, LOAD held high for runs of edges, random resets
+        // Drive random SDI and LOAD, with LOAD high for runs of edges, and random resets
         $display("random cycles: %0d", RANDOM_CYCLES);
         for (int i = 0; i < RANDOM_CYCLES; i++)
             cycle(pick(2), pick(4) == 0, pick(RANDOM_CYCLES / RESETS) == 0);
