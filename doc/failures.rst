@@ -150,3 +150,16 @@ Wrong operating point at one code of a crossing
 -----------------------------------------------
 
 At res wcs, 1.20 V and 0 C the stability bench gave 6 degrees for the VG loop at code 183 alone, with a unity-gain frequency of 7 MHz. The operating point of that code failed dynamic gmin stepping, true gmin stepping and source stepping, and ngspice then took the state of a short transient instead, with the IREF node at 92 mV and the MIM capacitor of the VG loop still uncharged. Raising the iteration limit of each stepping point (``itl2=200``) let dynamic gmin stepping converge to the right state (IREF node at 0.684 V), while ``itl1=400`` alone did not. Both configurations set both limits. Some codes still fail gmin stepping and then converge by source stepping, which makes a whole CI run take about 24 minutes instead of 15.
+
+Trim register and its flow
+--------------------------
+
+Density rules on the routed register
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first flow run checked its GDS with the flow's ``make drc`` and found 15 violations. Every one was a density rule (the global Activ, GatPoly, Metal1 to Metal5 and TopMetal1 densities and the 800 um window coverage), which the chip's fill must meet and a 104 um block cannot. The flow script now runs the kit's minimal deck with ``densityRules=false`` and counts what is left, which was nothing.
+
+Port timing script stopped OpenROAD
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first port timing script searched the setup and hold paths of a port before it read them, and OpenROAD stopped with signal 11 in ``PathExpanded``. A path end from ``find_timing_paths`` is freed by the next search, so the script now reads each path's slack and points before the next search.
