@@ -108,6 +108,10 @@ The first four rows come from `signoff run signoff/kirtrim_core.toml` in the cle
 
 Magic extracts every finger as a device of its own, 488 in all, which made a linearity sweep three to four times slower. `make extract` runs `signoff extract` and then `layout/merge.py`, which joins parallel fingers of equal width and length into one device with their junction areas summed. The result, `build/extracted/core.merged.spice`, holds 76 devices and all of Magic's wiring capacitance, and both configurations name it as the core's extracted netlist, so LVS compares it with the schematic. On the nets of bit 0 the extraction gives the same junction areas as the model computes for the schematic (4.56 um2 and 25.5 um of junction on the half, 0.34 um2 and 2.68 um on the cascode) and adds 81 fF of wiring.
 
+## Trim register
+
+`rtl/kirtrim_reg.sv` holds the code in an 8-bit shift register on SCK and a code register that takes the word at a rising SCK edge while LOAD is high, with an asynchronous reset to code 128. `make logic` runs its Icarus testbench, `benches/kirtrim_reg_tb.sv`, which checks two chained registers against a reference model. `make flow` runs `flow/run.sh`, the stock OpenROAD flow for ihp-sg13g2 at a 25 ns SCK period, in `build/flow`, and prints the figures of the flow bench. `signoff run` runs both benches afresh. They need Icarus Verilog and OpenROAD-flow-scripts under `$FLOW_HOME`. `doc/register.rst` gives the ports, the function and the timing.
+
 ## Blocks
 
 | Block | Content | Source |
