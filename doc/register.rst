@@ -1,7 +1,7 @@
 Trim register
 =============
 
-Each kirtrim channel holds its code in kirtrim_reg, a register of 16 flip-flops written in SystemVerilog. An 8-bit shift register takes the serial data on SCK, and an 8-bit code register drives D[7:0], the inputs of the DAC's switch drivers. The register is placed and routed with the stock OpenROAD flow for IHP SG13G2 at an SCK period of 25 ns (40 MHz). It holds 58 cells and 1,301 um2 of them, on a die of 104 um x 104 um that is mostly the power ring.
+Each kirtrim channel holds its code in kirtrim_reg, a register of 16 flip-flops written in SystemVerilog. An 8-bit shift register takes the serial data on SCK, and an 8-bit code register drives D[7:0], the inputs of the DAC's switch drivers. The register is placed and routed with the stock OpenROAD flow for IHP SG13G2 at an SCK period of 25 ns (40 MHz). It has 58 cells with 1,301 um2 of cell area, on a die of 104 um x 104 um that is mostly the power ring.
 
 Ports
 -----
