@@ -8,7 +8,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all netlist schematics layout extract rules layout-png test pytest signoff main crossings clean
+.PHONY: all netlist schematics layout extract rules layout-png test pytest signoff main crossings clean model
 
 all: netlist
 
@@ -56,8 +56,17 @@ layout-png: layout
 pytest: netlist
 	$(PYTHON) -m pytest -v tests
 
+# Compile the Verilog-A model
+MODEL := build/model
+
+model: $(MODEL)/kirtrim.osdi
+
+$(MODEL)/kirtrim.osdi: model/kirtrim.va
+	@mkdir -p $(MODEL)
+	openvaf $< -o $@
+
 # Sign off every configuration, then list what is still open.
-signoff: netlist layout extract
+signoff: netlist layout extract model
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; signoff run $$config || status=1; \
