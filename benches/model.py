@@ -80,12 +80,24 @@ def fit(folder, vref):
     }
 
 
-def instance(parameters):
+def instance_values(parameters):
     values = {f"w{bit}": weight for bit, weight in enumerate(parameters["weights"])}
     values.update({name: parameters[name] for name in ("offset", "tau", "idd")})
     values["nwhite"] = parameters["white"]
     values["nflicker"] = parameters["flicker"]
+    return values
+
+
+def instance(parameters):
+    values = instance_values(parameters)
     return f"xdut {DUT_PORTS} kirtrim_model " + " ".join(f"{name}={value:.9e}" for name, value in values.items())
+
+
+def write_parameters(path, parameters):
+    """The fit as .param lines named model_NAME, for decks outside the bench"""
+    lines = ["* kirtrim model fit, written by benches/model.py"]
+    lines += [f".param model_{name}={value:.9e}" for name, value in instance_values(parameters).items()]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -103,6 +115,7 @@ def main():
         points = simulate(folder / "points", "* kirtrim model fit points",
                           header(environment, True) + body("model_points.sp"))
         parameters = fit(points, vref)
+        write_parameters(folder / "parameters.spice", parameters)
 
         # sweep every code on transistors
         transistors = simulate(folder / "transistor", "* kirtrim transistor sweep for the model",

@@ -99,26 +99,27 @@ def band_noise(white, flicker, band=NOISE_BAND):
 
 
 def time_constant(times, values, start, final, step_time):
-    """Time constant of a step from start to final at step_time, as the area above the response.
+    """Time after step_time at which a step from start to final first covers 1 - 1/e of its height.
 
-    For a single pole the area equals its time constant. The response must end within 2 % of
-    the step from final.
+    That is the time constant of a single pole. The first crossing is taken, so that a response
+    that rings or settles slowly still gives its pole.
     """
     height = final - start
     if abs(height) < 1e-9:
         raise ModelError(f"step of {height:g} V is too small to time")
+    before = [value for time, value in zip(times, values) if time < step_time]
+    if not before or abs(before[-1] - start) > 0.1 * abs(height):
+        level = f"{before[-1]:.6g} V" if before else "no sample"
+        raise ModelError(f"output before the step is {level}, not {start:.6g} V")
+    level = start + (1 - math.exp(-1)) * height
     after = [(time, value) for time, value in zip(times, values) if time >= step_time]
-    if len(after) < 10:
-        raise ModelError(f"{len(after)} samples after the step")
-    if abs(after[-1][1] - final) > 0.02 * abs(height):
-        raise ModelError(f"output {after[-1][1]:.6g} V at the end has not reached {final:.6g} V")
-    area = 0.0
     for (time, value), (next_time, next_value) in zip(after, after[1:]):
-        remaining = (final - value) / height + (final - next_value) / height
-        area += 0.5 * remaining * (next_time - time)
-    if not area > 0:
-        raise ModelError(f"step response gives a time constant of {area:g} s")
-    return area
+        if (next_value - level) * height >= 0:
+            if next_value == value:
+                return next_time - step_time
+            crossing = time + (next_time - time) * (level - value) / (next_value - value)
+            return max(crossing, time) - step_time
+    raise ModelError(f"output never reaches {level:.6g} V after the step")
 
 
 def agreement(transistor, model):

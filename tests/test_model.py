@@ -128,8 +128,15 @@ def test_time_constant_of_a_single_pole():
     assert time_constant(times, values, 0.656, 0.654, 1e-6) == pytest.approx(200e-9, rel=0.01)
 
 
+def test_ringing_step_gives_its_first_crossing():
+    times, values = step(200e-9)
+    ringing = [value + (2e-4 * math.sin((time - 1e-6) / 100e-9) * math.exp(-(time - 1e-6) / 2e-6)
+                        if time > 1.5e-6 else 0.0) for time, value in zip(times, values)]
+    assert time_constant(times, ringing, 0.654, 0.656, 1e-6) == pytest.approx(200e-9, rel=0.01)
+
+
 def test_step_that_never_arrives_fails():
-    times, values = step(200e-9, final=0.658)
+    times, values = step(200e-9, final=0.6548)
     with pytest.raises(ModelError):
         time_constant(times, values, 0.654, 0.656, 1e-6)
 
