@@ -9,6 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 .PHONY: all netlist schematics layout extract rules layout-png test pytest signoff main crossings clean model
+.PHONY: model-fit model-staircase model-noise model-records
 
 all: netlist
 
@@ -86,6 +87,21 @@ JOBS ?= 3
 
 crossings: netlist
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# Long model records at tt, outside CI. model-fit runs the model bench, whose fit and transistor
+# sweep the records use, and each record keeps its log in build/records, failed or not.
+RECORDS := build/records
+FIT := $(RECORDS)/model/spec/model/tt
+
+model-fit: model netlist extract
+	signoff sim signoff/kirtrim.toml model --corner tt --samples 0 --out $(RECORDS)/model
+
+model-staircase model-noise: model-%: model
+	@mkdir -p $(RECORDS)
+	$(PYTHON) scripts/model_records.py $* $(FIT) $(RECORDS)/$* > $(RECORDS)/$*.log 2>&1; \
+	    status=$$?; cat $(RECORDS)/$*.log; exit $$status
+
+model-records: model-fit model-staircase model-noise
 
 clean:
 	rm -rf build
