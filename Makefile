@@ -77,7 +77,7 @@ signoff: netlist layout extract model
 test: signoff pytest rules
 
 # Transfer curve and DNL at the typical corner
-main: netlist extract
+main: netlist extract model
 	signoff sim signoff/kirtrim.toml linearity --corner tt --samples 0
 	$(PYTHON) scripts/plot.py transfer build/signoff/kirtrim.sim.linearity/spec/linearity/tt/linearity.txt \
 	    doc/transfer.png --title "kirtrim at tt, extracted core, signoff sim linearity --corner tt"
@@ -85,7 +85,7 @@ main: netlist extract
 # Crossing runs outside CI, at most JOBS simulations at a time
 JOBS ?= 3
 
-crossings: netlist
+crossings: netlist model
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
 # Long model records at tt, outside CI. model-fit runs the model bench, whose fit and transistor

@@ -150,3 +150,12 @@ Wrong operating point at one code of a crossing
 -----------------------------------------------
 
 At res wcs, 1.20 V and 0 C the stability bench gave 6 degrees for the VG loop at code 183 alone, with a unity-gain frequency of 7 MHz. The operating point of that code failed dynamic gmin stepping, true gmin stepping and source stepping, and ngspice then took the state of a short transient instead, with the IREF node at 92 mV and the MIM capacitor of the VG loop still uncharged. Raising the iteration limit of each stepping point (``itl2=200``) let dynamic gmin stepping converge to the right state (IREF node at 0.684 V), while ``itl1=400`` alone did not. Both configurations set both limits. Some codes still fail gmin stepping and then converge by source stepping, which makes a whole CI run take about 24 minutes instead of 15.
+
+Model bench and model records
+-----------------------------
+
+The first fit deck wrote the noise spectrum from plot ``noise1``, which did not exist. The plot names depend on the plots made before the analysis, and in this deck the spectrum was ``noise2`` and the totals ``noise3``. The deck now prints the totals from the current plot and takes the spectrum from the plot before it (``setplot previous``).
+
+The first pole fit took the area above the normalized 127 to 128 step and required the output to end within 2 % of the step from the operating point at 128. With the weak OTA source fault the output still rang 0.18 mV from its final value after 3 us, so the bench stopped without a model figure. The time constant is now the first crossing of 1 - 1/e of the step, which a ringing or slowly settling response also gives. At tt it is 313.7 ns, against 261.1 ns from the area.
+
+The first output noise record read 28.5 uVrms against the 34.2 uVrms of the source it was fed. The file source was interpolated linearly and the output was resampled onto the sample grid from ngspice's own time points, which fall between the samples, so the record lost its high frequencies. With ten time points a sample the input node itself still read 33.4 uVrms. Each sample is now held for one step and the output is read in the middle of each hold, which gives 34.28 uVrms.

@@ -1,0 +1,120 @@
+Behavioural model
+=================
+
+The kirtrim model is a Verilog-A module, ``model/kirtrim.va``, compiled by OpenVAF into ``build/model/kirtrim.osdi`` with ``make model``. It sets the output to
+
+    OUT = VREF + offset + w0 s(D0) + w1 s(D1) + ... + w7 s(D7)
+
+where s is a tanh threshold at VDD/2, 20 mV wide, so that a bit at 0 V or at VDD counts as exactly 0 or 1. The sum passes a single pole of time constant tau and drives OUT through 10 Ohm. The output noise is a white density plus a flicker density with a 1/f slope, and it passes the same pole. The model simulates in microseconds where a transistor sweep takes minutes, so you can use it for long system runs.
+
+The subcircuit ``kirtrim_model`` in ``model/kirtrim_model.spice`` has the ports of the transistor level ``kirtrim`` in the same order, so you can swap one for the other by changing the subcircuit name and the included file.
+
+========  ===============================================================================
+Port      Model behaviour
+========  ===============================================================================
+VDD       draws idd from VSS, and sets the input threshold at VDD/2
+VSS       reference of every voltage
+IREF      loaded by 81 kOhm to VSS, so the pin sits near 0.65 V at 8 uA. The output does not follow the reference current. The weights hold for the current they were fitted at.
+VREF      sensed only, no current
+D7 to D0  sensed only, no current
+OUT       VREF + offset + code weights, through the pole and 10 Ohm
+========  ===============================================================================
+
+Parameters
+----------
+
+Every parameter is an instance parameter. The defaults of ``kirtrim_model`` are the fit at tt that the model bench printed in the run named under `Agreement with the transistors`_.
+
+=========  ==================================================  ===========
+Parameter  Meaning                                             Fit at tt
+=========  ==================================================  ===========
+w0 to w7   output step of each bit (V)                         1.98041 mV to 254.000 mV
+offset     output at code 0 less VREF (V)                      0.448 mV
+tau        output time constant (s)                            313.7 ns
+nwhite     white output noise density (V²/Hz)                  6.41e-15 (80.1 nV/√Hz)
+nflicker   flicker output noise density at 1 Hz (V²/Hz)        4.52e-11 (6.72 uV/√Hz)
+idd        current from VDD at code 128, without IREF (A)      39.5 uA
+=========  ==================================================  ===========
+
+The VA module also takes ``dwidth`` (threshold width, 20 mV), ``rout`` (10 Ohm) and ``riref`` (81 kOhm).
+
+Using the model
+---------------
+
+Build the OSDI file and run the example deck from the project's root:
+
+    make model
+    ngspice -b model/example.sp
+
+The example loads the OSDI file with ``pre_osdi``, steps the code from 0 to 128 and 255 through the 2 kOhm source resistors of the benches, and prints the three output levels and the output noise from 1 Hz to 100 kHz. It printed 0.400448 V, 0.654448 V and 0.906249 V, and 34.0 uVrms.
+
+How the parameters are fitted
+-----------------------------
+
+The ``model`` bench of ``signoff/kirtrim.toml`` fits the model to the transistor level at the corner it runs at, with the extracted core and the other blocks as schematics, as every bench of that configuration does. It runs three ngspice decks in turn.
+
+#. ``benches/model_points.sp`` solves operating points at code 0 and each single bit, runs ``.noise`` at code 128, and steps the code from 127 to 128. The offset is the output at code 0 less VREF, and each weight is the output at its bit less the output at code 0. nwhite and nflicker are a fit of white plus flicker to the noise power density from 1 Hz to 100 kHz, each point weighed by its own power. tau is the time after the step at which the output first covers 1 - 1/e of the step between the operating points at 127 and 128.
+#. ``benches/model_sweep.sp`` sweeps all 256 codes on the transistor level.
+#. The same deck sweeps all 256 codes on the model with the fitted parameters.
+
+The bench prints ``error_lsb``, the worst difference between the two sweeps in LSB of the transistor sweep, and the fitted parameters. The specification holds error_lsb to 0.2 LSB at tt (model_agreement). ``measure/model.py`` does the fitting and the comparison, and ``tests/test_model.py`` tests it.
+
+Agreement with the transistors
+------------------------------
+
+``make model-fit`` runs ``signoff sim signoff/kirtrim.toml model --corner tt --samples 0 --out build/records/model``. On commit 79f34c2 it took about 4 minutes (10 s for the fit deck, 233 s for the transistor sweep and 1 s for the model sweep) and printed:
+
+=====================  ===========
+Figure                 tt
+=====================  ===========
+error_lsb              0.0651 LSB, at code 255
+superposition_lsb      0.0651 LSB
+lsb_mv                 1.983 mV
+fit_noise_uvrms        34.08 uVrms
+transistor_noise_uvrms 34.22 uVrms
+=====================  ===========
+
+superposition_lsb is the same comparison against the sum of the fitted weights computed in Python, without the model. Both agree, so the error is the transistor level's departure from superposition, not the model's. The model has been fitted and compared at tt only. The slow, fast and rhigh corners have not been run.
+
+Long records
+------------
+
+The records run on the model outside CI, from the fit and the transistor sweep of ``make model-fit``. ``make model-records`` runs the fit and both records, and each record keeps its log in ``build/records`` whether it passes or fails.
+
+Staircase over all 256 codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-staircase`` steps the model through every code in one transient, 4 us a code, with the bit sources behind 2 kOhm and 0.2 ns edges, and reads the output at the end of each code. It passes when every code lies within 0.2 LSB of the transistor sweep.
+
+=================  ======================  ======================
+Figure             Transistors, DC sweep   Model, staircase
+=================  ======================  ======================
+LSB                1.983 mV                1.9835 mV
+worst DNL          0.121 LSB at code 127   0.109 LSB at code 127
+worst INL          0.0872 LSB at code 128  0.0545 LSB at code 127
+=================  ======================  ======================
+
+The worst difference was 0.0651 LSB at code 255, so the record passed.
+
+Output noise
+~~~~~~~~~~~~
+
+ngspice devices are silent in a transient, so ``make model-noise`` feeds a seeded noise record into VREF in series with its 1 kOhm, which the model passes to OUT with unit gain. The record is 2 s at 250 kHz (seed 20261224), with the fitted white and flicker densities from 1 Hz to 100 kHz. Each sample is held for one step and the output is read in the middle of each hold. The record passes when its noise from 1 Hz to 100 kHz lies within 10 % of the transistor figure that it stands for, the ``.noise`` figure at code 128.
+
+==================================  ===============================
+Source                              Noise, 1 Hz to 100 kHz
+==================================  ===============================
+transistors, ``.noise`` at code 128 34.22 uVrms
+white plus flicker fit              34.08 uVrms
+seeded record at VREF               34.17 uVrms
+model output record                 34.28 uVrms
+==================================  ===============================
+
+The output record was 0.17 % above the transistor figure, so the record passed.
+
+Planted fault
+-------------
+
+``tests/faults/ota_weak_source.patch`` is a deliberate test bug. The OTA's PMOS output load is entered with six 4 um fingers instead of twenty, so it carries about 6 uA and cannot source the 8 uA of full scale. Code 0 and every single bit stay in range, so the fitted weights look normal, but above about code 184 the output no longer follows the code. The fault entry ``ota_weak_source`` in ``signoff/kirtrim.toml`` expects the model_agreement row to fail.
+
+The patch was applied to a copy of the project, followed by ``make netlist`` and ``signoff sim signoff/kirtrim.toml model --corner tt --samples 0 --out build/sim-fault``. The bench printed error_lsb = 1318 LSB at code 255, against 0.0651 LSB without the patch, so the row missed its 0.2 LSB limit. The transistor output rose to 0.757 V at code 184 and fell back to 0.480 V at code 255. signoff's own fault check has not been run on this entry.

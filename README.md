@@ -126,6 +126,10 @@ Magic extracts every finger as a device of its own, 488 in all, which made a lin
 
 The corners of CI do not reach every combination of process, supply, temperature and passives that the specification's ranges allow. `make crossings` runs the shortest bench of each block at the 14 crossings and writes `doc/crossings.rst`, which also gives the highest code that meets INL at res wcs for each supply and temperature. In the runs that the page names, every block works and meets its rows at every crossing but one. With rhigh at wcs, 1.08 V and 0 C the full scale (1.078 V) is more than the output can swing, so the top codes clip at every MOS corner, and only codes 0 to 246 meet INL (247 at ss). That is an operating limit of the specification's ranges, and `signoff/pending` lists it.
 
+## Model
+
+`model/kirtrim.va` is a Verilog-A model of the DAC, compiled by OpenVAF with `make model`, and `model/kirtrim_model.spice` wraps it in a subcircuit with the ports of `kirtrim`. The `model` bench fits its bit weights, offset, pole and noise densities to the transistors at the corner it runs at and compares all 256 codes. `doc/records.rst` describes the model and its parameters, gives the long records on the model (`make model-records`), and shows the planted OTA fault that the model bench catches. `ngspice -b model/example.sp` runs the model from the project's root.
+
 ## Layout of the repository
 
 | Path | Content |
@@ -138,6 +142,7 @@ The corners of CI do not reach every combination of process, supply, temperature
 | `tests/` | pytest tests and the planted faults |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, outside CI |
-| `doc/` | design review, failure notes and plots |
+| `model/` | Verilog-A model, its subcircuit and an example deck |
+| `doc/` | design review, failure notes, model records and plots |
 
 The irregular leaves (bias, dump, ota and feedback) are drawn in xschem, so you edit them there and then run `make netlist`. The regular leaves (replica, core and drivers) are written by a script. To change one of them, change `xschem/generate.py` and run `make schematics`, then `make netlist`.
