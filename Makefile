@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 .PHONY: all netlist schematics layout extract rules layout-png test pytest signoff main crossings clean
-.PHONY: logic flow
+.PHONY: logic flow model model-fit model-staircase model-noise model-records
 
 all: netlist
 
@@ -57,8 +57,17 @@ layout-png: layout
 pytest: netlist
 	$(PYTHON) -m pytest -v tests
 
+# Compile the Verilog-A model
+MODEL := build/model
+
+model: $(MODEL)/kirtrim.osdi
+
+$(MODEL)/kirtrim.osdi: model/kirtrim.va
+	@mkdir -p $(MODEL)
+	openvaf $< -o $@
+
 # Sign off every configuration, then list what is still open.
-signoff: netlist layout extract
+signoff: netlist layout extract model
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; signoff run $$config || status=1; \
@@ -68,7 +77,7 @@ signoff: netlist layout extract
 test: signoff pytest rules
 
 # Transfer curve and DNL at the typical corner
-main: netlist extract
+main: netlist extract model
 	signoff sim signoff/kirtrim.toml linearity --corner tt --samples 0
 	$(PYTHON) scripts/plot.py transfer build/signoff/kirtrim.sim.linearity/spec/linearity/tt/linearity.txt \
 	    doc/transfer.png --title "kirtrim at tt, extracted core, signoff sim linearity --corner tt"
@@ -76,7 +85,7 @@ main: netlist extract
 # Crossing runs outside CI, at most JOBS simulations at a time
 JOBS ?= 3
 
-crossings: netlist
+crossings: netlist model
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
 # Trim register in Icarus, and through the OpenROAD flow on two cores
@@ -86,6 +95,21 @@ logic:
 flow:
 	flow/run.sh build/flow
 	$(PYTHON) -m measure.flow build/flow
+
+# Long model records at tt, outside CI. model-fit runs the model bench, whose fit and transistor
+# sweep the records use, and each record keeps its log in build/records, failed or not.
+RECORDS := build/records
+FIT := $(RECORDS)/model/spec/model/tt
+
+model-fit: model netlist extract
+	signoff sim signoff/kirtrim.toml model --corner tt --samples 0 --out $(RECORDS)/model
+
+model-staircase model-noise: model-%: model
+	@mkdir -p $(RECORDS)
+	$(PYTHON) scripts/model_records.py $* $(FIT) $(RECORDS)/$* > $(RECORDS)/$*.log 2>&1; \
+	    status=$$?; cat $(RECORDS)/$*.log; exit $$status
+
+model-records: model-fit model-staircase model-noise
 
 clean:
 	rm -rf build
