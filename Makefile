@@ -53,6 +53,19 @@ rules: layout
 layout-png: layout
 	$(KLAYOUT) -zz -rd gds=$(GDS)/core.gds -rd png=doc/core_layout.png -r layout/plot.py
 
+# Compile the trim register for the benches' d_cosim instance (startup and settling)
+RTL := build/rtl
+
+.PHONY: rtl
+
+rtl: $(RTL)/kirtrim_reg.vvp
+
+$(RTL)/kirtrim_reg.vvp: rtl/kirtrim_reg.sv
+	@mkdir -p $(RTL)
+	iverilog -g2012 -o $@ $<
+
+signoff crossings: rtl
+
 pytest: netlist
 	$(PYTHON) -m pytest -v tests
 
