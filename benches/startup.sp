@@ -1,28 +1,37 @@
-* kirtrim start-up from a supply ramp at code 128, then a reference current step
+* kirtrim start-up from a supply ramp with the trim register in reset, then a reference current step
 
 .include $ROOT/spice/kirtrim.spice
-.param code_from=128 code_to=128 t_step=1u vdd_start=0 t_ramp=10u iref_scale=1.1 t_iref=150u
-.include $ROOT/benches/stimulus.spice
+.param vdd_start=0 t_ramp=10u iref_scale=1.1 t_iref=150u
+.param t_reset=12u t_edge=1n code_preset=128
+.include $ROOT/benches/register.spice
+.include $ROOT/benches/reference.spice
+
+* reference codes
+xfinal out_final reference code=128
+xzero out_zero reference code=0
+
+* register in reset through the ramp, its serial port idle
+vpreset preset 0 dc 0
+vsck sck 0 dc 0
+vsdi sdi 0 dc 0
+vload load 0 dc 0
+vrst rst_n 0 pwl(0 0 {t_reset} 0 {t_reset + t_edge} {vdd})
 
 .control
 set numdgt=10
-let final = 0
-let zero = 0
-let lsb = 0
-let supply = @vdd[dc]
 
-* final value and LSB from separate operating points at full supply
-op
-let final = v(out)
-alter vd7 dc = 0
-op
-let zero = v(out)
-let lsb = (final - zero) / 128
-print const.final const.lsb > startup_reference.txt
+* Keep the time-step control of the other benches. XSPICE lowers trtol to 1 once a code
+* model is in the circuit.
+set xtrtol=7
 
 * ramp, then the IREF step at 150 us
-alter vd7 dc = supply
+save out xdut.vg out_final out_zero
 tran 10n 250u 0 50n
 wrdata startup.txt v(out) v(xdut.vg)
+
+* final value and LSB from the copies' operating points at full supply
+let final = v(out_final)[0]
+let lsb = (final - v(out_zero)[0]) / 128
+print final lsb > startup_reference.txt
 .endc
 .end

@@ -6,33 +6,48 @@ from pathlib import Path
 
 from measure.waveform import WaveformError, excursion, read_columns, read_values, settle_time
 
-STEP_TIME = 2e-6
 BAND_LSB = 0.5
+STEP_LSB = (0.5, 1.5)
 
 
-def figures(rows, final, lsb):
+def figures(rows, final, start, lsb, shift_time, load_time):
+    """Figures of the step at load_time, after the second word was shifted in from shift_time"""
     if not lsb > 0:
         raise WaveformError(f"LSB {lsb:g} V is not positive")
+    if not shift_time < load_time:
+        raise WaveformError(f"shift at {shift_time:g} s does not come before the load edge at {load_time:g} s")
     times = [row[0] for row in rows]
     values = [row[1] for row in rows]
-    before = [value for time, value in zip(times, values) if time < STEP_TIME]
-    if not before:
-        raise WaveformError("no sample before the step")
-    start = before[-1]
-    if abs(start - final) < 0.5 * lsb:
-        raise WaveformError(f"output {start:.6g} V before the step is already at the final {final:.6g} V")
-    settle = settle_time(times, values, final, BAND_LSB * lsb, STEP_TIME)
-    after = [value for time, value in zip(times, values) if time >= STEP_TIME]
-    glitch = excursion(after, min(start, final), max(start, final))
-    return {"settle_us": settle * 1e6, "glitch_mv": glitch * 1e3}
+
+    # hold the code 127 level while the second word is shifted in
+    shifting = [value for time, value in zip(times, values) if shift_time <= time < load_time]
+    if not shifting:
+        raise WaveformError(f"no sample between {shift_time:g} s and {load_time:g} s")
+    band = BAND_LSB * lsb
+    left = excursion(shifting, start - band, start + band)
+    if left > 0:
+        raise WaveformError(f"output left the code 127 level by {left * 1e3:.4g} mV while the second word "
+                            "was shifted in, so the code did not wait for LOAD")
+
+    # one LSB up at the load edge
+    before = shifting[-1]
+    step = (values[-1] - before) / lsb
+    if not STEP_LSB[0] <= step <= STEP_LSB[1]:
+        raise WaveformError(f"step of {step:.4g} LSB at the load edge, not one LSB")
+
+    settle = settle_time(times, values, final, band, load_time)
+    after = [value for time, value in zip(times, values) if time >= load_time]
+    glitch = excursion(after, min(before, final), max(before, final))
+    return {"settle_us": settle * 1e6, "glitch_mv": glitch * 1e3, "step_lsb": step}
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"settling: reading {folder / 'settling.txt'}")
     try:
-        final, lsb = read_values(folder / "settling_reference.txt", ["final", "lsb"])
-        results = figures(read_columns(folder / "settling.txt", 1), final, lsb)
+        final, start, lsb, shift_time, load_time = read_values(
+            folder / "settling_reference.txt", ["final", "start", "lsb", "t_shift", "t_load"])
+        results = figures(read_columns(folder / "settling.txt", 1), final, start, lsb, shift_time, load_time)
     except (OSError, WaveformError) as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1
