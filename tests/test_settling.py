@@ -4,51 +4,102 @@ import math
 
 import pytest
 
-from measure.settling import STEP_TIME, figures
-from measure.waveform import WaveformError, read_columns, settle_time
+from measure.settling import figures
+from measure.waveform import WaveformError, read_columns, read_values, settle_time
 
 LSB = 2e-3
 START = 0.654
 FINAL = START + LSB
+SHIFT_TIME = 2.95e-6
+LOAD_TIME = 3.8e-6
 
 
-def waveform(final=FINAL, tau=0.5e-6, stop=14e-6, step=10e-9):
+def waveform(final=FINAL, tau=0.5e-6, stop=16e-6, step=10e-9):
     rows = []
     time = 0.0
     while time <= stop:
-        value = START if time < STEP_TIME else final - (final - START) * math.exp(-(time - STEP_TIME) / tau)
+        value = START if time < LOAD_TIME else final - (final - START) * math.exp(-(time - LOAD_TIME) / tau)
         rows.append([time, value])
         time += step
     return rows
 
 
+def measure(rows, final=FINAL, start=START, lsb=LSB, shift_time=SHIFT_TIME, load_time=LOAD_TIME):
+    return figures(rows, final, start, lsb, shift_time, load_time)
+
+
 def test_known_exponential():
-    results = figures(waveform(), FINAL, LSB)
+    print("settling: 1 LSB step, tau 0.5 us")
+    results = measure(waveform())
     # 1 LSB step into a 0.5 LSB band: tau * ln 2
     assert results["settle_us"] == pytest.approx(0.5 * math.log(2), rel=0.02)
     assert results["glitch_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert results["step_lsb"] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_slower_step_takes_longer():
-    assert figures(waveform(tau=1e-6), FINAL, LSB)["settle_us"] == pytest.approx(math.log(2), rel=0.02)
+    assert measure(waveform(tau=1e-6))["settle_us"] == pytest.approx(math.log(2), rel=0.02)
+
+
+def test_settling_counts_from_the_load_edge():
+    rows = waveform()
+    later = [[time + 0.5e-6, value] for time, value in rows]
+    results = measure(later, shift_time=SHIFT_TIME + 0.5e-6, load_time=LOAD_TIME + 0.5e-6)
+    assert results["settle_us"] == pytest.approx(0.5 * math.log(2), rel=0.02)
 
 
 def test_dead_step_fails():
-    with pytest.raises(WaveformError):
-        figures(waveform(final=START), FINAL, LSB)
+    with pytest.raises(WaveformError, match="not one LSB"):
+        measure(waveform(final=START))
 
 
 def test_wrong_code_fails():
+    with pytest.raises(WaveformError, match="not one LSB"):
+        measure(waveform(final=START + 2 * LSB))
+
+
+def test_step_down_fails():
+    with pytest.raises(WaveformError, match="not one LSB"):
+        measure(waveform(final=START - LSB), final=START - LSB)
+
+
+def test_code_moving_while_shifting_fails():
+    print("settling: the code jumps to 255 during the second word, as with LOAD ignored")
+    rows = waveform()
+    for row in rows:
+        if 3.1e-6 <= row[0] < 3.7e-6:
+            row[1] = START + 128 * LSB
+    with pytest.raises(WaveformError, match="code 127 level"):
+        measure(rows)
+
+
+def test_small_drift_while_shifting_is_held():
+    rows = waveform()
+    for row in rows:
+        if SHIFT_TIME <= row[0] < LOAD_TIME:
+            row[1] = START + 0.4 * LSB
+    assert measure(rows)["settle_us"] > 0
+
+
+def test_load_before_shift_fails():
     with pytest.raises(WaveformError):
-        figures(waveform(final=START + 2 * LSB), FINAL, LSB)
+        measure(waveform(), shift_time=LOAD_TIME, load_time=SHIFT_TIME)
 
 
 def test_glitch_above_the_step():
     rows = waveform()
     for row in rows:
-        if STEP_TIME <= row[0] < STEP_TIME + 50e-9:
+        if LOAD_TIME <= row[0] < LOAD_TIME + 50e-9:
             row[1] = FINAL + 3e-3
-    assert figures(rows, FINAL, LSB)["glitch_mv"] == pytest.approx(3.0, rel=0.01)
+    assert measure(rows)["glitch_mv"] == pytest.approx(3.0, rel=0.01)
+
+
+def test_glitch_below_the_start():
+    rows = waveform()
+    for row in rows:
+        if LOAD_TIME <= row[0] < LOAD_TIME + 50e-9:
+            row[1] = START - 1e-3
+    assert measure(rows)["glitch_mv"] == pytest.approx(1.0, rel=0.01)
 
 
 def test_settle_needs_the_band_at_the_end():
@@ -66,3 +117,10 @@ def test_garbled_waveform_fails(tmp_path):
     path.write_text(" 0.0 0.654\n 1e-9\n")
     with pytest.raises(WaveformError):
         read_columns(path, 1)
+
+
+def test_reference_without_load_time_fails(tmp_path):
+    path = tmp_path / "settling_reference.txt"
+    path.write_text("tran1.final = 6.5e-01\ntran1.start = 6.48e-01\ntran1.lsb = 2e-03\nconst.t_shift = 2.9e-06\n")
+    with pytest.raises(WaveformError, match="t_load"):
+        read_values(path, ["final", "start", "lsb", "t_shift", "t_load"])
