@@ -150,3 +150,23 @@ Wrong operating point at one code of a crossing
 -----------------------------------------------
 
 At res wcs, 1.20 V and 0 C the stability bench gave 6 degrees for the VG loop at code 183 alone, with a unity-gain frequency of 7 MHz. The operating point of that code failed dynamic gmin stepping, true gmin stepping and source stepping, and ngspice then took the state of a short transient instead, with the IREF node at 92 mV and the MIM capacitor of the VG loop still uncharged. Raising the iteration limit of each stepping point (``itl2=200``) let dynamic gmin stepping converge to the right state (IREF node at 0.684 V), while ``itl1=400`` alone did not. Both configurations set both limits. Some codes still fail gmin stepping and then converge by source stepping, which makes a whole CI run take about 24 minutes instead of 15.
+
+Trim register in the analog benches
+-----------------------------------
+
+The startup and settling benches run the register in Icarus through d_cosim. These failures were met while bringing them up.
+
+No operating point beside the register
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches took their reference values from operating points before the transient, and with the register in the deck the transient's Icarus then reported "This VVP simulation has already run and can not be reused" and ran with no ports. Icarus runs once in an ngspice process, and neither ``reset`` nor a new analysis starts it again. With the operating points after the transient, every one of them printed d_cosim port count warnings, failed gmin and source stepping and fell back to a transient operating point, so the run was voided. The reference values now come from copies of the DAC at fixed codes, each on a constant supply of its own, read at the start of the transient, where their state is the operating point (``benches/reference.spice``). At tt they equal the former operating points to 1 nV. The copies make startup take about 56 s and settling about 39 s at tt, against 19 s and 11 s before.
+
+Register never reset at power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With RST_N held low from the start of the ramp, the code stayed at 0 after the ramp. The shim that connects Icarus sets every input to 0 before the register's processes start, so the asynchronous reset sees no falling edge. The register's inputs now pass through buffers that hold them unknown until VDD reaches 0.5 V, and the change from unknown to 0 on RST_N resets the register, as the supply would in silicon.
+
+Settling step taken before the output had settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first settling run gave 0.299 us at tt instead of 0.281 us. The register's outputs read 0 until its reset, so the transient started at code 0 and slewed to 128 and then 127, and the output was still 0.08 LSB below the code 127 level when the second word was loaded. The bits now hold code 128 until the reset has passed (``v(preset)`` in ``benches/register.spice``), so the transient starts from the operating point at code 128, and the step gives 0.282 us.
