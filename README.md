@@ -122,6 +122,12 @@ Magic extracts every finger as a device of its own, 488 in all, which made a lin
 
 `spice/kirtrim.spice` is the hand-written top level. The X nodes of the ladder sit at about 166 mV at tt, below the knee of the ladder units, because the division error from the drain conductance of saturated shunts is larger than the sensitivity that the lower drain voltage brings (`doc/design_review.rst`, finding C1).
 
+## Trim register in the benches
+
+The startup and settling benches take the code from the trim register `rtl/kirtrim_reg.sv`, which runs in Icarus through ngspice's d_cosim. `make rtl` compiles it to `build/rtl/kirtrim_reg.vvp`, and `make signoff` does so first. The register's inputs are driven at VDD levels with 1 ns edges and a 100 ns SCK period, and its outputs reach D7 to D0 as levels scaled by VDD with 0.2 ns edges through 2 kOhm. Startup ramps VDD with RST_N low and releases it at 12 us, so the code 128 comes from the register's reset. Settling shifts in 127 and pulses LOAD, then shifts in 128 and pulses LOAD, and settle_us counts from the SCK edge that loads 128. The bench fails when the output leaves the code 127 level while the second word is shifted in, or when the step is not between 0.5 LSB and 1.5 LSB.
+
+Icarus runs once in an ngspice process, so the reference values come from copies of the DAC at fixed codes on a constant supply, read at the start of the transient (`benches/reference.spice`).
+
 ## Crossings
 
 The corners of CI do not reach every combination of process, supply, temperature and passives that the specification's ranges allow. `make crossings` runs the shortest bench of each block at the 14 crossings and writes `doc/crossings.rst`, which also gives the highest code that meets INL at res wcs for each supply and temperature. In the runs that the page names, every block works and meets its rows at every crossing but one. With rhigh at wcs, 1.08 V and 0 C the full scale (1.078 V) is more than the output can swing, so the top codes clip at every MOS corner, and only codes 0 to 246 meet INL (247 at ss). That is an operating limit of the specification's ranges, and `signoff/pending` lists it.
