@@ -7,6 +7,7 @@ from pathlib import Path
 from measure.waveform import WaveformError, excursion, read_columns, read_values, settle_time
 
 BAND_LSB = 0.5
+# one LSB, within the DNL limit
 STEP_LSB = (0.5, 1.5)
 
 
