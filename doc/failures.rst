@@ -172,3 +172,23 @@ The first fit deck wrote the noise spectrum from plot ``noise1``, which did not 
 The first pole fit took the area above the normalized 127 to 128 step and required the output to end within 2 % of the step from the operating point at 128. With the weak OTA source fault the output still rang 0.18 mV from its final value after 3 us, so the bench stopped without a model figure. The time constant is now the first crossing of 1 - 1/e of the step, which a ringing or slowly settling response also gives. At tt it is 313.7 ns, against 261.1 ns from the area.
 
 The first output noise record read 28.5 uVrms against the 34.2 uVrms of the source it was fed. The file source was interpolated linearly and the output was resampled onto the sample grid from ngspice's own time points, which fall between the samples, so the record lost its high frequencies. With ten time points a sample the input node itself still read 33.4 uVrms. Each sample is now held for one step and the output is read in the middle of each hold, which gives 34.28 uVrms.
+
+Trim register in the analog benches
+-----------------------------------
+
+The startup and settling benches run the register in Icarus through d_cosim. These failures were met while bringing them up.
+
+No operating point beside the register
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches took their reference values from operating points before the transient, and with the register in the deck the transient's Icarus then reported "This VVP simulation has already run and can not be reused" and ran with no ports. Icarus runs once in an ngspice process, and neither ``reset`` nor a new analysis starts it again. With the operating points after the transient, every one of them printed d_cosim port count warnings, failed gmin and source stepping and fell back to a transient operating point, so the run was voided. The reference values now come from copies of the DAC at fixed codes, each on a constant supply of its own, read at the start of the transient, where their state is the operating point (``benches/reference.spice``). At tt they equal the former operating points to 1 nV. The copies make startup take about 56 s and settling about 39 s at tt, against 19 s and 11 s before.
+
+Register never reset at power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With RST_N held low from the start of the ramp, the code stayed at 0 after the ramp. The shim that connects Icarus sets every input to 0 before the register's processes start, so the asynchronous reset sees no falling edge. The register's inputs now pass through buffers that hold them unknown until VDD reaches 0.5 V, and the change from unknown to 0 on RST_N resets the register, as the supply would in silicon.
+
+Settling step taken before the output had settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first settling run gave 0.299 us at tt instead of 0.281 us. The register's outputs read 0 until its reset, so the transient started at code 0 and slewed to 128 and then 127, and the output was still 0.08 LSB below the code 127 level when the second word was loaded. The bits now hold code 128 until the reset has passed (``v(preset)`` in ``benches/register.spice``), so the transient starts from the operating point at code 128, and the step gives 0.282 us.
