@@ -192,3 +192,8 @@ Settling step taken before the output had settled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first settling run gave 0.299 us at tt instead of 0.281 us. The register's outputs read 0 until its reset, so the transient started at code 0 and slewed to 128 and then 127, and the output was still 0.08 LSB below the code 127 level when the second word was loaded. The bits now hold code 128 until the reset has passed (``v(preset)`` in ``benches/register.spice``), so the transient starts from the operating point at code 128, and the step gives 0.282 us.
+
+LOAD fault left the settle row without a figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first settling measure stopped without a figure when the output left the code 127 level while the second word was shifted in. With the register that ignores LOAD, signoff's fault check then found no value to judge and did not count the fault as caught, because a run that gives no figure is no catch. The measure now counts settle_us from the first time the output leaves the code 127 level after the second word starts, or from the first load edge if the output never reached that level, and the second word is shifted at 1.5 us a bit, so that its shift lasts 12 us. A register that moves the code before its load edge then gives a settle time longer than the shift, and one that never loads gives the time between the two load edges. The correct register gives 0.280 us at tt, and the patched copy 11.5 us to 16.1 us at the four corners (``signoff run`` with ``--only faults`` on a copy of the configuration that holds only the settling bench and this fault).

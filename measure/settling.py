@@ -1,54 +1,70 @@
 """Settling time and glitch of the 127 to 128 step"""
 
+import math
 import os
 import sys
 from pathlib import Path
 
-from measure.waveform import WaveformError, excursion, read_columns, read_values, settle_time
+from measure.waveform import WaveformError, excursion, read_columns, read_values
 
 BAND_LSB = 0.5
 # one LSB, within the DNL limit
 STEP_LSB = (0.5, 1.5)
 
 
-def figures(rows, final, start, lsb, shift_time, load_time):
-    """Figures of the step at load_time, after the second word was shifted in from shift_time"""
+def figures(rows, final, start, lsb, first_load_time, shift_time, load_time):
+    """Figures of the step to final at load_time, after the output held start from first_load_time"""
     if not lsb > 0:
         raise WaveformError(f"LSB {lsb:g} V is not positive")
-    if not shift_time < load_time:
-        raise WaveformError(f"shift at {shift_time:g} s does not come before the load edge at {load_time:g} s")
+    if not first_load_time < shift_time < load_time:
+        raise WaveformError(f"first load at {first_load_time:g} s, shift at {shift_time:g} s and load at "
+                            f"{load_time:g} s are not in that order")
     times = [row[0] for row in rows]
     values = [row[1] for row in rows]
+    if times[-1] <= load_time:
+        raise WaveformError(f"run ends at {times[-1]:g} s, before the load edge at {load_time:g} s")
 
-    # hold the code 127 level while the second word is shifted in
-    shifting = [value for time, value in zip(times, values) if shift_time <= time < load_time]
-    if not shifting:
-        raise WaveformError(f"no sample between {shift_time:g} s and {load_time:g} s")
-    band = BAND_LSB * lsb
-    left = excursion(shifting, start - band, start + band)
-    if left > 0:
-        raise WaveformError(f"output left the code 127 level by {left * 1e3:.4g} mV while the second word "
-                            "was shifted in, so the code did not wait for LOAD")
-
-    # one LSB up at the load edge
-    before = shifting[-1]
-    step = (values[-1] - before) / lsb
+    # check the step of the two reference codes
+    step = (final - start) / lsb
     if not STEP_LSB[0] <= step <= STEP_LSB[1]:
-        raise WaveformError(f"step of {step:.4g} LSB at the load edge, not one LSB")
+        raise WaveformError(f"step of {step:.4g} LSB between the reference codes, not one LSB")
 
-    settle = settle_time(times, values, final, band, load_time)
+    # Count from the first time the output leaves the code 127 level once the second word
+    # starts, or from the first load when it never reached that level.
+    band = BAND_LSB * lsb
+    held = [(time, value) for time, value in zip(times, values) if time >= shift_time]
+    if abs(held[0][1] - start) > band:
+        origin = first_load_time
+    else:
+        origin = next((time for time, value in held if time < load_time and abs(value - start) > band), load_time)
+
+    # settle to the code held at each time
+    settled = origin
+    window = [(time, value) for time, value in zip(times, values) if time >= origin]
+    if abs(window[-1][1] - final) > band:
+        raise WaveformError(f"output {window[-1][1]:.6g} V at the end is not within 0.5 LSB of {final:.6g} V")
+    for (time, value), (next_time, next_value) in zip(window, window[1:]):
+        target = start if next_time < load_time else final
+        if abs(next_value - target) > band:
+            settled = next_time
+        elif time >= load_time and abs(value - target) > band:
+            edge = target + math.copysign(band, value - target)
+            settled = time + (next_time - time) * (edge - value) / (next_value - value)
+
     after = [value for time, value in zip(times, values) if time >= load_time]
+    before = [value for time, value in zip(times, values) if time < load_time][-1]
     glitch = excursion(after, min(before, final), max(before, final))
-    return {"settle_us": settle * 1e6, "glitch_mv": glitch * 1e3, "step_lsb": step}
+    return {"settle_us": (settled - origin) * 1e6, "glitch_mv": glitch * 1e3, "step_lsb": step}
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"settling: reading {folder / 'settling.txt'}")
     try:
-        final, start, lsb, shift_time, load_time = read_values(
-            folder / "settling_reference.txt", ["final", "start", "lsb", "t_shift", "t_load"])
-        results = figures(read_columns(folder / "settling.txt", 1), final, start, lsb, shift_time, load_time)
+        final, start, lsb, first_load_time, shift_time, load_time = read_values(
+            folder / "settling_reference.txt", ["final", "start", "lsb", "t_first_load", "t_shift", "t_load"])
+        results = figures(read_columns(folder / "settling.txt", 1), final, start, lsb,
+                          first_load_time, shift_time, load_time)
     except (OSError, WaveformError) as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1

@@ -10,11 +10,12 @@ from measure.waveform import WaveformError, read_columns, read_values, settle_ti
 LSB = 2e-3
 START = 0.654
 FINAL = START + LSB
-SHIFT_TIME = 2.95e-6
-LOAD_TIME = 3.8e-6
+FIRST_LOAD_TIME = 1.3e-6
+SHIFT_TIME = 3.25e-6
+LOAD_TIME = 16e-6
 
 
-def waveform(final=FINAL, tau=0.5e-6, stop=16e-6, step=10e-9):
+def waveform(final=FINAL, tau=0.5e-6, stop=22e-6, step=10e-9):
     rows = []
     time = 0.0
     while time <= stop:
@@ -24,8 +25,9 @@ def waveform(final=FINAL, tau=0.5e-6, stop=16e-6, step=10e-9):
     return rows
 
 
-def measure(rows, final=FINAL, start=START, lsb=LSB, shift_time=SHIFT_TIME, load_time=LOAD_TIME):
-    return figures(rows, final, start, lsb, shift_time, load_time)
+def measure(rows, final=FINAL, start=START, lsb=LSB, first_load_time=FIRST_LOAD_TIME,
+            shift_time=SHIFT_TIME, load_time=LOAD_TIME):
+    return figures(rows, final, start, lsb, first_load_time, shift_time, load_time)
 
 
 def test_known_exponential():
@@ -44,33 +46,42 @@ def test_slower_step_takes_longer():
 def test_settling_counts_from_the_load_edge():
     rows = waveform()
     later = [[time + 0.5e-6, value] for time, value in rows]
-    results = measure(later, shift_time=SHIFT_TIME + 0.5e-6, load_time=LOAD_TIME + 0.5e-6)
+    results = measure(later, first_load_time=FIRST_LOAD_TIME + 0.5e-6, shift_time=SHIFT_TIME + 0.5e-6,
+                      load_time=LOAD_TIME + 0.5e-6)
     assert results["settle_us"] == pytest.approx(0.5 * math.log(2), rel=0.02)
 
 
 def test_dead_step_fails():
-    with pytest.raises(WaveformError, match="not one LSB"):
+    with pytest.raises(WaveformError, match="not within 0.5 LSB"):
         measure(waveform(final=START))
 
 
-def test_wrong_code_fails():
+def test_reference_codes_one_lsb_apart():
     with pytest.raises(WaveformError, match="not one LSB"):
-        measure(waveform(final=START + 2 * LSB))
-
-
-def test_step_down_fails():
+        measure(waveform(final=START + 2 * LSB), final=START + 2 * LSB)
     with pytest.raises(WaveformError, match="not one LSB"):
         measure(waveform(final=START - LSB), final=START - LSB)
 
 
-def test_code_moving_while_shifting_fails():
+def test_wrong_code_fails():
+    with pytest.raises(WaveformError, match="not within 0.5 LSB"):
+        measure(waveform(final=START + 2 * LSB))
+
+
+def test_code_moving_while_shifting_counts_from_its_departure():
     print("settling: the code jumps to 255 during the second word, as with LOAD ignored")
     rows = waveform()
     for row in rows:
-        if 3.1e-6 <= row[0] < 3.7e-6:
+        if 4.0e-6 <= row[0] < LOAD_TIME:
             row[1] = START + 128 * LSB
-    with pytest.raises(WaveformError, match="code 127 level"):
-        measure(rows)
+    # from the departure at 4 us to the load edge, then tau * ln 2 for the last LSB
+    assert measure(rows)["settle_us"] == pytest.approx(12.0 + 0.5 * math.log(2), rel=0.01)
+
+
+def test_code_never_loaded_counts_from_the_first_load():
+    print("settling: the output stays at code 128, as with a register that never loads")
+    rows = [[time, FINAL] for time, _ in waveform()]
+    assert measure(rows)["settle_us"] == pytest.approx((LOAD_TIME - FIRST_LOAD_TIME) * 1e6, rel=0.01)
 
 
 def test_small_drift_while_shifting_is_held():
@@ -82,8 +93,10 @@ def test_small_drift_while_shifting_is_held():
 
 
 def test_load_before_shift_fails():
-    with pytest.raises(WaveformError):
+    with pytest.raises(WaveformError, match="not in that order"):
         measure(waveform(), shift_time=LOAD_TIME, load_time=SHIFT_TIME)
+    with pytest.raises(WaveformError, match="not in that order"):
+        measure(waveform(), first_load_time=SHIFT_TIME, shift_time=FIRST_LOAD_TIME)
 
 
 def test_glitch_above_the_step():
@@ -121,6 +134,7 @@ def test_garbled_waveform_fails(tmp_path):
 
 def test_reference_without_load_time_fails(tmp_path):
     path = tmp_path / "settling_reference.txt"
-    path.write_text("tran1.final = 6.5e-01\ntran1.start = 6.48e-01\ntran1.lsb = 2e-03\nconst.t_shift = 2.9e-06\n")
+    path.write_text("tran1.final = 6.5e-01\ntran1.start = 6.48e-01\ntran1.lsb = 2e-03\nconst.t_first_load = 1.3e-06\n"
+                    "const.t_shift = 3.25e-06\n")
     with pytest.raises(WaveformError, match="t_load"):
-        read_values(path, ["final", "start", "lsb", "t_shift", "t_load"])
+        read_values(path, ["final", "start", "lsb", "t_first_load", "t_shift", "t_load"])
