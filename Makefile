@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 .PHONY: all netlist schematics layout extract rules layout-png test pytest signoff main crossings clean
-.PHONY: logic flow model model-fit model-staircase model-noise model-records
+.PHONY: datasheet logic flow model model-fit model-staircase model-noise model-records
 
 all: netlist
 
@@ -94,6 +94,13 @@ main: netlist extract model
 	signoff sim signoff/kirtrim.toml linearity --corner tt --samples 0
 	$(PYTHON) scripts/plot.py transfer build/signoff/kirtrim.sim.linearity/spec/linearity/tt/linearity.txt \
 	    doc/transfer.png --title "kirtrim at tt, extracted core, signoff sim linearity --corner tt"
+
+# Datasheet plots from a whole signoff run, such as CI's
+RUN ?= build/signoff/kirtrim
+LABEL ?= signoff run
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(RUN) --label "$(LABEL)" --step 15.9e-6 17e-6
 
 # Crossing runs outside CI, at most JOBS simulations at a time
 JOBS ?= 3

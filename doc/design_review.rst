@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how serious it is, what changed, and the bench or run that shows it. Findings R1 to R8 and m1 to m7 come from the first review, S1 and S2 from the second, and D1 to D6 from a review of the first cut on transistors. C1 is a change made after D3 that moves the plan's node budget for X; it was worked through in the runs named in its row, but no reviewer outside the design has read it yet. Where a part is not built yet, the row names the part that will carry the check.
+The plan was reviewed twice before design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how serious it is, what changed, and the bench or run that shows it. Findings R1 to R8 and m1 to m7 come from the first review, S1 and S2 from the second, and D1 to D6 from a review of the first cut on transistors. C1 is a change made after D3 that moves the plan's node budget for X; it was worked through in the runs named in its row, but no reviewer outside the design has read it yet.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
    * - R5
      - No ngspice run lets the register drive the DAC, so a register that ignores LOAD passes every analog row.
      - serious
-     - The register is not built yet. Once it is, startup and settling drive D7 to D0 from it through d_cosim.
-     - startup and settle rows with the register; the register is in the pending list
+     - The startup and settling benches run ``rtl/kirtrim_reg.sv`` in Icarus through d_cosim, with its outputs scaled by VDD and driving D7 to D0 through 2 kOhm with 0.2 ns edges. Startup ramps VDD with RST_N low and releases it at 12 us, so code 128 comes from the register's reset. Settling shifts in 127 and loads it, then shifts in 128 at 1.5 us a bit and loads it, and settle_us counts from the first time the output leaves the code 127 level, so a code that moves before its load edge fails the row.
+     - startup and settle rows with the register in the run (clean-clone CI on c88d6ec: startup 42.3 us to 49.2 us, settle 0.280 us to 0.319 us at the four corners); the fault reg_ignores_load_settle, caught by the settle row with 11.5 us to 16.1 us in the same run
    * - R6
      - VG is only 0.32 V at fast, too low for the replica's cascode if VG sits on its drain.
      - serious
@@ -60,8 +60,8 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
    * - m2
      - Reset leaves SDO unknown if only the code register is reset.
      - minor
-     - RST_N must clear the shift register too. The register is not built yet.
-     - logic_unknowns, in the pending list
+     - RST_N clears the shift register and sets the code to 128.
+     - logic_unknowns: the logic bench counts every unknown D or SDO after the first reset, including a reset from the unknown power-up state (0 in the clean-clone CI run on c88d6ec, with 210 resets and 34,714 checks)
    * - m3
      - A settling measure can pass a dead step.
      - minor

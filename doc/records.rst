@@ -64,15 +64,15 @@ Agreement with the transistors
 
 ``make model-fit`` runs ``signoff sim signoff/kirtrim.toml model --corner tt --samples 0 --out build/records/model``. On commit 79f34c2 it took about 4 minutes (10 s for the fit deck, 233 s for the transistor sweep and 1 s for the model sweep) and printed:
 
-=====================  ===========
-Figure                 tt
-=====================  ===========
-error_lsb              0.0651 LSB, at code 255
-superposition_lsb      0.0651 LSB
-lsb_mv                 1.983 mV
-fit_noise_uvrms        34.08 uVrms
-transistor_noise_uvrms 34.22 uVrms
-=====================  ===========
+======================  =======================
+Figure                  tt
+======================  =======================
+error_lsb               0.0651 LSB, at code 255
+superposition_lsb       0.0651 LSB
+lsb_mv                  1.983 mV
+fit_noise_uvrms         34.08 uVrms
+transistor_noise_uvrms  34.22 uVrms
+======================  =======================
 
 superposition_lsb is the same comparison against the sum of the fitted weights computed in Python, without the model. Both agree, so the error is the transistor level's departure from superposition, not the model's. The model has been fitted and compared at tt only. The slow, fast and rhigh corners have not been run.
 
@@ -101,14 +101,14 @@ Output noise
 
 ngspice devices are silent in a transient, so ``make model-noise`` feeds a seeded noise record into VREF in series with its 1 kOhm, which the model passes to OUT with unit gain. The record is 2 s at 250 kHz (seed 20261224), with the fitted white and flicker densities from 1 Hz to 100 kHz. Each sample is held for one step and the output is read in the middle of each hold. The record passes when its noise from 1 Hz to 100 kHz lies within 10 % of the transistor figure that it stands for, the ``.noise`` figure at code 128.
 
-==================================  ===============================
-Source                              Noise, 1 Hz to 100 kHz
-==================================  ===============================
-transistors, ``.noise`` at code 128 34.22 uVrms
-white plus flicker fit              34.08 uVrms
-seeded record at VREF               34.17 uVrms
-model output record                 34.28 uVrms
-==================================  ===============================
+===================================  ======================
+Source                               Noise, 1 Hz to 100 kHz
+===================================  ======================
+transistors, ``.noise`` at code 128  34.22 uVrms
+white plus flicker fit               34.08 uVrms
+seeded record at VREF                34.17 uVrms
+model output record                  34.28 uVrms
+===================================  ======================
 
 The output record was 0.17 % above the transistor figure, so the record passed.
 

@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "slow", "fast", "rhigh"]
 BEGIN = "<!-- results: written by scripts/results.py, do not edit -->"
 END = "<!-- end of results -->"
+SHEET_BEGIN = ".. results: written by scripts/results.py, do not edit"
+SHEET_END = ".. end of results"
 
 
 def read_values(paths):
@@ -71,55 +73,97 @@ def netlist_label(netlist, drawn):
     return netlist
 
 
+# what the command benches simulate, which signoff reports as "configured"
+COMMAND_NETLISTS = {
+    "model": "model against the transistors, core extracted, the rest schematic",
+    "logic": "RTL in Icarus",
+    "flow": "routed register, OpenROAD",
+}
+
+
+def columns(row, values, drawn):
+    """The figure at each corner, the netlists and the status of one row"""
+    cells, figures, netlists = [], [], set()
+    for corner in CORNERS:
+        typical_only = row.get("samples") and corner != "tt"
+        if typical_only or ("corners" in row and corner not in row["corners"]):
+            cells.append("")
+            continue
+        found = values.get((row["name"], corner))
+        if found is None:
+            cells.append("not run")
+            continue
+        figure = worst(row, [value for value, _ in found])
+        seeds = f" ({len(found)} seeds)" if row.get("samples") else ""
+        cells.append(f"{figure:.4g}{seeds}")
+        figures.append(figure)
+        bench = row["figure"].partition(".")[0]
+        netlists.update(COMMAND_NETLISTS.get(bench) or netlist_label(netlist, drawn) for _, netlist in found)
+    return cells, ", ".join(sorted(netlists)), status(row, figures)
+
+
 def table(rows, values, run):
     drawn = drawn_cells()
     lines = [BEGIN, "", run, "",
              "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist | Status |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows:
-        cells, figures, netlists = [], [], set()
-        for corner in CORNERS:
-            typical_only = row.get("samples") and corner != "tt"
-            if typical_only or ("corners" in row and corner not in row["corners"]):
-                cells.append("")
-                continue
-            found = values.get((row["name"], corner))
-            if found is None:
-                cells.append("not run")
-                continue
-            figure = worst(row, [value for value, _ in found])
-            seeds = f" ({len(found)} seeds)" if row.get("samples") else ""
-            cells.append(f"{figure:.4g}{seeds}")
-            figures.append(figure)
-            netlists.update(netlist_label(netlist, drawn) for _, netlist in found)
+        cells, netlists, verdict = columns(row, values, drawn)
         lines.append(f"| {row['name']} | {bound(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {', '.join(sorted(netlists)) or ''} | {status(row, figures)} |")
+                     + f" | {netlists} | {verdict} |")
     lines += ["", END]
     return "\n".join(lines)
+
+
+def sheet_table(rows, values, run):
+    """The same figures as an RST list table, with each row's description"""
+    drawn = drawn_cells()
+    lines = [SHEET_BEGIN, "", run.replace("`", "``"), "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Parameter", "     - Row", "     - Limit"] + [f"     - {corner}" for corner in CORNERS] \
+        + ["     - Netlist", "     - Status"]
+    for row in rows:
+        cells, netlists, verdict = columns(row, values, drawn)
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        about = row.get("about", row["name"]).replace("|", "\\|")
+        lines += [f"   * - {about}", f"     - {row['name']}",
+                  f"     - {bound(row)}{unit}"] + [f"     - {cell}" for cell in cells] \
+            + [f"     - {netlists}", f"     - {verdict}"]
+    lines += ["", SHEET_END]
+    return "\n".join(lines)
+
+
+def rewrite(path, begin, end, text):
+    content = path.read_text()
+    if begin not in content or end not in content:
+        raise ValueError(f"{path.name} has no results markers")
+    head, rest = content.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(head + text + tail)
+    print(f"results: wrote {path.relative_to(ROOT)}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", nargs="+", help="values.csv files of signoff runs")
     parser.add_argument("--run", required=True, help="the command that made the figures")
+    parser.add_argument("--commit", help="the commit that the run was made on, by default HEAD")
     arguments = parser.parse_args()
     values = read_values(arguments.values)
     if not values:
         print("results: no figures in the given files", file=sys.stderr)
         return 1
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "uncommitted"
+    commit = arguments.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                                capture_output=True, text=True).stdout.strip() or "uncommitted"
     run = (f"Figures from `{arguments.run}` on {datetime.date.today().isoformat()}, "
            f"on the tree after commit {commit}.")
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        print("results: README.md has no results markers", file=sys.stderr)
+    rows = read_rows()
+    try:
+        rewrite(ROOT / "README.md", BEGIN, END, table(rows, values, run))
+        rewrite(ROOT / "doc" / "datasheet.rst", SHEET_BEGIN, SHEET_END, sheet_table(rows, values, run))
+    except ValueError as error:
+        print(f"results: {error}", file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(head + table(read_rows(), values, run) + tail)
-    print(f"results: wrote {len(values)} figures into README.md")
+    print(f"results: {len(values)} figures")
     return 0
 
 

@@ -1,0 +1,463 @@
+kirtrim datasheet
+=================
+
+kirtrim is an 8-bit threshold-trim DAC for the column discriminators of a pixel-detector readout chip, built from sg13_lv devices in IHP SG13G2. Every channel has its own DAC and its own trim register. The DAC adds code x 2.0 mV to a 0.40 V reference, so its output spans 0.40 V to 0.91 V into a 10 pF load, from a 1.08 V to 1.32 V supply at 0 C to 70 C. The code is written over a serial daisy chain and sits at mid-scale (128) after reset.
+
+An NMOS M-2M ladder divides a copy of the 8 uA reference current into binary-weighted branch currents. A common-gate cascode on every branch holds its drain at the same voltage whatever the code. Each cascode drain is steered either to the summing node SUM or to a dump line that a follower holds at the voltage of SUM. A two-stage Miller OTA holds SUM at VREF, so the steered current flows through a 64 kOhm rhigh feedback resistor and sets the output. The amplifier is outside the division path, so its offset moves the output but not the ratio of the branch currents.
+
+::
+
+              .--------------------- dump (follows SUM) --DUMP--------------.
+              |                                                              | dump switches (DN[k])
+    IREF --> replica + bias --VG--> core: ladder -> cascodes -> switches --SUM--+-- feedback (64k rhigh || Cf) --.
+               |          --VC-->            ^                                  |                               |
+               |          --VD--> dump       |  DP[k], DN[k]                    '--> ota INN            OUT <---+--> OUT
+               |                      drivers <-- D[7:0] <-- kirtrim_reg        VREF --> ota INP
+               '--IBP---------------------------------------------------------------> ota bias
+
+Ports
+-----
+
+=====  =========  =======================  ===========================================
+Port   Direction  Level                    Function
+=====  =========  =======================  ===========================================
+VDD    supply     1.08 V to 1.32 V         analog supply, also the register's supply
+VSS    ground     0 V                      ground and substrate
+IREF   input      8 uA sunk, about 0.65 V  reference current
+VREF   input      0.40 V                   output reference, drives a MOS gate only
+SCK    input      0 or VDD                 shift clock of the trim register
+SDI    input      0 or VDD                 serial data in, MSB first
+SDO    output     0 or VDD                 serial data out, to the next channel's SDI
+LOAD   input      0 or VDD                 loads the shifted word at the next SCK edge
+RST_N  input      0 or VDD                 asynchronous reset to code 128, active low
+OUT    output     VREF + code x LSB        threshold output, up to 10 pF
+=====  =========  =======================  ===========================================
+
+D[7:0] is internal, from the register to the DAC's drivers. The transistor netlist ``kirtrim`` (``spice/kirtrim.spice``) has D7 to D0 as ports so that a testbench can drive them directly, and the model keeps the same ports.
+
+Transfer function
+-----------------
+
+The output at code N is
+
+    OUT = VREF + N x IREF / 256 x R_fb
+
+with R_fb the 64 kOhm feedback resistor. The LSB is 2.0 mV at typical. The ladder sets the ratio of the steps and the feedback resistor sets their size, so the full scale follows the rhigh sheet resistance and its temperature coefficient (about -2300 ppm/K). The gain error row holds the steered current against IREF x R_fb at every corner, with R_fb measured in the same run.
+
+Trim register
+-------------
+
+Each channel holds its code in kirtrim_reg, a register of 16 flip-flops written in SystemVerilog (``rtl/kirtrim_reg.sv``). An 8-bit shift register takes the serial data on SCK, and an 8-bit code register drives D[7:0], the inputs of the DAC's switch drivers. The register is placed and routed with the stock OpenROAD flow for IHP SG13G2 at an SCK period of 25 ns (40 MHz). It has 58 cells with 1,301 um2 of cell area, on a die of 104 um x 104 um that is mostly the power ring.
+
+Function
+~~~~~~~~
+
+While LOAD is low, every rising SCK edge shifts SDI into bit 0 and moves every bit of the shift register up by one. You send a word MSB first, so after eight edges its first bit is in bit 7 and drives SDO.
+
+A rising SCK edge with LOAD high copies the shift register into D, and the DAC output moves to the new code. The shift register holds while LOAD is high, so D takes exactly the eight bits shifted before the load edge, and you can keep LOAD high for more than one edge.
+
+To set code 127, for example, hold LOAD low and give eight SCK edges with SDI at 0, 1, 1, 1, 1, 1, 1, 1, then raise LOAD for one more edge.
+
+RST_N low clears the shift register and sets D to 128, the middle of the range, without an SCK edge. SCK edges are ignored while RST_N is low. RST_N must be released within the recovery and removal limits below, because the flow times its release against SCK.
+
+Daisy chain
+^^^^^^^^^^^
+
+Registers are chained by connecting each SDO to the next register's SDI, with SCK, LOAD and RST_N shared. For N registers you shift 8 x N bits, the word of the last register first, and one load edge updates every channel at once. SDO changes after the rising edge and the register's hold time is negative, so the chain needs no delay cell. At the fast corner the SCK of the next register may arrive up to 0.49 ns later than that of the register before it, which is the shortest SCK to SDO delay (0.299 ns) less the SDI hold time (-0.196 ns).
+
+Timing
+~~~~~~
+
+The figures hold at the register's pins and are taken at the cell library's slow corner (1.08 V, 125 C) and fast corner (1.32 V, -40 C), which contain the DAC's supply and temperature range. They include the 5 % on-chip derate and the clock uncertainty of the constraints (0.25 ns for setup, 0.05 ns for hold), with each output loaded by 20 fF and each input driven by an sg13g2_buf_2. A negative hold or removal time means that the input may change that long before the SCK edge.
+
+==============================  ==================  ==================
+Parameter                       Slow                Fast
+==============================  ==================  ==================
+SCK period                      25 ns               25 ns
+SDI setup before SCK rise       1.09 ns             0.59 ns
+SDI hold after SCK rise         -0.53 ns            -0.20 ns
+LOAD setup before SCK rise      1.63 ns             0.81 ns
+LOAD hold after SCK rise        -0.57 ns            -0.21 ns
+RST_N recovery before SCK rise  1.46 ns             0.74 ns
+RST_N removal after SCK rise    -0.64 ns            -0.23 ns
+SCK rise to SDO                 0.73 ns to 0.83 ns  0.30 ns to 0.34 ns
+SCK rise to D[7:0]              0.71 ns to 0.84 ns  0.29 ns to 0.34 ns
+==============================  ==================  ==================
+
+The SCK period is the one the flow was timed at, and a shorter period is not covered. The other figures come from the flow's port timing report, which the flow bench printed in the CI run named under Electrical characteristics.
+
+The constraints give the blocks around the register 10 ns after each SCK edge to drive SDI, LOAD and the release of RST_N, and expect SDO and D to be valid 10 ns after the edge. The routed register meets these budgets with the margins below.
+
+Verification
+~~~~~~~~~~~~
+
+================  ========  =====  ====================================================
+Row               Result    Limit  Where
+================  ========  =====  ====================================================
+logic_failures    0         0      logic bench
+logic_unknowns    0         0      logic bench
+flow_violations   0         0      flow bench
+flow_setup_slack  8.91 ns   0 ns   flow bench, slow corner, at D[7]
+flow_hold_slack   0.13 ns   0 ns   flow bench, fast corner, shift register bit 7 to D[7]
+flow_period       25 ns     25 ns  flow bench
+flow_derate       5 %       5 %    flow bench
+================  ========  =====  ====================================================
+
+The figures come from the CI run named under Electrical characteristics. The logic bench runs two chained registers in Icarus against a reference model inside the testbench. In that run it gave 16,936 SCK edges, 210 asynchronous resets (some in the middle of a word and some with LOAD high) and 34,714 comparisons of D and SDO, one after every SCK edge and every reset edge. It counts every output that is unknown after the first reset.
+
+The flow bench runs the flow afresh from the RTL, which took 64 s on two cores in that run, and reads its reports. Its violations add up the detailed router's DRC, the antenna check after routing, the slew, capacitance and fanout limits of the final timing, and the kit's minimal KLayout deck on the GDS. The deck runs without its density rules, because they judge the fill of the whole chip over 800 um windows, which a block of this size cannot show.
+
+You can run the two benches with ``make logic`` and ``make flow``. ``make flow`` leaves the flow's work folder in ``build/flow``.
+
+Electrical characteristics
+--------------------------
+
+The characteristics are signed off at four corners. slow and fast are the ends of the supply and temperature range with the MOS corner that is worst there, and rhigh takes the rhigh resistor to its wcs corner, which gives the largest full scale and the most resistor noise.
+
+======  ===  ===  ===  =======  ===========
+Corner  MOS  res  cap  VDD (V)  Temperature
+======  ===  ===  ===  =======  ===========
+tt      tt   typ  typ  1.20     27 C
+slow    ss   typ  wcs  1.08     0 C
+fast    ff   bcs  bcs  1.32     70 C
+rhigh   tt   wcs  wcs  1.20     27 C
+======  ===  ===  ===  =======  ===========
+
+Every figure is simulated with VREF at 0.40 V through 1 kOhm, IREF at 8 uA with 100 MOhm in parallel, the code driven through 2 kOhm with 0.2 ns edges, and 10 pF on OUT. In the startup and settling runs the code comes from the trim register, simulated in Icarus through ngspice's d_cosim, with its outputs at VDD level driving the same 2 kOhm. The core (ladder, cascodes and switches) is simulated from its extracted layout with wiring capacitance, and the other blocks from their schematics with the kit's junction areas and estimated wire loads, which the Netlist column says. The mismatch row uses 20 fixed seeds at tt. The model row compares the behavioural model with the transistors, and the logic and flow rows come from Icarus and from the OpenROAD flow at the cell library's own corners.
+
+.. results: written by scripts/results.py, do not edit
+
+Figures from ``signoff run on each configuration in signoff/, from .ci/run on a clean clone (29.8 minutes)`` on 2026-12-24, on the tree after commit c88d6ec.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - rhigh
+     - Netlist
+     - Status
+   * - Maximum \|DNL\| over all 256 codes, extracted core
+     - dnl
+     - ≤ 0.5 LSB
+     - 0.121
+     - 0.06242
+     - 0.2703
+     - 0.1211
+     - core extracted, the rest schematic
+     - met
+   * - Maximum endpoint \|INL\| over all 256 codes, extracted core
+     - inl
+     - ≤ 0.75 LSB
+     - 0.08719
+     - 0.07464
+     - 0.1748
+     - 0.09059
+     - core extracted, the rest schematic
+     - met
+   * - Worst \|DNL\| over 20 mismatch seeds at typical, untrimmed, extracted core
+     - dnl_mismatch
+     - ≤ 0.9 LSB
+     - 0.5438 (20 seeds)
+     - 
+     - 
+     - 
+     - core extracted, the rest schematic
+     - met
+   * - Stretch: worst \|DNL\| over 20 mismatch seeds at typical
+     - dnl_mismatch_stretch
+     - ≤ 0.5 LSB
+     - 0.5438 (20 seeds)
+     - 
+     - 
+     - 
+     - core extracted, the rest schematic
+     - stretch, missed
+   * - Endpoint LSB, (V(255) - V(0)) / 255, at typical
+     - lsb_typ
+     - ≥ 1.94 and ≤ 2.06 mV
+     - 1.983
+     - 
+     - 
+     - 
+     - core extracted, the rest schematic
+     - met
+   * - \|Endpoint full scale / (255/256 x IREF x measured Rfb) - 1\|, at every corner
+     - gain_error
+     - ≤ 3 %
+     - 0.8192
+     - 1.243
+     - 0.5967
+     - 0.788
+     - core extracted, the rest schematic
+     - met
+   * - Output noise at code 128, 1 Hz to 100 kHz
+     - noise
+     - ≤ 120 uVrms
+     - 34.22
+     - 34.02
+     - 32.22
+     - 37.12
+     - core extracted, the rest schematic
+     - met
+   * - Stretch: output noise at code 128, 1 Hz to 100 kHz
+     - noise_stretch
+     - ≤ 60 uVrms
+     - 34.22
+     - 34.02
+     - 32.22
+     - 37.12
+     - core extracted, the rest schematic
+     - stretch, met
+   * - Code 127 to 128 step, settled to 0.5 LSB, 10 pF load, extracted core
+     - settle
+     - ≤ 10 us
+     - 0.2803
+     - 0.2843
+     - 0.281
+     - 0.3192
+     - core extracted, the rest schematic
+     - met
+   * - OTA loop phase margin, worst over all 256 codes
+     - phase_margin
+     - ≥ 55 deg
+     - 67.92
+     - 71.04
+     - 63.51
+     - 71.17
+     - core extracted, the rest schematic
+     - met
+   * - Supply ramp to output within 0.5 LSB of its final value, code 128
+     - startup
+     - ≤ 100 us
+     - 44.76
+     - 43.55
+     - 49.17
+     - 42.3
+     - core extracted, the rest schematic
+     - met
+   * - Current from VDD and IREF at code 255, from a transient
+     - supply_current
+     - ≤ 80 uA
+     - 47.16
+     - 
+     - 
+     - 
+     - core extracted, the rest schematic
+     - met
+   * - Verilog-A model against transistors, worst over all 256 codes
+     - model_agreement
+     - ≤ 0.2 LSB
+     - 0.06511
+     - 
+     - 
+     - 
+     - model against the transistors, core extracted, the rest schematic
+     - met
+   * - Self-checking register bench, mismatches
+     - logic_failures
+     - ≤ 0
+     - 0
+     - 
+     - 
+     - 
+     - RTL in Icarus
+     - met
+   * - Outputs unknown after reset
+     - logic_unknowns
+     - ≤ 0
+     - 0
+     - 
+     - 
+     - 
+     - RTL in Icarus
+     - met
+   * - Routing, DRC and antenna violations of the routed register
+     - flow_violations
+     - ≤ 0
+     - 0
+     - 
+     - 
+     - 
+     - routed register, OpenROAD
+     - met
+   * - Worst setup slack at the slow and fast corners, 5% derate
+     - flow_setup_slack
+     - ≥ 0 ns
+     - 8.91
+     - 
+     - 
+     - 
+     - routed register, OpenROAD
+     - met
+   * - Worst hold slack at the slow and fast corners, 5% derate
+     - flow_hold_slack
+     - ≥ 0 ns
+     - 0.13
+     - 
+     - 
+     - 
+     - routed register, OpenROAD
+     - met
+   * - Shift-clock period used in the flow
+     - flow_period
+     - ≤ 25 ns
+     - 25
+     - 
+     - 
+     - 
+     - routed register, OpenROAD
+     - met
+   * - Timing derate applied in the flow
+     - flow_derate
+     - ≥ 5 %
+     - 5
+     - 
+     - 
+     - 
+     - routed register, OpenROAD
+     - met
+   * - VG follower loop phase margin, worst over all 256 codes
+     - vg_loop_margin
+     - ≥ 55 deg
+     - 86.05
+     - 81.99
+     - 87.26
+     - 82.84
+     - core extracted, the rest schematic
+     - met
+   * - Maximum \|DNL\| of the current steered into SUM over all 256 codes, extracted core, SUM and DUMP held at VREF
+     - core_dnl
+     - ≤ 0.5 LSB
+     - 0.1206
+     - 0.06189
+     - 0.27
+     - 0.1206
+     - extracted core
+     - met
+
+.. end of results
+
+.. figure:: datasheet_transfer.png
+
+   Transfer curve, DNL and INL at tt with the extracted core.
+
+.. figure:: datasheet_mismatch.png
+
+   DNL of each of the 20 mismatch samples at tt, and the worst \|DNL\| of each sample against the 0.9 LSB limit.
+
+.. figure:: datasheet_noise.png
+
+   Output noise density at code 128 at tt, from ``.noise``.
+
+.. figure:: datasheet_step.png
+
+   Output at the load edge of the code 127 to 128 step at tt, with the register driving the code.
+
+.. figure:: datasheet_loop.png
+
+   OTA loop gain and phase at tt at the code with the least phase margin. The red line marks the 55 degree limit.
+
+Operating limit with rhigh at wcs
+---------------------------------
+
+With rhigh at its wcs corner the feedback resistor, and with it the full scale, is at its largest. At 1.08 V and 0 C the full scale (about 1.078 V) is more than the OTA output can swing below VDD, so the top codes clip at every MOS corner. The table gives the highest code N that meets the INL limit of 0.75 LSB over codes 0 to N, for each supply and temperature run at res wcs. Codes 0 to N can be used there, and N is 255 where the whole range can be used.
+
+=======  ===========  ===========  ===========  ======================
+VDD (V)  Temperature  N, MOS ss    N, MOS tt    N, MOS ff
+=======  ===========  ===========  ===========  ======================
+1.08     0 C          247          246          246
+1.08     27 C         255          255          255
+1.08     70 C         255          255          255
+1.20     0 C                       255
+1.20     27 C                      255
+1.32     70 C                                   255
+=======  ===========  ===========  ===========  ======================
+
+At 1.08 V and 0 C the output at code N is 1.046 V to 1.048 V, 32 mV to 34 mV below VDD. Each combination missing from the table has a higher supply or temperature than a run that reached code 255, and the MOS corner moved N by one code at most in the runs at 1.08 V and 0 C.
+
+The figures come from the crossing runs of ``make crossings`` on commit 52fd252, which simulate the linearity bench at each combination with the same netlists as the characteristics above. At every other supply and temperature of the range the whole range meets INL. If your chip can see 1.08 V at 0 C with a high rhigh sheet resistance, keep the thresholds at or below code 246, or supply the DAC from 1.20 V.
+
+Power-up
+--------
+
+The register is reset while RST_N is low, and the DAC then runs at code 128. The bias has no start-up circuit, because the reference current itself pulls the IREF node up and the follower on that node drives VG. During a supply ramp from 0 V to VDD in 10 us with RST_N low, OUT rises above its final value before it settles. The table gives the figures of the startup bench in the CI run named under Electrical characteristics, with the ramp starting at 0 us.
+
+===================================  ========  ========  ========  ========
+Figure                               tt        slow      fast      rhigh
+===================================  ========  ========  ========  ========
+OUT within 0.5 LSB of code 128       44.8 us   43.6 us   49.2 us   42.3 us
+OUT peak                             1.18 V    1.07 V    1.26 V    1.19 V
+time of the OUT peak                 13.5 us   15.8 us   9.9 us    15.2 us
+VG peak                              0.81 V    0.83 V    0.79 V    0.80 V
+VG peak above its final value        433 mV    417 mV    459 mV    430 mV
+VG overshoot after a 10 % IREF step  5.8 %     12.8 %    4.2 %     10.4 %
+===================================  ========  ========  ========  ========
+
+The OUT peak follows the VG peak. While VG is above its final value the ladder carries more than its share of IREF, and the OTA drives OUT towards VDD until VG has come down.
+
+.. figure:: datasheet_startup.png
+
+   OUT and VG during a 10 us supply ramp at tt, with RST_N low until 12 us and a 10 % step of IREF at 150 us.
+
+Take the discriminator thresholds as valid only after the start-up time, and hold the discriminators' outputs until then, because OUT can sit several hundred millivolts above its code while the bias settles.
+
+Behavioural model
+-----------------
+
+A Verilog-A model of the DAC is provided for system simulations (``model/kirtrim.va``). It sets OUT to VREF plus an offset plus the weight of each bit, with a smooth threshold at VDD/2 on each code input, a single output pole and output noise as a white and a flicker density. Its subcircuit ``kirtrim_model`` in ``model/kirtrim_model.spice`` has the ports of the transistor netlist in the same order, with D7 to D0 as inputs, so you can swap one for the other. Compile it with OpenVAF and load it into ngspice before the netlist:
+
+::
+
+    make model
+    ngspice -b model/example.sp
+
+The defaults of ``kirtrim_model`` are fitted to the transistors at tt by the model bench, in the CI run named under Electrical characteristics.
+
+==========  ===========================  ============================
+Parameter   Fit at tt                    Meaning
+==========  ===========================  ============================
+w0 to w7    1.98041 mV to 254.000 mV     output step of each bit
+offset      0.448 mV                     output at code 0 less VREF
+tau         313.7 ns                     output time constant
+nwhite      80.1 nV/rtHz                 white output noise density
+nflicker    6.72 uV/rtHz at 1 Hz         flicker output noise density
+idd         39.5 uA                      current from VDD
+==========  ===========================  ============================
+
+Over all 256 codes the model lies within 0.065 LSB of the transistor sweep (at code 255), against the 0.2 LSB of the model_agreement row, and its noise fit gives 34.1 uVrms from 1 Hz to 100 kHz against 34.2 uVrms from the transistors. The model does not follow IREF or the supply, so its weights hold only for the reference current and the corner that they were fitted at. The Behavioural model document describes its parameters, its fit and the long records made with it.
+
+Layout
+------
+
+The core (ladder, cascodes and switches) is drawn with the kit's PCells by ``layout/core.py``. The other blocks are not drawn yet. The two halves of every ladder unit lie point-symmetric about the array centre, so a linear gradient moves every unit alike. A substrate tie stands beside every ladder half, within a tie ring.
+
+.. figure:: core_layout.png
+
+   Core layout, 198 um x 129 um.
+
+===========================  =============================
+Check                        Result
+===========================  =============================
+DRC, the kit's KLayout deck  no violation
+LVS, Magic and netgen        75 devices and 21 ports match
+Area                         25,517 um2 (0.0255 mm2)
+Wiring capacitance           4,225 fF
+LU.b and wide-metal rules    no violation (``make rules``)
+===========================  =============================
+
+Known limits
+------------
+
+- With rhigh at wcs, 1.08 V and 0 C only codes 0 to 246 meet INL, as given under Operating limit with rhigh at wcs.
+- The worst DNL over the 20 mismatch samples meets the 0.9 LSB limit but not the 0.5 LSB goal of the specification (see the electrical characteristics). The DAC is untrimmed.
+- Only the core is drawn. The bias, the replica, the drivers, the dump follower, the OTA and the feedback resistor are simulated from their schematics with estimated wire loads, and their figures can move when they are drawn. The VG loop capacitor of the bias alone is eight MIM capacitors of 70 um x 70 um.
+- The output noise comes from ``.noise`` at code 128. ngspice has no periodic noise analysis, so the noise of the register while SCK runs is not included.
+- The model holds the weights that it was fitted with. It does not follow IREF, the supply or the temperature, and it has been fitted and compared at tt only.
+- The register is timed at an SCK period of 25 ns. A shorter period is not covered.
+- The routed register is checked without the kit's density rules, which apply to the whole chip.
+- At power-up OUT rises up to about 1.26 V, above the output range, before it settles.

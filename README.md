@@ -10,9 +10,11 @@ An NMOS M-2M ladder divides a copy of the 8 uA reference current into binary-wei
   IREF --> replica + bias --VG--> core: ladder -> cascodes -> switches --SUM--+-- feedback (64k rhigh || Cf) --.
              |          --VC-->            ^                                  |                               |
              |          --VD--> dump       |  DP[k], DN[k]                    '--> ota INN            OUT <---+--> OUT (10 pF)
-             |                      drivers <-- D[7:0]                VREF --> ota INP
+             |                      drivers <-- D[7:0] <-- kirtrim_reg        VREF --> ota INP
              '--IBP---------------------------------------------------------------> ota bias
 ```
+
+The datasheet, `doc/datasheet.rst`, is the user guide: ports, the trim register and its timing, the characteristics at each corner, the operating limit, power-up, the behavioural model and the known limits.
 
 ## Results
 
@@ -20,7 +22,7 @@ The core (ladder, cascodes and switches) is drawn, and every bench simulates its
 
 <!-- results: written by scripts/results.py, do not edit -->
 
-Figures from `signoff run on each configuration in signoff/, from .ci/run on a clean clone (24 minutes)` on 2026-12-24, on the tree after commit 960a0c3.
+Figures from `signoff run on each configuration in signoff/, from .ci/run on a clean clone (29.8 minutes)` on 2026-12-24, on the tree after commit c88d6ec.
 
 | Row | Limit | Unit | tt | slow | fast | rhigh | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -32,18 +34,18 @@ Figures from `signoff run on each configuration in signoff/, from .ci/run on a c
 | gain_error | ≤ 3 | % | 0.8192 | 1.243 | 0.5967 | 0.788 | core extracted, the rest schematic | met |
 | noise | ≤ 120 | uVrms | 34.22 | 34.02 | 32.22 | 37.12 | core extracted, the rest schematic | met |
 | noise_stretch | ≤ 60 | uVrms | 34.22 | 34.02 | 32.22 | 37.12 | core extracted, the rest schematic | stretch, met |
-| settle | ≤ 10 | us | 0.2811 | 0.2865 | 0.2802 | 0.32 | core extracted, the rest schematic | met |
+| settle | ≤ 10 | us | 0.2803 | 0.2843 | 0.281 | 0.3192 | core extracted, the rest schematic | met |
 | phase_margin | ≥ 55 | deg | 67.92 | 71.04 | 63.51 | 71.17 | core extracted, the rest schematic | met |
-| startup | ≤ 100 | us | 44.75 | 43.55 | 49.16 | 42.3 | core extracted, the rest schematic | met |
+| startup | ≤ 100 | us | 44.76 | 43.55 | 49.17 | 42.3 | core extracted, the rest schematic | met |
 | supply_current | ≤ 80 | uA | 47.16 |  |  |  | core extracted, the rest schematic | met |
-| model_agreement | ≤ 0.2 | LSB | not run |  |  |  |  | not run |
-| logic_failures | ≤ 0 |  | not run |  |  |  |  | not run |
-| logic_unknowns | ≤ 0 |  | not run |  |  |  |  | not run |
-| flow_violations | ≤ 0 |  | not run |  |  |  |  | not run |
-| flow_setup_slack | ≥ 0 | ns | not run |  |  |  |  | not run |
-| flow_hold_slack | ≥ 0 | ns | not run |  |  |  |  | not run |
-| flow_period | ≤ 25 | ns | not run |  |  |  |  | not run |
-| flow_derate | ≥ 5 | % | not run |  |  |  |  | not run |
+| model_agreement | ≤ 0.2 | LSB | 0.06511 |  |  |  | model against the transistors, core extracted, the rest schematic | met |
+| logic_failures | ≤ 0 |  | 0 |  |  |  | RTL in Icarus | met |
+| logic_unknowns | ≤ 0 |  | 0 |  |  |  | RTL in Icarus | met |
+| flow_violations | ≤ 0 |  | 0 |  |  |  | routed register, OpenROAD | met |
+| flow_setup_slack | ≥ 0 | ns | 8.91 |  |  |  | routed register, OpenROAD | met |
+| flow_hold_slack | ≥ 0 | ns | 0.13 |  |  |  | routed register, OpenROAD | met |
+| flow_period | ≤ 25 | ns | 25 |  |  |  | routed register, OpenROAD | met |
+| flow_derate | ≥ 5 | % | 5 |  |  |  | routed register, OpenROAD | met |
 | vg_loop_margin | ≥ 55 | deg | 86.05 | 81.99 | 87.26 | 82.84 | core extracted, the rest schematic | met |
 | core_dnl | ≤ 0.5 | LSB | 0.1206 | 0.06189 | 0.27 | 0.1206 | extracted core | met |
 
@@ -53,13 +55,13 @@ Rows that are not met yet, and parts not built yet, are listed in `signoff/pendi
 
 ![Transfer curve, DNL and INL at tt](doc/transfer.png)
 
-![Code 127 to 128 step at tt](doc/settling.png)
+![Code 127 to 128 step at tt](doc/datasheet_step.png)
 
-The plots come from `signoff sim signoff/kirtrim.toml linearity --corner tt` and `signoff sim signoff/kirtrim.toml settling --corner tt` with the extracted core, and `scripts/plot.py` draws them.
+The transfer curve comes from `make main` (`signoff sim signoff/kirtrim.toml linearity --corner tt`), drawn by `scripts/plot.py`. The step and the datasheet's other plots come from the clean-clone CI run that the results name, drawn by `scripts/datasheet.py` (`make datasheet RUN=... LABEL=...`).
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with the kit's OSDI models, xschem, Python 3.11 with pytest, and `signoff`, the project's sign-off tool, which is installed on the development machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with the kit's OSDI models and d_cosim, xschem, KLayout, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off tool, which is installed on the development machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the main job, the transfer curve and DNL at the typical corner:
 
@@ -110,7 +112,7 @@ Magic extracts every finger as a device of its own, 488 in all, which made a lin
 
 ## Trim register
 
-`rtl/kirtrim_reg.sv` holds the code in an 8-bit shift register on SCK and a code register that takes the word at a rising SCK edge while LOAD is high, with an asynchronous reset to code 128. `make logic` runs its Icarus testbench, `benches/kirtrim_reg_tb.sv`, which checks two chained registers against a reference model. `make flow` runs `flow/run.sh`, the stock OpenROAD flow for ihp-sg13g2 at a 25 ns SCK period, in `build/flow`, and prints the figures of the flow bench. `signoff run` runs both benches afresh. They need Icarus Verilog and OpenROAD-flow-scripts under `$FLOW_HOME`. `doc/register.rst` gives the ports, the function and the timing.
+`rtl/kirtrim_reg.sv` holds the code in an 8-bit shift register on SCK and a code register that takes the word at a rising SCK edge while LOAD is high, with an asynchronous reset to code 128. `make logic` runs its Icarus testbench, `benches/kirtrim_reg_tb.sv`, which checks two chained registers against a reference model. `make flow` runs `flow/run.sh`, the stock OpenROAD flow for ihp-sg13g2 at a 25 ns SCK period, in `build/flow`, and prints the figures of the flow bench. `signoff run` runs both benches afresh. The datasheet, `doc/datasheet.rst`, gives the register's function and timing.
 
 ## Blocks
 
@@ -128,7 +130,7 @@ Magic extracts every finger as a device of its own, 488 in all, which made a lin
 
 ## Trim register in the benches
 
-The startup and settling benches take the code from the trim register `rtl/kirtrim_reg.sv`, which runs in Icarus through ngspice's d_cosim. `make rtl` compiles it to `build/rtl/kirtrim_reg.vvp`, and `make signoff` does so first. The register's inputs are driven at VDD levels with 1 ns edges and a 100 ns SCK period, and its outputs reach D7 to D0 as levels scaled by VDD with 0.2 ns edges through 2 kOhm. Startup ramps VDD with RST_N low and releases it at 12 us, so the code 128 comes from the register's reset. Settling shifts in 127 and pulses LOAD, then shifts in 128 and pulses LOAD, and settle_us counts from the SCK edge that loads 128. The bench fails when the output leaves the code 127 level while the second word is shifted in, or when the step is not between 0.5 LSB and 1.5 LSB.
+The startup and settling benches take the code from the trim register `rtl/kirtrim_reg.sv`, which runs in Icarus through ngspice's d_cosim. `make rtl` compiles it to `build/rtl/kirtrim_reg.vvp`, and `make signoff` does so first. The register's inputs are driven at VDD levels with 1 ns edges, and its outputs reach D7 to D0 as levels scaled by VDD with 0.2 ns edges through 2 kOhm. Startup ramps VDD with RST_N low and releases it at 12 us, so the code 128 comes from the register's reset. Settling shifts in 127 and pulses LOAD, then shifts in 128 at 1.5 us a bit and pulses LOAD. settle_us counts from the load edge of 128, or from the first time the output leaves the code 127 level if that comes earlier, so a code that moves before its load edge gives a settle time longer than the 12 us shift. The bench fails when the two reference codes are not about one LSB apart.
 
 Icarus runs once in an ngspice process, so the reference values come from copies of the DAC at fixed codes on a constant supply, read at the start of the transient (`benches/reference.spice`).
 
@@ -139,6 +141,20 @@ The corners of CI do not reach every combination of process, supply, temperature
 ## Model
 
 `model/kirtrim.va` is a Verilog-A model of the DAC, compiled by OpenVAF with `make model`, and `model/kirtrim_model.spice` wraps it in a subcircuit with the ports of `kirtrim`. The `model` bench fits its bit weights, offset, pole and noise densities to the transistors at the corner it runs at and compares all 256 codes. `doc/records.rst` describes the model and its parameters, gives the long records on the model (`make model-records`), and shows the planted OTA fault that the model bench catches. `ngspice -b model/example.sp` runs the model from the project's root.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds and runs again. The fault is caught when the row it names goes from met to missed, or when its command prints the expected failure.
+
+| Fault | Slip | Configuration | Caught by | Figure with the fault |
+|---|---|---|---|---|
+| core_unit_fingers | one MSB ladder half with three fingers instead of four, in schematic and layout | kirtrim_core | core_dnl | 9.54 to 9.61 LSB |
+| core_ties | the substrate ties of the upper side left out of the layout | kirtrim_core | `make rules` | FAIL LU.b |
+| ota_weak_source | the OTA's PMOS output load with 6 fingers instead of 20, too weak for full scale | kirtrim | model_agreement | 1318 LSB |
+| reg_ignores_load | the code register loads at every SCK edge | kirtrim | logic_failures | 24,443 |
+| reg_ignores_load_settle | the same patch | kirtrim | settle | 11.5 to 16.1 us |
+
+The figures come from the clean-clone CI run that the results name, except core_unit_fingers, which ran there against the dnl row of the whole circuit (9.54 to 9.61 LSB) and now runs on the core alone because its ladder bench is faster. Its figure here comes from `signoff run signoff/kirtrim_core.toml --only faults` on the tree after commit c88d6ec.
 
 ## Layout of the repository
 
