@@ -79,11 +79,25 @@ $(MODEL)/kirtrim.osdi: model/kirtrim.va
 	@mkdir -p $(MODEL)
 	openvaf $< -o $@
 
-# Sign off every configuration, then list what is still open.
+# Sign off every configuration, then list what is still open. The whole circuit's run takes
+# most of the time and prints as it goes. The other configurations run beside it on three
+# cores, so that their minutes are not added at the end, and print their logs once it is done.
+SIDE := build/signoff-side
+
 signoff: netlist layout extract model
-	@status=0; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
-	    echo "signoff run $$config"; signoff run $$config || status=1; \
+	@rm -rf $(SIDE); mkdir -p $(SIDE); status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml|signoff/kirtrim.toml) continue;; esac; \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config -j 3, beside the whole circuit, log in $(SIDE)/$$name.log"; \
+	    ( signoff run $$config -j 3 > $(SIDE)/$$name.log 2>&1; echo $$? > $(SIDE)/$$name.status ) & \
+	done; \
+	echo "signoff run signoff/kirtrim.toml"; signoff run signoff/kirtrim.toml || status=1; \
+	wait; \
+	for log in $(SIDE)/*.log; do \
+	    name=$$(basename $$log .log); \
+	    echo "signoff run signoff/$$name.toml -j 3:"; cat $$log; \
+	    [ "$$(cat $(SIDE)/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run signoff/$$name.toml failed"; status=1; }; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
