@@ -105,7 +105,7 @@ flow_derate       5 %       5 %    flow bench
 
 The figures come from the CI run named under Electrical characteristics. The logic bench runs two chained registers in Icarus against a reference model inside the testbench. In that run it gave 16,936 SCK edges, 210 asynchronous resets (some in the middle of a word and some with LOAD high) and 34,714 comparisons of D and SDO, one after every SCK edge and every reset edge. It counts every output that is unknown after the first reset.
 
-The flow bench runs the flow afresh from the RTL, which took 64 s on two cores in that run, and reads its reports. Its violations add up the detailed router's DRC, the antenna check after routing, the slew, capacitance and fanout limits of the final timing, and the kit's minimal KLayout deck on the GDS. The deck runs without its density rules, because they judge the fill of the whole chip over 800 um windows, which a block of this size cannot show.
+The flow bench runs the flow afresh from the RTL, which took 71 s on two cores in that run, and reads its reports. Its violations add up the detailed router's DRC, the antenna check after routing, the slew, capacitance and fanout limits of the final timing, and the kit's minimal KLayout deck on the GDS. The deck runs without its density rules, because they judge the fill of the whole chip over 800 um windows, which a block of this size cannot show.
 
 You can run the two benches with ``make logic`` and ``make flow``. ``make flow`` leaves the flow's work folder in ``build/flow``.
 
@@ -127,7 +127,7 @@ Every figure is simulated with VREF at 0.40 V through 1 kOhm, IREF at 8 uA with 
 
 .. results: written by scripts/results.py, do not edit
 
-Figures from ``signoff run on each configuration in signoff/, from .ci/run on a clean clone (29.8 minutes)`` on 2026-12-24, on the tree after commit c88d6ec.
+Figures from ``signoff run on each configuration in signoff/, from .ci/run on a clean clone (26 minutes)`` on 2026-12-24, on the tree after commit 9e33f41.
 
 .. list-table::
    :header-rows: 1

@@ -36,7 +36,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
      - No ngspice run lets the register drive the DAC, so a register that ignores LOAD passes every analog row.
      - serious
      - The startup and settling benches run ``rtl/kirtrim_reg.sv`` in Icarus through d_cosim, with its outputs scaled by VDD and driving D7 to D0 through 2 kOhm with 0.2 ns edges. Startup ramps VDD with RST_N low and releases it at 12 us, so code 128 comes from the register's reset. Settling shifts in 127 and loads it, then shifts in 128 at 1.5 us a bit and loads it, and settle_us counts from the first time the output leaves the code 127 level, so a code that moves before its load edge fails the row.
-     - startup and settle rows with the register in the run (clean-clone CI on c88d6ec: startup 42.3 us to 49.2 us, settle 0.280 us to 0.319 us at the four corners); the fault reg_ignores_load_settle, caught by the settle row with 11.5 us to 16.1 us in the same run
+     - startup and settle rows with the register in the run (clean-clone CI on 9e33f41: startup 42.3 us to 49.2 us, settle 0.280 us to 0.319 us at the four corners); the fault reg_ignores_load_settle, caught by the settle row with 11.5 us to 16.1 us in the same run
    * - R6
      - VG is only 0.32 V at fast, too low for the replica's cascode if VG sits on its drain.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
      - Reset leaves SDO unknown if only the code register is reset.
      - minor
      - RST_N clears the shift register and sets the code to 128.
-     - logic_unknowns: the logic bench counts every unknown D or SDO after the first reset, including a reset from the unknown power-up state (0 in the clean-clone CI run on c88d6ec, with 210 resets and 34,714 checks)
+     - logic_unknowns: the logic bench counts every unknown D or SDO after the first reset, including a reset from the unknown power-up state (0 in the clean-clone CI run on 9e33f41, with 210 resets and 34,714 checks)
    * - m3
      - A settling measure can pass a dead step.
      - minor

@@ -22,7 +22,7 @@ The core (ladder, cascodes and switches) is drawn, and every bench simulates its
 
 <!-- results: written by scripts/results.py, do not edit -->
 
-Figures from `signoff run on each configuration in signoff/, from .ci/run on a clean clone (29.8 minutes)` on 2026-12-24, on the tree after commit c88d6ec.
+Figures from `signoff run on each configuration in signoff/, from .ci/run on a clean clone (26 minutes)` on 2026-12-24, on the tree after commit 9e33f41.
 
 | Row | Limit | Unit | tt | slow | fast | rhigh | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -154,7 +154,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | reg_ignores_load | the code register loads at every SCK edge | kirtrim | logic_failures | 24,443 |
 | reg_ignores_load_settle | the same patch | kirtrim | settle | 11.5 to 16.1 us |
 
-The figures come from the clean-clone CI run that the results name, except core_unit_fingers, which ran there against the dnl row of the whole circuit (9.54 to 9.61 LSB) and now runs on the core alone because its ladder bench is faster. Its figure here comes from `signoff run signoff/kirtrim_core.toml --only faults` on the tree after commit c88d6ec.
+The figures come from the clean-clone CI run that the results name.
 
 ## Layout of the repository
 
