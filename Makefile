@@ -114,7 +114,7 @@ RUN ?= build/signoff/kirtrim
 LABEL ?= signoff run
 
 datasheet:
-	$(PYTHON) scripts/datasheet.py $(RUN) --label "$(LABEL)" --step 15.9e-6 17e-6
+	$(PYTHON) scripts/datasheet.py $(RUN) --label "$(LABEL)"
 
 # Crossing runs outside CI, at most JOBS simulations at a time
 JOBS ?= 3

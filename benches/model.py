@@ -54,7 +54,7 @@ def header(environment, transistors):
     return lines
 
 
-def fit(folder, vref):
+def fit(folder, vref, iref):
     """Model parameters from the fit deck's points, noise spectrum and step"""
     points = model.read_points(folder / "points.txt")
     offset, weights = model.fit_levels(points, vref)
@@ -68,7 +68,7 @@ def fit(folder, vref):
                               points[127]["vout"], points[128]["vout"], 1e-6)
 
     # supply current of the DAC alone at code 128, without the reference source
-    supply = points[128]["isupply"] - float(os.environ.get("SIGNOFF_IREF", "8e-6"))
+    supply = points[128]["isupply"] - iref
     return {
         "weights": weights,
         "offset": offset,
@@ -106,6 +106,7 @@ def main():
         folder = Path(environment["SIGNOFF_DIR"])
         environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
         vref = float(environment["SIGNOFF_VREF"])
+        iref = float(environment["SIGNOFF_IREF"])
     except (KeyError, ValueError) as error:
         print(f"model: bench environment incomplete: {error}", file=sys.stderr)
         return 1
@@ -114,7 +115,7 @@ def main():
         # fit at the transistor level
         points = simulate(folder / "points", "* kirtrim model fit points",
                           header(environment, True) + body("model_points.sp"))
-        parameters = fit(points, vref)
+        parameters = fit(points, vref, iref)
         write_parameters(folder / "parameters.spice", parameters)
 
         # sweep every code on transistors

@@ -1,11 +1,10 @@
 """Settling time and glitch of the 127 to 128 step"""
 
-import math
 import os
 import sys
 from pathlib import Path
 
-from measure.waveform import WaveformError, excursion, read_columns, read_values
+from measure.waveform import WaveformError, excursion, read_columns, read_values, settle_time
 
 BAND_LSB = 0.5
 # one LSB, within the DNL limit
@@ -38,18 +37,9 @@ def figures(rows, final, start, lsb, first_load_time, shift_time, load_time):
     else:
         origin = next((time for time, value in held if time < load_time and abs(value - start) > band), load_time)
 
-    # settle to the code held at each time
-    settled = origin
-    window = [(time, value) for time, value in zip(times, values) if time >= origin]
-    if abs(window[-1][1] - final) > band:
-        raise WaveformError(f"output {window[-1][1]:.6g} V at the end is not within 0.5 LSB of {final:.6g} V")
-    for (time, value), (next_time, next_value) in zip(window, window[1:]):
-        target = start if next_time < load_time else final
-        if abs(next_value - target) > band:
-            settled = next_time
-        elif time >= load_time and abs(value - target) > band:
-            edge = target + math.copysign(band, value - target)
-            settled = time + (next_time - time) * (edge - value) / (next_value - value)
+    # Hold code 127 up to the load edge, then settle to 128
+    band_before = [time for time, value in zip(times, values) if origin <= time < load_time and abs(value - start) > band]
+    settled = max(band_before + [load_time + settle_time(times, values, final, band, load_time)])
 
     after = [value for time, value in zip(times, values) if time >= load_time]
     before = [value for time, value in zip(times, values) if time < load_time][-1]

@@ -4,7 +4,6 @@
 import argparse
 import cmath
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.linearity import read_sweep, transfer  # noqa: E402
 from measure.stability import loop_gain, read_sweeps  # noqa: E402
-from measure.waveform import read_columns  # noqa: E402
+from measure.waveform import WaveformError, read_columns, read_values  # noqa: E402
 from scripts.plot import transfer_plot  # noqa: E402
 
 DPI = 80
@@ -24,14 +23,6 @@ DPI = 80
 
 class PlotError(RuntimeError):
     pass
-
-
-def figure_value(log, name):
-    """One 'name = number' line of a post log"""
-    match = re.search(rf"^{re.escape(name)} = (\S+)$", Path(log).read_text(), re.MULTILINE)
-    if not match:
-        raise PlotError(f"{log}: no line '{name} = ...'")
-    return float(match.group(1))
 
 
 def save(figure, output):
@@ -121,8 +112,6 @@ def main():
     parser.add_argument("run", help="a signoff output folder, such as build/signoff/kirtrim")
     parser.add_argument("--label", required=True, help="the run, as the titles name it")
     parser.add_argument("--out", default="doc")
-    parser.add_argument("--step", type=float, nargs=2, metavar=("START", "END"), required=True,
-                        help="the settling window in seconds")
     arguments = parser.parse_args()
     spec = Path(arguments.run) / "spec"
     out = Path(arguments.out)
@@ -137,17 +126,18 @@ def main():
         # noise, step and start-up
         noise_plot(spec / "noise/tt/noise_spectrum.txt", out / "datasheet_noise.png",
                    f"output noise at code 128, tt, {label}")
+        (load,) = read_values(spec / "settling/tt/settling_reference.txt", ["t_load"])
         waveform_plot(spec / "settling/tt/settling.txt", out / "datasheet_step.png",
-                      f"code 127 to 128 into 10 pF at tt, {label}", ["OUT"],
-                      *arguments.step)
+                      f"code 127 to 128 into 10 pF at tt, {label}", ["OUT"], load - 0.1e-6, load + 1e-6)
         waveform_plot(spec / "startup/tt/startup.txt", out / "datasheet_startup.png",
                       f"start-up at code 128, tt, {label}", ["OUT", "VG"])
 
         # OTA loop at its worst code
-        code = int(figure_value(spec / "stability/tt/post.log", "pm_ota_code"))
+        (code,) = read_values(spec / "stability/tt/post.log", ["pm_ota_code"])
+        code = int(code)
         loop_plot(spec / "stability/tt/stability_ota.txt", code, out / "datasheet_loop.png",
                   f"OTA loop gain at code {code}, tt, {label}")
-    except (OSError, ValueError, PlotError) as error:
+    except (OSError, ValueError, WaveformError, PlotError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

@@ -52,7 +52,7 @@ def test_settling_counts_from_the_load_edge():
 
 
 def test_dead_step_fails():
-    with pytest.raises(WaveformError, match="not within 0.5 LSB"):
+    with pytest.raises(WaveformError, match="is not within"):
         measure(waveform(final=START))
 
 
@@ -64,7 +64,7 @@ def test_reference_codes_one_lsb_apart():
 
 
 def test_wrong_code_fails():
-    with pytest.raises(WaveformError, match="not within 0.5 LSB"):
+    with pytest.raises(WaveformError, match="is not within"):
         measure(waveform(final=START + 2 * LSB))
 
 
