@@ -65,8 +65,8 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
    * - m3
      - A settling measure can pass a dead step.
      - minor
-     - settle_us is measured against V(128) from a separate operating point, and the measurement fails when the output never enters the band or leaves it before the end.
-     - tests/test_settling.py: a known exponential, a dead step and a step to the wrong code
+     - settle_us is measured against V(128), the operating point at code 128 that starts the transient (the bits are held at 128 until the register's reset), and the measurement fails when the output is not within the band at the end. An output that never leaves code 127 before the end fails, and one that sits at 128 while 127 is loaded gives the time between the two load edges.
+     - tests/test_settling.py: a known exponential, a dead step, a step to the wrong code, a code that moves while shifting and a code that never loads
    * - m4
      - rhigh flicker noise at 0.5 um width adds about 12 uVrms.
      - minor

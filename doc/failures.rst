@@ -197,3 +197,8 @@ LOAD fault left the settle row without a figure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first settling measure stopped without a figure when the output left the code 127 level while the second word was shifted in. With the register that ignores LOAD, signoff's fault check then found no value to judge and did not count the fault as caught, because a run that gives no figure is no catch. The measure now counts settle_us from the first time the output leaves the code 127 level after the second word starts, or from the first load edge if the output never reached that level, and the second word is shifted at 1.5 us a bit, so that its shift lasts 12 us. A register that moves the code before its load edge then gives a settle time longer than the shift, and one that never loads gives the time between the two load edges. The correct register gives 0.280 us at tt, and the patched copy 11.5 us to 16.1 us at the four corners (``signoff run`` with ``--only faults`` on a copy of the configuration that holds only the settling bench and this fault).
+
+CI time at its limit
+~~~~~~~~~~~~~~~~~~~~
+
+With the model bench, its fault, the register in startup and settling and the flow, the first clean-clone CI run took 29.8 minutes. signoff runs each fault at most two corners at a time, so the core fault's four linearity runs took 480 s after the whole circuit's rows, and the core's own configuration added four minutes at the end. The core fault now runs on the core's configuration through the ladder bench (core_dnl, 9.54 to 9.61 LSB), which gave 27.9 minutes, and that configuration runs beside the whole circuit's on three cores, which gave 25.9 minutes. The spec rows of the whole circuit still take about 23 minutes, because the stability bench starts after the 20 mismatch runs of the linearity bench and takes about 450 s a corner.
