@@ -59,6 +59,7 @@ while code < 256
   alter vd1 dc = $&level
   let level = supply * (code - 2 * floor(code / 2))
   alter vd0 dc = $&level
+  echo "kirtrim step: code $&code"
   op
   let vout = v(out)
   let vsum = v(xdut.sum)

@@ -9,12 +9,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import model  # noqa: E402
+from measure import model, oplog  # noqa: E402
 from measure.waveform import WaveformError, read_columns, read_values  # noqa: E402
 
 FAILURES = ("error", "simulation(s) aborted", "doanalyses:", "timestep too small",
             "no simulations run", "singular matrix")
 DUT_PORTS = "vdd 0 iref vref d7 d6 d5 d4 d3 d2 d1 d0 out"
+# the step markers of model_points.sp: ten operating points, the noise and the step transient
+POINT_STEPS = 12
 
 
 class BenchError(RuntimeError):
@@ -27,15 +29,17 @@ def body(name):
     return [line.replace("$ROOT", str(ROOT)) for line in lines[1:]]
 
 
-def simulate(folder, title, lines):
-    """Run one ngspice deck in its own folder and fail on any error in its log"""
+def simulate(folder, title, lines, steps):
+    """Run one ngspice deck in its own folder and fail on any error in its log, or on an operating
+    point that only ngspice's transient fallback found, or on other than steps step markers"""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
     deck.write_text("\n".join([title] + lines) + "\n")
     print(f"model: simulating {folder.name}", flush=True)
     began = time.monotonic()
     with open(folder / "deck.log", "w") as log:
-        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+        # Line-buffered, so that ngspice's notes on stderr stay behind the step markers before them
+        process = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                  stderr=subprocess.STDOUT)
     text = (folder / "deck.log").read_text()
     bad = [line for line in text.splitlines() if line.strip().lower().startswith(FAILURES)
@@ -43,6 +47,10 @@ def simulate(folder, title, lines):
     if process.returncode or bad:
         first = bad[0].strip() if bad else f"exit status {process.returncode}"
         raise BenchError(f"{folder.name}: ngspice failed: {first}")
+    try:
+        oplog.check(folder / "deck.log", f"model {folder.name}", steps)
+    except oplog.OpLogError as error:
+        raise BenchError(str(error)) from None
     print(f"model: {folder.name} took {time.monotonic() - began:.0f} s", flush=True)
     return folder
 
@@ -114,20 +122,21 @@ def main():
     try:
         # fit at the transistor level
         points = simulate(folder / "points", "* kirtrim model fit points",
-                          header(environment, True) + body("model_points.sp"))
+                          header(environment, True) + body("model_points.sp"), POINT_STEPS)
         parameters = fit(points, vref, iref)
         write_parameters(folder / "parameters.spice", parameters)
 
         # sweep every code on transistors
         transistors = simulate(folder / "transistor", "* kirtrim transistor sweep for the model",
                                header(environment, True) + [f".include {ROOT / 'spice' / 'kirtrim.spice'}",
-                                                             f"xdut {DUT_PORTS} kirtrim"] + body("model_sweep.sp"))
+                                                             f"xdut {DUT_PORTS} kirtrim"] + body("model_sweep.sp"),
+                               model.CODES)
         measured = model.read_sweep(transistors / "sweep.txt")
 
         # sweep every code on the model
         lines = header(environment, False) + [f".include {ROOT / 'model' / 'kirtrim_model.spice'}",
                                               instance(parameters)] + body("model_sweep.sp")
-        behavioural = simulate(folder / "model", "* kirtrim model sweep", lines)
+        behavioural = simulate(folder / "model", "* kirtrim model sweep", lines, model.CODES)
         simulated = model.read_sweep(behavioural / "sweep.txt")
 
         error, code, lsb = model.agreement(measured, simulated)

@@ -28,6 +28,7 @@ foreach value 0 1 2 4 8 16 32 64 127 128
   alter vd1 dc = $&level
   let level = supply * (code - 2 * floor(code / 2))
   alter vd0 dc = $&level
+  echo "kirtrim step: code $&code"
   op
   let vout = v(out)
   let isupply = -i(vdd)
@@ -37,6 +38,7 @@ end
 
 * noise density at code 128, the last point
 alter vrefsrc acmag = 1
+echo "kirtrim step: noise at code 128"
 noise v(out) vrefsrc dec 20 1 100k 1
 let noise_uvrms = onoise_total * 1e6
 print noise_uvrms > noise_total.txt
@@ -47,6 +49,7 @@ wrdata noise.txt onoise_spectrum
 
 * step from code 127, where the sources start
 save out
+echo "kirtrim step: initial operating point of the step transient"
 tran 2n 4u 0 5n
 wrdata step.txt v(out)
 .endc

@@ -6,10 +6,12 @@
 
 .control
 alter vrefsrc acmag = 1
+echo "kirtrim step: operating point at code 128"
 op
 print v(out)
 
 * integrate 1 Hz to 100 kHz
+echo "kirtrim step: noise at code 128"
 noise v(out) vrefsrc dec 20 1 100k 1
 
 * keep the spectrum for the datasheet

@@ -64,6 +64,7 @@ set numdgt=10
 set xtrtol=7
 
 save out out_start out_zero out_full
+echo "kirtrim step: initial operating point of the transient"
 tran 2n 22u 0 10n
 wrdata settling.txt v(out)
 

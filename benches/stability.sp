@@ -33,6 +33,7 @@ while code < 256
   * OTA and dump follower, driven from VREF
   alter vrefsrc acmag = 1
   alter iref acmag = 0
+  echo "kirtrim step: code $&code, OTA and dump follower AC"
   ac dec 10 1 100meg
   let ota = v(xdut.sum) / v(vref)
   let dump = v(xdut.dump) / v(xdut.sum)
@@ -42,6 +43,7 @@ while code < 256
   * VG loop, driven from IREF
   alter vrefsrc acmag = 0
   alter iref acmag = 1
+  echo "kirtrim step: code $&code, VG loop AC"
   ac dec 10 1 100meg
   let vg = v(xdut.vg)
   wrdata stability_vg.txt vg

@@ -26,6 +26,7 @@ set xtrtol=7
 
 * ramp, then the IREF step at 150 us
 save out xdut.vg out_final out_zero
+echo "kirtrim step: initial operating point of the transient"
 tran 10n 250u 0 50n
 wrdata startup.txt v(out) v(xdut.vg)
 

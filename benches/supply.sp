@@ -6,6 +6,7 @@
 
 .control
 * IREF is fed from the supply node, so i(vdd) carries both
+echo "kirtrim step: initial operating point of the transient"
 tran 10n 20u
 meas tran supply_avg avg i(vdd) from=10u to=20u
 let current_ua = -supply_avg * 1e6
