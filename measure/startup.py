@@ -45,6 +45,17 @@ def powerup_peaks(times, out, vg):
     return out_peak[1], out_peak[0], vg_peak[2], vg_peak[0], window[-1][2]
 
 
+def supply_peak(times, current):
+    """Highest current drawn from the supply before the reference current step, and its time"""
+    if len(times) != len(current):
+        raise WaveformError(f"{len(times)} times for {len(current)} current samples")
+    window = [(time, value) for time, value in zip(times, current) if time <= IREF_STEP_TIME]
+    if len(window) < 2:
+        raise WaveformError("no supply current samples before the reference current step")
+    time, peak = max(window, key=lambda sample: sample[1])
+    return peak, time
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"startup: reading {folder / 'startup.txt'}")
@@ -56,6 +67,9 @@ def main():
         overshoot, settle = vg_step(times, [row[2] for row in rows])
         out_peak, out_time, vg_peak, vg_time, vg_final = powerup_peaks(
             times, [row[1] for row in rows], [row[2] for row in rows])
+        # current drawn from VDD, IREF's included, as the deck wrote it
+        supply = read_columns(folder / "startup_supply.txt", 1)
+        idd_peak, idd_time = supply_peak([row[0] for row in supply], [row[1] for row in supply])
     except (OSError, WaveformError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
@@ -67,6 +81,8 @@ def main():
     print(f"vg_peak_v = {vg_peak:.4g}")
     print(f"vg_peak_us = {vg_time * 1e6:.4g}")
     print(f"vg_above_final_mv = {(vg_peak - vg_final) * 1e3:.4g}")
+    print(f"idd_peak_ua = {idd_peak * 1e6:.4g}")
+    print(f"idd_peak_us = {idd_time * 1e6:.4g}")
     return 0
 
 

@@ -4,7 +4,8 @@ import math
 
 import pytest
 
-from measure.startup import IREF_STEP_TIME, powerup_peaks, startup, vg_step
+from measure import startup as startup_bench
+from measure.startup import IREF_STEP_TIME, powerup_peaks, startup, supply_peak, vg_step
 from measure.waveform import WaveformError
 
 LSB = 2e-3
@@ -87,3 +88,62 @@ def test_powerup_peaks_ignore_the_reference_step():
 def test_powerup_peaks_need_samples():
     with pytest.raises(WaveformError):
         powerup_peaks([200e-6, 210e-6], [0.6, 0.6], [0.35, 0.35])
+
+
+def test_supply_peak_of_a_known_pulse():
+    grid = times()
+    # 8 uA of IREF and a 250 uA charging pulse at 6 us on top
+    current = [8e-6 + 250e-6 * math.exp(-((time - 6e-6) / 1e-6) ** 2) for time in grid]
+    peak, time = supply_peak(grid, current)
+    assert peak == pytest.approx(258e-6, rel=1e-6)
+    assert time == pytest.approx(6e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(120e-6, 80e-6), (80e-6, 120e-6)])
+def test_supply_peak_picks_the_higher_bump(first, second):
+    grid = times()
+    current = [a + b for a, b in zip(bump(grid, 5e-6, first), bump(grid, 30e-6, second))]
+    peak, time = supply_peak(grid, current)
+    assert peak == pytest.approx(max(first, second), rel=1e-3)
+    assert time == pytest.approx(5e-6 if first > second else 30e-6, abs=0.1e-6)
+
+
+def test_supply_peak_ignores_the_reference_step():
+    grid = times()
+    current = [40e-6 if time <= IREF_STEP_TIME else 400e-6 for time in grid]
+    peak, _ = supply_peak(grid, current)
+    assert peak == pytest.approx(40e-6)
+
+
+@pytest.mark.parametrize("grid, current", [([], []), ([200e-6, 210e-6], [1e-5, 1e-5]),
+                                           ([0.0, 1e-6, 2e-6], [1e-5, 2e-5])])
+def test_supply_peak_without_input_fails(grid, current):
+    with pytest.raises(WaveformError):
+        supply_peak(grid, current)
+
+
+def write_run(folder, supply=True):
+    grid = times()
+    out = [FINAL * (1 - math.exp(-time / 5e-6)) for time in grid]
+    vg = [0.37 if time <= IREF_STEP_TIME else 0.38 for time in grid]
+    (folder / "startup.txt").write_text("".join(f"{t:.9e} {o:.9e} {t:.9e} {g:.9e}\n"
+                                                for t, o, g in zip(grid, out, vg)))
+    (folder / "startup_reference.txt").write_text(f"final = {FINAL}\nlsb = {LSB}\n")
+    if supply:
+        current = [50e-6 + 200e-6 * math.exp(-((time - 8e-6) / 1e-6) ** 2) for time in grid]
+        (folder / "startup_supply.txt").write_text("".join(f"{t:.9e} {i:.9e}\n" for t, i in zip(grid, current)))
+
+
+def test_main_prints_the_supply_peak(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup_bench.main() == 0
+    out = capsys.readouterr().out
+    assert "idd_peak_ua = 250\n" in out
+    assert "idd_peak_us = 8\n" in out
+
+
+def test_main_without_the_supply_current_fails(tmp_path, monkeypatch):
+    write_run(tmp_path, supply=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup_bench.main() == 1
