@@ -75,7 +75,8 @@ while code < 256
   let vx2 = v(xdut.xcore.x2)
   let vx1 = v(xdut.xcore.x1)
   let vx0 = v(xdut.xcore.x0)
-  print code vout vsum vdump vrfb vxr vxt vx7 vx6 vx5 vx4 vx3 vx2 vx1 vx0 >> linearity.txt
+  let vhead = v(vdd) - v(iref)
+  print code vout vsum vdump vrfb vxr vxt vx7 vx6 vx5 vx4 vx3 vx2 vx1 vx0 vhead >> linearity.txt
   let code = code + 1
 end
 

@@ -8,7 +8,7 @@ from pathlib import Path
 CODES = 256
 BITS = 8
 COLUMNS = ["code", "vout", "vsum", "vdump", "vrfb", "vxr", "vxt",
-           "vx7", "vx6", "vx5", "vx4", "vx3", "vx2", "vx1", "vx0"]
+           "vx7", "vx6", "vx5", "vx4", "vx3", "vx2", "vx1", "vx0", "vhead"]
 
 
 class SweepError(ValueError):
@@ -101,6 +101,8 @@ def figures(data, iref):
         dumped = [data[f"vx{bit}"][code] for code in range(CODES) if not code >> bit & 1]
         shift = max(shift, abs(sum(steered) / len(steered) - sum(dumped) / len(dumped)))
     sum_dump = max(abs(dump - total) for dump, total in zip(data["vdump"], data["vsum"]))
+    # VDD - V(IREF) at the DAC's IREF pin, what the reference current source has left across it
+    headroom = min(data["vhead"])
     return {
         "lsb_mv": lsb * 1e3,
         "dnl_lsb": dnl_worst,
@@ -112,6 +114,7 @@ def figures(data, iref):
         "x_spread_mv": spread * 1e3,
         "x_shift_mv": shift * 1e3,
         "sum_dump_mv": sum_dump * 1e3,
+        "iref_headroom_v": headroom,
     }
 
 

@@ -14,12 +14,13 @@ def ramp(errors=None):
     return [0.4 + code * LSB + errors.get(code, 0.0) * LSB for code in CODES]
 
 
-def write_sweep(path, volts, codes=None):
+def write_sweep(path, volts, codes=None, headroom=None):
     codes = CODES if codes is None else codes
+    headroom = headroom or {}
     lines = ["kirtrim linearity sweep"]
     for code, volt in zip(codes, volts):
         values = {"code": code, "vout": volt, "vsum": 0.4, "vdump": 0.401, "vrfb": 0.512,
-                  "vxr": 0.23, "vxt": 0.23}
+                  "vxr": 0.23, "vxt": 0.23, "vhead": headroom.get(code, 0.45)}
         for bit in range(8):
             values[f"vx{bit}"] = 0.23 + (1e-4 if code >> bit & 1 else 0.0)
         for name in COLUMNS:
@@ -101,6 +102,41 @@ def test_figures_from_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert linearity.main() == 0
     assert "dnl_lsb = 0.2" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("low_code", [0, 97, 255])
+def test_iref_headroom_is_the_smallest_over_the_codes(tmp_path, low_code):
+    path = tmp_path / "linearity.txt"
+    write_sweep(path, ramp(), headroom={low_code: 0.308, (low_code + 128) % 256: 0.35})
+    assert figures(read_sweep(path), 8e-6)["iref_headroom_v"] == pytest.approx(0.308)
+
+
+def test_iref_headroom_is_printed_in_volts(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path / "linearity.txt", ramp(), headroom={200: 0.3081})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert linearity.main() == 0
+    assert "iref_headroom_v = 0.3081\n" in capsys.readouterr().out
+
+
+def test_sweep_without_the_headroom_column_fails(tmp_path):
+    # a deck that still prints the old record, without vhead after vx0
+    path = tmp_path / "linearity.txt"
+    write_sweep(path, ramp())
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("vhead")) + "\n")
+    with pytest.raises(SweepError, match="expected vhead"):
+        read_sweep(path)
+
+
+def test_headroom_column_out_of_order_fails(tmp_path):
+    path = tmp_path / "linearity.txt"
+    write_sweep(path, ramp())
+    lines = path.read_text().splitlines()
+    # swap vx0 and vhead of the first record
+    lines[15], lines[16] = lines[16], lines[15]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SweepError, match="expected vx0"):
+        read_sweep(path)
 
 
 def test_missing_file_fails(tmp_path, monkeypatch):
