@@ -396,7 +396,11 @@ time of the OUT peak                 13.5 us   15.8 us   9.9 us    15.2 us
 VG peak                              0.81 V    0.83 V    0.79 V    0.80 V
 VG peak above its final value        433 mV    417 mV    459 mV    430 mV
 VG overshoot after a 10 % IREF step  5.8 %     12.8 %    4.2 %     10.4 %
+peak current from VDD and IREF       150 uA    145 uA    164 uA    147 uA
+time of the current peak             7.1 us    8.0 us    10.4 us   7.1 us
 ===================================  ========  ========  ========  ========
+
+The peak current counts what VDD and IREF draw together during power-up, before the IREF step at 150 us; at tt it then settles to 47.5 uA at code 128. Its two rows are not yet from that CI run: they come from ``signoff sim signoff/kirtrim.toml startup --corner X`` at each of the four corners on commit 5a4b22d.
 
 The OUT peak follows the VG peak. While VG is above its final value the ladder carries more than its share of IREF, and the OTA drives OUT towards VDD until VG has come down.
 
