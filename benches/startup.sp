@@ -24,8 +24,8 @@ set numdgt=10
 * model is in the circuit.
 set xtrtol=7
 
-* ramp, then the IREF step at 150 us. IREF is fed from the vdd node, so i(vdd) carries both;
-* the reference copies have supplies of their own.
+* Ramp, then the IREF step at 150 us. IREF is fed from the vdd node, so i(vdd) carries both.
+* The reference copies have supplies of their own.
 save out xdut.vg out_final out_zero vdd#branch
 echo "kirtrim step: initial operating point of the transient"
 tran 10n 250u 0 50n

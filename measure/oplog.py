@@ -1,21 +1,12 @@
-"""Operating points that ngspice only found by its transient fallback.
-
-When an operating point fails, ngspice replaces it by a transient one and carries on, saying only
-"Transient op started" in its log. A figure from such a point may be wrong and still pass, so
-every deck bench fails on that line. The decks echo a marker line, "kirtrim step: WHAT", before
-each code's or step's analyses, so that the failure can name the code or step. The marker holds
-no "=", since signoff judges every "name = number" line of the log.
-
-    python3 -m measure.oplog BENCH [--steps N]
-
-checks $SIGNOFF_DIR/run.log, and with --steps that it holds N markers.
-"""
+"""Transient fallbacks in ngspice logs"""
 
 import argparse
 import os
 import sys
 from pathlib import Path
 
+# Each deck echoes a marker before each code or step, with no "=" in it, since signoff judges every
+# "name = number" line of the log.
 MARKER = "kirtrim step:"
 STARTED = "transient op started"
 FINISHED = "transient op finished"
@@ -78,7 +69,8 @@ def check(path, bench, expected=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Fail on an operating point that ngspice found only "
+                                     "by its transient fallback, in $SIGNOFF_DIR/run.log")
     parser.add_argument("bench")
     parser.add_argument("--steps", type=int, help="the number of step markers that the log must hold")
     arguments = parser.parse_args(argv)
