@@ -1,4 +1,4 @@
-"""Share of the feedback resistor in the integrated output noise"""
+"""Shares of the feedback resistor and the replica in the integrated output noise"""
 
 import math
 import os
@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 TOTAL = "onoise_total"
-PREFIX = "onoise_total_n.xdut.xfeedback."
+BLOCKS = {"rfb": "xfeedback", "replica": "xreplica"}
 
 
 class NoiseError(ValueError):
@@ -27,35 +27,47 @@ def read_totals(path):
     return totals
 
 
-def feedback_share(totals):
-    """Feedback devices' noise power over the total, in percent"""
+def generators(totals):
+    """Entries of single noise generators, each its device's name, an underscore and the generator.
+
+    The whole-device entries that ngspice prints for OSDI devices do not hold their own
+    generators' sum, so every share is taken from the generators.
+    """
+    names = [name for name in totals if name.startswith(f"{TOTAL}_")]
+    found = [name for name in names if any(name.startswith(other + "_") for other in names)]
     if TOTAL not in totals:
         raise NoiseError(f"no {TOTAL} in the noise totals")
     total = totals[TOTAL]
     if not (math.isfinite(total) and total > 0):
         raise NoiseError(f"{TOTAL} is {total}")
-    # whole-device entries only: their generators follow after an underscore
-    devices = [name for name in totals
-               if name.startswith(PREFIX) and "_" not in name[len(PREFIX):].split(".", 1)[-1]]
-    if not devices:
-        raise NoiseError("no feedback device in the noise totals")
-    power = sum(totals[name] ** 2 for name in devices)
-    share = power / total ** 2 * 100
-    if share > 100:
-        raise NoiseError(f"feedback share {share:.1f} % exceeds the total")
-    return share, math.sqrt(power)
+    power = sum(totals[name] ** 2 for name in found)
+    if not math.isclose(power, total ** 2, rel_tol=0.01):
+        raise NoiseError(f"the generators add up to {math.sqrt(power):.4g} V, not {TOTAL} {total:.4g} V")
+    return found
+
+
+def block_share(totals, block):
+    """A block's noise power over the total, in percent, and its rms"""
+    prefix = f"{TOTAL}_n.xdut.{block}."
+    found = [name for name in generators(totals) if name.startswith(prefix)]
+    if not found:
+        raise NoiseError(f"no device of {block} in the noise totals")
+    power = sum(totals[name] ** 2 for name in found)
+    return power / totals[TOTAL] ** 2 * 100, math.sqrt(power)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"noise: reading {folder / 'noise_totals.txt'}")
     try:
-        share, rms = feedback_share(read_totals(folder / "noise_totals.txt"))
+        totals = read_totals(folder / "noise_totals.txt")
+        shares = {name: block_share(totals, block) for name, block in BLOCKS.items()}
     except (OSError, NoiseError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    print(f"rfb_noise_uvrms = {rms * 1e6:.4g}")
-    print(f"rfb_share_pct = {share:.4g}")
+    for name, (share, rms) in shares.items():
+        print(f"{name}_noise_uvrms = {rms * 1e6:.4g}")
+        print(f"{name}_share_pct = {share:.4g}")
     return 0
 
 

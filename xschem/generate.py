@@ -8,10 +8,14 @@ from sheet import Sheet
 
 BITS = 8
 
-# ladder unit, two series halves
-UNIT_W = "24u"
-UNIT_L = "9u"
-UNIT_NG = 4
+# ladder unit, series sections of one device each
+UNIT_SECTIONS = 4
+UNIT_W = "20u"
+UNIT_L = "5.4u"
+UNIT_NG = 2
+
+# replica, strings of units in parallel, each of as many units in series
+REPLICA_N = 2
 
 # cascode finger
 CAS_W = 1.0
@@ -22,10 +26,11 @@ SWITCH_W = {7: "2u", 6: "1u"}
 
 
 def ladder_unit(sheet, name, source, drain, gate, note):
-    """One ladder unit: two series halves, each its own instance"""
-    middle = f"{name}_m"
-    sheet.nmos(f"M{name}a", middle, gate, source, "VSS", UNIT_W, UNIT_L, UNIT_NG, note)
-    sheet.nmos(f"M{name}b", drain, gate, middle, "VSS", UNIT_W, UNIT_L, UNIT_NG, "second half of the unit")
+    """One ladder unit: series sections, each its own instance"""
+    nodes = [source] + [f"{name}_m{index}" for index in range(1, UNIT_SECTIONS)] + [drain]
+    for index in range(UNIT_SECTIONS):
+        sheet.nmos(f"M{name}{'abcdefgh'[index]}", nodes[index + 1], gate, nodes[index], "VSS",
+                   UNIT_W, UNIT_L, UNIT_NG, note if index == 0 else "next section of the unit")
 
 
 def ladder(sheet, drains, gate, prefix):
@@ -34,7 +39,7 @@ def ladder(sheet, drains, gate, prefix):
     for bit in range(BITS - 1, -1, -1):
         shunt = f"{prefix}n{bit}s"
         ladder_unit(sheet, f"{prefix}{bit}sa", node, shunt, gate,
-                    "432 um2 unit for 0.19 % current matching")
+                    "432 um2 unit, long for overdrive at the same area")
         ladder_unit(sheet, f"{prefix}{bit}sb", shunt, drains[bit], gate, "shunt 2M, second unit")
         if bit > 0:
             below = f"{prefix}n{bit - 1}"
@@ -51,10 +56,14 @@ def cascode(sheet, name, drain, source, fingers, note):
 
 def replica():
     sheet = Sheet("replica", [("VSS", "io"), ("VG", "in"), ("VC", "in"), ("IREF", "io")],
-                  "kirtrim replica: the ladder network with its drains joined, behind one cascode")
-    ladder(sheet, {**{bit: "XR" for bit in range(BITS)}, "T": "XR"}, "VG", "R")
+                  "kirtrim replica: strings of ladder units, the ladder's aspect, behind one cascode")
+    for string in range(REPLICA_N):
+        nodes = ["VSS"] + [f"R{string}n{index}" for index in range(1, REPLICA_N)] + ["XR"]
+        for index in range(REPLICA_N):
+            ladder_unit(sheet, f"R{string}u{index}", nodes[index], nodes[index + 1], "VG",
+                        f"{REPLICA_N} x {REPLICA_N} units, one unit's aspect")
     cascode(sheet, "MCR", "IREF", "XR", 256, "256 fingers, the density of every branch cascode")
-    sheet.wire_load("CWVG", "VG", "VSS", "200f")
+    sheet.wire_load("CWVG", "VG", "VSS", "100f")
     return sheet
 
 
