@@ -202,3 +202,38 @@ CI time at its limit
 ~~~~~~~~~~~~~~~~~~~~
 
 With the model bench, its fault, the register in startup and settling and the flow, the first clean-clone CI run took 29.8 minutes. signoff runs each fault at most two corners at a time, so the core fault's four linearity runs took 480 s after the whole circuit's rows, and the core's own configuration added four minutes at the end. The core fault now runs on the core's configuration through the ladder bench (core_dnl, 9.54 to 9.61 LSB), which gave 27.9 minutes, and that configuration runs beside the whole circuit's on three cores, which gave 25.9 minutes. The spec rows of the whole circuit still take about 23 minutes, because the stability bench starts after the 20 mismatch runs of the linearity bench and takes about 450 s a corner.
+
+Compensation capacitors within the MIM budget
+---------------------------------------------
+
+The first cut held 6,014 um2 of MIM in the OTA, the dump follower and the feedback (XCC 63 um x 63 um, XCFC 37 um x 37 um, XCF 26 um x 26 um), against 3,000 um2 for a whole channel. The failures below were met while bringing the three to 1,240 um2. Each was found with AC runs of the closed loops at codes 0, 128, 192 and 255, outside the sign-off, on copies of the decks that ``signoff sim signoff/kirtrim.toml stability`` wrote, and the final sizes were then confirmed with the stability bench at all four corners.
+
+Miller capacitor below 1.35 pF
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the input pair at 1 uA and a 0.94 pF Miller capacitor, the OTA had 51 to 53 degrees at fast, code 255, with 250 um or 300 um of rppd as the nulling resistor. The crossover rose to 1.3 MHz, where the output pole and the pole of R_fb with the capacitance on SUM both take their share. A lower input-pair current would allow a smaller capacitor, but the thermal noise of the pair grows with it: with a 0.5 uA tail the noise at code 128 rose from 33.5 uVrms to 38.4 uVrms at tt. The pair keeps 1 uA and the capacitor is 30 um x 30 um (1.35 pF), with the output device at 48/2 in weak inversion and 24 uA in the output stage, which raise the output pole.
+
+Nulling resistor too large
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 360 um of rppd (about 183 kOhm, 200 kOhm at res wcs) the OTA fell to 44 degrees at rhigh, code 0, while 300 um gave 72 degrees or more at the same codes. Above the zero the loop gain levels off at about gm1 x R_Z, and once that level reaches one the crossover jumps to several MHz. RZ is 270 um (137 kOhm at tt), which gave 64 degrees or more at ff, 0 C and 1.32 V with res wcs, the highest resistor against the fastest transistors.
+
+Small OTA mirror
+~~~~~~~~~~~~~~~~
+
+A single 4/10 mirror device in place of two 10/10 in series gave 26 degrees at rhigh and 32 degrees at tt, code 0. The large mirror puts about 2.2 pF of gate on Z, so its pole lies below the crossover, and above it only the direct half of the pair's current reaches Y, which lowers the gain at the crossover. The large mirror was chosen for its flicker noise and is now also part of the compensation, so it must not be made smaller or shorter without a new stability run.
+
+Longer OTA output device
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 72/3 output device raised ota_gain_db at tt by 1.8 dB but lowered it at fast by 2.5 dB, and left 56 degrees at tt and 57 degrees at fast against 71 and 67 degrees, because its gate capacitance on Y lowers the pole of the nulling resistor. The output device stays 48/2.
+
+Smaller dump follower capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the 8/4 input pair at 0.5 uA, a 14 um x 14 um capacitor (0.29 pF) left the dump loop 55 degrees at fast, code 0, where MFN carries its least current and has the least gm. The pair is now 2/8, which lowers its gm, and a 50 um rhigh nulling resistor (162 kOhm) gives 70 degrees at fast. DUMP then sits up to 5.5 mV above SUM at code 255 against 2 mV before, because the follower's loop gain fell from about 61 dB to 55 dB at tt.
+
+Open-loop gain still below 70 dB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ota_gain_db is 68.4 dB at tt, 65.6 dB at slow, 65.8 dB at fast and 66.8 dB at rhigh, against 65.2 dB at tt before (58.6 dB to 63.7 dB at the other corners in AC runs at four codes), and still short of the 70 dB budget. At code 0 the output device sees only 0.4 V, and at code 255 and slow the load device has 0.14 V. The figure also counts the common-mode response of the pair, because the bench drives VREF, and a mirror of two 3/10 in series gave up to 101 dB at slow but only 59 dB at fast. INL is 0.04 LSB at slow, 0.07 LSB at rhigh and 0.17 LSB at fast, against 0.07 LSB, 0.09 LSB and 0.17 LSB before.

@@ -5,23 +5,28 @@ V {}
 S {}
 E {}
 T {kirtrim dump follower: holds DUMP at SUM} 0 -440 0 0 0.5 0.5 {}
-T {1 uA tail, mirrors the VD diode} 460 -200 0 0 0.2 0.2 {}
+T {0.5 uA tail, two VD fingers in series, so the 2/8 pair has a low gm} 500 -240 0 0 0.2 0.2 {}
 T {input on DUMP} 310 -75 0 0 0.2 0.2 {}
 T {input on SUM} 590 -75 0 1 0.2 0.2 {}
 T {mirror diode} 290 445 0 1 0.2 0.2 {}
 T {long mirror, low offset} 610 445 0 0 0.2 0.2 {}
-T {100 kOhm nulling resistor, above 1/gm of MFN} 1160 45 0 1 0.2 0.2 {}
-T {Miller capacitor, about 2 pF} 1160 145 0 1 0.2 0.2 {}
+T {160 kOhm nulling resistor, above 1/gm of MFN} 1160 45 0 1 0.2 0.2 {}
+T {Miller capacitor, about 0.3 pF} 1160 145 0 1 0.2 0.2 {}
 T {10 uA from the VD line, 2 uA more than the ladder carries} 1410 -185 0 0 0.2 0.2 {}
 T {sinks 2 uA to 10 uA, so its gate stays in the swing of FA at every supply} 1410 345 0 0 0.2 0.2 {}
 T {no connection inside} 20 360 0 0 0.2 0.2 {}
 N 0 -320 450 -320 {lab=VDD}
 N 0 480 300 480 {lab=VSS}
 N 300 480 600 480 {lab=VSS}
-N 0 -240 410 -240 {lab=VD}
-N 450 -270 450 -320 {lab=VDD}
-N 450 -240 450 -270 {lab=VDD}
-N 450 -210 450 -170 {lab=FT}
+N 0 -240 380 -240 {lab=VD}
+N 380 -270 380 -240 {lab=VD}
+N 380 -240 380 -200 {lab=VD}
+N 380 -270 410 -270 {lab=VD}
+N 380 -200 410 -200 {lab=VD}
+N 450 -300 450 -320 {lab=VDD}
+N 450 -270 450 -300 {lab=VDD}
+N 450 -240 450 -230 {lab=FTm}
+N 450 -200 490 -200 {lab=VDD}
 N 300 -170 450 -170 {lab=FT}
 N 450 -170 600 -170 {lab=FT}
 N 300 -170 300 -150 {lab=FT}
@@ -65,9 +70,12 @@ C {iopin.sym} 0 480 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 0 350 0 0 {name=p3 lab=VG}
 C {ipin.sym} 0 -240 0 0 {name=p4 lab=VD}
 C {ipin.sym} 0 -40 0 0 {name=p5 lab=SUM}
-C {sg13g2_pr/sg13_lv_pmos.sym} 430 -240 0 0 {name=MFT w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 -120 0 1 {name=MFA w=8u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 -120 0 0 {name=MFB w=8u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 430 -270 0 0 {name=MFTa w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 430 -200 0 0 {name=MFTb w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 490 -200 0 1 {name=l11 lab=VDD text_size_0=0.2}
+C {lab_wire.sym} 450 -235 0 0 {name=l12 lab=FTm}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -120 0 1 {name=MFA w=2u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -120 0 0 {name=MFB w=2u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 400 0 0 {name=MFC w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 1 {name=MFD w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 -120 0 0 {name=l1 lab=DUMP}
@@ -80,8 +88,8 @@ C {lab_wire.sym} 600 0 0 1 {name=l9 lab=FA}
 C {iopin.sym} 1600 120 0 0 {name=p6 lab=DUMP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -120 0 0 {name=MFQ w=40u l=4u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 300 0 0 {name=MFN w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 1200 60 0 0 {name=RFZ w=0.5u l=34u model=rhigh body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-C {sg13g2_pr/cap_cmim.sym} 1200 160 0 0 {name=CFC model=cap_cmim w=37u l=37u m=1 spiceprefix=X text_size_5=0}
+C {sg13g2_pr/rhigh.sym} 1200 60 0 0 {name=RFZ w=0.5u l=50u model=rhigh body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/cap_cmim.sym} 1200 160 0 0 {name=CFC model=cap_cmim w=14u l=14u m=1 spiceprefix=X text_size_5=0}
 C {lab_pin.sym} 1470 300 0 1 {name=l5 lab=VSS text_size_0=0.2}
 C {lab_pin.sym} 1300 -120 0 0 {name=l6 lab=VD}
 C {lab_wire.sym} 1200 110 0 0 {name=l10 lab=FZ}

@@ -5,15 +5,15 @@ V {}
 S {}
 E {}
 T {kirtrim ota: two-stage Miller, PMOS input} 0 -440 0 0 0.5 0.5 {}
-T {4 uA tail, four IBP fingers} 460 -200 0 0 0.2 0.2 {}
+T {1 uA tail, one IBP finger} 460 -200 0 0 0.2 0.2 {}
 T {130 um2 for flicker} 310 -75 0 0 0.2 0.2 {}
 T {130 um2 for flicker} 590 -75 0 1 0.2 0.2 {}
-T {mirror diode} 290 285 0 1 0.2 0.2 {}
-T {mirror output} 610 285 0 0 0.2 0.2 {}
-T {15 kOhm, zero ahead of the output pole} 830 85 0 0 0.2 0.2 {}
-T {Miller capacitor, about 6 pF} 815 0 0 0 0.2 0.2 {}
-T {eight mirror fingers, 16 uA} 1110 285 0 0 0.2 0.2 {}
-T {20 uA, sources 8 uA at full scale} 1110 -75 0 0 0.2 0.2 {}
+T {mirror diode, two 10/10 in series} 290 285 0 1 0.2 0.2 {}
+T {mirror output, 200 um2 for flicker} 610 285 0 0 0.2 0.2 {}
+T {137 kOhm, zero below the crossover} 830 85 0 0 0.2 0.2 {}
+T {Miller capacitor, about 1.35 pF} 815 0 0 0 0.2 0.2 {}
+T {48/2, weak inversion, 16 uA to 24 uA} 1110 285 0 0 0.2 0.2 {}
+T {24 uA, sources 8 uA at full scale} 1110 -75 0 0 0.2 0.2 {}
 N 0 -320 450 -320 {lab=VDD}
 N 450 -320 1100 -320 {lab=VDD}
 N 0 330 300 330 {lab=VSS}
@@ -32,17 +32,24 @@ N 300 -120 370 -120 {lab=VDD}
 N 600 -120 530 -120 {lab=VDD}
 N 640 -120 690 -120 {lab=INP}
 N 300 -90 300 170 {lab=Z}
-N 300 170 300 210 {lab=Z}
-N 300 240 300 270 {lab=VSS}
-N 300 270 300 330 {lab=VSS}
-N 340 240 380 240 {lab=Z}
-N 380 240 560 240 {lab=Z}
-N 380 240 380 170 {lab=Z}
+N 300 170 300 190 {lab=Z}
+N 300 250 300 260 {lab=M3m}
+N 300 290 300 320 {lab=VSS}
+N 300 320 300 330 {lab=VSS}
+N 300 220 260 220 {lab=VSS}
+N 340 220 380 220 {lab=Z}
+N 380 220 560 220 {lab=Z}
+N 380 220 380 170 {lab=Z}
+N 340 290 380 290 {lab=Z}
+N 380 290 560 290 {lab=Z}
+N 380 290 380 220 {lab=Z}
 N 380 170 300 170 {lab=Z}
-N 600 240 600 270 {lab=VSS}
-N 600 270 600 330 {lab=VSS}
+N 600 250 600 260 {lab=M4m}
+N 600 290 600 320 {lab=VSS}
+N 600 320 600 330 {lab=VSS}
+N 600 220 640 220 {lab=VSS}
 N 600 -90 600 120 {lab=Y}
-N 600 120 600 210 {lab=Y}
+N 600 120 600 190 {lab=Y}
 N 600 120 800 120 {lab=Y}
 N 800 120 980 120 {lab=Y}
 N 980 120 980 240 {lab=Y}
@@ -66,15 +73,17 @@ C {ipin.sym} 0 -40 0 0 {name=p3 lab=INP}
 C {ipin.sym} 0 -120 0 0 {name=p4 lab=INN}
 C {opin.sym} 1200 100 0 0 {name=p5 lab=OUT}
 C {ipin.sym} 0 -240 0 0 {name=p6 lab=IBP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 430 -240 0 0 {name=MT w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 430 -240 0 0 {name=MT w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -120 0 1 {name=M1 w=26u l=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -120 0 0 {name=M2 w=26u l=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 240 0 1 {name=M3 w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 240 0 0 {name=M4 w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 240 0 0 {name=M6 w=16u l=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -120 0 0 {name=M7 w=80u l=2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 800 70 2 0 {name=RZ w=0.5u l=28u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
-C {sg13g2_pr/cap_cmim.sym} 800 -30 0 0 {name=CC model=cap_cmim w=63u l=63u m=1 spiceprefix=X text_size_5=0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 220 0 1 {name=M3b w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 290 0 1 {name=M3a w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 220 0 0 {name=M4b w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 290 0 0 {name=M4a w=10u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 240 0 0 {name=M6 w=48u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -120 0 0 {name=M7 w=96u l=2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 800 70 2 0 {name=RZ w=0.5u l=270u model=rppd body=VSS spiceprefix=X b=0 m=1 text_size_3=0}
+C {sg13g2_pr/cap_cmim.sym} 800 -30 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X text_size_5=0}
 C {lab_pin.sym} 370 -120 0 1 {name=l1 lab=VDD text_size_0=0.2}
 C {lab_pin.sym} 530 -120 0 0 {name=l2 lab=VDD text_size_0=0.2}
 C {lab_pin.sym} 690 -120 0 1 {name=l3 lab=INP}
@@ -83,3 +92,7 @@ C {lab_wire.sym} 450 -170 0 0 {name=l5 lab=TAIL}
 C {lab_wire.sym} 300 170 0 0 {name=l6 lab=Z}
 C {lab_wire.sym} 600 120 0 1 {name=l7 lab=Y}
 C {lab_wire.sym} 800 20 0 0 {name=l8 lab=NZ}
+C {lab_pin.sym} 260 220 0 0 {name=l9 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 640 220 0 1 {name=l10 lab=VSS text_size_0=0.2}
+C {lab_wire.sym} 300 255 0 0 {name=l11 lab=M3m}
+C {lab_wire.sym} 600 255 0 1 {name=l12 lab=M4m}
