@@ -3,9 +3,10 @@
 import pya
 
 # Device sizes, as in the core schematic
-HALF_W = 24.0
-HALF_L = 9.0
-HALF_NG = 4
+UNIT_SECTIONS = 4
+UNIT_W = 20.0
+UNIT_L = 5.4
+UNIT_NG = 2
 CASCODE_FINGER_W = 1.0
 CASCODE_L = 8.0
 SWITCH_L = 0.13
@@ -106,31 +107,38 @@ upper = {"VSS": True}
 for name, source, drain in units:
     upper[drain] = not upper[source]
 
-# Ladder geometry, with the halves turned so that their fingers run across the rows
-half = Device(HALF_W, HALF_L, HALF_NG)
-FW = half.width
-H = half.length
+# Ladder geometry. The sections are turned so that their fingers run across the rows, and every
+# column of a row holds two sections, one near the centre (inner) and one beyond it (outer).
+section = Device(UNIT_W, UNIT_L, UNIT_NG)
+FW = section.width
+H = section.length
+STACK = H + 0.4
 PITCH = FW + 1.3
 BAR = min(2.0, (FW - 1.2) / 2)
 COLUMNS = len(units) + 2
 TIE_X = -0.52
-assert BAR >= 1.2, "the half's fingers are too narrow for two bars"
+assert UNIT_SECTIONS == 4 and UNIT_NG == 2, "the array is drawn for four sections of two fingers"
 
 y_low = 0.6
-t = y_low + H
+t = y_low + STACK + H
 y_high = t + 1.9
 row_y = {"lower": y_low, "upper": y_high}
 facing = {"lower": -1, "upper": 1}
 edge = {"lower": t, "upper": y_high}
-MIDDLE, LOCAL, X_TRACK = snap(0.2 * H), snap(0.4 * H), snap(0.5 * H)
+MIDDLE, LOCAL, X_TRACK = snap(0.5 * H), snap(STACK + 1.0), snap(STACK + 2.2)
 
 
 def hx(column):
     return column * PITCH
 
 
-def bar_x(column, terminal):
-    return hx(column) + (0.4 if terminal == "S" else FW - 0.4 - BAR)
+def section_y(row, place):
+    return row_y[row] + (STACK if (place == "outer") == (row == "upper") else 0)
+
+
+def bar_x(column, side):
+    """Left edge of the bar on the section's end strips or on its middle strip"""
+    return hx(column) + (0.4 if side == "end" else FW - 0.4 - BAR)
 
 
 def track_y(row, offset):
@@ -138,30 +146,49 @@ def track_y(row, offset):
     return edge[row] + facing[row] * offset
 
 
-# Place the two halves of every unit point-symmetric about the array centre (columns c and 26 - c of
-# opposite rows). Every unit then has its centroid at the centre, so a linear gradient in any
-# direction moves all 25 units alike and the division stays exact.
-halves = []
+# Place every unit as two stacks: sections a (outer) and b (inner) in column k of one row, c (inner)
+# and d (outer) in column 26 - k of the other. Then a and d, and b and c, are point-symmetric pairs
+# about the array centre, so every unit has its centroid there and a linear gradient in any
+# direction moves all 25 units alike. Sections a and d have their drain side on the middle strip,
+# where the kit's model puts it for two fingers, so the ladder nodes get the schematic's junction
+# areas. Sections b and c are turned, so that each stack joins its two sections on one bar.
+sections = []
 for sequence, (name, source, drain) in enumerate(units):
-    middle = f"{name}_m"
+    nodes = [source] + [f"{name}_m{index}" for index in range(1, UNIT_SECTIONS)] + [drain]
     source_row = "upper" if upper[source] else "lower"
     drain_row = "lower" if upper[source] else "upper"
-    for row, nets in ((source_row, {"S": source, "D": middle}), (drain_row, {"S": middle, "D": drain})):
+    for letter, row, place, end, middle in (("a", source_row, "outer", nodes[0], nodes[1]),
+                                            ("b", source_row, "inner", nodes[2], nodes[1]),
+                                            ("c", drain_row, "inner", nodes[3], nodes[2]),
+                                            ("d", drain_row, "outer", nodes[3], nodes[4])):
         column = sequence + 1 if row == "upper" else COLUMNS - 2 - sequence
-        halves.append({"row": row, "column": column, "nets": nets, "middle": middle, "jog": sequence})
-active = list(halves)
+        sections.append({"name": name + letter, "row": row, "place": place, "column": column,
+                         "nets": {"end": end, "middle": middle}, "cross": nodes[2], "jog": sequence})
+active = list(sections)
+
+# Check both pairs of every unit against the array centre, by the sum of their origins
+pair_sum = (hx(COLUMNS - 1), y_low + y_high + STACK)
+for sequence in range(len(units)):
+    origins = {item["name"][-1]: (hx(item["column"]), section_y(item["row"], item["place"]))
+               for item in active if item["jog"] == sequence}
+    for first, second in ("ad", "bc"):
+        assert all(abs(origins[first][axis] + origins[second][axis] - pair_sum[axis]) < 1e-6 for axis in (0, 1)), \
+            f"sections {first} and {second} of unit {sequence} are not point-symmetric"
+
 for row in row_y:
     for column in (0, COLUMNS - 1):
-        halves.append({"row": row, "column": column, "nets": None})
+        for place in ("inner", "outer"):
+            sections.append({"row": row, "place": place, "column": column, "nets": None})
 
-print(f"core: {len(halves)} ladder halves of {HALF_W:g}/{HALF_L:g} um, the dummies included, in two rows of {COLUMNS}")
-for item in halves:
-    x, y = hx(item["column"]), row_y[item["row"]]
-    half.place(pya.DTrans(pya.DVector(x + FW, y)) * pya.DTrans.R90)
+print(f"core: {len(sections)} ladder sections of {UNIT_W:g}/{UNIT_L:g} um, the dummies included, "
+      f"in two rows of {COLUMNS} columns of two")
+for item in sections:
+    x, y = hx(item["column"]), section_y(item["row"], item["place"])
+    section.place(pya.DTrans(pya.DVector(x + FW, y)) * pya.DTrans.R90)
 
     # Strap the gates on the right-hand side
-    rect("GatPoly", x + FW + 0.1, y + half.gates[0][0], x + FW + 0.46, y + half.gates[-1][1])
-    contacts = [y + snap(low + (high - low) * share) for low, high in half.gates for share in (0.2, 0.5, 0.8)]
+    rect("GatPoly", x + FW + 0.1, y + section.gates[0][0], x + FW + 0.46, y + section.gates[-1][1])
+    contacts = [y + snap(low + (high - low) * share) for low, high in section.gates for share in (0.2, 0.5, 0.8)]
     for contact in contacts:
         rect("Cont", x + FW + 0.22, contact - 0.08, x + FW + 0.38, contact + 0.08)
     strap_low, strap_high = min(contacts) - 0.13, max(contacts) + 0.13
@@ -174,24 +201,33 @@ for item in halves:
         rect("Metal1", x + TIE_X - 0.08, y + H / 2 - 0.08, x + 0.16, y + H / 2 + 0.08)
         continue
 
-    # Take the gate strap to VG beyond the active edge
+    # Run the gate strap on Metal1 through the column, and take it to VG beyond the active edge
     via_y = edge[item["row"]] - facing[item["row"]] * 0.445
-    rect("Metal1", x + FW + 0.22, strap_low if item["row"] == "lower" else strap_high, x + FW + 0.38, via_y)
-    rect("Metal1", x + FW + 0.155, via_y - 0.145, x + FW + 0.445, via_y + 0.145)
-    via(1, x + FW + 0.3, via_y)
+    low, high = sorted((y, section_y(item["row"], "inner")))
+    if item["place"] == "inner":
+        rect("Metal1", x + FW + 0.22, strap_low if item["row"] == "lower" else strap_high, x + FW + 0.38, via_y)
+        rect("Metal1", x + FW + 0.155, via_y - 0.145, x + FW + 0.445, via_y + 0.145)
+        via(1, x + FW + 0.3, via_y)
+    else:
+        rect("Metal1", x + FW + 0.22, low + strap_low - y, x + FW + 0.38, high + strap_high - y)
 
-    # Join the sources and the drains on two Metal2 bars
-    for terminal, parity in (("S", 0), ("D", 1)):
-        left = bar_x(item["column"], terminal)
-        rect("Metal2", left, y + half.columns[0] - 0.145, left + BAR, y + half.columns[-1] + 0.145)
-        for number, centre in enumerate(half.columns):
+    # Join the end strips on the left Metal2 bar and the middle strip on the right one
+    for side, parity in (("end", 0), ("middle", 1)):
+        left = bar_x(item["column"], side)
+        rect("Metal2", left, y + section.columns[0] - 0.145, left + BAR, y + section.columns[-1] + 0.145)
+        for number, centre in enumerate(section.columns):
             if number % 2 == parity:
                 rect("Metal1", left + 0.005, y + centre - 0.105, left + BAR - 0.005, y + centre + 0.105)
                 for step in range(int((BAR + 0.11) / 0.41)):
                     via(1, left + 0.15 + 0.41 * step, y + centre)
 
-# Tie the substrate along the centre, and on each side a column left of every half and the ring beyond
-ring_low, ring_high = y_low - 0.6, y_high + H + 0.6
+    # Bridge the gap to the inner section on the bar that the two share
+    if item["place"] == "outer":
+        side = "middle" if item["name"].endswith("a") else "end"
+        rect("Metal2", bar_x(item["column"], side), low + H - 0.2, bar_x(item["column"], side) + BAR, high + 0.2)
+
+# Tie the substrate along the centre, and on each side a column left of every stack and the ring beyond
+ring_low, ring_high = y_low - 0.6, y_high + STACK + H + 0.6
 left_end, right_end = hx(0) + TIE_X - 0.18, hx(COLUMNS) + TIE_X + 0.18
 tie(left_end, t + 0.77, right_end, t + 1.13)
 for row, (inner, outer) in {"lower": (t + 1.13, ring_low), "upper": (t + 0.77, ring_high)}.items():
@@ -203,12 +239,21 @@ for row, (inner, outer) in {"lower": (t + 1.13, ring_low), "upper": (t + 0.77, r
 rect("Metal2", left_end - 0.5, t + 0.3, right_end, y_high - 0.3)
 label(2, "VG", left_end - 0.25, (t + y_high) / 2)
 
-# Join each row's local nodes on one Metal3 track, and the ground node to the tie beside it
+
+def pin(item, net):
+    """Middle of the bar that carries net"""
+    side = "end" if item["nets"]["end"] == net else "middle"
+    return bar_x(item["column"], side) + BAR / 2
+
+
+# Join each row's ladder nodes on one Metal3 track across the outer sections, and the ground node
+# to the tie beside it
 local = {}
 for item in active:
-    for terminal, net in item["nets"].items():
-        if net != item["middle"] and not net.startswith("X"):
-            local.setdefault((item["row"], net), []).append((item["column"], bar_x(item["column"], terminal) + BAR / 2))
+    if item["place"] == "outer":
+        net = item["nets"]["end" if item["name"].endswith("a") else "middle"]
+        if not net.startswith("X"):
+            local.setdefault((item["row"], net), []).append((item["column"], pin(item, net)))
 for (row, net), pins in local.items():
     y = track_y(row, LOCAL)
     hline(3, min(x for _, x in pins), max(x for _, x in pins), y)
@@ -219,41 +264,46 @@ for (row, net), pins in local.items():
         stack(tie_x, y, 1, 3)
         rect("Metal1", tie_x - 0.145, y - 0.105, tie_x + 0.145, y + 0.105)
 
-# Take the branch drains X on Metal3 tracks to Metal4 trunks over the left dummies
+# Take the branch drains X on Metal5 tracks to Metal4 trunks beyond the right end of the array.
+# Metal5 keeps them clear of the trunks' Metal3 landings from the cascodes.
 X_NETS = ["XT"] + [f"X{bit}" for bit in range(BITS)]
-x_trunk = {net: 0.9 + 0.6 * number for number, net in enumerate(X_NETS)}
+x_trunk = {net: right_end + 1.0 + 0.6 * number for number, net in enumerate(X_NETS)}
 trunk_span = {}
 count = {"upper": 0, "lower": 0}
 for item in active:
-    for terminal, net in item["nets"].items():
-        if net.startswith("X"):
-            y = track_y(item["row"], X_TRACK + 0.8 * count[item["row"]])
-            count[item["row"]] += 1
-            start = bar_x(item["column"], terminal) + BAR / 2
-            hline(3, x_trunk[net], start, y)
-            via(2, start, y)
-            via(3, x_trunk[net], y)
-            trunk_span.setdefault(net, []).append(y)
+    drain = item["nets"]["middle"]
+    if item["place"] == "outer" and drain.startswith("X"):
+        y = track_y(item["row"], X_TRACK + 0.8 * count[item["row"]])
+        count[item["row"]] += 1
+        start = pin(item, drain)
+        stack(start, y, 2, 5)
+        hline(5, start, x_trunk[drain], y)
+        via(4, x_trunk[drain], y)
+        trunk_span.setdefault(drain, []).append(y)
+print(f"core: branch drains on {count['upper']} upper and {count['lower']} lower Metal5 tracks")
 
-# Cross the array with the middle nodes: a Metal4 stub from each half, a Metal5 jog between them
+# Cross the array with the units' middle nodes: a Metal4 stub from each inner section, a Metal5 jog
+# between the two
 centre_y = (t + y_high) / 2
 for item in active:
-    terminal = "S" if item["nets"]["S"] == item["middle"] else "D"
-    x = bar_x(item["column"], terminal) + (0.3 if item["row"] == "upper" else BAR - 0.3)
-    y = track_y(item["row"], MIDDLE)
-    jog = centre_y + 0.6 * (item["jog"] - len(units) // 2)
-    stack(x, y, 2, 4)
-    vline(4, x, y, jog)
-    via(4, x, jog)
-    item["stub"] = x
+    if item["place"] == "inner":
+        x = bar_x(item["column"], "end" if item["nets"]["end"] == item["cross"] else "middle")
+        x += 0.3 if item["row"] == "upper" else BAR - 0.3
+        y = track_y(item["row"], MIDDLE)
+        jog = centre_y + 0.6 * (item["jog"] - len(units) // 2)
+        stack(x, y, 2, 4)
+        vline(4, x, y, jog)
+        via(4, x, jog)
+        item["stub"] = x
 for sequence in range(len(units)):
-    ends = [item["stub"] for item in active if item["jog"] == sequence]
+    ends = [item["stub"] for item in active if item["jog"] == sequence and "stub" in item]
     hline(5, min(ends), max(ends), centre_y + 0.6 * (sequence - len(units) // 2))
 
-# Stack the cascode rows below the ladder, with a tie row after every fourth
-cascode_x = hx(1) - 0.6
-x_vc = 0.3
-rows, tie_rows, y = [], [], ring_low - 0.1
+# Stack the cascode rows right of the X trunks, from the top of the ring down, with a tie row after
+# every fourth
+x_vc = x_trunk[X_NETS[-1]] + 0.8
+cascode_x = x_vc + 0.7
+rows, tie_rows, y = [], [], ring_high - 0.46
 for number, bits in enumerate(ROW_BITS):
     members = LOW_ROW if bits == "low" else [bits]
     y_row = y - 2.03 - 0.5 * (len(members) - 1)
@@ -372,13 +422,15 @@ label(2, "DUMP", dump_x, top_pair)
 for net, places in trunk_span.items():
     vline(4, x_trunk[net] if net in x_trunk else y_trunk[net], min(places), max(places))
 
-# Tie the cascode and switch area to the ring: tie rows, a bottom row and the two sides
+# Tie the cascode and switch area to the ring: a top row, tie rows, a bottom row and the far side
 bottom_tie = tie_rows[-1]
+tie(right_end - 0.36, ring_high - 0.36, right_tie + 0.18, ring_high)
 for y0 in tie_rows[:-1]:
-    tie(left_end, y0, cascode_right + 0.5, y0 + 0.36)
-tie(left_end, bottom_tie, right_tie + 0.18, bottom_tie + 0.36)
-tie(left_end, bottom_tie, left_end + 0.36, ring_low + 0.36)
-tie(right_tie - 0.18, bottom_tie, right_tie + 0.18, ring_low + 0.36)
+    tie(right_end - 0.36, y0, cascode_right + 0.5, y0 + 0.36)
+tie(right_end - 0.36, bottom_tie, right_tie + 0.18, bottom_tie + 0.36)
+tie(right_tie - 0.18, bottom_tie, right_tie + 0.18, ring_high)
+if bottom_tie < ring_low:
+    tie(right_end - 0.36, bottom_tie, right_end, ring_low)
 label(1, "VSS", left_end + 0.18, ring_low + 2.0)
 
 # Draw the ties. Contacts keep 0.3 um clear of every other strip, so that none crowd at a junction.
