@@ -106,6 +106,11 @@ Core layout, DRC
 
 The kit's deck reported M1.b twice. Separate via pads on the switch drain strips left 0.12 um notches between them, and the bit 7 gate metal sat 0.03 um from the tie ring. Each strip now has one pad, and the switch pairs are ordered so that the smallest stands next to the ring. Track positions computed as fractions of a half's length also fell off the 5 nm grid, and are now snapped to 0.05 um.
 
+Core layout of the four-section unit, DRC
+-----------------------------------------
+
+The first drawing with the cascodes beside the array gave eight Act.b errors in the kit's deck. The cascode block's tie rows and its far tie column ended flush against the ring's column and rows, and every tie strip draws its Activ 0.03 um inside its pSD, so each junction left a 0.06 um notch of Activ. The block's strips now overlap the ring's column by its full width, as the tie rows below the earlier array did.
+
 Rule script missed every failing spacing case
 ---------------------------------------------
 

@@ -96,19 +96,21 @@ The core is the one block drawn so far. `layout/core.py` places the kit's nmos P
 
 ![Core layout](doc/core_layout.png)
 
-The 50 ladder halves stand in two rows of 27, with a dummy half at each end. The two halves of every unit lie point-symmetric about the array centre, so every unit has its centroid there and a linear gradient moves all 25 units alike. Each row joins its ladder nodes on Metal3, and the units' middle nodes cross the array on Metal4 and Metal5. VG runs on Metal2 between the rows, under the gate straps of both. A substrate tie column stands beside every half, inside a tie ring and with a tie row along the centre. Below the ladder the cascodes are 16 rows of 1 um fingers, with the rows of the bits interleaved (7, 6, 7, 5, 7, 6, 7, 4 and again), and bits 3 to 0 share the last row with the termination. The switches stand beside the cascode drains, with SUM and DUMP on two straight Metal2 tracks.
+The 100 ladder sections stand in two rows of 27 columns, and every column holds two sections, one next to the centre and one beyond it. The end column of each row holds two dummy sections. A unit's four sections are a to d in series order, as the suffixes of their schematic instances. Sections a and b share a column of one row, c and d the mirrored column of the other row, so a and d, and b and c, lie point-symmetric about the array centre. Every unit then has its centroid there, and a linear gradient moves all 25 units alike. The script checks both pairs of every unit against the centre before it draws them. The two sections of a column are joined on a Metal2 bar, and sections a and d have their drain side on the middle strip, where the kit's model puts it. Each row joins its ladder nodes on Metal3, and the units' middle nodes cross the array on Metal4 and Metal5. VG runs on Metal2 between the rows, under the gate straps of both. A substrate tie column stands beside every column of sections, inside a tie ring and with a tie row along the centre.
+
+The array is 305 um long, so the cascodes stand beside it rather than below it, and the branch drains reach their Metal4 trunks on Metal5 tracks. The cascodes are 16 rows of 1 um fingers, with the rows of the bits interleaved (7, 6, 7, 5, 7, 6, 7, 4 and again), and bits 3 to 0 share the last row with the termination. The switches stand beside the cascode drains, with SUM and DUMP on two straight Metal2 tracks.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
-| LVS, Magic and netgen | 75 devices and 21 ports match |
-| Area (core.area_um2) | 25,517 um2, 0.0255 mm2 |
-| Wiring capacitance (core.wiring_fF) | 4,225 fF |
+| LVS, Magic and netgen | 125 devices and 21 ports match |
+| Area (core.area_um2) | 23,768 um2 (463.0 um by 51.3 um), against a budget of 26,000 um2 |
+| Wiring capacitance (core.wiring_fF) | 4,217 fF |
 | LU.b and wide-metal spacing (`make rules`) | no violation |
 
-The first four rows come from `signoff run signoff/kirtrim_core.toml` in the clean-clone CI run that the results name. `make rules` runs `layout/rules.py`, the project's own measure of LU.b and of the wide-metal spacing rules of the specification. It is stricter than the kit's deck in two places: the deck reports LU.b only for an N+ area that lies wholly out of a tie's reach, and it misses a space under the wide-metal limit between two lines that are both wide. `tests/test_rules.py` runs the script on a passing and a failing case for each rule, which `tests/cases/rule_cases.py` writes. `layout/plot.py` draws the picture (`make layout-png`).
+The first four rows come from `signoff run signoff/kirtrim_core.toml -j 2` on commit 987cb27, which ended in SIGNOFF PASS. `make rules` runs `layout/rules.py`, the project's own measure of LU.b and of the wide-metal spacing rules of the specification. It is stricter than the kit's deck in two places: the deck reports LU.b only for an N+ area that lies wholly out of a tie's reach, and it misses a space under the wide-metal limit between two lines that are both wide. `tests/test_rules.py` runs the script on a passing and a failing case for each rule, which `tests/cases/rule_cases.py` writes. `layout/plot.py` draws the picture (`make layout-png`).
 
-Magic extracts every finger as a device of its own, 488 in all, which made a linearity sweep three to four times slower. `make extract` runs `signoff extract` and then `layout/merge.py`, which joins parallel fingers of equal width and length into one device with their junction areas summed. The result, `build/extracted/core.merged.spice`, holds 76 devices and all of Magic's wiring capacitance, and both configurations name it as the core's extracted netlist, so LVS compares it with the schematic. On the nets of bit 0 the extraction gives the same junction areas as the model computes for the schematic (4.56 um2 and 25.5 um of junction on the half, 0.34 um2 and 2.68 um on the cascode) and adds 81 fF of wiring.
+Magic extracts every finger as a device of its own, 488 in all, which made a linearity sweep three to four times slower. `make extract` runs `signoff extract` and then `layout/merge.py`, which joins parallel fingers of equal width and length into one device with their junction areas summed. The result, `build/extracted/core.merged.spice`, holds 126 devices, the schematic's 125 and one for the shorted dummies, and all of Magic's wiring capacitance. Both configurations name it as the core's extracted netlist, so LVS compares it with the schematic. On the nets of bit 0 the extraction gives the same junction areas as the model computes for the schematic (3.8 um2 and 20.76 um of junction on the last section, 0.34 um2 and 2.68 um on the cascode) and adds 102 fF of wiring.
 
 ## Trim register
 
