@@ -35,9 +35,9 @@ N 1680 -300 1820 -300 {lab=VDD}
 N 1820 -300 2300 -300 {lab=VDD}
 N 0 -200 160 -200 {lab=IREF}
 N 160 -200 860 -200 {lab=IREF}
-C {sg13g2_pr/rppd.sym} 160 -110 0 0 {name=RZ w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 -110 0 0 {name=RZ w=0.5u l=180u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 160 -200 160 -140 {lab=IREF}
-T {41 kOhm, zero near the VG pole} 180 -120 0 0 0.2 0.2 {}
+T {92 kOhm, zero below the loop crossing} 180 -120 0 0 0.2 0.2 {}
 N 160 -80 160 0 {lab=CZ}
 N 160 0 160 80 {lab=CZ}
 N 160 80 160 160 {lab=CZ}
@@ -46,20 +46,14 @@ C {sg13g2_pr/sg13_svaricap.sym} 230 40 1 0 {name=CZ1 model=sg13_hv_svaricap w=9.
 C {sg13g2_pr/sg13_svaricap.sym} 330 40 1 0 {name=CZ2 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {sg13g2_pr/sg13_svaricap.sym} 430 40 1 0 {name=CZ3 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 C {sg13g2_pr/sg13_svaricap.sym} 530 40 1 0 {name=CZ4 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
-C {sg13g2_pr/sg13_svaricap.sym} 630 40 1 0 {name=CZ5 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
-C {sg13g2_pr/sg13_svaricap.sym} 730 40 1 0 {name=CZ6 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 N 160 0 230 0 {lab=CZ}
 N 230 0 330 0 {lab=CZ}
 N 330 0 430 0 {lab=CZ}
 N 430 0 530 0 {lab=CZ}
-N 530 0 630 0 {lab=CZ}
-N 630 0 730 0 {lab=CZ}
 N 160 80 230 80 {lab=CZ}
 N 230 80 330 80 {lab=CZ}
 N 330 80 430 80 {lab=CZ}
 N 430 80 530 80 {lab=CZ}
-N 530 80 630 80 {lab=CZ}
-N 630 80 730 80 {lab=CZ}
 C {lab_pin.sym} 200 40 0 0 {name=l1 lab=VSS text_size_0=0.2}
 C {lab_pin.sym} 260 40 0 1 {name=l2 lab=VSS text_size_0=0.2}
 C {lab_pin.sym} 300 40 0 0 {name=l3 lab=VSS text_size_0=0.2}
@@ -68,46 +62,32 @@ C {lab_pin.sym} 400 40 0 0 {name=l5 lab=VSS text_size_0=0.2}
 C {lab_pin.sym} 460 40 0 1 {name=l6 lab=VSS text_size_0=0.2}
 C {lab_pin.sym} 500 40 0 0 {name=l7 lab=VSS text_size_0=0.2}
 C {lab_pin.sym} 560 40 0 1 {name=l8 lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 600 40 0 0 {name=l9 lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 660 40 0 1 {name=l10 lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 700 40 0 0 {name=l11 lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 760 40 0 1 {name=l12 lab=VSS text_size_0=0.2}
-C {sg13g2_pr/sg13_svaricap.sym} 230 200 1 0 {name=CZ7 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
-C {sg13g2_pr/sg13_svaricap.sym} 330 200 1 0 {name=CZ8 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
-C {sg13g2_pr/sg13_svaricap.sym} 430 200 1 0 {name=CZ9 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
-C {sg13g2_pr/sg13_svaricap.sym} 530 200 1 0 {name=CZ10 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
-C {sg13g2_pr/sg13_svaricap.sym} 630 200 1 0 {name=CZ11 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
-C {sg13g2_pr/sg13_svaricap.sym} 730 200 1 0 {name=CZ12 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
+C {sg13g2_pr/sg13_svaricap.sym} 230 200 1 0 {name=CZ5 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
+C {sg13g2_pr/sg13_svaricap.sym} 330 200 1 0 {name=CZ6 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
+C {sg13g2_pr/sg13_svaricap.sym} 430 200 1 0 {name=CZ7 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
+C {sg13g2_pr/sg13_svaricap.sym} 530 200 1 0 {name=CZ8 model=sg13_hv_svaricap w=9.74u l=0.8u Nx=10 spiceprefix=X}
 N 160 160 230 160 {lab=CZ}
 N 230 160 330 160 {lab=CZ}
 N 330 160 430 160 {lab=CZ}
 N 430 160 530 160 {lab=CZ}
-N 530 160 630 160 {lab=CZ}
-N 630 160 730 160 {lab=CZ}
 N 160 240 230 240 {lab=CZ}
 N 230 240 330 240 {lab=CZ}
 N 330 240 430 240 {lab=CZ}
 N 430 240 530 240 {lab=CZ}
-N 530 240 630 240 {lab=CZ}
-N 630 240 730 240 {lab=CZ}
-C {lab_pin.sym} 200 200 0 0 {name=l13 lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 260 200 0 1 {name=l14 lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 300 200 0 0 {name=l15 lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 360 200 0 1 {name=l16 lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 400 200 0 0 {name=l17 lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 460 200 0 1 {name=l18 lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 500 200 0 0 {name=l19 lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 560 200 0 1 {name=l20 lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 600 200 0 0 {name=l21 lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 660 200 0 1 {name=l22 lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 700 200 0 0 {name=l23 lab=VSS text_size_0=0.2}
-C {lab_pin.sym} 760 200 0 1 {name=l24 lab=VSS text_size_0=0.2}
-T {twelve hv varactors in accumulation, 9.2 pF, thick oxide so no gate current leaves IREF} 180 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 200 0 0 {name=l9 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 260 200 0 1 {name=l10 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 300 200 0 0 {name=l11 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 360 200 0 1 {name=l12 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 400 200 0 0 {name=l13 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 460 200 0 1 {name=l14 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 500 200 0 0 {name=l15 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 560 200 0 1 {name=l16 lab=VSS text_size_0=0.2}
+T {eight hv varactors in accumulation, 6.2 pF, thick oxide so no gate current leaves IREF} 180 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -130 0 0 {name=MPF w=40u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 860 -200 860 -130 {lab=IREF}
 N 860 -130 880 -130 {lab=IREF}
 N 920 -100 920 340 {lab=VSS}
-C {lab_pin.sym} 920 -130 0 1 {name=l25 lab=VDD text_size_0=0.2}
+C {lab_pin.sym} 920 -130 0 1 {name=l17 lab=VDD text_size_0=0.2}
 N 920 -160 950 -160 {lab=P}
 N 950 -160 1000 -160 {lab=P}
 T {wide, weak inversion, so P sits little above IREF} 700 -100 0 0 0.2 0.2 {}
@@ -115,14 +95,14 @@ C {sg13g2_pr/rhigh.sym} 1000 -240 0 0 {name=RP w=0.5u l=175u model=rhigh body=VS
 N 1000 -270 1000 -300 {lab=VDD}
 N 1000 -210 1000 -160 {lab=P}
 T {about 0.5 uA, no start-up circuit needed} 1010 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=MF w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=MF w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1000 -160 1060 -160 {lab=P}
 N 1060 -160 1060 -200 {lab=P}
 N 1060 -200 1080 -200 {lab=P}
 N 1120 -230 1120 -300 {lab=VDD}
-C {lab_pin.sym} 1120 -200 0 1 {name=l26 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1120 -200 0 1 {name=l18 lab=VSS text_size_0=0.2}
 N 1120 -170 1120 -60 {lab=VG}
-T {follower, IREF pin no longer a Vgs above VG} 1130 -180 0 0 0.2 0.2 {}
+T {long follower, its Vgs lifts P so that the IREF pin clears the replica cascode} 1130 -180 0 0 0.2 0.2 {}
 N 1060 -60 1120 -60 {lab=VG}
 N 1120 -60 1380 -60 {lab=VG}
 N 1380 -60 1640 -60 {lab=VG}
@@ -130,16 +110,16 @@ N 1640 -60 1940 -60 {lab=VG}
 N 1940 -60 2300 -60 {lab=VG}
 N 1120 -60 1120 0 {lab=VG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 270 0 0 {name=MSa w=9.6u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 270 0 1 {name=l27 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1120 270 0 1 {name=l19 lab=VSS text_size_0=0.2}
 N 1060 270 1080 270 {lab=VG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 190 0 0 {name=MSb w=9.6u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 190 0 1 {name=l28 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1120 190 0 1 {name=l20 lab=VSS text_size_0=0.2}
 N 1060 190 1080 190 {lab=VG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 110 0 0 {name=MSc w=9.6u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 110 0 1 {name=l29 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1120 110 0 1 {name=l21 lab=VSS text_size_0=0.2}
 N 1060 110 1080 110 {lab=VG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 30 0 0 {name=MSd w=9.6u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 30 0 1 {name=l30 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1120 30 0 1 {name=l22 lab=VSS text_size_0=0.2}
 N 1060 30 1080 30 {lab=VG}
 N 1120 220 1120 240 {lab=MSm1}
 N 1120 140 1120 160 {lab=MSm2}
@@ -151,16 +131,16 @@ N 1060 110 1060 190 {lab=VG}
 N 1060 190 1060 270 {lab=VG}
 T {diode load, about 4 uA through the follower} 1140 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 270 0 0 {name=MB2a w=2.9u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 270 0 1 {name=l31 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1420 270 0 1 {name=l23 lab=VSS text_size_0=0.2}
 N 1360 270 1380 270 {lab=VG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 190 0 0 {name=MB2b w=2.9u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 190 0 1 {name=l32 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1420 190 0 1 {name=l24 lab=VSS text_size_0=0.2}
 N 1360 190 1380 190 {lab=VG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 110 0 0 {name=MB2c w=2.9u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 110 0 1 {name=l33 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1420 110 0 1 {name=l25 lab=VSS text_size_0=0.2}
 N 1360 110 1380 110 {lab=VG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 30 0 0 {name=MB2d w=2.9u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 30 0 1 {name=l34 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1420 30 0 1 {name=l26 lab=VSS text_size_0=0.2}
 N 1360 30 1380 30 {lab=VG}
 N 1420 220 1420 240 {lab=MB2m1}
 N 1420 140 1420 160 {lab=MB2m2}
@@ -171,17 +151,17 @@ N 1360 30 1360 110 {lab=VG}
 N 1360 110 1360 190 {lab=VG}
 N 1360 190 1360 270 {lab=VG}
 T {sections of the unit's length, 1 uA} 1440 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 270 0 0 {name=MB1a w=2.9u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 270 0 1 {name=l35 lab=VSS text_size_0=0.2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 270 0 0 {name=MB1a w=2.6u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 270 0 1 {name=l27 lab=VSS text_size_0=0.2}
 N 1620 270 1640 270 {lab=VG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 190 0 0 {name=MB1b w=2.9u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 190 0 1 {name=l36 lab=VSS text_size_0=0.2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 190 0 0 {name=MB1b w=2.6u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 190 0 1 {name=l28 lab=VSS text_size_0=0.2}
 N 1620 190 1640 190 {lab=VG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 110 0 0 {name=MB1c w=2.9u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 110 0 1 {name=l37 lab=VSS text_size_0=0.2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 110 0 0 {name=MB1c w=2.6u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 110 0 1 {name=l29 lab=VSS text_size_0=0.2}
 N 1620 110 1640 110 {lab=VG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 30 0 0 {name=MB1d w=2.9u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 30 0 1 {name=l38 lab=VSS text_size_0=0.2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 30 0 0 {name=MB1d w=2.6u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 30 0 1 {name=l30 lab=VSS text_size_0=0.2}
 N 1620 30 1640 30 {lab=VG}
 N 1680 220 1680 240 {lab=MB1m1}
 N 1680 140 1680 160 {lab=MB1m2}
@@ -193,16 +173,16 @@ N 1620 110 1620 190 {lab=VG}
 N 1620 190 1620 270 {lab=VG}
 T {sections of the unit's length, 1 uA} 1700 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 270 0 0 {name=MV1a w=3.3u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 270 0 1 {name=l39 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1920 270 0 1 {name=l31 lab=VSS text_size_0=0.2}
 N 1860 270 1880 270 {lab=VG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 190 0 0 {name=MV1b w=3.3u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 190 0 1 {name=l40 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1920 190 0 1 {name=l32 lab=VSS text_size_0=0.2}
 N 1860 190 1880 190 {lab=VG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 110 0 0 {name=MV1c w=3.3u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 110 0 1 {name=l41 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1920 110 0 1 {name=l33 lab=VSS text_size_0=0.2}
 N 1860 110 1880 110 {lab=VG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 30 0 0 {name=MV1d w=3.3u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 30 0 1 {name=l42 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1920 30 0 1 {name=l34 lab=VSS text_size_0=0.2}
 N 1860 30 1880 30 {lab=VG}
 N 1920 220 1920 240 {lab=MV1m1}
 N 1920 140 1920 160 {lab=MV1m2}
@@ -215,28 +195,28 @@ N 1860 190 1860 270 {lab=VG}
 T {unit slice, P below the ladder's pinch-off} 1940 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MP3 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1420 -230 1420 -300 {lab=VDD}
-C {lab_pin.sym} 1420 -200 0 1 {name=l43 lab=VDD text_size_0=0.2}
+C {lab_pin.sym} 1420 -200 0 1 {name=l35 lab=VDD text_size_0=0.2}
 N 1420 -170 1420 -90 {lab=IBP}
 N 1380 -200 1380 -140 {lab=IBP}
 N 1380 -140 1420 -140 {lab=IBP}
 N 1420 -90 1420 0 {lab=IBP}
 N 1420 -90 1520 -90 {lab=IBP}
-C {lab_pin.sym} 1520 -90 0 1 {name=l44 lab=IBP text_size_0=0.2}
+C {lab_pin.sym} 1520 -90 0 1 {name=l36 lab=IBP text_size_0=0.2}
 T {1 uA diode, IBP line} 1430 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -200 0 1 {name=MP1 w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1680 -230 1680 -300 {lab=VDD}
-C {lab_pin.sym} 1680 -200 0 0 {name=l45 lab=VDD text_size_0=0.2}
+C {lab_pin.sym} 1680 -200 0 0 {name=l37 lab=VDD text_size_0=0.2}
 N 1680 -170 1680 -120 {lab=VD}
 N 1680 -120 1680 0 {lab=VD}
 N 1680 -120 1740 -120 {lab=VD}
 N 1740 -120 1740 -200 {lab=VD}
 N 1720 -200 1740 -200 {lab=VD}
 N 1740 -200 1780 -200 {lab=VD}
-C {lab_pin.sym} 1680 -120 0 0 {name=l46 lab=VD text_size_0=0.2}
+C {lab_pin.sym} 1680 -120 0 0 {name=l38 lab=VD text_size_0=0.2}
 T {1 uA diode, VD line} 1560 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MP2 w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1820 -230 1820 -300 {lab=VDD}
-C {lab_pin.sym} 1820 -200 0 1 {name=l47 lab=VDD text_size_0=0.2}
+C {lab_pin.sym} 1820 -200 0 1 {name=l39 lab=VDD text_size_0=0.2}
 T {1 uA into the VC stack} 1830 -250 0 0 0.2 0.2 {}
 N 1820 -170 1820 -150 {lab=VC}
 N 1820 -150 1920 -150 {lab=VC}
@@ -244,17 +224,17 @@ N 1920 -150 1920 -130 {lab=VC}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -100 0 0 {name=MV2 w=6u l=8u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1880 -150 1880 -100 {lab=VC}
 N 1820 -150 1880 -150 {lab=VC}
-C {lab_pin.sym} 1920 -100 0 1 {name=l48 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1920 -100 0 1 {name=l40 lab=VSS text_size_0=0.2}
 N 1920 -70 1920 0 {lab=VP}
-C {lab_pin.sym} 1920 -40 0 1 {name=l49 lab=VP text_size_0=0.2}
+C {lab_pin.sym} 1920 -40 0 1 {name=l41 lab=VP text_size_0=0.2}
 N 1920 -150 2000 -150 {lab=VC}
-C {lab_pin.sym} 2000 -150 0 1 {name=l50 lab=VC text_size_0=0.2}
+C {lab_pin.sym} 2000 -150 0 1 {name=l42 lab=VC text_size_0=0.2}
 T {six cascode fingers at 5.3 times the branch density, X below the ladder's knee} 1940 -110 0 0 0.2 0.2 {}
 N 2240 -150 2300 -150 {lab=VC}
-C {lab_pin.sym} 2240 -150 0 0 {name=l51 lab=VC text_size_0=0.2}
+C {lab_pin.sym} 2240 -150 0 0 {name=l43 lab=VC text_size_0=0.2}
 N 2240 -120 2300 -120 {lab=VD}
-C {lab_pin.sym} 2240 -120 0 0 {name=l52 lab=VD text_size_0=0.2}
+C {lab_pin.sym} 2240 -120 0 0 {name=l44 lab=VD text_size_0=0.2}
 N 2240 -90 2300 -90 {lab=IBP}
-C {lab_pin.sym} 2240 -90 0 0 {name=l53 lab=IBP text_size_0=0.2}
+C {lab_pin.sym} 2240 -90 0 0 {name=l45 lab=IBP text_size_0=0.2}
 C {lab_wire.sym} 160 -40 0 1 {name=w1 lab=CZ}
 C {lab_wire.sym} 980 -160 0 0 {name=w2 lab=P}
