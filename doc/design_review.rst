@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how serious it is, what changed, and the bench or run that shows it. Findings R1 to R8 and m1 to m7 come from the first review, S1 and S2 from the second, and D1 to D6 from a review of the first cut on transistors. C1 is a change made after D3 that moves the plan's node budget for X; it was worked through in the runs named in its row, but no reviewer outside the design has read it yet.
+The plan was reviewed twice before design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how serious it is, what changed, and the bench or run that shows it. Findings R1 to R8 and m1 to m7 come from the first review, S1 and S2 from the second, D1 to D6 from a review of the first cut on transistors, and E1 to E6 from a review of the built specification. C1 is a change made after D3 that moves the plan's node budget for X; it was worked through in the runs named in its row, but no reviewer outside the design has read it yet.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
    * - R4
      - A 450 um2 unit at moderate inversion needs L above the model's 10 um.
      - serious
-     - Each 24 um by 18 um unit is two series instances of 9 um, with four 6 um fingers.
+     - Each 20 um by 21.6 um unit is four series sections of 5.4 um, each with two 10 um fingers (E2).
      - tests/test_schematics.py reads every netlist and fails on L above 10 um or a finger above 10 um
    * - R5
      - No ngspice run lets the register drive the DAC, so a register that ignores LOAD passes every analog row.
@@ -40,7 +40,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
    * - R6
      - VG is only 0.32 V at fast, too low for the replica's cascode if VG sits on its drain.
      - serious
-     - The replica's diode loop closes through an NMOS follower, so the IREF pin sits one Vgs above VG (0.65 V at tt).
+     - The replica's diode loop closes through a PMOS source follower from IREF and an NMOS follower onto VG, so the IREF pin sits one NMOS Vgs above VG less one PMOS Vgs (E2).
      - gain_error at fast; startup, with the VG overshoot and settling after a 10 % IREF step
    * - R7
      - Cascodes scaled in width shift X[0] 40 mV to 80 mV below X[7] through the narrow-width threshold.
@@ -56,7 +56,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
      - Gate tunnelling current at fast shifts the mid-scale DNL.
      - minor
      - None, because a smaller gate would break the mismatch budget. With the gate current switched off in a copy of the model, DNL at fast fell by 0.08 LSB (D3), so it is a minor part of the systematic error.
-     - the ladder bench prints gate_na_per_branch at every corner: 1.02 nA a branch at fast and 0.27 nA at tt with the extracted core, against the 0.5 nA budget, with dnl 0.27 LSB at fast
+     - the ladder bench prints gate_na_per_branch at every corner, against the 0.5 nA budget, with dnl at fast; the figures and the rise with the longer unit are under E2
    * - m2
      - Reset leaves SDO unknown if only the code register is reset.
      - minor
@@ -71,7 +71,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
      - rhigh flicker noise at 0.5 um width adds about 12 uVrms.
      - minor
      - The feedback resistor is 2 um wide.
-     - rfb_share_pct from the noise bench
+     - rfb_share_pct from the noise bench, taken from the noise generators since the whole-device entries of OSDI devices do not add up (see the design failures)
    * - m5
      - The VG capacitance does not filter the replica's noise in band.
      - minor
@@ -80,7 +80,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
    * - m6
      - Phase margin is worst at code 255, where the second stage loses the 8 uA it sources.
      - minor
-     - A 6 pF Miller capacitor with a 15 kOhm nulling resistor, and a 1 pF Cf across the feedback resistor.
+     - A Miller capacitor with a nulling resistor, and Cf across the feedback resistor. Both were made smaller for the MIM budget (E1).
      - phase_margin over all 256 codes, with pm_worst_code printed
    * - m7
      - The mismatch budget left out the systematic DNL.
@@ -90,7 +90,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
    * - S1
      - The VG follower closes a two-pole loop (the IREF node and about 200 pF on VG) with only a few degrees of margin, and no row checked it.
      - serious
-     - A 41 kOhm rppd in series with a capacitor on the IREF node puts a zero near the VG pole. The capacitor is now 58.8 pF of MIM, which takes no gate current from IREF and suits the larger gate load of the ladder below its knee (C1). The stability bench reports the VG loop and the dump follower beside the OTA, and pm_deg is the lowest of the three.
+     - An rppd in series with a capacitor on the IREF node puts a zero below the loop crossing. The capacitor takes no gate current from IREF, first as MIM and now as eight hv varactors in accumulation behind 92 kOhm (E1). The stability bench reports the VG loop and the dump follower beside the OTA, and pm_deg is the lowest of the three.
      - phase_margin at every corner; before the fix the VG loop had 40 degrees at tt and overshot by 47 % after an IREF step
    * - S2
      - The start-up row can pass when the circuit settles in a wrong state, because the output is timed against its own last sample.
@@ -101,7 +101,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
      - The core, the block to be drawn, held the dump follower with its rhigh and cap_cmim, so its layout could not match a schematic of the ladder, cascodes and switches alone.
      - serious
      - The dump follower is a leaf of its own (``dump``), simulated as a schematic. The core holds the ladder, the 9 cascodes and the 16 switches, which is what ``layout/core.py`` draws.
-     - LVS of the core in ``signoff/kirtrim_core.toml`` (75 devices and 21 ports match); the stability bench still prints pm_dump_deg
+     - LVS of the core in ``signoff/kirtrim_core.toml`` (125 devices and 21 ports match since E2); the stability bench still prints pm_dump_deg
    * - D2
      - The irregular leaves were rows of symbols with net labels written by a script, so the OTA's or the VC generator's topology could not be read off the sheet.
      - serious

@@ -242,3 +242,69 @@ Open-loop gain still below 70 dB
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ota_gain_db is 68.4 dB at tt, 65.6 dB at slow, 65.8 dB at fast and 66.8 dB at rhigh, against 65.2 dB at tt before (58.6 dB to 63.7 dB at the other corners in AC runs at four codes), and still short of the 70 dB budget. At code 0 the output device sees only 0.4 V, and at code 255 and slow the load device has 0.14 V. The figure also counts the common-mode response of the pair, because the bench drives VREF, and a mirror of two 3/10 in series gave up to 101 dB at slow but only 59 dB at fast. INL is 0.04 LSB at slow, 0.07 LSB at rhigh and 0.17 LSB at fast, against 0.07 LSB, 0.09 LSB and 0.17 LSB before.
+
+Mismatch stretch and the bias loop
+----------------------------------
+
+The 20-seed worst DNL of the unit of two 24/9 halves was 0.544 LSB against the 0.5 LSB stretch. The mid-scale analysis in the design review (finding E2) puts most of it on the threshold term of the MSB split's upper sections, which ran at a gm/Id of 6 to 14 per volt. Three units of the same 432 um2 were tried, each with a lower aspect ratio and therefore a higher overdrive. Each was simulated with ``scripts/mismatch.py`` (sigma of the mid-scale DNL from the kit's mismatch coefficients) and with ``signoff sim signoff/kirtrim.toml linearity``, on the schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Unit
+     - VG at tt
+     - Sigma of DNL at 127, tt
+     - DNL at fast
+     - 20-seed worst
+   * - before
+     - 2 x 24/9, aspect 1.33
+     - 0.373 V
+     - 0.188 LSB
+     - 0.27 LSB
+     - 0.544 LSB (CI run on 9e33f41)
+   * - 1
+     - 4 x 16/6.75, aspect 0.59
+     - 0.461 V
+     - 0.127 LSB
+     - 0.408 LSB
+     - 0.338 LSB
+   * - 2
+     - 4 x 18/6, aspect 0.75
+     - 0.438 V
+     - 0.140 LSB
+     - 0.336 LSB
+     - not run
+   * - 3
+     - 4 x 20/5.4, aspect 0.93
+     - 0.412 V
+     - 0.150 LSB
+     - 0.247 LSB
+     - 0.434 LSB
+
+Attempt 1 met the stretch with the most margin, but its DNL at fast rose from 0.27 LSB to 0.41 LSB. With the gate current of every ladder and replica device switched off (``altermod`` with ``swigate=0`` on copies of the decks) the DNL at fast fell to 0.03 LSB, so the rise is gate tunnelling. At fast a bottom section draws 1.6 nA through its gate at a VG of 0.44 V, and the injected current does not divide in binary ratio. Gate tunnelling grows about fivefold for 0.12 V more on VG, so the overdrive that buys mismatch costs systematic DNL at the hot corner. Attempt 3 takes less overdrive and keeps the DNL at fast below that of the first unit. The attempt 1 runs had three sections of 16/9, and the unit was then split into four sections of the same length so that each unit's sections form two point-symmetric pairs in the array.
+
+IREF pin without headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the unit of attempt 1 and the former bias, VG rose by 0.09 V and the IREF pin, one follower Vgs above VG, reached 0.898 V at slow, leaving 0.18 V for the reference source against the 0.30 V that it needs. The follower's gate is now driven from IREF through a PMOS source follower, so the IREF pin sits one NMOS Vgs above VG less one PMOS Vgs, 0.44 V at tt and 0.54 V at slow.
+
+Operating point lost with the follower's well on its source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the PMOS follower in a well of its own, tied to its source, three of the 20 mismatch runs had a code whose operating point failed gmin and source stepping and fell back to a transient operating point (seed 3 at code 228, for example), and the bench's log check failed them. The same code with the former bias, or with the well on VDD, converged by dynamic gmin stepping. The well is now on VDD, which raises the PMOS Vgs by its body effect.
+
+Start-up transient four times slower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the well on VDD, a 2/1 VG follower was tried to win back the IREF pin's height at fast. The first 20 us of the start-up transient then took 200 s against 46 s, and a 4/4 follower, which lifts P further, took 30 s. The follower is 4/4, so the IREF pin is 0.39 V at fast, 0.18 V above the replica's drain.
+
+VG loop compensation
+~~~~~~~~~~~~~~~~~~~~
+
+The former loop held 58.8 pF of MIM on the IREF node behind 41 kOhm. With the smaller replica and the new follower the loop was compensated again with hv varactors in accumulation, which leak no gate current, and each trial was run as an AC response of VG to IREF at code 128 (outside the sign-off, then with the stability bench). With the 4/4 follower, twelve varactors (9.2 pF) and 41 kOhm gave 61 degrees at fast, 50 um and 60 um of rppd gave 50 to 56 degrees, and 140 um gave 82 degrees with twelve and 69 degrees with eight. Eight varactors (6.2 pF) behind 180 um of rppd (92 kOhm) give 74 to 77 degrees at the four corners at code 128.
+
+Noise shares from the whole-device entries
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise post took the feedback resistor's share from the whole-device entries that ngspice prints for each device after ``.noise``. For OSDI devices those entries do not hold the sum of the device's own generators: at tt the whole-device entries of all devices added up to 39.0 uVrms against an onoise_total of 32.3 uVrms, while the generators added up to it exactly. The former rfb_share_pct (21 %) was read from them, and the generators give 11 %. The post now adds up the generators of each block and fails when all generators together differ from the total by more than 1 %.
