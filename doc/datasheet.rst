@@ -23,7 +23,7 @@ Port   Direction  Level                    Function
 =====  =========  =======================  ===========================================
 VDD    supply     1.08 V to 1.32 V         analog supply, also the register's supply
 VSS    ground     0 V                      ground and substrate
-IREF   input      8 uA sunk, about 0.65 V  reference current
+IREF   input      8 uA sunk, about 0.45 V  reference current
 VREF   input      0.40 V                   output reference, drives a MOS gate only
 SCK    input      0 or VDD                 shift clock of the trim register
 SDI    input      0 or VDD                 serial data in, MSB first

@@ -132,3 +132,83 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
      - serious for mismatch
      - Taken, because the drain-conductance error that it removes is larger. The VC diode MV2 has six fingers (5.3 times the branch density). Systematic DNL fell from 0.21 LSB to 0.12 LSB at tt and the 20-seed worst from 0.511 LSB to 0.427 LSB on the schematic. Gain error rose from 0.74 % to 1.28 % at tt. The VG loop then needed a larger capacitor, and the one on the IREF node is now MIM, whose lack of gate current brings the gain error to 0.82 % at tt and 1.24 % at slow, against the 1 % budget.
      - dnl_mismatch and dnl_mismatch_stretch over 20 seeds on the extracted core, gain_error at every corner, x_spread_mv
+   * - E1
+     - The VG loop's 58.8 pF of MIM (39,200 um2) and a replica that is a second full ladder (10,800 um2 of gate) would make the drawn DAC about 0.08 mm2, and the leaves held 45,200 um2 of MIM a channel, so fewer than four channels fit under MIM.gR.
+     - serious
+     - The replica is two strings of two ladder units (16 sections, 1,728 um2 of gate), which has the whole ladder's aspect ratio, behind its 256 cascode fingers (2,048 um2). The VG loop is compensated by eight hv varactors in accumulation (6.2 pF, 1,247 um2 of gate) behind 92 kOhm of rppd. The OTA's Miller capacitor is 1.35 pF (900 um2), the dump follower's 0.30 pF (196 um2) and Cf 0.22 pF (144 um2), so a channel holds 1,240 um2 of MIM against 3,000 um2 (aim 680 um2).
+     - replica_noise_uvrms from the noise bench against its 12 uVrms share, pm_vg_deg at every corner, startup; the area of each drawn leaf comes with the drawing of the other blocks
+   * - E2
+     - The 0.5 LSB mismatch stretch was missed (0.544 LSB on the CI seeds), and more overdrive had no room, because the IREF pin sat one follower Vgs above VG, 0.308 V below VDD at slow.
+     - serious for the stretch row
+     - The unit is four 20/5.4 sections (aspect 0.93 against 1.33) at the same 432 um2, after three recorded attempts (design failures, "Mismatch stretch and the bias loop"). A PMOS source follower now shifts IREF up before the VG follower, so the IREF pin no longer stacks a Vgs on VG. The analysis below gives the expected sigma for each unit.
+     - dnl_mismatch_stretch over the 20 CI seeds; the project row iref_headroom (at least 0.30 V) at every corner and crossing; dnl and x_shift_mv at fast; vg_loop_margin
+   * - E3
+     - ngspice replaces a failed operating point by a transient one without failing, so a wrong point could give a passing figure.
+     - serious
+     - Every deck bench echoes a marker before each code or step, and its post first runs ``measure/oplog.py``, which fails on "Transient op started" or "finished" in the log, naming the code or step, the corner and the seed. The model bench checks its own logs the same way.
+     - tests/test_oplog.py on short logs in tests/cases/oplog (a fallback must fail and name its code, a clean log must pass, an empty one must fail); the check failed three mismatch runs of a bias with the PMOS follower on its own well (design failures)
+   * - E4
+     - No figure gave the current that a channel draws while its bias settles at power-up.
+     - minor
+     - The startup bench prints idd_peak_ua and idd_peak_us, the peak of the current from VDD and IREF before the IREF step and its time.
+     - startup at every corner; the datasheet's power-up table
+   * - E5
+     - The crossing runs predated the register in the loop and the final devices.
+     - minor
+     - ``make crossings`` runs again on the final design, and ``doc/crossings.rst`` and the datasheet's operating limit come from it.
+     - ``doc/crossings.rst``
+
+Mid-scale mismatch
+------------------
+
+The mid-scale DNL from mismatch is set by the split of the MSB: the MSB shunt against the series unit and the rest of the ladder. The L-2L paper's section 2.3 gives the relative current error of one device, with equation 2.2 in saturation and equation 2.3 in the linear region, from A_beta, A_VT and the overdrive. ``scripts/mismatch.py`` takes the operating point of every ladder section at code 128 (Vgs, Vth, Vds and the saturation voltage) and evaluates each section's error by those equations, with the kit's A_VT of 3.9 mV um and A_beta of 0.5 % um. It then weights each section's error by the change of the mid-scale DNL that a relative current error of that section causes in the whole DAC (from a 1 % beta step of that section alone), and adds the sections' shares in power. As a check it also gives the sigma from the kit's coefficients directly, with a 2 mV threshold step and the same beta step for every section and cascode. Every section of both units runs in the linear region at code 128.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit, corner
+     - VG
+     - gm/Id, bottom and top section of the MSB shunt
+     - Sigma, equations 2.2 and 2.3
+     - Sigma, kit coefficients
+     - DNL at 127 without mismatch
+   * - 2 x 24/9, tt
+     - 0.373 V
+     - 6.2, 13.6 per volt
+     - 0.199 LSB
+     - 0.188 LSB
+     - 0.121 LSB
+   * - 2 x 24/9, slow
+     - 0.411 V
+     - 6.7, 14.1 per volt
+     - 0.193 LSB
+     - 0.197 LSB
+     - 0.062 LSB
+   * - 2 x 24/9, fast
+     - 0.333 V
+     - 5.5, 12.4 per volt
+     - 0.202 LSB
+     - 0.170 LSB
+     - 0.271 LSB
+   * - 4 x 20/5.4, tt
+     - 0.412 V
+     - 5.0, 13.0 per volt
+     - 0.147 LSB
+     - 0.159 LSB
+     - 0.084 LSB
+   * - 4 x 20/5.4, slow
+     - 0.450 V
+     - 5.4, 13.2 per volt
+     - 0.145 LSB
+     - 0.167 LSB
+     - 0.039 LSB
+   * - 4 x 20/5.4, fast
+     - 0.375 V
+     - 4.4, 12.2 per volt
+     - 0.143 LSB
+     - 0.145 LSB
+     - 0.248 LSB
+
+At tt the kit's coefficients split the sigma of the kept unit into 0.157 LSB from thresholds, 0.026 LSB from beta and 0.041 LSB from the cascodes, against 0.186 LSB, 0.026 LSB and 0.039 LSB for the former unit. The threshold term outweighs the beta term six to sevenfold, so area is the dearer lever, as the paper's equations say. The overdrive lowers the gm/Id of the sections near VSS, but the section at the drain end of each shunt runs close to its pinch-off whatever the unit's aspect, because X sits just below the knee (C1), and it keeps a gm/Id of 12 to 13 per volt and the largest share. A higher overdrive also raises VG, and gate tunnelling then grows faster than the mismatch falls: the unit of attempt 1 (aspect 0.59, sigma 0.127 LSB) gave 0.41 LSB of systematic DNL at fast. The analysis therefore points to overdrive at the same area only as far as the gate current at fast allows, and beyond that to a lower X with larger cascodes, or to area.
+
+The 20-seed runs agree with the analysis. For attempt 1 the standard deviation of the DNL at code 127 over the 20 seeds was 0.099 LSB against 0.127 LSB expected, and for the kept unit 0.146 LSB against 0.150 LSB (``signoff sim signoff/kirtrim.toml linearity --corner tt --samples 20``, on the bias before its last change, which moved the expected sigma to 0.159 LSB).

@@ -85,7 +85,7 @@ They take about half an hour at three at a time, and are never part of `make tes
 |---|---|---|---|
 | VDD | supply | 1.08 V to 1.32 V | analog supply |
 | VSS | ground | 0 V | ground and substrate |
-| IREF | input | 8 uA sunk, about 0.65 V | reference current |
+| IREF | input | 8 uA sunk, about 0.45 V, at most 0.55 V | reference current |
 | VREF | input | 0.40 V | output reference, drives a MOS gate only |
 | D7 to D0 | input | 0 or VDD | code, D7 is the MSB |
 | OUT | output | VREF + code x LSB | up to 10 pF |
@@ -120,15 +120,15 @@ Magic extracts every finger as a device of its own, 488 in all, which made a lin
 
 | Block | Content | Source |
 |---|---|---|
-| replica | the ladder's 25-unit network with its drains joined, behind a 256-finger cascode | `xschem/replica.sch`, written by `xschem/generate.py` |
-| bias | VG follower with its compensation, VC generator, VD and IBP lines | `xschem/bias.sch`, drawn |
+| replica | two strings of two ladder units, the aspect ratio of the whole ladder, behind a 256-finger cascode | `xschem/replica.sch`, written by `xschem/generate.py` |
+| bias | PMOS level shift and VG follower with varactor compensation, VC generator, VD and IBP lines | `xschem/bias.sch`, drawn |
 | drivers | eight complementary switch drivers | `xschem/drivers.sch`, written by `xschem/generate.py` |
 | core | M-2M ladder, one cascode a branch and one for the termination, 16 steering switches | `xschem/core.sch`, written by `xschem/generate.py`, and `layout/core.py` |
 | dump | follower that holds DUMP at SUM, with a fixed source from VDD and an NMOS sink that it controls | `xschem/dump.sch`, drawn |
 | ota | two-stage Miller OTA with a PMOS input pair | `xschem/ota.sch`, drawn |
 | feedback | 64 kOhm rhigh with Cf | `xschem/feedback.sch`, drawn |
 
-`spice/kirtrim.spice` is the hand-written top level. The X nodes of the ladder sit at about 166 mV at tt, below the knee of the ladder units, because the division error from the drain conductance of saturated shunts is larger than the sensitivity that the lower drain voltage brings (`doc/design_review.rst`, finding C1).
+`spice/kirtrim.spice` is the hand-written top level. The X nodes of the ladder sit at about 181 mV at tt, below the knee of the ladder units, because the division error from the drain conductance of saturated shunts is larger than the sensitivity that the lower drain voltage brings (`doc/design_review.rst`, finding C1).
 
 ## Trim register in the benches
 
