@@ -211,4 +211,4 @@ The mid-scale DNL from mismatch is set by the split of the MSB: the MSB shunt ag
 
 At tt the kit's coefficients split the sigma of the kept unit into 0.157 LSB from thresholds, 0.026 LSB from beta and 0.041 LSB from the cascodes, against 0.186 LSB, 0.026 LSB and 0.039 LSB for the former unit. The threshold term outweighs the beta term six to sevenfold, so area is the dearer lever, as the paper's equations say. The overdrive lowers the gm/Id of the sections near VSS, but the section at the drain end of each shunt runs close to its pinch-off whatever the unit's aspect, because X sits just below the knee (C1), and it keeps a gm/Id of 12 to 13 per volt and the largest share. A higher overdrive also raises VG, and gate tunnelling then grows faster than the mismatch falls: the unit of attempt 1 (aspect 0.59, sigma 0.127 LSB) gave 0.41 LSB of systematic DNL at fast. The analysis therefore points to overdrive at the same area only as far as the gate current at fast allows, and beyond that to a lower X with larger cascodes, or to area.
 
-The 20-seed runs agree with the analysis. For attempt 1 the standard deviation of the DNL at code 127 over the 20 seeds was 0.099 LSB against 0.127 LSB expected, and for the kept unit 0.146 LSB against 0.150 LSB (``signoff sim signoff/kirtrim.toml linearity --corner tt --samples 20``, on the bias before its last change, which moved the expected sigma to 0.159 LSB).
+The 20-seed runs agree with the analysis. For the former unit the standard deviation of the DNL at code 127 over the 20 CI seeds was 0.183 LSB against 0.188 LSB expected, with a worst \|DNL\| of 0.544 LSB at seed 12 (the same command on commit 8273e26). For attempt 1 it was 0.099 LSB against 0.127 LSB expected, and for the kept unit 0.146 LSB against 0.150 LSB (``signoff sim signoff/kirtrim.toml linearity --corner tt --samples 20``, on the bias before its last change, which moved the expected sigma to 0.159 LSB).
