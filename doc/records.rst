@@ -46,7 +46,7 @@ Build the OSDI file and run the example deck from the project's root:
     make model
     ngspice -b model/example.sp
 
-The example loads the OSDI file with ``pre_osdi``, steps the code from 0 to 128 and 255 through the 2 kOhm source resistors of the benches, and prints the three output levels and the output noise from 1 Hz to 100 kHz. It printed 0.400448 V, 0.654448 V and 0.906249 V, and 34.0 uVrms.
+The example loads the OSDI file with ``pre_osdi``, steps the code from 0 to 128 and 255 through the 2 kOhm source resistors of the benches, and prints the three output levels and the output noise from 1 Hz to 100 kHz. It printed 0.400441 V, 0.655938 V and 0.909268 V, and 31.7 uVrms.
 
 How the parameters are fitted
 -----------------------------
@@ -62,16 +62,16 @@ The bench prints ``error_lsb``, the worst difference between the two sweeps in L
 Agreement with the transistors
 ------------------------------
 
-``make model-fit`` runs ``signoff sim signoff/kirtrim.toml model --corner tt --samples 0 --out build/records/model``. On commit 79f34c2 it took about 4 minutes (10 s for the fit deck, 233 s for the transistor sweep and 1 s for the model sweep) and printed:
+``make model-fit`` runs ``signoff sim signoff/kirtrim.toml model --corner tt --samples 0 --out build/records/model``. On commit f27e9c9 it took about 7 minutes, most of it for the transistor sweep, and printed:
 
 ======================  =======================
 Figure                  tt
 ======================  =======================
-error_lsb               0.0651 LSB, at code 255
-superposition_lsb       0.0651 LSB
-lsb_mv                  1.983 mV
-fit_noise_uvrms         34.08 uVrms
-transistor_noise_uvrms  34.22 uVrms
+error_lsb               0.0127 LSB, at code 235
+superposition_lsb       0.0127 LSB
+lsb_mv                  1.9954 mV
+fit_noise_uvrms         31.71 uVrms
+transistor_noise_uvrms  31.80 uVrms
 ======================  =======================
 
 superposition_lsb is the same comparison against the sum of the fitted weights computed in Python, without the model. Both agree, so the error is the transistor level's departure from superposition, not the model's. The model has been fitted and compared at tt only. The slow, fast and rhigh corners have not been run.
@@ -89,12 +89,12 @@ Staircase over all 256 codes
 =================  ======================  ======================
 Figure             Transistors, DC sweep   Model, staircase
 =================  ======================  ======================
-LSB                1.983 mV                1.9835 mV
-worst DNL          0.121 LSB at code 127   0.109 LSB at code 127
-worst INL          0.0872 LSB at code 128  0.0545 LSB at code 127
+LSB                1.9954 mV               1.9954 mV
+worst DNL          0.0842 LSB at code 127  0.0859 LSB at code 127
+worst INL          0.0457 LSB at code 128  0.0429 LSB at code 128
 =================  ======================  ======================
 
-The worst difference was 0.0651 LSB at code 255, so the record passed.
+The worst difference was 0.0127 LSB at code 235, so the record passed.
 
 Output noise
 ~~~~~~~~~~~~
@@ -104,17 +104,17 @@ ngspice devices are silent in a transient, so ``make model-noise`` feeds a seede
 ===================================  ======================
 Source                               Noise, 1 Hz to 100 kHz
 ===================================  ======================
-transistors, ``.noise`` at code 128  34.22 uVrms
-white plus flicker fit               34.08 uVrms
-seeded record at VREF                34.17 uVrms
-model output record                  34.28 uVrms
+transistors, ``.noise`` at code 128  31.80 uVrms
+white plus flicker fit               31.71 uVrms
+seeded record at VREF                31.78 uVrms
+model output record                  32.12 uVrms
 ===================================  ======================
 
-The output record was 0.17 % above the transistor figure, so the record passed.
+The output record was 1.0 % above the transistor figure, so the record passed.
 
 Planted fault
 -------------
 
-``tests/faults/ota_weak_source.patch`` is a deliberate test bug. The OTA's PMOS output load is entered with six 4 um fingers instead of twenty, so it carries about 6 uA and cannot source the 8 uA of full scale. Code 0 and every single bit stay in range, so the fitted weights look normal, but above about code 184 the output no longer follows the code. The fault entry ``ota_weak_source`` in ``signoff/kirtrim.toml`` expects the model_agreement row to fail.
+``tests/faults/ota_weak_source.patch`` is a deliberate test bug. The OTA's PMOS output load is entered with six 4 um fingers instead of twenty-four, so it carries about 6 uA and cannot source the 8 uA of full scale. Code 0 and every single bit stay in range, so the fitted weights look normal, but above about code 192 the output no longer follows the code. The fault entry ``ota_weak_source`` in ``signoff/kirtrim.toml`` expects the model_agreement row to fail.
 
-The patch was applied to a copy of the project at commit 29bd7e8, followed by ``make netlist`` and ``signoff sim signoff/kirtrim.toml model --corner tt --samples 0 --out build/sim-fault``. The bench printed error_lsb = 1318 LSB at code 255, against 0.0651 LSB without the patch, so the row missed its 0.2 LSB limit. The transistor output rose to 0.757 V at code 184 and fell back to 0.480 V at code 255. In the clean-clone CI run on commit 9e33f41, signoff's fault check applied the same patch and caught it through the model_agreement row with 1318 LSB.
+The patch was applied to a copy of the project at commit f27e9c9, followed by ``make netlist`` and ``signoff sim signoff/kirtrim.toml model --corner tt --samples 0 --out build/sim-fault``. The bench printed error_lsb = 878 LSB at code 255, against 0.0127 LSB without the patch, so the row missed its 0.2 LSB limit. The transistor output rose to 0.773 V at code 192 and fell back to 0.514 V at code 255. In the clean-clone CI run on commit 9e33f41, signoff's fault check applied the same patch and caught it through the model_agreement row with 1318 LSB.

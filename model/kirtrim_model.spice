@@ -6,8 +6,8 @@
 .model kirtrim_va kirtrim_va
 
 .subckt kirtrim_model VDD VSS IREF VREF D7 D6 D5 D4 D3 D2 D1 D0 OUT
-+ w0=1.98041m w1=3.96159m w2=7.92503m w3=15.8531m w4=31.7109m w5=63.4329m w6=126.937m w7=254.000m
-+ offset=0.447982m tau=313.73n nwhite=6.4106e-15 nflicker=4.5173e-11 idd=39.529u
++ w0=1.99103m w1=3.98363m w2=7.97119m w3=15.9492m w4=31.9073m w5=63.8244m w6=127.703m w7=255.497m
++ offset=0.440939m tau=166.95n nwhite=8.6287e-15 nflicker=1.2367e-11 idd=42.947u
 nmodel VDD VSS IREF VREF D7 D6 D5 D4 D3 D2 D1 D0 OUT kirtrim_va
 + w0={w0} w1={w1} w2={w2} w3={w3} w4={w4} w5={w5} w6={w6} w7={w7}
 + offset={offset} tau={tau} nwhite={nwhite} nflicker={nflicker} idd={idd}
