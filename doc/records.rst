@@ -14,7 +14,7 @@ Port      Model behaviour
 ========  ===============================================================================
 VDD       draws idd from VSS, and sets the input threshold at VDD/2
 VSS       reference of every voltage
-IREF      loaded by 81 kOhm to VSS, so the pin sits near 0.65 V at 8 uA. The output does not follow the reference current. The weights hold for the current they were fitted at.
+IREF      loaded by 57 kOhm to VSS, so the pin sits near 0.45 V at 8 uA. The output does not follow the reference current. The weights hold for the current they were fitted at.
 VREF      sensed only, no current
 D7 to D0  sensed only, no current
 OUT       VREF + offset + code weights, through the pole and 10 Ohm
@@ -28,15 +28,15 @@ Every parameter is an instance parameter. The defaults of ``kirtrim_model`` are 
 =========  ==================================================  ===========
 Parameter  Meaning                                             Fit at tt
 =========  ==================================================  ===========
-w0 to w7   output step of each bit (V)                         1.98041 mV to 254.000 mV
-offset     output at code 0 less VREF (V)                      0.448 mV
-tau        output time constant (s)                            313.7 ns
-nwhite     white output noise density (V²/Hz)                  6.41e-15 (80.1 nV/√Hz)
-nflicker   flicker output noise density at 1 Hz (V²/Hz)        4.52e-11 (6.72 uV/√Hz)
-idd        current from VDD at code 128, without IREF (A)      39.5 uA
+w0 to w7   output step of each bit (V)                         1.99103 mV to 255.497 mV
+offset     output at code 0 less VREF (V)                      0.441 mV
+tau        output time constant (s)                            167.0 ns
+nwhite     white output noise density (V²/Hz)                  8.63e-15 (92.9 nV/√Hz)
+nflicker   flicker output noise density at 1 Hz (V²/Hz)        1.24e-11 (3.52 uV/√Hz)
+idd        current from VDD at code 128, without IREF (A)      42.9 uA
 =========  ==================================================  ===========
 
-The VA module also takes ``dwidth`` (threshold width, 20 mV), ``rout`` (10 Ohm) and ``riref`` (81 kOhm).
+The VA module also takes ``dwidth`` (threshold width, 20 mV), ``rout`` (10 Ohm) and ``riref`` (57 kOhm).
 
 Using the model
 ---------------
