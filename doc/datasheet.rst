@@ -385,7 +385,7 @@ The figures come from the crossing runs of ``make crossings`` on commit 52fd252,
 Power-up
 --------
 
-The register is reset while RST_N is low, and the DAC then runs at code 128. The bias has no start-up circuit, because the reference current itself pulls the IREF node up and the follower on that node drives VG. During a supply ramp from 0 V to VDD in 10 us with RST_N low, OUT rises above its final value before it settles. The table gives the figures of the startup bench in the CI run named under Electrical characteristics, with the ramp starting at 0 us.
+The register is reset while RST_N is low, and the DAC then runs at code 128. The bias has no start-up circuit. The reference current pulls the IREF node up, a PMOS follower passes it on to the gate of the VG follower, which a resistor from VDD also pulls up, and the VG follower drives VG. During a supply ramp from 0 V to VDD in 10 us with RST_N low, OUT rises above its final value before it settles. The table gives the figures of the startup bench in the CI run named under Electrical characteristics, with the ramp starting at 0 us.
 
 ===================================  ========  ========  ========  ========
 Figure                               tt        slow      fast      rhigh
@@ -438,28 +438,45 @@ Over all 256 codes the model lies within 0.065 LSB of the transistor sweep (at c
 Layout
 ------
 
-The core (ladder, cascodes and switches) is drawn with the kit's PCells by ``layout/core.py``. The other blocks are not drawn yet. The two halves of every ladder unit lie point-symmetric about the array centre, so a linear gradient moves every unit alike. A substrate tie stands beside every ladder half, within a tie ring.
+The core (ladder, cascodes and switches) is drawn with the kit's PCells by ``layout/core.py``. The other blocks are not drawn yet. Each ladder unit is four sections in series, and its sections form two pairs that lie point-symmetric about the array centre, so a linear gradient moves every unit alike. A substrate tie stands beside every column of sections, within a tie ring.
 
 .. figure:: core_layout.png
 
-   Core layout, 198 um x 129 um.
+   Core layout, 463 um x 51 um.
 
 ===========================  =============================
 Check                        Result
 ===========================  =============================
 DRC, the kit's KLayout deck  no violation
-LVS, Magic and netgen        75 devices and 21 ports match
-Area                         25,517 um2 (0.0255 mm2)
-Wiring capacitance           4,225 fF
+LVS, Magic and netgen        125 devices and 21 ports match
+Area                         23,768 um2 (0.0238 mm2)
+Wiring capacitance           4,217 fF
 LU.b and wide-metal rules    no violation (``make rules``)
 ===========================  =============================
+
+Area and capacitors
+~~~~~~~~~~~~~~~~~~~
+
+Every column of the readout chip holds a DAC, so the capacitors are kept small. The kit's rule MIM.gR recommends at most 174,800 um2 of MIM on a chip, and a channel holds 1,240 um2. The VG loop's capacitor needs no linearity and sits on the IREF node, where a thin-oxide gate would leak reference current, so it is built from thick-oxide varactors in accumulation. The blocks other than the core are not drawn yet, so their areas are the sums of their devices.
+
+==================================  ==============================================  ===========================
+Part                                Size                                            Budget
+==================================  ==============================================  ===========================
+core, drawn                         23,768 um2                                      26,000 um2
+replica                             1,728 um2 of sections, 2,048 um2 of cascode      9,000 um2 drawn
+VG loop capacitor (bias)            eight hv varactors, 6.2 pF, 1,247 um2 of gate   bias 4,000 um2 drawn
+OTA Miller capacitor                MIM 30 um x 30 um, 1.35 pF, 900 um2
+dump follower capacitor             MIM 14 um x 14 um, 0.30 pF, 196 um2
+Cf across the feedback resistor     MIM 12 um x 12 um, 0.22 pF, 144 um2
+MIM of a channel                    1,240 um2                                       3,000 um2, aim 680 um2
+==================================  ==============================================  ===========================
 
 Known limits
 ------------
 
 - With rhigh at wcs, 1.08 V and 0 C only codes 0 to 246 meet INL, as given under Operating limit with rhigh at wcs.
 - The worst DNL over the 20 mismatch samples meets the 0.9 LSB limit but not the 0.5 LSB goal of the specification (see the electrical characteristics). The DAC is untrimmed.
-- Only the core is drawn. The bias, the replica, the drivers, the dump follower, the OTA and the feedback resistor are simulated from their schematics with estimated wire loads, and their figures can move when they are drawn. The VG loop capacitor of the bias alone is eight MIM capacitors of 70 um x 70 um.
+- Only the core is drawn. The bias, the replica, the drivers, the dump follower, the OTA and the feedback resistor are simulated from their schematics with estimated wire loads, and their figures can move when they are drawn. Their areas under Area and capacitors are estimates from their devices.
 - The output noise comes from ``.noise`` at code 128. ngspice has no periodic noise analysis, so the noise of the register while SCK runs is not included.
 - The model holds the weights that it was fitted with. It does not follow IREF, the supply or the temperature, and it has been fitted and compared at tt only.
 - The register is timed at an SCK period of 25 ns. A shorter period is not covered.
