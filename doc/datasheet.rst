@@ -370,7 +370,7 @@ With rhigh at its wcs corner the feedback resistor, and with it the full scale, 
 =======  ===========  ===========  ===========  ======================
 VDD (V)  Temperature  N, MOS ss    N, MOS tt    N, MOS ff
 =======  ===========  ===========  ===========  ======================
-1.08     0 C          247          246          246
+1.08     0 C          250          249          248
 1.08     27 C         255          255          255
 1.08     70 C         255          255          255
 1.20     0 C                       255
@@ -378,9 +378,9 @@ VDD (V)  Temperature  N, MOS ss    N, MOS tt    N, MOS ff
 1.32     70 C                                   255
 =======  ===========  ===========  ===========  ======================
 
-At 1.08 V and 0 C the output at code N is 1.046 V to 1.048 V, 32 mV to 34 mV below VDD. Each combination missing from the table has a higher supply or temperature than a run that reached code 255, and the MOS corner moved N by one code at most in the runs at 1.08 V and 0 C.
+At 1.08 V and 0 C the output at code N is 1.057 V to 1.059 V, 21 mV to 23 mV below VDD. Each combination missing from the table has a higher supply or temperature than a run that reached code 255, and the MOS corner moved N by two codes at most in the runs at 1.08 V and 0 C.
 
-The figures come from the crossing runs of ``make crossings`` on commit 52fd252, which simulate the linearity bench at each combination with the same netlists as the characteristics above. At every other supply and temperature of the range the whole range meets INL. If your chip can see 1.08 V at 0 C with a high rhigh sheet resistance, keep the thresholds at or below code 246, or supply the DAC from 1.20 V.
+The figures come from the crossing runs of ``make crossings`` on commit 8ff9f74, which simulate the linearity bench at each combination with the same netlists as the characteristics above. At every other supply and temperature of the range the whole range meets INL. If your chip can see 1.08 V at 0 C with a high rhigh sheet resistance, keep the thresholds at or below code 248, or supply the DAC from 1.20 V.
 
 Power-up
 --------
@@ -474,7 +474,7 @@ MIM of a channel                    1,240 um2                                   
 Known limits
 ------------
 
-- With rhigh at wcs, 1.08 V and 0 C only codes 0 to 246 meet INL, as given under Operating limit with rhigh at wcs.
+- With rhigh at wcs, 1.08 V and 0 C only codes 0 to 248 meet INL, as given under Operating limit with rhigh at wcs.
 - The worst DNL over the 20 mismatch samples meets the 0.9 LSB limit but not the 0.5 LSB goal of the specification (see the electrical characteristics). The DAC is untrimmed.
 - Only the core is drawn. The bias, the replica, the drivers, the dump follower, the OTA and the feedback resistor are simulated from their schematics with estimated wire loads, and their figures can move when they are drawn. Their areas under Area and capacitors are estimates from their devices.
 - The output noise comes from ``.noise`` at code 128. ngspice has no periodic noise analysis, so the noise of the register while SCK runs is not included.

@@ -21,7 +21,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
      - At ss, 1.08 V and 0 C full scale is 138 mV below VDD, and with rhigh at wcs the top codes clip at 1.08 V.
      - serious
      - The OTA's PMOS load runs in weak inversion, 20 uA from IBP, so it keeps its gain within 0.1 V of VDD. The supply limit at res wcs goes in the datasheet.
-     - inl and gain_error at slow and rhigh; the crossing runs in ``doc/crossings.rst``, where res wcs at 1.08 V and 0 C clips above code 246 and stands in the pending list
+     - inl and gain_error at slow and rhigh; the crossing runs in ``doc/crossings.rst``, where res wcs at 1.08 V and 0 C clips above code 248 and stands in the pending list
    * - R3
      - Dumping to VDD shorts VDD to SUM during a switch overlap and moves X with the bit state.
      - serious

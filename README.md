@@ -138,7 +138,7 @@ Icarus runs once in an ngspice process, so the reference values come from copies
 
 ## Crossings
 
-The corners of CI do not reach every combination of process, supply, temperature and passives that the specification's ranges allow. `make crossings` runs the shortest bench of each block at the 14 crossings and writes `doc/crossings.rst`, which also gives the highest code that meets INL at res wcs for each supply and temperature. In the runs that the page names, every block works and meets its rows at every crossing but one. With rhigh at wcs, 1.08 V and 0 C the full scale (1.078 V) is more than the output can swing, so the top codes clip at every MOS corner, and only codes 0 to 246 meet INL (247 at ss). That is an operating limit of the specification's ranges, and `signoff/pending` lists it.
+The corners of CI do not reach every combination of process, supply, temperature and passives that the specification's ranges allow. `make crossings` runs the shortest bench of each block at the 14 crossings and writes `doc/crossings.rst`, which also gives the highest code that meets INL at res wcs for each supply and temperature. In the runs that the page names, every block works and meets its rows at every crossing but one. With rhigh at wcs, 1.08 V and 0 C the full scale (1.078 V) is more than the output can swing, so the top codes clip at every MOS corner, and only codes 0 to 248 meet INL (249 at tt, 250 at ss). That is an operating limit of the specification's ranges, and `signoff/pending` lists it.
 
 ## Model
 
