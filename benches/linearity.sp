@@ -4,8 +4,9 @@
 
 * supplies and sources
 vdd vdd 0 {vdd}
-iref vdd iref {iref}
-riref vdd iref 100meg
+.include $ROOT/benches/reference_current.spice
+xiref vdd iref iref_level reference_current
+viref_level iref_level 0 1
 vrefsrc vrefsrc 0 {vref}
 rref vrefsrc vref 1k
 

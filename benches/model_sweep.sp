@@ -2,8 +2,9 @@
 
 * The bench script adds the DUT, the transistor level or the model, as xdut.
 vdd vdd 0 {vdd}
-iref vdd iref {iref}
-riref vdd iref 100meg
+.include $ROOT/benches/reference_current.spice
+xiref vdd iref iref_level reference_current
+viref_level iref_level 0 1
 vrefsrc vrefsrc 0 {vref}
 rref vrefsrc vref 1k
 

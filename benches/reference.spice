@@ -6,8 +6,8 @@
 * own and equal the DUT only without mismatch, which the startup and settle rows do not draw.
 .subckt reference out code=128
 vsupply supply 0 dc {vdd}
-iref supply iref dc {iref}
-riref supply iref 100meg
+xiref supply iref level reference_current
+vlevel level 0 1
 vrefsrc vrefsrc 0 dc {vref}
 rref vrefsrc vref 1k
 vd7 d7s 0 dc {vdd * bitof(code, 128)}

@@ -63,10 +63,11 @@ set numdgt=10
 * model is in the circuit.
 set xtrtol=7
 
-save out out_start out_zero out_full
+save out out_start out_zero out_full iref vdd
 echo "kirtrim step: initial operating point of the transient"
 tran 2n 22u 0 10n
 wrdata settling.txt v(out)
+wrdata reference_pin.txt v(iref) v(vdd)
 
 * reference values from the operating points at the start, the DUT's at code 128
 let final = v(out)[0]

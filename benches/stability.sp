@@ -32,7 +32,7 @@ while code < 256
 
   * OTA and dump follower, driven from VREF
   alter vrefsrc acmag = 1
-  alter iref acmag = 0
+  alter iref_ac acmag = 0
   echo "kirtrim step: code $&code, OTA and dump follower AC"
   ac dec 10 1 100meg
   let ota = v(xdut.sum) / v(vref)
@@ -42,7 +42,7 @@ while code < 256
 
   * VG loop, driven from IREF
   alter vrefsrc acmag = 0
-  alter iref acmag = 1
+  alter iref_ac acmag = 1
   echo "kirtrim step: code $&code, VG loop AC"
   ac dec 10 1 100meg
   let vg = v(xdut.vg)

@@ -26,10 +26,11 @@ set xtrtol=7
 
 * Ramp, then the IREF step at 150 us. IREF is fed from the vdd node, so i(vdd) carries both.
 * The reference copies have supplies of their own.
-save out xdut.vg out_final out_zero vdd#branch
+save out xdut.vg out_final out_zero vdd#branch iref vdd
 echo "kirtrim step: initial operating point of the transient"
 tran 10n 250u 0 50n
 wrdata startup.txt v(out) v(xdut.vg)
+wrdata reference_pin.txt v(iref) v(vdd)
 let idd = -i(vdd)
 wrdata startup_supply.txt idd
 

@@ -7,9 +7,13 @@
 * supply, ramped from vdd_start
 vdd vdd 0 dc {vdd} pwl(0 {vdd_start} 1n {vdd_start} {t_ramp} {vdd})
 
-* reference current with its source resistance, stepped at t_iref
-iref vdd iref dc {iref} ac 0 pwl(0 {iref} {t_iref} {iref} {t_iref + 20n} {iref * iref_scale})
-riref vdd iref 100meg
+* reference current from a mirror on VDD, stepped at t_iref
+.include $ROOT/benches/reference_current.spice
+xiref vdd iref iref_level reference_current
+viref_level iref_level 0 dc 1 pwl(0 1 {t_iref} 1 {t_iref + 20n} {iref_scale})
+
+* small-signal current into IREF, off unless a deck turns it on
+iref_ac vdd iref dc 0 ac 0
 
 * reference voltage through 1 kOhm
 vrefsrc vrefsrc 0 dc {vref} ac 0

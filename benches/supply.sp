@@ -8,6 +8,7 @@
 * IREF is fed from the supply node, so i(vdd) carries both
 echo "kirtrim step: initial operating point of the transient"
 tran 10n 20u
+wrdata reference_pin.txt v(iref) v(vdd)
 meas tran supply_avg avg i(vdd) from=10u to=20u
 let current_ua = -supply_avg * 1e6
 print current_ua

@@ -187,7 +187,7 @@ def main():
         print(f"mismatch: running {folder / 'sensitivity.sp'}")
         with open(folder / "run.log", "w") as log:
             result = subprocess.run(["ngspice", "-b", "sensitivity.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT)
+                                    stderr=subprocess.STDOUT, env={**os.environ, "ROOT": str(ROOT)})
         if result.returncode or "Transient op started" in (folder / "run.log").read_text():
             print(f"mismatch: ngspice failed at {corner_name}, see {folder / 'run.log'}", file=sys.stderr)
             return 1

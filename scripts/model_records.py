@@ -44,7 +44,8 @@ def run(folder, lines):
 def common(bench):
     return [f".include {bench / 'header.spice'}", f".include {WRAPPER}",
             f".include {bench / 'parameters.spice'}", DUT,
-            "vdd vdd 0 {vdd}", "iref vdd iref {iref}", "riref vdd iref 100meg", "cload out 0 {cload}"]
+            "vdd vdd 0 {vdd}", f".include {ROOT / 'benches/reference_current.spice'}",
+            "xiref vdd iref iref_level reference_current", "viref_level iref_level 0 1", "cload out 0 {cload}"]
 
 
 def bit_source(bit):
