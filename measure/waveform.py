@@ -73,6 +73,23 @@ def settle_time(times, values, target, band, start, end=None):
     return settled - start
 
 
+# The level check allows the gain error row's 3 % and 2 LSB for the offset.
+GAIN_TOLERANCE = 0.03
+OFFSET_TOLERANCE_LSB = 2.0
+
+
+def check_level(level, vref, code, lsb):
+    """Fail when an output level is not that of its code, VREF + code x LSB, within the tolerance"""
+    if not lsb > 0:
+        raise WaveformError(f"LSB {lsb:g} V is not positive")
+    expected = vref + code * lsb
+    tolerance = (GAIN_TOLERANCE * code + OFFSET_TOLERANCE_LSB) * lsb
+    if abs(level - expected) > tolerance:
+        raise WaveformError(f"output {level:.6g} V is {(level - expected) / lsb:+.3g} LSB from code {code:g} "
+                            f"({expected:.6g} V), more than {tolerance / lsb:.3g} LSB")
+    return (level - expected) / lsb
+
+
 def excursion(values, low, high):
     """How far values leave the range from low to high"""
     return max(max(values) - high, low - min(values), 0.0)
