@@ -19,22 +19,7 @@ xwvg vg 0 cparasitic c=120f
 xwvc vc 0 cparasitic c=120f
 
 * code bits through 2 kOhm into the drivers
-vd7 d7s 0 0
-vd6 d6s 0 0
-vd5 d5s 0 0
-vd4 d4s 0 0
-vd3 d3s 0 0
-vd2 d2s 0 0
-vd1 d1s 0 0
-vd0 d0s 0 0
-rd7 d7s d7 2k
-rd6 d6s d6 2k
-rd5 d5s d5 2k
-rd4 d4s d4 2k
-rd3 d3s d3 2k
-rd2 d2s d2 2k
-rd1 d1s d1 2k
-rd0 d0s d0 2k
+.include $ROOT/benches/codes.spice
 xdrivers vdd 0 d7 d6 d5 d4 d3 d2 d1 d0
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 drivers
 
@@ -44,30 +29,35 @@ vdump dump 0 {vref}
 vgate vg vgcore 0
 xcore 0 vgcore vc dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 sum dump core
 
+* Guesses for the bias nets, as benches/guesses.spice gives them for the whole DAC, taken from
+* the first operating point.
+.param guess_iref=0 guess_vg=0 guess_vc=0 guess_vd=0 guess_ibp=0
+.nodeset v(iref)={guess_iref} v(vg)={guess_vg} v(vc)={guess_vc} v(vd)={guess_vd} v(ibp)={guess_ibp}
+
 .control
+echo "kirtrim step: guesses"
+op
+let guess = v(iref)
+alterparam guess_iref = $&guess
+let guess = v(vg)
+alterparam guess_vg = $&guess
+let guess = v(vc)
+alterparam guess_vc = $&guess
+let guess = v(vd)
+alterparam guess_vd = $&guess
+let guess = v(ibp)
+alterparam guess_ibp = $&guess
+reset
+setplot const
+destroy all
+
 set numdgt=12
-let supply = @vdd[dc]
 echo "kirtrim ladder sweep" > ladder.txt
 
 * step every code
 let code = 0
 while code < 256
-  let level = supply * (floor(code / 128) - 2 * floor(code / 256))
-  alter vd7 dc = $&level
-  let level = supply * (floor(code / 64) - 2 * floor(code / 128))
-  alter vd6 dc = $&level
-  let level = supply * (floor(code / 32) - 2 * floor(code / 64))
-  alter vd5 dc = $&level
-  let level = supply * (floor(code / 16) - 2 * floor(code / 32))
-  alter vd4 dc = $&level
-  let level = supply * (floor(code / 8) - 2 * floor(code / 16))
-  alter vd3 dc = $&level
-  let level = supply * (floor(code / 4) - 2 * floor(code / 8))
-  alter vd2 dc = $&level
-  let level = supply * (floor(code / 2) - 2 * floor(code / 4))
-  alter vd1 dc = $&level
-  let level = supply * (code - 2 * floor(code / 2))
-  alter vd0 dc = $&level
+  alter vcode dc = $&code
   echo "kirtrim step: code $&code"
   op
   let isum = -i(vsum)

@@ -11,22 +11,7 @@ vrefsrc vrefsrc 0 {vref}
 rref vrefsrc vref 1k
 
 * code bits through the source impedance
-vd7 d7s 0 0
-vd6 d6s 0 0
-vd5 d5s 0 0
-vd4 d4s 0 0
-vd3 d3s 0 0
-vd2 d2s 0 0
-vd1 d1s 0 0
-vd0 d0s 0 0
-rd7 d7s d7 2k
-rd6 d6s d6 2k
-rd5 d5s d5 2k
-rd4 d4s d4 2k
-rd3 d3s d3 2k
-rd2 d2s d2 2k
-rd1 d1s d1 2k
-rd0 d0s d0 2k
+.include $ROOT/benches/codes.spice
 
 xdut vdd 0 iref vref d7 d6 d5 d4 d3 d2 d1 d0 out kirtrim
 cload out 0 {cload}
@@ -36,30 +21,17 @@ xfbcopy rfout rfsum 0 feedback
 irf 0 rfout {iref}
 vrfsum rfsum 0 {vref}
 
+.include $ROOT/benches/guesses.spice
+
 .control
 set numdgt=12
-let supply = @vdd[dc]
+
 echo "kirtrim linearity sweep" > linearity.txt
 
 * step every code
 let code = 0
 while code < 256
-  let level = supply * (floor(code / 128) - 2 * floor(code / 256))
-  alter vd7 dc = $&level
-  let level = supply * (floor(code / 64) - 2 * floor(code / 128))
-  alter vd6 dc = $&level
-  let level = supply * (floor(code / 32) - 2 * floor(code / 64))
-  alter vd5 dc = $&level
-  let level = supply * (floor(code / 16) - 2 * floor(code / 32))
-  alter vd4 dc = $&level
-  let level = supply * (floor(code / 8) - 2 * floor(code / 16))
-  alter vd3 dc = $&level
-  let level = supply * (floor(code / 4) - 2 * floor(code / 8))
-  alter vd2 dc = $&level
-  let level = supply * (floor(code / 2) - 2 * floor(code / 4))
-  alter vd1 dc = $&level
-  let level = supply * (code - 2 * floor(code / 2))
-  alter vd0 dc = $&level
+  alter vcode dc = $&code
   echo "kirtrim step: code $&code"
   op
   let vout = v(out)

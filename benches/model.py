@@ -39,8 +39,9 @@ def simulate(folder, title, lines, steps):
     began = time.monotonic()
     with open(folder / "deck.log", "w") as log:
         # Line-buffered, so that ngspice's notes on stderr stay behind the step markers before them
+        # ROOT serves the includes inside the project's included files
         process = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                 stderr=subprocess.STDOUT)
+                                 stderr=subprocess.STDOUT, env={**os.environ, "ROOT": str(ROOT)})
     text = (folder / "deck.log").read_text()
     bad = [line for line in text.splitlines() if line.strip().lower().startswith(FAILURES)
            or "simulation(s) aborted" in line.lower()]
@@ -127,10 +128,12 @@ def main():
         write_parameters(folder / "parameters.spice", parameters)
 
         # sweep every code on transistors
+        # The model has no inner nets, so only the transistor sweep takes the nodeset guesses, whose
+        # first operating point adds a step marker.
         transistors = simulate(folder / "transistor", "* kirtrim transistor sweep for the model",
                                header(environment, True) + [f".include {ROOT / 'spice' / 'kirtrim.spice'}",
-                                                             f"xdut {DUT_PORTS} kirtrim"] + body("model_sweep.sp"),
-                               model.CODES)
+                                                             f"xdut {DUT_PORTS} kirtrim"] + body("guesses.spice")
+                               + body("model_sweep.sp"), model.CODES + 1)
         measured = model.read_sweep(transistors / "sweep.txt")
 
         # sweep every code on the model

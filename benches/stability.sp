@@ -5,30 +5,30 @@
 * the VG loop turns IREF into VG, G = H/H(0) with H = v(vg)/i(iref). The post solves L = G/(1-G).
 
 .include $ROOT/spice/kirtrim.spice
-.param code_from=0 code_to=0 t_step=1u vdd_start={vdd} t_ramp=1u iref_scale=1 t_iref=1
-.include $ROOT/benches/stimulus.spice
+
+* supply, reference current with a small-signal source beside it, reference voltage
+vdd vdd 0 {vdd}
+.include $ROOT/benches/reference_current.spice
+xiref vdd iref iref_level reference_current
+viref_level iref_level 0 1
+iref_ac vdd iref dc 0 ac 0
+vrefsrc vrefsrc 0 dc {vref} ac 0
+rref vrefsrc vref 1k
+
+* code bits through the source impedance
+.include $ROOT/benches/codes.spice
+
+xdut vdd 0 iref vref d7 d6 d5 d4 d3 d2 d1 d0 out kirtrim
+cload out 0 {cload}
+
+.include $ROOT/benches/guesses.spice
 
 .control
 set appendwrite
-let supply = @vdd[dc]
+
 let code = 0
 while code < 256
-  let level = supply * (floor(code / 128) - 2 * floor(code / 256))
-  alter vd7 dc = $&level
-  let level = supply * (floor(code / 64) - 2 * floor(code / 128))
-  alter vd6 dc = $&level
-  let level = supply * (floor(code / 32) - 2 * floor(code / 64))
-  alter vd5 dc = $&level
-  let level = supply * (floor(code / 16) - 2 * floor(code / 32))
-  alter vd4 dc = $&level
-  let level = supply * (floor(code / 8) - 2 * floor(code / 16))
-  alter vd3 dc = $&level
-  let level = supply * (floor(code / 4) - 2 * floor(code / 8))
-  alter vd2 dc = $&level
-  let level = supply * (floor(code / 2) - 2 * floor(code / 4))
-  alter vd1 dc = $&level
-  let level = supply * (code - 2 * floor(code / 2))
-  alter vd0 dc = $&level
+  alter vcode dc = $&code
 
   * OTA and dump follower, driven from VREF
   alter vrefsrc acmag = 1

@@ -117,7 +117,8 @@ def load_model_bench():
 def test_model_bench_fails_on_its_own_logs(tmp_path, monkeypatch, case, fails):
     bench = load_model_bench()
 
-    def ngspice(argv, cwd, stdout, stderr):
+    def ngspice(argv, cwd, stdout, stderr, env):
+        assert env["ROOT"] == str(ROOT)
         stdout.write((CASES / case).read_text())
         return subprocess.CompletedProcess(argv, 0)
 
