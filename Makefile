@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 .PHONY: all netlist schematics layout extract rules layout-png test pytest signoff main crossings clean
-.PHONY: datasheet logic flow model model-fit model-staircase model-noise model-records
+.PHONY: guesses datasheet logic flow model model-fit model-staircase model-noise model-records
 
 all: netlist
 
@@ -26,6 +26,10 @@ $(NETLIST)/%.spice: xschem/%.sch
 
 schematics:
 	cd xschem && $(PYTHON) generate.py
+
+# Operating point guesses of the sweep benches, written by their generator and committed
+guesses:
+	$(PYTHON) benches/guesses.py
 
 layout: $(GDS)/core.gds
 
@@ -79,25 +83,16 @@ $(MODEL)/kirtrim.osdi: model/kirtrim.va
 	@mkdir -p $(MODEL)
 	openvaf $< -o $@
 
-# Sign off every configuration, then list what is still open. The whole circuit's run takes
-# most of the time and prints as it goes. The other configurations run beside it on three
-# cores, so that their minutes are not added at the end, and print their logs once it is done.
-SIDE := build/signoff-side
+# Sign off every configuration, then list what is still open. The configurations run one after
+# another, each on every core of the machine, so that the jobs of two runs never share a core.
+JOBS_SIGNOFF ?= $(shell nproc)
 
 signoff: netlist layout extract model
-	@rm -rf $(SIDE); mkdir -p $(SIDE); status=0; \
+	@status=0; \
 	for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml|signoff/kirtrim.toml) continue;; esac; \
-	    name=$$(basename $$config .toml); \
-	    echo "signoff run $$config -j 3, beside the whole circuit, log in $(SIDE)/$$name.log"; \
-	    ( signoff run $$config -j 3 > $(SIDE)/$$name.log 2>&1; echo $$? > $(SIDE)/$$name.status ) & \
-	done; \
-	echo "signoff run signoff/kirtrim.toml"; signoff run signoff/kirtrim.toml || status=1; \
-	wait; \
-	for log in $(SIDE)/*.log; do \
-	    name=$$(basename $$log .log); \
-	    echo "signoff run signoff/$$name.toml -j 3:"; cat $$log; \
-	    [ "$$(cat $(SIDE)/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run signoff/$$name.toml failed"; status=1; }; \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "signoff run $$config -j $(JOBS_SIGNOFF)"; \
+	    signoff run $$config -j $(JOBS_SIGNOFF) || { echo "signoff run $$config failed"; status=1; }; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -29,28 +29,9 @@ vdump dump 0 {vref}
 vgate vg vgcore 0
 xcore 0 vgcore vc dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 sum dump core
 
-* Guesses for the bias nets, as benches/guesses.spice gives them for the whole DAC, taken from
-* the first operating point.
-.param guess_iref=0 guess_vg=0 guess_vc=0 guess_vd=0 guess_ibp=0
-.nodeset v(iref)={guess_iref} v(vg)={guess_vg} v(vc)={guess_vc} v(vd)={guess_vd} v(ibp)={guess_ibp}
+.include $ROOT/benches/ladder_guesses.spice
 
 .control
-echo "kirtrim step: guesses"
-op
-let guess = v(iref)
-alterparam guess_iref = $&guess
-let guess = v(vg)
-alterparam guess_vg = $&guess
-let guess = v(vc)
-alterparam guess_vc = $&guess
-let guess = v(vd)
-alterparam guess_vd = $&guess
-let guess = v(ibp)
-alterparam guess_ibp = $&guess
-reset
-setplot const
-destroy all
-
 set numdgt=12
 echo "kirtrim ladder sweep" > ladder.txt
 
