@@ -308,3 +308,15 @@ Noise shares from the whole-device entries
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The noise post took the feedback resistor's share from the whole-device entries that ngspice prints for each device after ``.noise``. For OSDI devices those entries do not hold the sum of the device's own generators: at tt the whole-device entries of all devices added up to 39.0 uVrms against an onoise_total of 32.3 uVrms, while the generators added up to it exactly. The former rfb_share_pct (21 %) was read from them, and the generators give 11 %. The post now adds up the generators of each block and fails when all generators together differ from the total by more than 1 %.
+
+Reference after the supply
+--------------------------
+
+The refon bench switches the reference on 30 us after the supply, removes it for 10 us and dips the supply to 0.80 V for 2 us. The bias started and recovered within 8 us at all four corners as it is, so it was not changed.
+
+Slow refon run at fast
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/kirtrim.toml refon`` took 112 s to 130 s at fast against 16 s to 27 s at tt, slow and rhigh. Once OUT had settled, every third time step at fast was cut eightfold, from 100 ns to 12.5 ns, and the first 150 us took 11.9 Newton iterations a time point against 2.4 at tt. The cause is the kit's hv varactor model. On copies of the fast deck, run for 120 us in ngspice outside the sign-off (17,806 iterations as written), replacing the eight varactors on CZ by linear capacitors of 0.78 pF gave 3,240 iterations, and holding the varactors alone at 27 C gave 3,772. Switching off the varactor's gate current, its substrate diode or its inversion charge delay changed nothing.
+
+A lone varactor behind 92 kOhm, held by a source, shows it. At 70 C a 50 us transient takes 1,020 iterations at 0.3860 V and at 0.3869 V, but 29,018 at 0.3863 V and 19,229 at 0.3866 V. At 27 C, 3 of 233 bias points from 0.350 V to 0.408 V in 0.25 mV steps take 13 to 17 times the iterations of the others (0.3858 V, 0.4025 V and 0.4070 V). The model has narrow windows of gate bias where Newton's method converges slowly, and at fast the IREF pin, which is also the varactors' DC level, settles at 0.38660 V, at the edge of one. A copy with ``abstol=1e-10`` took 2,972 iterations. The run stays within its 3 minutes, and neither the options nor the bias were changed for it, because another bias or temperature can land in another window.

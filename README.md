@@ -136,6 +136,22 @@ The startup and settling benches take the code from the trim register `rtl/kirtr
 
 Icarus runs once in an ngspice process, so the reference values come from copies of the DAC at fixed codes on a constant supply, read at the start of the transient (`benches/reference.spice`).
 
+## Reference after the supply
+
+The bias has no start-up circuit of its own, so the reference starts it, and a readout chip programs that reference only after power-up. The refon bench ramps VDD from 0 V in 10 us with RST_N low and no reference current at all, releases RST_N at 12 us as startup does, and switches the reference on 30 us after the ramp with a 1 us edge. The reference is removed for 10 us 150 us later and then restored, and another 150 us later VDD dips to 0.80 V for 2 us with 0.5 us edges. The LSB comes from the deck's feedback copy, and the final value is OUT over the last 20 us of the run, which must hold still and be the code 128 level. refon_us is the longest time from the reference switching on, the reference restored or VDD back from the dip to OUT within 0.5 LSB of that value, against a limit of 100 us.
+
+| Figure | tt | slow | fast | rhigh |
+|---|---|---|---|---|
+| refon_us (us) | 6.46 | 7.89 | 4.57 | 6.65 |
+| reference switched on (us) | 6.46 | 7.89 | 4.53 | 6.65 |
+| reference restored (us) | 4.75 | 4.85 | 4.57 | 4.62 |
+| VDD back from the dip (us) | 2.84 | 3.25 | 4.08 | 3.05 |
+| largest OUT error from the dip (mV) | 54.6 | 105.3 | 25.2 | 65.6 |
+| OUT without the reference (V) | 0.412 | 0.287 | 0.430 | 0.413 |
+| VDD current without the reference (uA) | 3.77 | 1.70 | 9.33 | 3.32 |
+
+Without a reference VG rests near 0.21 V, both amplifiers are barely biased and OUT drifts towards VREF. At slow it is still rising by 48 mV in the last 5 us before the reference arrives. The DAC rides through the dip to 0.80 V for 2 us, and OUT is back within 0.5 LSB 2.8 us to 4.1 us after VDD returns. The register in d_cosim keeps its code through any dip, while real flip-flops below their retention voltage lose it, so after a dip below the logic's retention RST_N must be asserted or the code written again. The figures come from `signoff sim signoff/kirtrim.toml refon` at each corner, with the core extracted and the other leaves as schematics.
+
 ## Crossings
 
 The corners of CI do not reach every combination of process, supply, temperature and passives that the specification's ranges allow. `make crossings` runs the shortest bench of each block at the 14 crossings and writes `doc/crossings.rst`, which also gives the highest code that meets INL at res wcs for each supply and temperature. In the runs that the page names, every block works and meets its rows at every crossing but one. With rhigh at wcs, 1.08 V and 0 C the full scale (1.078 V) is more than the output can swing, so the top codes clip at every MOS corner, and only codes 0 to 248 meet INL (249 at tt, 250 at ss). That is an operating limit of the specification's ranges, and `signoff/pending` lists it.
