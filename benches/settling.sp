@@ -15,12 +15,12 @@
 .csparam t_shift = {tsdi(t_second, t_sck_second, 0)}
 .csparam t_load = {tload(t_second, t_sck_second)}
 .include $ROOT/benches/register.spice
-.include $ROOT/benches/reference.spice
 
-* reference codes
-xstart out_start reference code=127
-xzero out_zero reference code=0
-xfull out_full reference code=255
+* feedback resistor forced by IREF, for the ideal LSB; the post takes the code 127 level from OUT
+* before the second word and checks both levels against VREF + code x LSB
+xfbcopy rfout rfsum 0 feedback
+irf 0 rfout {iref}
+vrfsum rfsum 0 {vref}
 
 * code 128 up to the register's reset, then the register
 vpreset preset 0 pwl(0 1 {t_preset} 1 {t_preset + t_edge} 0)
@@ -63,16 +63,17 @@ set numdgt=10
 * model is in the circuit.
 set xtrtol=7
 
-save out out_start out_zero out_full iref vdd
+save out iref vdd rfout rfsum
 echo "kirtrim step: initial operating point of the transient"
 tran 2n 22u 0 10n
 wrdata settling.txt v(out)
 wrdata reference_pin.txt v(iref) v(vdd)
 
-* reference values from the operating points at the start, the DUT's at code 128
+* the code 128 level from the DUT's own operating point at the start, LSB and VREF from the
+* feedback copy
 let final = v(out)[0]
-let start = v(out_start)[0]
-let lsb = (v(out_full)[0] - v(out_zero)[0]) / 255
-print final start lsb t_first_load t_shift t_load > settling_reference.txt
+let lsb = (v(rfout)[0] - v(rfsum)[0]) / 256
+let vref_level = v(rfsum)[0]
+print final lsb vref_level t_first_load t_shift t_load > settling_reference.txt
 .endc
 .end

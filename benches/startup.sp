@@ -4,11 +4,12 @@
 .param vdd_start=0 t_ramp=10u iref_scale=1.1 t_iref=150u
 .param t_reset=12u t_edge=1n code_preset=128
 .include $ROOT/benches/register.spice
-.include $ROOT/benches/reference.spice
 
-* reference codes
-xfinal out_final reference code=128
-xzero out_zero reference code=0
+* feedback resistor forced by IREF, for the ideal LSB; the post takes the code 128 level from OUT
+* before the reference step and checks it against VREF + 128 LSB
+xfbcopy rfout rfsum 0 feedback
+irf 0 rfout {iref}
+vrfsum rfsum 0 {vref}
 
 * register in reset through the ramp, its serial port idle
 vpreset preset 0 dc 0
@@ -25,8 +26,7 @@ set numdgt=10
 set xtrtol=7
 
 * Ramp, then the IREF step at 150 us. IREF is fed from the vdd node, so i(vdd) carries both.
-* The reference copies have supplies of their own.
-save out xdut.vg out_final out_zero vdd#branch iref vdd
+save out xdut.vg vdd#branch iref vdd rfout rfsum
 echo "kirtrim step: initial operating point of the transient"
 tran 10n 250u 0 50n
 wrdata startup.txt v(out) v(xdut.vg)
@@ -34,9 +34,9 @@ wrdata reference_pin.txt v(iref) v(vdd)
 let idd = -i(vdd)
 wrdata startup_supply.txt idd
 
-* final value and LSB from the copies' operating points at full supply
-let final = v(out_final)[0]
-let lsb = (final - v(out_zero)[0]) / 128
-print final lsb > startup_reference.txt
+* LSB and VREF from the feedback copy
+let lsb = (v(rfout)[0] - v(rfsum)[0]) / 256
+let vref_level = v(rfsum)[0]
+print lsb vref_level > startup_reference.txt
 .endc
 .end

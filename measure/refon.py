@@ -1,17 +1,16 @@
 """Recovery after the reference and the supply return"""
 
-import bisect
 import os
 import sys
 from pathlib import Path
 
-from measure.waveform import WaveformError, check_level, read_columns, read_values, settle_time
+from measure.waveform import (WaveformError, check_level, held_level, mean_over, read_columns, read_values,
+                              settle_time, value_at)
 
 CODE = 128
 BAND_LSB = 0.5
-# OUT must hold within a quarter LSB over the last 20 us of the run to give the final value
+# OUT must hold over the last 20 us of the run to give the final value
 FINAL_WINDOW = 20e-6
-FLAT_LSB = 0.25
 IDLE_WINDOW = 5e-6
 GAP_WINDOW = 2e-6
 SUPPLY_TOLERANCE = 1e-3
@@ -27,30 +26,6 @@ RECOVERIES = [
     ("restored", "reference_restored", "dip_start"),
     ("dip", "supply_back", "run_end"),
 ]
-
-
-def value_at(times, values, moment):
-    """Linear interpolation of values at moment, inside the run"""
-    if not times[0] <= moment <= times[-1]:
-        raise WaveformError(f"{moment * 1e6:.6g} us is outside the run")
-    index = bisect.bisect_left(times, moment)
-    if times[index] == moment:
-        return values[index]
-    before, after = index - 1, index
-    share = (moment - times[before]) / (times[after] - times[before])
-    return values[before] + share * (values[after] - values[before])
-
-
-def mean_over(times, values, start, end):
-    """Time-weighted mean of values from start to end"""
-    if not start < end:
-        raise WaveformError(f"empty window from {start * 1e6:.6g} us to {end * 1e6:.6g} us")
-    window = [(start, value_at(times, values, start))]
-    window += [(time, value) for time, value in zip(times, values) if start < time < end]
-    window.append((end, value_at(times, values, end)))
-    area = sum((next_time - time) * (value + next_value) / 2
-               for (time, value), (next_time, next_value) in zip(window, window[1:]))
-    return area / (end - start)
 
 
 def samples(waveform, name, start, end):
@@ -94,12 +69,7 @@ def check_stimulus(waveform, levels, events):
 def final_level(times, out, lsb):
     """OUT over the last window of the run, which must hold still"""
     end = times[-1]
-    window = [value for time, value in zip(times, out) if time >= end - FINAL_WINDOW]
-    span = max(window) - min(window)
-    if span > FLAT_LSB * lsb:
-        raise WaveformError(f"OUT moves {span / lsb:.3g} LSB over the last {FINAL_WINDOW * 1e6:g} us of the run, "
-                            f"more than {FLAT_LSB:g} LSB, so it has no final value")
-    return mean_over(times, out, end - FINAL_WINDOW, end)
+    return held_level(times, out, end - FINAL_WINDOW, end, lsb)
 
 
 def recoveries(times, out, final, lsb, events):

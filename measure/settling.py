@@ -4,11 +4,25 @@ import os
 import sys
 from pathlib import Path
 
-from measure.waveform import WaveformError, excursion, read_columns, read_values, settle_time
+from measure.waveform import (WaveformError, check_level, excursion, held_level, read_columns, read_values,
+                              settle_time)
 
 BAND_LSB = 0.5
 # one LSB, within the DNL limit
 STEP_LSB = (0.5, 1.5)
+START_CODE, FINAL_CODE = 127, 128
+# The code 127 level is OUT's mean over the last microsecond before the second word is shifted,
+# where it must hold still.
+START_WINDOW = 1e-6
+
+
+def levels(rows, final, vref, lsb, shift_time):
+    """The code 127 level from the waveform, with both levels checked against VREF + code x LSB"""
+    times = [row[0] for row in rows]
+    start = held_level(times, [row[1] for row in rows], shift_time - START_WINDOW, shift_time, lsb)
+    check_level(start, vref, START_CODE, lsb)
+    check_level(final, vref, FINAL_CODE, lsb)
+    return start
 
 
 def figures(rows, final, start, lsb, first_load_time, shift_time, load_time):
@@ -51,10 +65,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"settling: reading {folder / 'settling.txt'}")
     try:
-        final, start, lsb, first_load_time, shift_time, load_time = read_values(
-            folder / "settling_reference.txt", ["final", "start", "lsb", "t_first_load", "t_shift", "t_load"])
-        results = figures(read_columns(folder / "settling.txt", 1), final, start, lsb,
-                          first_load_time, shift_time, load_time)
+        final, lsb, vref, first_load_time, shift_time, load_time = read_values(
+            folder / "settling_reference.txt", ["final", "lsb", "vref_level", "t_first_load", "t_shift", "t_load"])
+        rows = read_columns(folder / "settling.txt", 1)
+        start = levels(rows, final, vref, lsb, shift_time)
+        results = figures(rows, final, start, lsb, first_load_time, shift_time, load_time)
     except (OSError, WaveformError) as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1

@@ -4,11 +4,21 @@ import os
 import sys
 from pathlib import Path
 
-from measure.waveform import WaveformError, read_columns, read_values, settle_time
+from measure.waveform import WaveformError, check_level, held_level, read_columns, read_values, settle_time
 
 IREF_STEP_TIME = 150e-6
 BAND_LSB = 0.5
 VG_BAND = 0.02
+CODE = 128
+# The code 128 level is OUT's mean over the last 20 us before the reference step, where it must
+# hold still and lie within the level check of VREF + 128 LSB.
+FINAL_WINDOW = 20e-6
+
+
+def final_level(times, out, vref, lsb):
+    """The code 128 level before the reference step, and its offset in LSB from VREF + 128 LSB"""
+    final = held_level(times, out, IREF_STEP_TIME - FINAL_WINDOW, IREF_STEP_TIME, lsb)
+    return final, check_level(final, vref, CODE, lsb)
 
 
 def startup(times, out, final, lsb):
@@ -60,9 +70,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"startup: reading {folder / 'startup.txt'}")
     try:
-        final, lsb = read_values(folder / "startup_reference.txt", ["final", "lsb"])
+        lsb, vref = read_values(folder / "startup_reference.txt", ["lsb", "vref_level"])
         rows = read_columns(folder / "startup.txt", 2)
         times = [row[0] for row in rows]
+        final, offset = final_level(times, [row[1] for row in rows], vref, lsb)
         time = startup(times, [row[1] for row in rows], final, lsb)
         overshoot, settle = vg_step(times, [row[2] for row in rows])
         out_peak, out_time, vg_peak, vg_time, vg_final = powerup_peaks(
@@ -74,6 +85,8 @@ def main():
         print(f"startup: {error}", file=sys.stderr)
         return 1
     print(f"startup_us = {time * 1e6:.5g}")
+    print(f"out_final_v = {final:.6g}")
+    print(f"final_offset_lsb = {offset:.4g}")
     print(f"vg_overshoot_pct = {overshoot:.4g}")
     print(f"vg_settle_us = {settle * 1e6:.4g}")
     print(f"out_peak_v = {out_peak:.4g}")

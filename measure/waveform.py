@@ -1,5 +1,6 @@
 """Transient waveforms and their settling"""
 
+import bisect
 import math
 from pathlib import Path
 
@@ -88,6 +89,47 @@ def check_level(level, vref, code, lsb):
         raise WaveformError(f"output {level:.6g} V is {(level - expected) / lsb:+.3g} LSB from code {code:g} "
                             f"({expected:.6g} V), more than {tolerance / lsb:.3g} LSB")
     return (level - expected) / lsb
+
+
+def value_at(times, values, moment):
+    """Linear interpolation of values at moment, inside the run"""
+    if not times[0] <= moment <= times[-1]:
+        raise WaveformError(f"{moment * 1e6:.6g} us is outside the run")
+    index = bisect.bisect_left(times, moment)
+    if times[index] == moment:
+        return values[index]
+    before, after = index - 1, index
+    share = (moment - times[before]) / (times[after] - times[before])
+    return values[before] + share * (values[after] - values[before])
+
+
+def mean_over(times, values, start, end):
+    """Time-weighted mean of values from start to end"""
+    if not start < end:
+        raise WaveformError(f"empty window from {start * 1e6:.6g} us to {end * 1e6:.6g} us")
+    window = [(start, value_at(times, values, start))]
+    window += [(time, value) for time, value in zip(times, values) if start < time < end]
+    window.append((end, value_at(times, values, end)))
+    area = sum((next_time - time) * (value + next_value) / 2
+               for (time, value), (next_time, next_value) in zip(window, window[1:]))
+    return area / (end - start)
+
+
+# A level read off a waveform must hold within a quarter LSB over its window.
+FLAT_LSB = 0.25
+
+
+def held_level(times, values, start, end, lsb):
+    """Mean of values from start to end, which must hold within FLAT_LSB over the window"""
+    if not lsb > 0:
+        raise WaveformError(f"LSB {lsb:g} V is not positive")
+    window = [value_at(times, values, start), value_at(times, values, end)]
+    window += [value for time, value in zip(times, values) if start < time < end]
+    span = max(window) - min(window)
+    if span > FLAT_LSB * lsb:
+        raise WaveformError(f"output moves {span / lsb:.3g} LSB from {start * 1e6:.6g} us to {end * 1e6:.6g} us, "
+                            f"more than {FLAT_LSB:g} LSB, so it holds no level there")
+    return mean_over(times, values, start, end)
 
 
 def excursion(values, low, high):

@@ -121,7 +121,7 @@ def test_output_parked_at_vref_fails():
 
 
 def test_output_still_moving_at_the_end_fails():
-    with pytest.raises(WaveformError, match="no final value"):
+    with pytest.raises(WaveformError, match="holds no level there"):
         figures(rows(end_slope=100.0), LEVELS, EVENTS)
 
 

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from measure.settling import figures
+from measure.settling import figures, levels
 from measure.waveform import WaveformError, read_columns, read_values, settle_time
 
 LSB = 2e-3
@@ -134,7 +134,29 @@ def test_garbled_waveform_fails(tmp_path):
 
 def test_reference_without_load_time_fails(tmp_path):
     path = tmp_path / "settling_reference.txt"
-    path.write_text("tran1.final = 6.5e-01\ntran1.start = 6.48e-01\ntran1.lsb = 2e-03\nconst.t_first_load = 1.3e-06\n"
+    path.write_text("tran1.final = 6.56e-01\ntran1.lsb = 2e-03\ntran1.vref_level = 4e-01\nconst.t_first_load = 1.3e-06\n"
                     "const.t_shift = 3.25e-06\n")
     with pytest.raises(WaveformError, match="t_load"):
-        read_values(path, ["final", "start", "lsb", "t_first_load", "t_shift", "t_load"])
+        read_values(path, ["final", "lsb", "vref_level", "t_first_load", "t_shift", "t_load"])
+
+
+def test_start_level_from_the_waveform_before_the_shift():
+    # 0.654 V is VREF + 127 LSB for a VREF of 0.4 V
+    assert levels(waveform(), FINAL, 0.4, LSB, SHIFT_TIME) == pytest.approx(START, abs=1e-9)
+
+
+def test_start_level_of_another_code_fails():
+    # the first word left the DAC at code 64
+    with pytest.raises(WaveformError, match="from code 127"):
+        levels(waveform(), FINAL, 0.4 + 63 * LSB, LSB, SHIFT_TIME)
+
+
+def test_start_level_still_moving_fails():
+    rows = [[time, value + (2e-3 if time > SHIFT_TIME - 0.5e-6 else 0.0)] for time, value in waveform()]
+    with pytest.raises(WaveformError, match="holds no level"):
+        levels(rows, FINAL, 0.4, LSB, SHIFT_TIME)
+
+
+def test_final_level_of_another_code_fails():
+    with pytest.raises(WaveformError, match="from code 128"):
+        levels(waveform(), START + 20 * LSB, 0.4, LSB, SHIFT_TIME)

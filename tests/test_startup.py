@@ -5,10 +5,11 @@ import math
 import pytest
 
 from measure import startup as startup_bench
-from measure.startup import IREF_STEP_TIME, powerup_peaks, startup, supply_peak, vg_step
+from measure.startup import IREF_STEP_TIME, final_level, powerup_peaks, startup, supply_peak, vg_step
 from measure.waveform import WaveformError
 
 LSB = 2e-3
+VREF = 0.4
 FINAL = 0.656
 
 
@@ -128,7 +129,7 @@ def write_run(folder, supply=True):
     vg = [0.37 if time <= IREF_STEP_TIME else 0.38 for time in grid]
     (folder / "startup.txt").write_text("".join(f"{t:.9e} {o:.9e} {t:.9e} {g:.9e}\n"
                                                 for t, o, g in zip(grid, out, vg)))
-    (folder / "startup_reference.txt").write_text(f"final = {FINAL}\nlsb = {LSB}\n")
+    (folder / "startup_reference.txt").write_text(f"lsb = {LSB}\nvref_level = {VREF}\n")
     if supply:
         current = [50e-6 + 200e-6 * math.exp(-((time - 8e-6) / 1e-6) ** 2) for time in grid]
         (folder / "startup_supply.txt").write_text("".join(f"{t:.9e} {i:.9e}\n" for t, i in zip(grid, current)))
@@ -147,3 +148,33 @@ def test_main_without_the_supply_current_fails(tmp_path, monkeypatch):
     write_run(tmp_path, supply=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup_bench.main() == 1
+
+
+def test_final_level_from_the_waveform_before_the_step():
+    grid = times()
+    out = [FINAL * (1 - math.exp(-time / 5e-6)) for time in grid]
+    final, offset = final_level(grid, out, VREF, LSB)
+    assert final == pytest.approx(FINAL, abs=1e-9)
+    assert offset == pytest.approx(0.0, abs=1e-6)
+
+
+def test_final_level_still_moving_before_the_step_fails():
+    grid = times()
+    # a start-up that still creeps 1 mV in the last 20 us has no code 128 level to settle to
+    out = [FINAL - 1e-3 * max(0.0, (IREF_STEP_TIME - time) / 20e-6) for time in grid]
+    with pytest.raises(WaveformError, match="holds no level"):
+        final_level(grid, out, VREF, LSB)
+
+
+def test_final_level_parked_at_vref_fails():
+    grid = times()
+    # a bias that never starts holds OUT still at VREF, which is not the code 128 level
+    with pytest.raises(WaveformError, match="from code 128"):
+        final_level(grid, [VREF for _ in grid], VREF, LSB)
+
+
+def test_main_prints_the_final_level(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup_bench.main() == 0
+    assert "out_final_v = 0.656\n" in capsys.readouterr().out
