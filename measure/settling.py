@@ -11,9 +11,9 @@ BAND_LSB = 0.5
 # one LSB, within the DNL limit
 STEP_LSB = (0.5, 1.5)
 START_CODE, FINAL_CODE = 127, 128
-# The code 127 level is OUT's mean over the last microsecond before the second word is shifted,
+# The code 127 level is OUT's mean over the last half microsecond before the second word is shifted,
 # where it must hold still.
-START_WINDOW = 1e-6
+START_WINDOW = 0.5e-6
 
 
 def levels(rows, final, vref, lsb, shift_time):
