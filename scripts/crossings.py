@@ -25,11 +25,12 @@ OUT = "build/crossings"
 DOC = "doc/crossings.rst"
 
 # Longest first, so that the last runs to start are short ones.
-BENCHES = ["stability", "startup", "linearity"]
+BENCHES = ["stability", "linearity", "startup", "refon"]
 BLOCKS = {
     "linearity": "core and feedback",
     "stability": "OTA, dump follower and VG loop",
     "startup": "bias and replica",
+    "refon": "bias start-up after the reference and after a supply dip",
 }
 RECORD = "crossing.json"
 LOG = "sim.log"
@@ -251,8 +252,9 @@ def report(config=CONFIG, doc=DOC):
         f"{others[-1]['name']} corners. The crossings on this page "
         "combine the ends of the specification's supply, temperature, resistor and MOS ranges that those "
         "corners leave out. Every crossing runs the shortest bench of each block once: linearity for the "
-        "core and feedback, stability for the OTA, the dump follower and the VG loop, and startup for the "
-        "bias and the replica. hbt stays typical, because no bipolar device is used.",
+        "core and feedback, stability for the OTA, the dump follower and the VG loop, startup for the "
+        "bias and the replica, and refon for the bias's start-up after the reference and after a supply dip. "
+        "hbt stays typical, because no bipolar device is used.",
         "",
         f"The runs are signoff's own simulations of ``{config}``, which includes ``signoff/kirtrim.toml``, "
         "so they use the netlists, models and benches of CI, and they follow that configuration when it "

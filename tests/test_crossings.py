@@ -145,4 +145,4 @@ def test_plan_covers_every_crossing():
     assert len(own) == 14
     assert {bench for _, bench in runs} == set(script.BENCHES)
     assert ("rhigh", "linearity") in runs
-    assert len(runs) == 14 * 3 + 1
+    assert len(runs) == 14 * len(script.BENCHES) + 1
