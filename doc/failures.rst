@@ -319,4 +319,32 @@ Slow refon run at fast
 
 ``signoff sim signoff/kirtrim.toml refon`` took 112 s to 130 s at fast against 16 s to 27 s at tt, slow and rhigh. Once OUT had settled, every third time step at fast was cut eightfold, from 100 ns to 12.5 ns, and the first 150 us took 11.9 Newton iterations a time point against 2.4 at tt. The cause is the kit's hv varactor model. On copies of the fast deck, run for 120 us in ngspice outside the sign-off (17,806 iterations as written), replacing the eight varactors on CZ by linear capacitors of 0.78 pF gave 3,240 iterations, and holding the varactors alone at 27 C gave 3,772. Switching off the varactor's gate current, its substrate diode or its inversion charge delay changed nothing.
 
-A lone varactor behind 92 kOhm, held by a source, shows it. At 70 C a 50 us transient takes 1,020 iterations at 0.3860 V and at 0.3869 V, but 29,018 at 0.3863 V and 19,229 at 0.3866 V. At 27 C, 3 of 233 bias points from 0.350 V to 0.408 V in 0.25 mV steps take 13 to 17 times the iterations of the others (0.3858 V, 0.4025 V and 0.4070 V). The model has narrow windows of gate bias where Newton's method converges slowly, and at fast the IREF pin, which is also the varactors' DC level, settles at 0.38660 V, at the edge of one. A copy with ``abstol=1e-10`` took 2,972 iterations. The run stays within its 3 minutes, and neither the options nor the bias were changed for it, because another bias or temperature can land in another window.
+A lone varactor behind 92 kOhm, held by a source, shows it. At 70 C a 50 us transient takes 1,020 iterations at 0.3860 V and at 0.3869 V, but 29,018 at 0.3863 V and 19,229 at 0.3866 V. At 27 C, 3 of 233 bias points from 0.350 V to 0.408 V in 0.25 mV steps take 13 to 17 times the iterations of the others (0.3858 V, 0.4025 V and 0.4070 V). The model has narrow windows of gate bias where Newton's method converges slowly, and at fast the IREF pin, which is also the varactors' DC level, settles at 0.38660 V, at the edge of one. A copy with ``abstol=1e-10`` took 2,972 iterations. The run stays within its 3 minutes, and neither the options nor the bias were changed for it, because another bias or temperature can land in another window. The options were changed later for every transient, as the next section says.
+
+CPU time
+--------
+
+Slow transients from the varactor model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone CI run of 8798f60 the startup transient took 28 minutes at fast against 1.5 to 3 minutes at the other corners, and once OUT had settled its time step was cut eightfold 2,341 times. That deck solved the DUT and two idle copies of the DAC, each copy on a constant supply from its own operating point. The same deck on this tree, with the reference that ends at VDD, ran for more than 11 CPU-minutes at fast before it was stopped; without the copies it took 24 s, with one cut after OUT had settled (``signoff sim signoff/kirtrim.toml startup --corner fast``, eight runs on 8 cores).
+
+The copies were one case of a wider fault: the kit's hv varactor model, whose narrow windows of slow Newton convergence "Slow refon run at fast" describes. Whether a transient lands in one depends on the bias and on the initial operating point. With ``noopiter`` left out of the options (below), the refon transient at tt took 309 s with 526 cuts between 70 us and 180 us, against 18 s and none with ``noopiter``, and the figures of both agree within 0.2 %. The windows come from the model's convergence test on currents of about 1 pA: a lone varactor behind 92 kOhm at 27 C, scanned from 0.350 V to 0.410 V in 0.25 mV steps for a 50 us transient, took 14 to 19 times the median 1,023 iterations at 3 of 241 points with the default abstol of 1 pA, and the median at every point with ``abstol=1e-10``. At 70 C the points 0.3863 V and 0.3866 V took 29,021 and 19,232 iterations, and 1,023 with it. The four transient decks (startup, settling, refon, supply) now set ``abstol=1e-10``, which moves OUT by at most 6 uV through the 64 kOhm feedback resistor. With it every transient took 20 s to 40 s at each of the four corners, 16 runs on 8 cores, and refon at tt and fast gave the same recovery times within 0.2 % (refon_us 6.464 us and 6.474 us at tt); the largest excursion in the dip, a single peak, moved by up to 4 % (25.2 mV and 26.1 mV at fast). The varactors stay: MIM for their 6.2 pF would take about 4,100 um2, over the 3,000 um2 a channel.
+
+Operating points of the sweeps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``noopiter`` in the options every operating point went through dynamic gmin stepping from scratch, about 900 Newton iterations, so linearity took 7.4 to 9.2 minutes a run and stability 10.1 to 14.9 on 8798f60. Without it, the direct Newton solve from ngspice's initial state failed at most codes. Nodesets on eight main nets (IREF, OUT, SUM, DUMP, VG, VC, VD and IBP), taken from the first code's solution, brought linearity at tt from 241 s to 54 s with the same figures. At slow they did not hold: 34 of 256 codes fell back to dynamic gmin stepping, several times within one operating point, and the run took 460 s (six runs on 8 cores). Adding the inner nets of the dump follower and the OTA, or taking the guesses again every 16 codes, left the count unchanged. A DC sweep of the code, which starts each point from the one before, fell back to gmin stepping at most points and was stopped after 23 CPU-minutes.
+
+At code 25 at slow, which failed, nodesets on every net at that code's own solution converged in 5 iterations. From the solution at code 128, the main nets with the inner nets of both amplifiers, the bias and the replica still failed at each of the codes 0, 3, 25, 60, 127, 129, 200, 250 and 255, and adding the core's ladder rungs, branch drains and switch sources made every one of them converge in 19 to 22 iterations. The operating point guesses now hold those 73 nets, every net that does not follow the code, and ``benches/guesses.py`` writes them for the whole DAC and for the ladder bench. Linearity then took 45 s to 50 s at each of the four corners and stability 62 s at slow and fast, with one gmin stepping in each log, for the first operating point; the figures at tt are those of the former sweep to five digits.
+
+Eight bit sources altered one by one
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the nodesets in place, the sweeps first set each code by altering the eight bit sources one after another. The direct Newton solve then failed at most codes and fell back to gmin stepping, though the circuit at each code was the same. The bits now follow one code level, ``vcode``, through B sources behind 2 kOhm (``benches/codes.spice``), and one ``alter`` sets the code.
+
+Idle copies of the DAC in the transients
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The copies of "No operating point beside the register" are gone. Startup and settling take the LSB and VREF from a copy of the feedback resistor forced by IREF, as linearity does, and the levels of codes 127 and 128 from OUT where it must hold within a quarter LSB, each checked against VREF + code x LSB within 3 % x code + 2 LSB. Settling at fast took 21 s against 69 s with its copies. The first cut took the code 127 level over the last microsecond before the second word. With the register that loads at every SCK edge, OUT still moved 0.28 LSB there, so the post stopped without a figure, which is no catch ("LOAD fault left the settle row without a figure"). Over the last half microsecond it moves 0.17 LSB with the fault and 0.007 LSB without, and the fault gives a settle_us of 10.9 us at tt.
+

@@ -1,16 +1,14 @@
 """The committed operating point guesses are the output of their generator"""
 
-import importlib.util
 from pathlib import Path
+
+from benches import guesses
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def generator():
-    spec = importlib.util.spec_from_file_location("guesses", ROOT / "benches" / "guesses.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return guesses
 
 
 def test_committed_files_match_the_generator():
