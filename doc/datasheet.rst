@@ -380,7 +380,7 @@ VDD (V)  Temperature  N, MOS ss    N, MOS tt    N, MOS ff
 
 At 1.08 V and 0 C the output at code N is 1.057 V to 1.059 V, 21 mV to 23 mV below VDD. Each combination missing from the table has a higher supply or temperature than a run that reached code 255, and the MOS corner moved N by two codes at most in the runs at 1.08 V and 0 C.
 
-The figures come from the crossing runs of ``make crossings`` on commit 8ff9f74, which simulate the linearity bench at each combination with the same netlists as the characteristics above. At every other supply and temperature of the range the whole range meets INL. If your chip can see 1.08 V at 0 C with a high rhigh sheet resistance, keep the thresholds at or below code 248, or supply the DAC from 1.20 V.
+The figures come from the crossing runs of ``make crossings`` on commit 379f09f, which simulate the linearity bench at each combination with the same netlists as the characteristics above. At every other supply and temperature of the range the whole range meets INL. If your chip can see 1.08 V at 0 C with a high rhigh sheet resistance, keep the thresholds at or below code 248, or supply the DAC from 1.20 V.
 
 Power-up
 --------

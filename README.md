@@ -77,7 +77,7 @@ Run the crossings of supply, temperature, resistor and MOS corners that CI leave
 
     make crossings
 
-They take about half an hour at three at a time, and are never part of `make test`. `python3 scripts/crossings.py --report` rewrites the page from the existing runs.
+The 57 runs of the page took 6 minutes at eight at a time, 42 CPU-minutes in all, and are never part of `make test`. `python3 scripts/crossings.py --report` rewrites the page from the existing runs.
 
 ## Ports
 
@@ -154,7 +154,7 @@ Without a reference VG rests near 0.21 V, both amplifiers are barely biased and 
 
 ## Crossings
 
-The corners of CI do not reach every combination of process, supply, temperature and passives that the specification's ranges allow. `make crossings` runs the shortest bench of each block at the 14 crossings and writes `doc/crossings.rst`, which also gives the highest code that meets INL at res wcs for each supply and temperature. In the runs that the page names, every block works and meets its rows at every crossing but one. With rhigh at wcs, 1.08 V and 0 C the full scale (1.078 V) is more than the output can swing, so the top codes clip at every MOS corner, and only codes 0 to 248 meet INL (249 at tt, 250 at ss). That is an operating limit of the specification's ranges, and `signoff/pending` lists it.
+The corners of CI do not reach every combination of process, supply, temperature and passives that the specification's ranges allow. `make crossings` runs the shortest bench of each block and the refon bench at the 14 crossings and writes `doc/crossings.rst`, which also gives the highest code that meets INL at res wcs for each supply and temperature. In the runs that the page names, every block works and meets its rows at every crossing but one, and refon_us is 4.7 us to 8.1 us. With rhigh at wcs, 1.08 V and 0 C the full scale (1.078 V) is more than the output can swing, so the top codes clip at every MOS corner, and only codes 0 to 248 meet INL (249 at tt, 250 at ss). That is an operating limit of the specification's ranges, and `signoff/pending` lists it.
 
 ## Model
 
