@@ -123,11 +123,11 @@ fast    ff   bcs  bcs  1.32     70 C
 rhigh   tt   wcs  wcs  1.20     27 C
 ======  ===  ===  ===  =======  ===========
 
-Every figure is simulated with VREF at 0.40 V through 1 kOhm, IREF at 8 uA with 100 MOhm in parallel, the code driven through 2 kOhm with 0.2 ns edges, and 10 pF on OUT. In the startup and settling runs the code comes from the trim register, simulated in Icarus through ngspice's d_cosim, with its outputs at VDD level driving the same 2 kOhm. The core (ladder, cascodes and switches) is simulated from its extracted layout with wiring capacitance, and the other blocks from their schematics with the kit's junction areas and estimated wire loads, which the Netlist column says. The mismatch row uses 20 fixed seeds at tt. The model row compares the behavioural model with the transistors, and the logic and flow rows come from Icarus and from the OpenROAD flow at the cell library's own corners.
+Every figure is simulated with VREF at 0.40 V through 1 kOhm, IREF at 8 uA with 100 MOhm in parallel from a source on VDD that gives no current once the IREF pin reaches VDD, the code driven through 2 kOhm with 0.2 ns edges, and 10 pF on OUT. In the startup and settling runs the code comes from the trim register, simulated in Icarus through ngspice's d_cosim, with its outputs at VDD level driving the same 2 kOhm. The core (ladder, cascodes and switches) is simulated from its extracted layout with wiring capacitance, and the other blocks from their schematics with the kit's junction areas and estimated wire loads, which the Netlist column says. The mismatch row uses 20 fixed seeds at tt. The model row compares the behavioural model with the transistors, and the logic and flow rows come from Icarus and from the OpenROAD flow at the cell library's own corners.
 
 .. results: written by scripts/results.py, do not edit
 
-Figures from ``signoff run on each configuration in signoff/, from .ci/run on a clean clone (26 minutes)`` on 2026-12-24, on the tree after commit 9e33f41.
+Figures from ``signoff run on each configuration in signoff/, from .ci/run on a clean clone (8 min 12 s)`` on 2026-12-25, on the tree after commit f37998e.
 
 .. list-table::
    :header-rows: 1
@@ -144,25 +144,25 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
    * - Maximum \|DNL\| over all 256 codes, extracted core
      - dnl
      - ≤ 0.5 LSB
-     - 0.121
-     - 0.06242
-     - 0.2703
-     - 0.1211
+     - 0.08422
+     - 0.03857
+     - 0.2479
+     - 0.08424
      - core extracted, the rest schematic
      - met
    * - Maximum endpoint \|INL\| over all 256 codes, extracted core
      - inl
      - ≤ 0.75 LSB
-     - 0.08719
-     - 0.07464
-     - 0.1748
-     - 0.09059
+     - 0.0457
+     - 0.03187
+     - 0.1502
+     - 0.0469
      - core extracted, the rest schematic
      - met
    * - Worst \|DNL\| over 20 mismatch seeds at typical, untrimmed, extracted core
      - dnl_mismatch
      - ≤ 0.9 LSB
-     - 0.5438 (20 seeds)
+     - 0.3719 (20 seeds)
      - 
      - 
      - 
@@ -171,16 +171,16 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
    * - Stretch: worst \|DNL\| over 20 mismatch seeds at typical
      - dnl_mismatch_stretch
      - ≤ 0.5 LSB
-     - 0.5438 (20 seeds)
+     - 0.3719 (20 seeds)
      - 
      - 
      - 
      - core extracted, the rest schematic
-     - stretch, missed
+     - stretch, met
    * - Endpoint LSB, (V(255) - V(0)) / 255, at typical
      - lsb_typ
      - ≥ 1.94 and ≤ 2.06 mV
-     - 1.983
+     - 1.995
      - 
      - 
      - 
@@ -189,61 +189,61 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
    * - \|Endpoint full scale / (255/256 x IREF x measured Rfb) - 1\|, at every corner
      - gain_error
      - ≤ 3 %
-     - 0.8192
-     - 1.243
-     - 0.5967
-     - 0.788
+     - 0.2026
+     - 0.5514
+     - 0.09141
+     - 0.2171
      - core extracted, the rest schematic
      - met
    * - Output noise at code 128, 1 Hz to 100 kHz
      - noise
      - ≤ 120 uVrms
-     - 34.22
-     - 34.02
-     - 32.22
-     - 37.12
+     - 31.8
+     - 31.49
+     - 30.56
+     - 34.72
      - core extracted, the rest schematic
      - met
    * - Stretch: output noise at code 128, 1 Hz to 100 kHz
      - noise_stretch
      - ≤ 60 uVrms
-     - 34.22
-     - 34.02
-     - 32.22
-     - 37.12
+     - 31.8
+     - 31.49
+     - 30.56
+     - 34.72
      - core extracted, the rest schematic
      - stretch, met
    * - Code 127 to 128 step, settled to 0.5 LSB, 10 pF load, extracted core
      - settle
      - ≤ 10 us
-     - 0.2803
-     - 0.2843
-     - 0.281
-     - 0.3192
+     - 0.1533
+     - 0.1385
+     - 0.1721
+     - 0.1601
      - core extracted, the rest schematic
      - met
    * - OTA loop phase margin, worst over all 256 codes
      - phase_margin
      - ≥ 55 deg
-     - 67.92
-     - 71.04
-     - 63.51
-     - 71.17
+     - 70.72
+     - 74.19
+     - 66.96
+     - 73.73
      - core extracted, the rest schematic
      - met
    * - Supply ramp to output within 0.5 LSB of its final value, code 128
      - startup
      - ≤ 100 us
-     - 44.76
-     - 43.55
-     - 49.17
-     - 42.3
+     - 14.36
+     - 16.04
+     - 12.99
+     - 14.47
      - core extracted, the rest schematic
      - met
    * - Current from VDD and IREF at code 255, from a transient
      - supply_current
      - ≤ 80 uA
-     - 47.16
+     - 50.48
      - 
      - 
      - 
@@ -252,7 +252,7 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
    * - Verilog-A model against transistors, worst over all 256 codes
      - model_agreement
      - ≤ 0.2 LSB
-     - 0.06511
+     - 0.01265
      - 
      - 
      - 
@@ -324,19 +324,37 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
    * - VG follower loop phase margin, worst over all 256 codes
      - vg_loop_margin
      - ≥ 55 deg
-     - 86.05
-     - 81.99
-     - 87.26
-     - 82.84
+     - 77.25
+     - 76.1
+     - 77.21
+     - 73.73
+     - core extracted, the rest schematic
+     - met
+   * - Smallest VDD - V(IREF) at the IREF pin over all 256 codes, the reference source's headroom
+     - iref_headroom
+     - ≥ 0.3 V
+     - 0.7445
+     - 0.5441
+     - 0.9334
+     - 0.7374
+     - core extracted, the rest schematic
+     - met
+   * - Longest time from the reference switched on, the reference restored or the supply back from a 0.80 V dip to OUT within 0.5 LSB of its final value
+     - refon
+     - ≤ 100 us
+     - 6.474
+     - 7.897
+     - 4.564
+     - 6.66
      - core extracted, the rest schematic
      - met
    * - Maximum \|DNL\| of the current steered into SUM over all 256 codes, extracted core, SUM and DUMP held at VREF
      - core_dnl
      - ≤ 0.5 LSB
-     - 0.1206
-     - 0.06189
-     - 0.27
-     - 0.1206
+     - 0.0829
+     - 0.03719
+     - 0.2463
+     - 0.0829
      - extracted core
      - met
 
@@ -385,30 +403,49 @@ The figures come from the crossing runs of ``make crossings`` on commit 379f09f,
 Power-up
 --------
 
-The register is reset while RST_N is low, and the DAC then runs at code 128. The bias has no start-up circuit. The reference current pulls the IREF node up, a PMOS follower passes it on to the gate of the VG follower, which a resistor from VDD also pulls up, and the VG follower drives VG. During a supply ramp from 0 V to VDD in 10 us with RST_N low, OUT rises above its final value before it settles. The table gives the figures of the startup bench in the CI run named under Electrical characteristics, with the ramp starting at 0 us.
+The register is reset while RST_N is low, and the DAC then runs at code 128. The bias has no start-up circuit. The reference current pulls the IREF node up, a PMOS follower passes it on to the gate of the VG follower, which a resistor from VDD also pulls up, and the VG follower drives VG. The benches take IREF from a source on VDD, as a mirror on the chip's VDD gives it, so the IREF pin never rises above VDD: iref_over_vdd_mv, the most that V(IREF) passes V(VDD) by, is 0.000 mV at every corner. During a supply ramp from 0 V to VDD in 10 us with RST_N low, OUT rises above its final value before it settles. The table gives the figures of the startup bench in the CI run named under Electrical characteristics, with the ramp starting at 0 us.
 
 ===================================  ========  ========  ========  ========
 Figure                               tt        slow      fast      rhigh
 ===================================  ========  ========  ========  ========
-OUT within 0.5 LSB of code 128       44.8 us   43.6 us   49.2 us   42.3 us
-OUT peak                             1.18 V    1.07 V    1.26 V    1.19 V
-time of the OUT peak                 13.5 us   15.8 us   9.9 us    15.2 us
-VG peak                              0.81 V    0.83 V    0.79 V    0.80 V
-VG peak above its final value        433 mV    417 mV    459 mV    430 mV
-VG overshoot after a 10 % IREF step  5.8 %     12.8 %    4.2 %     10.4 %
-peak current from VDD and IREF       150 uA    145 uA    164 uA    147 uA
-time of the current peak             7.1 us    8.0 us    10.4 us   7.1 us
+OUT within 0.5 LSB of code 128       14.4 us   16.0 us   13.0 us   14.5 us
+OUT peak                             0.760 V   0.773 V   0.630 V   0.841 V
+OUT peak above code 128              104 mV    102 mV    56 mV     122 mV
+time of the OUT peak                 9.6 us    11.5 us   8.4 us    9.6 us
+VG peak                              0.523 V   0.536 V   0.476 V   0.522 V
+VG peak above its final value        111 mV    86 mV     101 mV    110 mV
+VG overshoot after a 10 % IREF step  21.1 %    23.4 %    22.0 %    19.6 %
+peak current from VDD and IREF       104 uA    91 uA     95 uA     104 uA
+time of the current peak             9.1 us    11.0 us   7.7 us    9.1 us
 ===================================  ========  ========  ========  ========
 
-The peak current counts what VDD and IREF draw together during power-up, before the IREF step at 150 us; at tt it then settles to 47.5 uA at code 128. Its two rows are not yet from that CI run: they come from ``signoff sim signoff/kirtrim.toml startup --corner X`` at each of the four corners on commit 5a4b22d.
+The peak current counts what VDD and IREF draw together during power-up, before the IREF step at 150 us; at tt it then settles to about 50 uA at code 128. The code 128 level that the start-up time is measured against is OUT over the 20 us before the IREF step, where it must hold within a quarter LSB and lie within 3 % x 128 + 2 LSB of VREF + 128 LSB.
 
-The OUT peak follows the VG peak. While VG is above its final value the ladder carries more than its share of IREF, and the OTA drives OUT towards VDD until VG has come down.
+The OUT peak follows the VG peak. While VG is above its final value the ladder carries more than its share of IREF, and the OTA drives OUT up until VG has come down.
 
 .. figure:: datasheet_startup.png
 
    OUT and VG during a 10 us supply ramp at tt, with RST_N low until 12 us and a 10 % step of IREF at 150 us.
 
-Take the discriminator thresholds as valid only after the start-up time, and hold the discriminators' outputs until then, because OUT can sit several hundred millivolts above its code while the bias settles.
+Take the discriminator thresholds as valid only after the start-up time, and hold the discriminators' outputs until then, because OUT can sit about 120 mV above its code while the bias settles.
+
+Reference after the supply, and a supply dip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A readout chip programs its global bias after power-up, so a channel first sees VDD with no reference. Without a reference the bias is off: VG rests near 0.21 V, both amplifiers are barely biased and OUT drifts towards VREF. The refon bench ramps VDD in 10 us with RST_N low and no reference current at all, switches the reference on 30 us after the ramp with a 1 us edge, removes it for 10 us 150 us later (no current at all) and restores it, and another 150 us later dips VDD to 0.80 V for 2 us with 0.5 us edges. Each recovery is timed from the reference switching on, the reference restored or VDD back from the dip, to OUT within 0.5 LSB of its final value. The table gives the figures of the CI run named under Electrical characteristics.
+
+=========================================  ========  ========  ========  ========
+Figure                                     tt        slow      fast      rhigh
+=========================================  ========  ========  ========  ========
+recovery after the reference switches on   6.5 us    7.9 us    4.5 us    6.7 us
+recovery after the reference is restored   4.7 us    4.9 us    4.6 us    4.6 us
+recovery after VDD returns from the dip    2.8 us    3.2 us    4.1 us    3.1 us
+largest OUT error in and after the dip     55 mV     105 mV    26 mV     66 mV
+OUT without the reference (out_idle_v)     0.412 V   0.287 V   0.430 V   0.413 V
+VDD current without it (idd_idle_ua)       3.8 uA    1.7 uA    9.3 uA    3.3 uA
+=========================================  ========  ========  ========  ========
+
+The row refon holds the longest recovery at 100 us or less; at the 14 crossings of ``doc/crossings.rst`` it is 4.7 us to 8.1 us. At slow OUT is still moving by 48 mV in the last 5 us before the reference arrives, so its idle level depends on how long the reference stays away. The DAC rides through a dip to 0.80 V for 2 us and is back within 0.5 LSB 2.8 us to 4.1 us after VDD returns. The trim register in the benches, which runs in Icarus, keeps its code through any dip. Real flip-flops lose their state below their retention voltage, so after a dip below the logic's retention, assert RST_N or write the code again.
 
 Behavioural model
 -----------------
@@ -475,10 +512,11 @@ Known limits
 ------------
 
 - With rhigh at wcs, 1.08 V and 0 C only codes 0 to 248 meet INL, as given under Operating limit with rhigh at wcs.
-- The worst DNL over the 20 mismatch samples meets the 0.9 LSB limit but not the 0.5 LSB goal of the specification (see the electrical characteristics). The DAC is untrimmed.
+- The worst DNL over the 20 mismatch samples is 0.372 LSB, within the 0.5 LSB goal of the specification, on 20 fixed seeds; another draw of seeds can give more. The DAC is untrimmed.
 - Only the core is drawn. The bias, the replica, the drivers, the dump follower, the OTA and the feedback resistor are simulated from their schematics with estimated wire loads, and their figures can move when they are drawn. Their areas under Area and capacitors are estimates from their devices.
 - The output noise comes from ``.noise`` at code 128. ngspice has no periodic noise analysis, so the noise of the register while SCK runs is not included.
 - The model holds the weights that it was fitted with. It does not follow IREF, the supply or the temperature, and it has been fitted and compared at tt only.
 - The register is timed at an SCK period of 25 ns. A shorter period is not covered.
 - The routed register is checked without the kit's density rules, which apply to the whole chip.
-- At power-up OUT rises up to about 1.26 V, above the output range, before it settles.
+- At power-up OUT rises up to about 120 mV above its code before it settles, and without a reference OUT drifts towards VREF.
+- The register in the benches keeps its code through any supply dip; after a dip below the logic's retention, RST_N must be asserted or the code written again.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how serious it is, what changed, and the bench or run that shows it. Findings R1 to R8 and m1 to m7 come from the first review, S1 and S2 from the second, D1 to D6 from a review of the first cut on transistors, and E1 to E6 from a review of the built specification. C1 is a change made after D3 that moves the plan's node budget for X; it was worked through in the runs named in its row, but no reviewer outside the design has read it yet.
+The plan was reviewed twice before design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how serious it is, what changed, and the bench or run that shows it. Findings R1 to R8 and m1 to m7 come from the first review, S1 and S2 from the second, D1 to D6 from a review of the first cut on transistors, E1 to E6 from a review of the built specification, and G1 to G6 from a review of the margins work, its clean-clone CI run of 8798f60 and its logs. C1 is a change made after D3 that moves the plan's node budget for X; it was worked through in the runs named in its row, but no reviewer outside the design has read it yet.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,36 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
      - minor
      - ``make crossings`` runs again on the final design, and ``doc/crossings.rst`` and the datasheet's operating limit come from it.
      - ``doc/crossings.rst``
+   * - G1
+     - The startup transient at fast took 28 minutes, two short of signoff's limit for one run, and once OUT had settled its time step was cut eightfold 2,341 times.
+     - serious
+     - The kit's hv varactor model has narrow windows of bias where Newton's method converges only with currents allowed more than its 1 pA default abstol; the deck's idle DAC copies, on a constant supply from their own operating point, sat in one at fast, and the refon transient at tt fell into one after a direct initial operating point. The copies are gone (G5) and the transient decks set abstol to 0.1 nA, which moves OUT by at most 6 uV (design failures, "Slow transients from the varactor model"). startup_us keeps its meaning.
+     - the time table of the clean-clone CI run that the README's results name, with every transient within its budget at the four corners, and the crossings' run times in ``doc/crossings.rst``
+   * - G2
+     - The benches' IREF was an ideal current source from VDD, so the IREF pin stood at 3.46 V to 3.67 V with VDD at 0 V, and every power-up figure started there.
+     - serious
+     - Every bench takes IREF from ``benches/reference_current.spice``, a source on VDD that gives {iref} with its 100 MOhm while the pin has 0.30 V of headroom (within 12 ppm) and falls to no current as V(IREF) reaches V(VDD). Every transient's post runs ``measure/refpin.py``, which fails, naming the time, when V(IREF) passes V(VDD) by more than 50 mV or when the record is missing, and prints iref_over_vdd_mv. The power-up figures were run again.
+     - tests/test_refpin.py on the records in tests/cases/refpin (an ideal source's record, a pin above a dipped supply, a missing supply column and a missing record fail; a pin below VDD or just within 50 mV passes); iref_over_vdd_mv of startup, settling, supply and refon at every corner of the CI run
+   * - G3
+     - No bench showed the reference arriving after the supply, which a readout chip does, and an "absent" reference would still have fed 11 to 13 nA through its 100 MOhm.
+     - serious
+     - The refon bench ramps VDD with RST_N low and no reference, switches the reference on 30 us after the ramp, removes it for 10 us (no current at all) and restores it. refon_us, the longest recovery to OUT within 0.5 LSB, is a project row at 100 us or less, and the bench prints out_idle_v and idd_idle_ua while the reference is absent. The bias started and recovered within about 8 us as it was, so it was not changed.
+     - refon at the four corners of the CI run and at the 14 crossings of ``make crossings`` (4.7 us to 8.1 us); tests/test_refon.py
+   * - G4
+     - Linearity took 7.4 to 9.2 minutes a run and stability 10.1 to 14.9, because every operating point went through gmin stepping from scratch, and the side configuration ran with its own three jobs beside the main run's eight.
+     - serious
+     - Each sweep's operating points start from nodeset guesses on the 73 nets that do not follow the code, taken from the first code's solution (``benches/guesses.py``), and one code level sets the eight bits. The operating-point fallback check of E3 stays the guard. ``make signoff`` runs the configurations one after another, each with one job a core.
+     - the time table of the CI run; one gmin stepping in each sweep's log, for its first operating point
+   * - G5
+     - The startup and settling decks solved two and three idle copies of the DAC for their reference values, which would each cost as much as the DUT once the DAC is extracted.
+     - serious once the DAC is drawn
+     - The LSB and VREF come from a copy of the feedback resistor forced by IREF, and the code 127 and 128 levels from OUT where it holds within a quarter LSB, each checked against VREF + code x LSB within 3 % x code + 2 LSB.
+     - tests/test_startup.py and tests/test_settling.py (a level that still moves, a level of another code and OUT parked at VREF fail); the fault reg_ignores_load_settle, still caught by settle
+   * - G6
+     - No bench dipped the supply, and the register in d_cosim keeps its code through any dip, where real flip-flops below their retention voltage do not.
+     - serious
+     - refon also dips VDD to 0.80 V for 2 us with 0.5 us edges, and its recovery counts in refon_us. The datasheet gives the dip the DAC rides through and its recovery, and says that after a dip below the logic's retention RST_N must be asserted or the code written again.
+     - refon at the four corners and the crossings; the datasheet's power-up section
 
 Mid-scale mismatch
 ------------------

@@ -117,4 +117,4 @@ Planted fault
 
 ``tests/faults/ota_weak_source.patch`` is a deliberate test bug. The OTA's PMOS output load is entered with six 4 um fingers instead of twenty-four, so it carries about 6 uA and cannot source the 8 uA of full scale. Code 0 and every single bit stay in range, so the fitted weights look normal, but above about code 192 the output no longer follows the code. The fault entry ``ota_weak_source`` in ``signoff/kirtrim.toml`` expects the model_agreement row to fail.
 
-The patch was applied to a copy of the project at commit f27e9c9, followed by ``make netlist`` and ``signoff sim signoff/kirtrim.toml model --corner tt --samples 0 --out build/sim-fault``. The bench printed error_lsb = 878 LSB at code 255, against 0.0127 LSB without the patch, so the row missed its 0.2 LSB limit. The transistor output rose to 0.773 V at code 192 and fell back to 0.514 V at code 255. In the clean-clone CI run on commit 9e33f41, signoff's fault check applied the same patch and caught it through the model_agreement row with 1318 LSB.
+The patch was applied to a copy of the project at commit f27e9c9, followed by ``make netlist`` and ``signoff sim signoff/kirtrim.toml model --corner tt --samples 0 --out build/sim-fault``. The bench printed error_lsb = 878 LSB at code 255, against 0.0127 LSB without the patch, so the row missed its 0.2 LSB limit. The transistor output rose to 0.773 V at code 192 and fell back to 0.514 V at code 255. In the clean-clone CI run on commit f37998e, signoff's fault check applied the same patch and caught it through the model_agreement row with 878 LSB.

@@ -22,23 +22,23 @@ The core (ladder, cascodes and switches) is drawn, and every bench simulates its
 
 <!-- results: written by scripts/results.py, do not edit -->
 
-Figures from `signoff run on each configuration in signoff/, from .ci/run on a clean clone (26 minutes)` on 2026-12-24, on the tree after commit 9e33f41.
+Figures from `signoff run on each configuration in signoff/, from .ci/run on a clean clone (8 min 12 s)` on 2026-12-25, on the tree after commit f37998e.
 
 | Row | Limit | Unit | tt | slow | fast | rhigh | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| dnl | ≤ 0.5 | LSB | 0.121 | 0.06242 | 0.2703 | 0.1211 | core extracted, the rest schematic | met |
-| inl | ≤ 0.75 | LSB | 0.08719 | 0.07464 | 0.1748 | 0.09059 | core extracted, the rest schematic | met |
-| dnl_mismatch | ≤ 0.9 | LSB | 0.5438 (20 seeds) |  |  |  | core extracted, the rest schematic | met |
-| dnl_mismatch_stretch | ≤ 0.5 | LSB | 0.5438 (20 seeds) |  |  |  | core extracted, the rest schematic | stretch, missed |
-| lsb_typ | ≥ 1.94 and ≤ 2.06 | mV | 1.983 |  |  |  | core extracted, the rest schematic | met |
-| gain_error | ≤ 3 | % | 0.8192 | 1.243 | 0.5967 | 0.788 | core extracted, the rest schematic | met |
-| noise | ≤ 120 | uVrms | 34.22 | 34.02 | 32.22 | 37.12 | core extracted, the rest schematic | met |
-| noise_stretch | ≤ 60 | uVrms | 34.22 | 34.02 | 32.22 | 37.12 | core extracted, the rest schematic | stretch, met |
-| settle | ≤ 10 | us | 0.2803 | 0.2843 | 0.281 | 0.3192 | core extracted, the rest schematic | met |
-| phase_margin | ≥ 55 | deg | 67.92 | 71.04 | 63.51 | 71.17 | core extracted, the rest schematic | met |
-| startup | ≤ 100 | us | 44.76 | 43.55 | 49.17 | 42.3 | core extracted, the rest schematic | met |
-| supply_current | ≤ 80 | uA | 47.16 |  |  |  | core extracted, the rest schematic | met |
-| model_agreement | ≤ 0.2 | LSB | 0.06511 |  |  |  | model against the transistors, core extracted, the rest schematic | met |
+| dnl | ≤ 0.5 | LSB | 0.08422 | 0.03857 | 0.2479 | 0.08424 | core extracted, the rest schematic | met |
+| inl | ≤ 0.75 | LSB | 0.0457 | 0.03187 | 0.1502 | 0.0469 | core extracted, the rest schematic | met |
+| dnl_mismatch | ≤ 0.9 | LSB | 0.3719 (20 seeds) |  |  |  | core extracted, the rest schematic | met |
+| dnl_mismatch_stretch | ≤ 0.5 | LSB | 0.3719 (20 seeds) |  |  |  | core extracted, the rest schematic | stretch, met |
+| lsb_typ | ≥ 1.94 and ≤ 2.06 | mV | 1.995 |  |  |  | core extracted, the rest schematic | met |
+| gain_error | ≤ 3 | % | 0.2026 | 0.5514 | 0.09141 | 0.2171 | core extracted, the rest schematic | met |
+| noise | ≤ 120 | uVrms | 31.8 | 31.49 | 30.56 | 34.72 | core extracted, the rest schematic | met |
+| noise_stretch | ≤ 60 | uVrms | 31.8 | 31.49 | 30.56 | 34.72 | core extracted, the rest schematic | stretch, met |
+| settle | ≤ 10 | us | 0.1533 | 0.1385 | 0.1721 | 0.1601 | core extracted, the rest schematic | met |
+| phase_margin | ≥ 55 | deg | 70.72 | 74.19 | 66.96 | 73.73 | core extracted, the rest schematic | met |
+| startup | ≤ 100 | us | 14.36 | 16.04 | 12.99 | 14.47 | core extracted, the rest schematic | met |
+| supply_current | ≤ 80 | uA | 50.48 |  |  |  | core extracted, the rest schematic | met |
+| model_agreement | ≤ 0.2 | LSB | 0.01265 |  |  |  | model against the transistors, core extracted, the rest schematic | met |
 | logic_failures | ≤ 0 |  | 0 |  |  |  | RTL in Icarus | met |
 | logic_unknowns | ≤ 0 |  | 0 |  |  |  | RTL in Icarus | met |
 | flow_violations | ≤ 0 |  | 0 |  |  |  | routed register, OpenROAD | met |
@@ -46,8 +46,10 @@ Figures from `signoff run on each configuration in signoff/, from .ci/run on a c
 | flow_hold_slack | ≥ 0 | ns | 0.13 |  |  |  | routed register, OpenROAD | met |
 | flow_period | ≤ 25 | ns | 25 |  |  |  | routed register, OpenROAD | met |
 | flow_derate | ≥ 5 | % | 5 |  |  |  | routed register, OpenROAD | met |
-| vg_loop_margin | ≥ 55 | deg | 86.05 | 81.99 | 87.26 | 82.84 | core extracted, the rest schematic | met |
-| core_dnl | ≤ 0.5 | LSB | 0.1206 | 0.06189 | 0.27 | 0.1206 | extracted core | met |
+| vg_loop_margin | ≥ 55 | deg | 77.25 | 76.1 | 77.21 | 73.73 | core extracted, the rest schematic | met |
+| iref_headroom | ≥ 0.3 | V | 0.7445 | 0.5441 | 0.9334 | 0.7374 | core extracted, the rest schematic | met |
+| refon | ≤ 100 | us | 6.474 | 7.897 | 4.564 | 6.66 | core extracted, the rest schematic | met |
+| core_dnl | ≤ 0.5 | LSB | 0.0829 | 0.03719 | 0.2463 | 0.0829 | extracted core | met |
 
 <!-- end of results -->
 
@@ -134,7 +136,31 @@ Magic extracts every finger as a device of its own, 488 in all, which made a lin
 
 The startup and settling benches take the code from the trim register `rtl/kirtrim_reg.sv`, which runs in Icarus through ngspice's d_cosim. `make rtl` compiles it to `build/rtl/kirtrim_reg.vvp`, and `make signoff` does so first. The register's inputs are driven at VDD levels with 1 ns edges, and its outputs reach D7 to D0 as levels scaled by VDD with 0.2 ns edges through 2 kOhm. Startup ramps VDD with RST_N low and releases it at 12 us, so the code 128 comes from the register's reset. Settling shifts in 127 and pulses LOAD, then shifts in 128 at 1.5 us a bit and pulses LOAD. settle_us counts from the load edge of 128, or from the first time the output leaves the code 127 level if that comes earlier, so a code that moves before its load edge gives a settle time longer than the 12 us shift. The bench fails when the two reference codes are not about one LSB apart.
 
-Icarus runs once in an ngspice process, so the reference values come from copies of the DAC at fixed codes on a constant supply, read at the start of the transient (`benches/reference.spice`).
+Icarus runs once in an ngspice process, so no operating point can run beside the transient, and the benches share no results. The reference values come from the deck itself: the LSB and VREF from a copy of the feedback resistor forced by IREF, as in the linearity bench, and the levels of codes 127 and 128 from OUT where it must hold within a quarter LSB, each checked against VREF + code x LSB within 3 % x code + 2 LSB (`measure/waveform.py`).
+
+## Reference current in the benches
+
+Every bench takes IREF from `benches/reference_current.spice`, a source on VDD that gives 8 uA with its 100 MOhm while the pin has headroom, within 0.01 % at 0.30 V below VDD, and falls to no current as V(IREF) reaches V(VDD), as a mirror on the chip's VDD does. A level input switches it off altogether, the 100 MOhm included. Every transient writes V(IREF) and V(VDD), and its post (`measure/refpin.py`) fails, naming the time, when V(IREF) passes V(VDD) by more than 50 mV or when the record is missing, and prints iref_over_vdd_mv.
+
+## Simulation time
+
+Each of the 256 operating points of the linearity, stability, ladder and model sweeps starts from nodeset guesses on the 73 nets that do not follow the code, taken from the first code's solution (`benches/guesses.py` writes `benches/guesses.spice` and `benches/ladder_guesses.spice`; `make guesses`). Each code then solves in about 20 Newton iterations, where a start from scratch takes about 900 through gmin stepping. Every deck bench's post first fails on an operating point that ngspice found only by its transient fallback (`measure/oplog.py`), so a guess that stops holding shows. The transient decks converge currents to 0.1 nA (`abstol=1e-10`), because the kit's hv varactor model has narrow windows of bias where Newton's method converges only so, and a transient that lands in one cuts its time step again and again (`doc/failures.rst`, "Slow transients from the varactor model"). `make signoff` runs the configurations one after another, each with one job a core.
+
+The clean-clone CI run that the results name took 8 min 12 s on 8 cores and 40.3 CPU-minutes in all (2,353 s of user time and 62 s of system time, from `/usr/bin/time -v`). signoff ran `kirtrim` in 6 min 46 s (its rows 266 s, its faults 139 s) and `kirtrim_core` in 78 s. The longest run of each bench, with eight runs at a time, against the budgets of the architecture:
+
+| Bench | Runs | Longest run | Budget a run |
+|---|---|---|---|
+| linearity | 4 corners and 20 mismatch samples | 64 s | 4 min |
+| stability | 4 | 61 s | 5 min |
+| model | 1, and 1 with the OTA fault | 50 s, 135 s with the fault | 5 min |
+| startup | 4 | 17 s | 3 min |
+| settling | 4, and 4 with the register fault | 14 s, 17 s with the fault | 2 min |
+| refon | 4 | 18 s | 3 min |
+| noise, supply | 4 and 1 | 8 s | 1 min |
+| flow | 1 | 56 s | |
+| ladder (kirtrim_core) | 4, and 4 with the core fault | 27 s | |
+
+The run times come from the start and end of each run's files in the run's folders.
 
 ## Reference after the supply
 
@@ -142,15 +168,15 @@ The bias has no start-up circuit of its own, so the reference starts it, and a r
 
 | Figure | tt | slow | fast | rhigh |
 |---|---|---|---|---|
-| refon_us (us) | 6.46 | 7.89 | 4.57 | 6.65 |
-| reference switched on (us) | 6.46 | 7.89 | 4.53 | 6.65 |
-| reference restored (us) | 4.75 | 4.85 | 4.57 | 4.62 |
-| VDD back from the dip (us) | 2.84 | 3.25 | 4.08 | 3.05 |
-| largest OUT error from the dip (mV) | 54.6 | 105.3 | 25.2 | 65.6 |
-| OUT without the reference (V) | 0.412 | 0.287 | 0.430 | 0.413 |
-| VDD current without the reference (uA) | 3.77 | 1.70 | 9.33 | 3.32 |
+| refon_us (us) | 6.47 | 7.90 | 4.56 | 6.66 |
+| reference switched on (us) | 6.47 | 7.90 | 4.53 | 6.66 |
+| reference restored (us) | 4.75 | 4.85 | 4.56 | 4.62 |
+| VDD back from the dip (us) | 2.84 | 3.24 | 4.09 | 3.05 |
+| largest OUT error from the dip (mV) | 55.2 | 104.6 | 26.1 | 66.3 |
+| OUT without the reference, out_idle_v (V) | 0.412 | 0.287 | 0.430 | 0.413 |
+| VDD current without the reference, idd_idle_ua (uA) | 3.77 | 1.70 | 9.33 | 3.32 |
 
-Without a reference VG rests near 0.21 V, both amplifiers are barely biased and OUT drifts towards VREF. At slow it is still rising by 48 mV in the last 5 us before the reference arrives. The DAC rides through the dip to 0.80 V for 2 us, and OUT is back within 0.5 LSB 2.8 us to 4.1 us after VDD returns. The register in d_cosim keeps its code through any dip, while real flip-flops below their retention voltage lose it, so after a dip below the logic's retention RST_N must be asserted or the code written again. The figures come from `signoff sim signoff/kirtrim.toml refon` at each corner, with the core extracted and the other leaves as schematics.
+Without a reference VG rests near 0.21 V, both amplifiers are barely biased and OUT drifts towards VREF. At slow it is still rising by 48 mV in the last 5 us before the reference arrives. The DAC rides through the dip to 0.80 V for 2 us, and OUT is back within 0.5 LSB 2.8 us to 4.1 us after VDD returns. The register in d_cosim keeps its code through any dip, while real flip-flops below their retention voltage lose it, so after a dip below the logic's retention RST_N must be asserted or the code written again. The figures come from the clean-clone CI run that the results name, with the core extracted and the other leaves as schematics; at the 14 crossings of `doc/crossings.rst` refon_us is 4.7 us to 8.1 us.
 
 ## Crossings
 
@@ -166,11 +192,11 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | Fault | Slip | Configuration | Caught by | Figure with the fault |
 |---|---|---|---|---|
-| core_unit_fingers | one MSB ladder half with three fingers instead of four, in schematic and layout | kirtrim_core | core_dnl | 9.54 to 9.61 LSB |
+| core_unit_fingers | one MSB ladder half with three fingers instead of four, in schematic and layout | kirtrim_core | core_dnl | 14.05 to 14.16 LSB |
 | core_ties | the substrate ties of the upper side left out of the layout | kirtrim_core | `make rules` | FAIL LU.b |
-| ota_weak_source | the OTA's PMOS output load with 6 fingers instead of 20, too weak for full scale | kirtrim | model_agreement | 1318 LSB |
+| ota_weak_source | the OTA's PMOS output load with 6 fingers instead of 24, too weak for full scale | kirtrim | model_agreement | 878 LSB |
 | reg_ignores_load | the code register loads at every SCK edge | kirtrim | logic_failures | 24,443 |
-| reg_ignores_load_settle | the same patch | kirtrim | settle | 11.5 to 16.1 us |
+| reg_ignores_load_settle | the same patch | kirtrim | settle | 10.9 to 11.4 us |
 
 The figures come from the clean-clone CI run that the results name.
 
