@@ -5,11 +5,8 @@
 .param t_reset=12u t_edge=1n code_preset=128
 .include $ROOT/benches/register.spice
 
-* The kit's hv varactor model on the IREF node has narrow windows of gate bias where a
-* transient's Newton iterations converge only once currents are allowed 0.1 nA, and a transient
-* that lands in one cuts its time step again and again (design failures, "Slow transients from
-* the varactor model"). 0.1 nA moves OUT by 6 uV through the 64 kOhm feedback resistor.
-.options abstol=1e-10
+* currents converged to 0.1 nA, outside the varactor model's slow windows
+.include $ROOT/benches/transient_options.spice
 
 * Events 150 us apart, so that a recovery of up to 100 us still ends in a settled window.
 * The chip's global bias switches the reference with 1 us edges, and the supply dip has

@@ -16,11 +16,8 @@
 .csparam t_load = {tload(t_second, t_sck_second)}
 .include $ROOT/benches/register.spice
 
-* The kit's hv varactor model on the IREF node has narrow windows of gate bias where a
-* transient's Newton iterations converge only once currents are allowed 0.1 nA, and a transient
-* that lands in one cuts its time step again and again (design failures, "Slow transients from
-* the varactor model"). 0.1 nA moves OUT by 6 uV through the 64 kOhm feedback resistor.
-.options abstol=1e-10
+* currents converged to 0.1 nA, outside the varactor model's slow windows
+.include $ROOT/benches/transient_options.spice
 
 * feedback resistor forced by IREF, for the ideal LSB; the post takes the code 127 level from OUT
 * before the second word and checks both levels against VREF + code x LSB

@@ -4,11 +4,8 @@
 .param code_from=255 code_to=255 t_step=1u vdd_start={vdd} t_ramp=1u iref_scale=1 t_iref=1
 .include $ROOT/benches/stimulus.spice
 
-* The kit's hv varactor model on the IREF node has narrow windows of gate bias where a
-* transient's Newton iterations converge only once currents are allowed 0.1 nA, and a transient
-* that lands in one cuts its time step again and again (design failures, "Slow transients from
-* the varactor model"). 0.1 nA moves OUT by 6 uV through the 64 kOhm feedback resistor.
-.options abstol=1e-10
+* currents converged to 0.1 nA, outside the varactor model's slow windows
+.include $ROOT/benches/transient_options.spice
 
 .control
 * IREF is fed from the supply node, so i(vdd) carries both

@@ -144,7 +144,7 @@ Every bench takes IREF from `benches/reference_current.spice`, a source on VDD t
 
 ## Simulation time
 
-Each of the 256 operating points of the linearity, stability, ladder and model sweeps starts from nodeset guesses on the 73 nets that do not follow the code, taken from the first code's solution (`benches/guesses.py` writes `benches/guesses.spice` and `benches/ladder_guesses.spice`; `make guesses`). Each code then solves in about 20 Newton iterations, where a start from scratch takes about 900 through gmin stepping. Every deck bench's post first fails on an operating point that ngspice found only by its transient fallback (`measure/oplog.py`), so a guess that stops holding shows. The transient decks converge currents to 0.1 nA (`abstol=1e-10`), because the kit's hv varactor model has narrow windows of bias where Newton's method converges only so, and a transient that lands in one cuts its time step again and again (`doc/failures.rst`, "Slow transients from the varactor model"). `make signoff` runs the configurations one after another, each with one job a core.
+Each of the 256 operating points of the linearity, stability, ladder and model sweeps starts from nodeset guesses on the 73 nets that do not follow the code, taken from the first code's solution (`benches/guesses.py` writes `benches/guesses.spice` and `benches/ladder_guesses.spice`; `make guesses`). Each code then solves in about 20 Newton iterations, where a start from scratch takes about 900 through gmin stepping. Every deck bench's post first fails on an operating point that ngspice found only by its transient fallback (`measure/oplog.py`), so a guess that stops holding shows. The transient decks converge currents to 0.1 nA (`abstol=1e-10` in `benches/transient_options.spice`, which each includes), because the kit's hv varactor model has narrow windows of bias where Newton's method converges only so, and a transient that lands in one cuts its time step again and again (`doc/failures.rst`, "Slow transients from the varactor model"). `make signoff` runs the configurations one after another, each with one job a core.
 
 The clean-clone CI run that the results name took 8 min 12 s on 8 cores and 40.3 CPU-minutes in all (2,353 s of user time and 62 s of system time, from `/usr/bin/time -v`). signoff ran `kirtrim` in 6 min 46 s (its rows 266 s, its faults 139 s) and `kirtrim_core` in 78 s. The longest run of each bench, with eight runs at a time, against the budgets of the architecture:
 
