@@ -134,7 +134,7 @@ Eight stability runs side by side were stopped by the kernel's out-of-memory kil
 Top codes clip at res wcs, 1.08 V and 0 C
 -----------------------------------------
 
-At every MOS corner with rhigh at wcs, 1.08 V and 0 C, INL reached 5.8 LSB to 7.8 LSB and gain error 3.6 % to 3.8 % in the first crossing runs, 5.7 LSB to 6.6 LSB and 3.5 % to 3.6 % later, and 5.4 LSB to 6.1 LSB and 2.7 % to 2.8 % on the final design. The full scale there is 0.4 V + 255/256 x 8 uA x 85.0 kOhm = 1.078 V, and OUT stops near 1.052 V once the OTA's PMOS load leaves saturation. The OTA loop is open at the clipped codes, so the stability bench gives no figure there. This is an operating limit of the specification's ranges, not a fault of a block, and the highest code that meets INL there is recorded in the crossing runs for the datasheet. A feedback resistor of rppd, with its smaller spread, would remove it, but the specification asks for rhigh.
+At every MOS corner with rhigh at wcs, 1.08 V and 0 C, INL reached 5.8 LSB to 7.8 LSB and gain error 3.6 % to 3.8 % in the first crossing runs, 5.7 LSB to 6.6 LSB and 3.5 % to 3.6 % later, and 5.4 LSB to 6.1 LSB and 2.7 % to 2.8 % on the final design. The full scale there is 0.4 V + 255/256 x 8 uA x 85.0 kOhm = 1.078 V, and OUT stops once the OTA's PMOS load leaves saturation, near 1.052 V in the first runs and at 1.059 V to 1.060 V on the final design. The OTA loop is open at the clipped codes, so the stability bench gives no figure there. This is an operating limit of the specification's ranges, not a fault of a block, and the highest code that meets INL there is recorded in the crossing runs for the datasheet. A feedback resistor of rppd, with its smaller spread, would remove it, but the specification asks for rhigh.
 
 Dump follower out of range at ss, 70 C and 1.08 V
 -------------------------------------------------
