@@ -31,28 +31,33 @@ schematics:
 guesses:
 	$(PYTHON) benches/guesses.py
 
-layout: $(GDS)/core.gds
+# A leaf is drawn once its script layout/LEAF.py exists. Each leaf's script draws it from the kit's
+# PCells with the helpers of layout/cells.py.
+DRAWN := $(filter $(CELLS),$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
 
-# Draw the core from the kit's PCells
-$(GDS)/core.gds: layout/core.py
+layout: $(DRAWN:%=$(GDS)/%.gds)
+
+$(GDS)/%.gds: layout/%.py layout/cells.py
 	@mkdir -p $(GDS)
 	rm -f $@
-	$(KLAYOUT) -zz -rd output=$@ -r layout/core.py
+	$(KLAYOUT) -zz -rd output=$@ -r layout/$*.py
 
-# Extract the core with Magic, then join its parallel fingers so that the benches run the
-# schematic's device count. The configuration names the joined netlist, so the raw extraction
-# runs with that entry cleared.
+# Extract a drawn leaf with Magic, then join its parallel fingers so that the benches run the
+# schematic's device count. Each leaf's configuration signoff/kirtrim_LEAF.toml names the joined
+# netlist, so the raw extraction runs with that entry cleared.
 EXTRACTED := build/extracted
 
-extract: $(EXTRACTED)/core.merged.spice
+extract: $(DRAWN:%=$(EXTRACTED)/%.merged.spice)
 
-$(EXTRACTED)/core.merged.spice: $(GDS)/core.gds $(NETLIST)/core.spice layout/merge.py
-	signoff extract -D extracted= --out build/signoff/extract --to $(EXTRACTED)/magic signoff/kirtrim_core.toml core
-	$(PYTHON) layout/merge.py $(EXTRACTED)/magic/core.spice $@
+$(EXTRACTED)/%.merged.spice: $(GDS)/%.gds $(NETLIST)/%.spice layout/merge.py signoff/kirtrim_%.toml
+	signoff extract -D extracted= --out build/signoff/extract-$* --to $(EXTRACTED)/magic signoff/kirtrim_$*.toml $*
+	$(PYTHON) layout/merge.py $(EXTRACTED)/magic/$*.spice $@
 
-# The project's own LU.b and wide-metal spacing rules on the drawn core
+# The project's own LU.b and wide-metal spacing rules on every drawn leaf
 rules: layout
-	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)/core.gds core
+	@status=0; for cell in $(DRAWN); do \
+	    $(KLAYOUT_PYTHON) layout/rules.py $(GDS)/$$cell.gds $$cell || status=1; \
+	done; exit $$status
 
 # Picture of the core for doc/
 layout-png: layout

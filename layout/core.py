@@ -1,5 +1,8 @@
 # kirtrim core layout
 
+import os
+import sys
+
 import pya
 
 # Device sizes, as in the core schematic
@@ -22,72 +25,16 @@ TIE_AFTER_ROWS = {3, 7, 11}
 
 OUTPUT = globals().get("output", "build/gds/core.gds")
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
-          "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
-          "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0)}
-METAL = [None, "Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-LABEL_DATATYPE = 25
-CUT = 0.19
-TRACK = 0.3
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cells import Sheet, snap  # noqa: E402  (the helper module lies beside this script)
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("core")
-index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-ties = []
+sheet = Sheet("core")
+rect, label, hline, vline, via, stack, tie = sheet.rect, sheet.label, sheet.hline, sheet.vline, sheet.via, sheet.stack, sheet.tie
 
 
-def snap(value, grid=0.05):
-    return round(value / grid) * grid
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.shapes(index[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def label(level, text, x, y):
-    top.shapes(layout.layer(LAYERS[METAL[level]][0], LABEL_DATATYPE)).insert(pya.DText(text, x, y))
-
-
-def hline(level, x0, x1, y, width=TRACK):
-    rect(METAL[level], min(x0, x1) - 0.15, y - width / 2, max(x0, x1) + 0.15, y + width / 2)
-
-
-def vline(level, x, y0, y1, width=TRACK):
-    rect(METAL[level], x - width / 2, min(y0, y1) - 0.15, x + width / 2, max(y0, y1) + 0.15)
-
-
-def via(level, x, y):
-    rect(f"Via{level}", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-
-
-def stack(x, y, low, high):
-    """Vias from metal low up to metal high, with a pad on each metal between"""
-    for level in range(low, high):
-        via(level, x, y)
-        if level > low:
-            rect(METAL[level], x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-
-
-def tie(x0, y0, x1, y1):
-    """A substrate tie strip, given by its pSD box; it is drawn at the end"""
-    ties.append(pya.DBox(x0, y0, x1, y1))
-
-
-class Device:
-    """One nmos PCell variant and where its source/drain columns and gates lie"""
-
-    def __init__(self, width, length, fingers):
-        self.cell = layout.create_cell("nmos", "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers})
-        boxes = {name: [shape.dbbox() for shape in self.cell.each_shape(index[name])] for name in ("Metal1", "GatPoly", "Activ")}
-        self.columns = sorted(box.center().x for box in boxes["Metal1"])
-        self.gates = sorted((box.left, box.right) for box in boxes["GatPoly"])
-        self.length = max(box.right for box in boxes["Activ"])
-        self.width = width / fingers
-
-    def place(self, trans):
-        top.insert(pya.DCellInstArray(self.cell.cell_index(), trans))
+def Device(width, length, fingers):
+    """One nmos PCell variant of the given size"""
+    return sheet.device("nmos", width, length, fingers)
 
 
 def ladder_units():
@@ -433,25 +380,7 @@ if bottom_tie < ring_low:
     tie(right_end - 0.36, bottom_tie, right_end, ring_low)
 label(1, "VSS", left_end + 0.18, ring_low + 2.0)
 
-# Draw the ties. Contacts keep 0.3 um clear of every other strip, so that none crowd at a junction.
-print(f"core: {len(ties)} substrate tie strips")
-for box in ties:
-    rect("pSD", box.left, box.bottom, box.right, box.top)
-    rect("Activ", box.left + 0.03, box.bottom + 0.03, box.right - 0.03, box.top - 0.03)
-    rect("Metal1", box.left + 0.1, box.bottom + 0.1, box.right - 0.1, box.top - 0.1)
-    along_x = box.width() > box.height()
-    start, stop = (box.left, box.right) if along_x else (box.bottom, box.top)
-    middle = box.center().y if along_x else box.center().x
-    others = [other.enlarged(pya.DVector(0.3, 0.3)) for other in ties if other is not box]
-    position = start + 0.1
-    while position + 0.16 <= stop - 0.1:
-        contact = pya.DBox(position, middle - 0.08, position + 0.16, middle + 0.08) if along_x else \
-            pya.DBox(middle - 0.08, position, middle + 0.08, position + 0.16)
-        if not any(other.overlaps(contact) for other in others):
-            rect("Cont", contact.left, contact.bottom, contact.right, contact.top)
-        position += 0.36
-
-# Write the cell
-layout.write(OUTPUT)
-box = top.dbbox()
-print(f"wrote {OUTPUT}: core {box.width():.2f} um x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+# Draw the ties and write the cell
+print(f"core: {len(sheet.ties)} substrate tie strips")
+sheet.draw_ties()
+sheet.write(OUTPUT)

@@ -1,0 +1,131 @@
+# kirtrim layout helpers: the drawing sheet that every block's script draws on
+#
+# A block's script makes one Sheet, places the kit's PCells on it one at a time, draws its wires
+# with the shape helpers below and writes the sheet. There is no routing here: every wire is a
+# rectangle that the script places itself.
+
+import pya
+
+# SG13G2 drawing layers (the kit's layer map), and their label datatype
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
+          "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
+          "NWell": (31, 0), "MIM": (36, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+          "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
+          "TopMetal2": (134, 0)}
+METAL = [None, "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+LABEL_DATATYPE = 25
+
+# Via cut and the narrowest track used for signals, in um
+CUT = 0.19
+TRACK = 0.3
+
+
+def snap(value, grid=0.05):
+    return round(value / grid) * grid
+
+
+class Device:
+    """One PCell variant of a MOS device, and where its source/drain columns and gates lie"""
+
+    def __init__(self, sheet, kind, width, length, fingers):
+        self.cell = sheet.pcell(kind, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
+        boxes = {name: [shape.dbbox() for shape in self.cell.each_shape(sheet.index(name))]
+                 for name in ("Metal1", "GatPoly", "Activ")}
+        self.columns = sorted(box.center().x for box in boxes["Metal1"])
+        self.gates = sorted((box.left, box.right) for box in boxes["GatPoly"])
+        self.length = max(box.right for box in boxes["Activ"])
+        self.width = width / fingers
+        self.sheet = sheet
+
+    def place(self, trans):
+        self.sheet.place(self.cell, trans)
+
+
+class Sheet:
+    """One top cell of a new layout in the kit's technology, with its shapes and substrate ties"""
+
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.layers = {}
+        for layer in ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "Via1", "Metal2", "Via2", "Metal3",
+                      "Via3", "Metal4", "Via4", "Metal5"):
+            self.index(layer)
+        self.ties = []
+
+    def index(self, name):
+        if name not in self.layers:
+            self.layers[name] = self.layout.layer(*LAYERS[name])
+        return self.layers[name]
+
+    # Shapes
+    def rect(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.index(layer)).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def label(self, level, text, x, y):
+        """A port's name on metal level, in the top cell"""
+        self.top.shapes(self.layout.layer(LAYERS[METAL[level]][0], LABEL_DATATYPE)).insert(pya.DText(text, x, y))
+
+    def hline(self, level, x0, x1, y, width=TRACK):
+        self.rect(METAL[level], min(x0, x1) - 0.15, y - width / 2, max(x0, x1) + 0.15, y + width / 2)
+
+    def vline(self, level, x, y0, y1, width=TRACK):
+        self.rect(METAL[level], x - width / 2, min(y0, y1) - 0.15, x + width / 2, max(y0, y1) + 0.15)
+
+    def via(self, level, x, y):
+        self.rect(f"Via{level}", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+    def stack(self, x, y, low, high):
+        """Vias from metal low up to metal high, with a pad on each metal between"""
+        for level in range(low, high):
+            self.via(level, x, y)
+            if level > low:
+                self.rect(METAL[level], x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+
+    # Devices
+    def pcell(self, kind, **parameters):
+        """A variant of one of the kit's PCells (library SG13_dev), parameters as the kit's strings"""
+        cell = self.layout.create_cell(kind, "SG13_dev", parameters)
+        if cell is None:
+            raise ValueError(f"the kit has no PCell {kind}")
+        return cell
+
+    def device(self, kind, width, length, fingers=1):
+        return Device(self, kind, width, length, fingers)
+
+    def place(self, cell, trans):
+        """One instance of cell at trans (a DTrans), in the top cell"""
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+    # Substrate ties
+    def tie(self, x0, y0, x1, y1):
+        """A substrate tie strip, given by its pSD box; drawn by draw_ties"""
+        self.ties.append(pya.DBox(x0, y0, x1, y1))
+
+    def draw_ties(self):
+        """Draw every tie strip: pSD, Activ, Metal1 and a row of contacts that keeps 0.3 um clear of
+        every other strip, so that none crowd at a junction"""
+        for box in self.ties:
+            self.rect("pSD", box.left, box.bottom, box.right, box.top)
+            self.rect("Activ", box.left + 0.03, box.bottom + 0.03, box.right - 0.03, box.top - 0.03)
+            self.rect("Metal1", box.left + 0.1, box.bottom + 0.1, box.right - 0.1, box.top - 0.1)
+            along_x = box.width() > box.height()
+            start, stop = (box.left, box.right) if along_x else (box.bottom, box.top)
+            middle = box.center().y if along_x else box.center().x
+            others = [other.enlarged(pya.DVector(0.3, 0.3)) for other in self.ties if other is not box]
+            position = start + 0.1
+            while position + 0.16 <= stop - 0.1:
+                contact = pya.DBox(position, middle - 0.08, position + 0.16, middle + 0.08) if along_x else \
+                    pya.DBox(middle - 0.08, position, middle + 0.08, position + 0.16)
+                if not any(other.overlaps(contact) for other in others):
+                    self.rect("Cont", contact.left, contact.bottom, contact.right, contact.top)
+                position += 0.36
+
+    def write(self, path):
+        """Write the layout and print the top cell's size"""
+        self.layout.write(path)
+        box = self.top.dbbox()
+        name = self.top.name
+        print(f"wrote {path}: {name} {box.width():.2f} um x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
