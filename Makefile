@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 .PHONY: all netlist schematics layout extract rules layout-png test pytest signoff main crossings clean
-.PHONY: guesses datasheet logic flow model model-fit model-staircase model-noise model-records
+.PHONY: guesses datasheet logic flow model model-fit model-staircase model-noise model-records model-corners
 
 all: netlist
 
@@ -144,6 +144,19 @@ model-staircase model-noise: model-%: model
 	    status=$$?; cat $(RECORDS)/$*.log; exit $$status
 
 model-records: model-fit model-staircase model-noise
+
+# Model fitted at each corner, outside CI. The bench compares each fit with the transistors at all
+# 256 codes, and its parameter set goes beside the model subcircuit as model/kirtrim_model_CORNER.spice.
+MODEL_CORNERS := tt slow fast rhigh
+
+model-corners: $(MODEL_CORNERS:%=model-corner-%)
+
+model-corner-%: model netlist extract
+	@mkdir -p $(RECORDS)
+	signoff sim signoff/kirtrim.toml model --corner $* --samples 0 --out $(RECORDS)/model-$* > $(RECORDS)/model-$*.log 2>&1; \
+	    status=$$?; cat $(RECORDS)/model-$*.log; exit $$status
+	{ echo "* kirtrim model fit at the $* corner, written by benches/model.py, copied here by make model-corners"; \
+	  tail -n +2 $(RECORDS)/model-$*/spec/model/$*/parameters.spice; } > model/kirtrim_model_$*.spice
 
 clean:
 	rm -rf build
