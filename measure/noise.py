@@ -27,33 +27,33 @@ def read_totals(path):
     return totals
 
 
-def generators(totals):
+def generators(totals, total_name=TOTAL):
     """Entries of single noise generators, each its device's name, an underscore and the generator.
 
     The whole-device entries that ngspice prints for OSDI devices do not hold their own
     generators' sum, so every share is taken from the generators.
     """
-    names = [name for name in totals if name.startswith(f"{TOTAL}_")]
+    names = [name for name in totals if name.startswith(f"{total_name}_")]
     found = [name for name in names if any(name.startswith(other + "_") for other in names)]
-    if TOTAL not in totals:
-        raise NoiseError(f"no {TOTAL} in the noise totals")
-    total = totals[TOTAL]
+    if total_name not in totals:
+        raise NoiseError(f"no {total_name} in the noise totals")
+    total = totals[total_name]
     if not (math.isfinite(total) and total > 0):
-        raise NoiseError(f"{TOTAL} is {total}")
+        raise NoiseError(f"{total_name} is {total}")
     power = sum(totals[name] ** 2 for name in found)
     if not math.isclose(power, total ** 2, rel_tol=0.01):
-        raise NoiseError(f"the generators add up to {math.sqrt(power):.4g} V, not {TOTAL} {total:.4g} V")
+        raise NoiseError(f"the generators add up to {math.sqrt(power):.4g}, not {total_name} {total:.4g}")
     return found
 
 
-def block_share(totals, block):
+def block_share(totals, block, total_name=TOTAL, path="xdut."):
     """A block's noise power over the total, in percent, and its rms"""
-    prefix = f"{TOTAL}_n.xdut.{block}."
-    found = [name for name in generators(totals) if name.startswith(prefix)]
+    prefix = f"{total_name}_n.{path}{block}."
+    found = [name for name in generators(totals, total_name) if name.startswith(prefix)]
     if not found:
         raise NoiseError(f"no device of {block} in the noise totals")
     power = sum(totals[name] ** 2 for name in found)
-    return power / totals[TOTAL] ** 2 * 100, math.sqrt(power)
+    return power / totals[total_name] ** 2 * 100, math.sqrt(power)
 
 
 def main():

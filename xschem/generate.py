@@ -63,7 +63,6 @@ def replica():
             ladder_unit(sheet, f"R{string}u{index}", nodes[index], nodes[index + 1], "VG",
                         f"{REPLICA_N} x {REPLICA_N} units, one unit's aspect")
     cascode(sheet, "MCR", "IREF", "XR", 256, "256 fingers, the density of every branch cascode")
-    sheet.wire_load("CWVG", "VG", "VSS", "100f")
     return sheet
 
 

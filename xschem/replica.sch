@@ -112,7 +112,3 @@ C {lab_pin.sym} -20 520 0 0 {name=l66 lab=VC}
 C {lab_pin.sym} 20 550 0 0 {name=l67 lab=XR}
 C {lab_pin.sym} 20 520 0 0 {name=l68 lab=VSS}
 T {256 fingers, the density of every branch cascode} 40 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 320 520 0 0 {name=CWVG model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 320 490 0 0 {name=l69 lab=VG}
-C {lab_pin.sym} 320 550 0 0 {name=l70 lab=VSS}
-T {estimated wire load} 360 560 0 0 0.15 0.15 {}

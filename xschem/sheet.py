@@ -4,7 +4,6 @@ PRIMITIVES = {
     # symbol, pin offsets in symbol order
     "nmos": ("sg13g2_pr/sg13_lv_nmos.sym", {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}),
     "pmos": ("sg13g2_pr/sg13_lv_pmos.sym", {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}),
-    "cpara": ("sg13g2_pr/cap_cpara.sym", {"c0": (0, -30), "c1": (0, 30)}),
 }
 
 COLUMN = 320
@@ -29,10 +28,6 @@ class Sheet:
     def pmos(self, name, d, g, s, b, w, l, ng=1, note=""):
         self._add("pmos", name, {"D": d, "G": g, "S": s, "B": b},
                   f"w={w} l={l} ng={ng} m=1 model=sg13_lv_pmos spiceprefix=X", note)
-
-    def wire_load(self, name, net, ground, c, note="estimated wire load"):
-        self._add("cpara", name, {"c0": net, "c1": ground},
-                  f"model=cparasitic C={c} spiceprefix=X", note)
 
     def text(self):
         lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
