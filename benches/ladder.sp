@@ -4,17 +4,15 @@
 .include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/drivers.spice
 
-* supply, reference current and reference voltage
+* supply and reference current
 vdd vdd 0 {vdd}
 .include $ROOT/benches/reference_current.spice
 xiref vdd iref iref_level reference_current
 viref_level iref_level 0 1
-vrefsrc vrefsrc 0 {vref}
-rref vrefsrc vref 1k
 
 * gate lines from the replica and the bias block
 xreplica 0 vg vc iref replica
-xbias vdd 0 iref vref vg vc vd ibp bias
+xbias vdd 0 iref vg vc vd ibp bias
 xwvg vg 0 cparasitic c=120f
 xwvc vc 0 cparasitic c=120f
 

@@ -8,10 +8,8 @@
 vdd vdd 0 {vdd}
 xiref vdd iref iref_level reference_current
 viref_level iref_level 0 1
-vrefsrc vrefsrc 0 {vref}
-rref vrefsrc vref 1k
 xreplica 0 vg vc iref replica
-xbias vdd 0 iref vref vg vc vd ibp bias
+xbias vdd 0 iref vg vc vd ibp bias
 
 * The input of the noise analysis: a test current into the IREF node, where the replica's drain
 * current meets the reference, so that ngspice refers each generator to the IREF current

@@ -13,8 +13,6 @@ T {VD line and VC generator} 1640 -380 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -300 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 0 340 0 1 {name=p2 lab=VSS}
 C {iopin.sym} 0 -200 0 1 {name=p3 lab=IREF}
-C {ipin.sym} 0 420 0 0 {name=p4 lab=VREF}
-T {no connection inside} 20 440 0 0 0.2 0.2 {}
 C {opin.sym} 2300 -60 0 0 {name=p5 lab=VG}
 C {opin.sym} 2300 -150 0 0 {name=p6 lab=VC}
 C {opin.sym} 2300 -120 0 0 {name=p7 lab=VD}
@@ -35,7 +33,7 @@ N 1680 -300 1820 -300 {lab=VDD}
 N 1820 -300 2300 -300 {lab=VDD}
 N 0 -200 160 -200 {lab=IREF}
 N 160 -200 860 -200 {lab=IREF}
-C {sg13g2_pr/rppd.sym} 160 -110 0 0 {name=RZ w=0.5u l=180u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 -110 0 0 {name=RZ w=0.5u l=10.57u model=rppd body=VSS spiceprefix=X b=15 m=1}
 N 160 -200 160 -140 {lab=IREF}
 T {92 kOhm, zero below the loop crossing} 180 -120 0 0 0.2 0.2 {}
 N 160 -80 160 0 {lab=CZ}
@@ -91,7 +89,7 @@ C {lab_pin.sym} 920 -130 0 1 {name=l17 lab=VDD text_size_0=0.2}
 N 920 -160 950 -160 {lab=P}
 N 950 -160 1000 -160 {lab=P}
 T {wide, weak inversion, so P sits little above IREF} 700 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 -240 0 0 {name=RP w=0.5u l=175u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 -240 0 0 {name=RP w=0.5u l=10.3u model=rhigh body=VSS spiceprefix=X b=15 m=1}
 N 1000 -270 1000 -300 {lab=VDD}
 N 1000 -210 1000 -160 {lab=P}
 T {about 0.5 uA, no start-up circuit needed} 1010 -280 0 0 0.2 0.2 {}

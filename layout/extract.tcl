@@ -1,0 +1,20 @@
+# Magic extraction of one flattened cell with wiring capacitance, for a cell whose devices signoff
+# extract will not take from Magic (the bias's hv varicaps). Reads $GDS, cell $CELL, writes $OUT.
+crashbackups stop
+drc off
+gds read $::env(GDS)
+load $::env(CELL)
+flatten flat
+load flat
+select top cell
+expand
+extract do local
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+extract no resistance
+extract do aliases
+extract all
+ext2spice -o $::env(OUT)
+quit -noprompt
