@@ -53,20 +53,6 @@ $(EXTRACTED)/%.merged.spice: $(GDS)/%.gds $(NETLIST)/%.spice layout/merge.py sig
 	signoff extract -D extracted= --out build/signoff/extract-$* --to $(EXTRACTED)/magic signoff/kirtrim_$*.toml $*
 	$(PYTHON) layout/merge.py $(EXTRACTED)/magic/$*.spice $@
 
-# The bias's hv varicaps are beyond Magic, so signoff extract refuses the cell: Magic extracts the
-# flattened layout itself, and merge.py takes the varicaps, and the resistors' drawn length and
-# bends, from the schematic. The result is the configuration's own extracted netlist, which signoff
-# checks against the schematic and against Magic's capacitance.
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-
-$(EXTRACTED)/bias.merged.spice: $(GDS)/bias.gds $(NETLIST)/bias.spice layout/merge.py layout/extract.tcl
-	@mkdir -p $(EXTRACTED)/magic-bias $(EXTRACTED)/magic
-	rm -f $(EXTRACTED)/magic/bias.spice
-	cd $(EXTRACTED)/magic-bias && GDS=$(abspath $(GDS)/bias.gds) CELL=bias OUT=$(abspath $(EXTRACTED)/magic/bias.spice) \
-	    $(MAGIC) $(abspath layout/extract.tcl) > extract.log 2>&1
-	@test -s $(EXTRACTED)/magic/bias.spice || { cat $(EXTRACTED)/magic-bias/extract.log; echo "Magic wrote no netlist for bias"; exit 1; }
-	$(PYTHON) layout/merge.py $(EXTRACTED)/magic/bias.spice $@ --schematic $(NETLIST)/bias.spice
-
 # The project's own LU.b and wide-metal spacing rules on every drawn leaf
 rules: layout
 	@status=0; for cell in $(DRAWN); do \

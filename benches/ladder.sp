@@ -4,11 +4,13 @@
 .include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/drivers.spice
 
-* supply and reference current
+* supply, reference current and reference voltage
 vdd vdd 0 {vdd}
 .include $ROOT/benches/reference_current.spice
 xiref vdd iref iref_level reference_current
 viref_level iref_level 0 1
+vrefsrc vrefsrc 0 {vref}
+rref vrefsrc vref 1k
 
 * gate lines from the replica and the bias block
 xreplica 0 vg vc iref replica

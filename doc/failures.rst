@@ -348,3 +348,33 @@ Idle copies of the DAC in the transients
 
 The copies of "No operating point beside the register" are gone. Startup and settling take the LSB and VREF from a copy of the feedback resistor forced by IREF, as linearity does, and the levels of codes 127 and 128 from OUT where it must hold within a quarter LSB, each checked against VREF + code x LSB within 3 % x code + 2 LSB. Settling at fast took 21 s against 69 s with its copies. The first cut took the code 127 level over the last microsecond before the second word. With the register that loads at every SCK edge, OUT still moved 0.28 LSB there, so the post stopped without a figure, which is no catch ("LOAD fault left the settle row without a figure"). Over the last half microsecond it moves 0.17 LSB with the fault and 0.007 LSB without, and the fault gives a settle_us of 10.9 us at tt.
 
+
+Replica extraction with made-up net names
+-----------------------------------------
+
+The first replica layout passed LVS, but netgen matched its two strings only up to 15 symmetries, so the extraction named the strings' middle nodes and the units' inner nodes net_12_37_71 and the like, which no operating point guess can reach. The layout now labels R0n1, R1n1 and every unit's inner nodes on their lower bars, and the extraction keeps the schematic's names.
+
+Replica noise from ngspice's input noise
+----------------------------------------
+
+With a test current into IREF as the input of ``.noise``, ngspice's per-generator input noise of the OSDI MOS devices did not add up to its own input total (22 uV against 1.5 nA), while the output generators did. The replica's share is therefore taken from the output generators at VG and applied to the total input noise, which is exact while the gain from IREF to VG is flat. It varies by 4 % to 5 % over 1 Hz to 100 kHz, and the post fails above 10 %.
+
+Bias varicap gates on separate nets
+-----------------------------------
+
+The first bias layout joined the top gate strip of each varicap to the bottom strip of the one above, which left the two gates of every varicap on different nets, four nets in all. LVS found the eight varicaps on the wrong nodes. A Metal2 line over each column now takes both strips of every varicap to CZ.
+
+Bias VREF port on a floating pad
+--------------------------------
+
+The bias schematic had a VREF port that no device uses. A labelled Metal2 pad for it failed LVS with "the port VREF has no label on a shape", since the kit's KLayout deck, which LVS uses for the hv varicaps, keeps no net without a device. The port was removed from the bias schematic and from its instance lines in the top level and the ladder bench.
+
+Bias DRC
+--------
+
+The first bias layout broke six rules. The MPF gate strap started at the edge of the active and covered its inner source and drain columns (Gat.d, Cnt.f), so it now starts 0.15 um above. The PCells' own pSD left 0.22 um gaps between the PMOS (pSD.b), so one pSD shape now covers each PMOS group. The Metal1 of three gate pads began right of their first contact (Cnt.h, M1.c).
+
+Bias extraction refused for its varicaps
+----------------------------------------
+
+``signoff extract`` does not run Magic on a cell with hv varicaps and asks for the project's own extracted netlist, so the extract rule of the build fails for the bias. Magic, run on the flattened cell, reads each varicap's gate fingers over its well as about four thin 0.16/0.17 um lv PMOS, and each folded resistor as one strip 187 um long (180 um in the model). ``layout/bias_extract.py`` runs Magic, drops every MOS of a length that no schematic device has and the capacitors on their nodes, takes the eight varicaps and the resistors' drawn length and bends from the schematic, and joins parallel fingers. The result matches the schematic and holds 275 fF of the 381 fF that Magic finds.

@@ -1,4 +1,4 @@
-# kirtrim bias layout: the VG loop with its compensation, the level shift and follower, VC, VD and IBP
+# kirtrim bias layout
 
 import os
 import sys

@@ -1,4 +1,4 @@
-# kirtrim drivers layout: eight complementary switch drivers
+# kirtrim drivers layout
 
 import os
 import sys

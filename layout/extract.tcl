@@ -1,5 +1,6 @@
-# Magic extraction of one flattened cell with wiring capacitance, for a cell whose devices signoff
-# extract will not take from Magic (the bias's hv varicaps). Reads $GDS, cell $CELL, writes $OUT.
+# Magic extraction of a flattened cell
+
+# read $GDS, flatten cell $CELL, write $OUT with wiring capacitance
 crashbackups stop
 drc off
 gds read $::env(GDS)

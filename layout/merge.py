@@ -85,80 +85,14 @@ def merge(lines):
     return text, devices, len(order)
 
 
-# Devices that Magic cannot extract, which come from the schematic, and the resistors whose bent
-# bodies it reads as one long strip
-NOT_BY_MAGIC = {"sg13_hv_svaricap"}
-RESISTORS = {"rppd", "rhigh", "rsil"}
-
-
-def elements(lines):
-    """(name, nodes, model, fields) of each element line that names a model after its nodes"""
-    found = []
-    for line in lines:
-        fields = line.split()
-        if fields and fields[0][0] in "Xx":
-            model = next((index for index, field in enumerate(fields) if "=" in field), len(fields)) - 1
-            found.append((fields[0], fields[1:model], fields[model], fields))
-    return found
-
-
-def with_schematic(lines, schematic):
-    """Magic's flat extraction of a cell with devices that Magic cannot extract, made whole from the
-    cell's schematic: its subcircuit line, its varicaps, the drawn length and bends of each resistor,
-    and no MOS of a length that no schematic device of that model has (Magic reads a varicap's gate
-    fingers over its well as thin lv PMOS), nor a capacitor on a node that only those touched"""
-    header = next((line for line in schematic if line.lower().startswith(".subckt")), None)
-    if header is None:
-        raise NetlistError("the schematic holds no .subckt")
-    ports = header.split()[2:]
-    own = elements(schematic)
-    lengths = {(model, round(number(dict(field.split("=", 1) for field in fields if "=" in field)["l"]) * 1e9))
-               for _, _, model, fields in own if model in MODELS}
-    resistors = {(model, frozenset(nodes[:2])): fields for _, nodes, model, fields in own if model in RESISTORS}
-    kept, dropped, touched = [], 0, set(ports)
-    for line in lines:
-        fields = line.split()
-        if line.lower().startswith(".subckt"):
-            kept.append(header)
-            continue
-        if line.lower().startswith(".ends"):
-            extra = [" ".join(fields) for _, _, model, fields in own if model in NOT_BY_MAGIC]
-            for _, nodes, _, _ in elements(extra):
-                touched.update(nodes)
-            kept += extra + [line]
-            continue
-        found = elements([line])
-        if found:
-            name, nodes, model, _ = found[0]
-            parameters = dict(field.split("=", 1) for field in fields if "=" in field)
-            if model in MODELS and (model, round(number(parameters["l"]) * 1e9)) not in lengths:
-                dropped += 1
-                continue
-            if model in RESISTORS:
-                drawn = resistors.get((model, frozenset(nodes[:2])))
-                if drawn is None:
-                    raise NetlistError(f"{name}: no {model} of the schematic lies between {nodes[0]} and {nodes[1]}")
-                line = " ".join(fields[:5] + [field for field in drawn if "=" in field])
-            touched.update(nodes)
-        kept.append(line)
-    final = [line for line in kept if not (line[:1] in "Cc" and not set(line.split()[1:3]) <= touched)]
-    return final, dropped, len(kept) - len(final)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted", type=Path)
     parser.add_argument("merged", type=Path)
-    parser.add_argument("--schematic", type=Path, help="the cell's schematic netlist, for a cell with devices "
-                        "that Magic cannot extract (hv varicaps)")
     arguments = parser.parse_args()
     print(f"merge: reading {arguments.extracted}")
     try:
         lines = arguments.extracted.read_text().splitlines()
-        if arguments.schematic:
-            lines, dropped, loose = with_schematic(lines, arguments.schematic.read_text().splitlines())
-            print(f"merge: {dropped} MOS of no schematic length dropped, {loose} capacitors on their nodes dropped, "
-                  f"the devices that Magic cannot extract taken from {arguments.schematic}")
         text, before, after = merge(lines)
     except (OSError, NetlistError) as error:
         print(f"merge: {error}", file=sys.stderr)

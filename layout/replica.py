@@ -1,4 +1,4 @@
-# kirtrim replica layout: two strings of two ladder units behind one 256-finger cascode
+# kirtrim replica layout
 
 import os
 import sys

@@ -1,4 +1,4 @@
-"""Skew between the bits of the switch drivers, from one transient in which all eight bits step"""
+"""Skew between the driver bits"""
 
 import os
 import re

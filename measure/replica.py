@@ -1,4 +1,4 @@
-"""The replica's own noise at code 128, referred to OUT, from the replica bench's noise totals"""
+"""Replica noise referred to OUT"""
 
 import math
 import os

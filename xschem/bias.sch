@@ -35,7 +35,7 @@ N 0 -200 160 -200 {lab=IREF}
 N 160 -200 860 -200 {lab=IREF}
 C {sg13g2_pr/rppd.sym} 160 -110 0 0 {name=RZ w=0.5u l=10.57u model=rppd body=VSS spiceprefix=X b=15 m=1}
 N 160 -200 160 -140 {lab=IREF}
-T {92 kOhm, zero below the loop crossing} 180 -120 0 0 0.2 0.2 {}
+T {92 kOhm in 16 folded segments, zero below the loop crossing} 180 -120 0 0 0.2 0.2 {}
 N 160 -80 160 0 {lab=CZ}
 N 160 0 160 80 {lab=CZ}
 N 160 80 160 160 {lab=CZ}
@@ -92,7 +92,7 @@ T {wide, weak inversion, so P sits little above IREF} 700 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1000 -240 0 0 {name=RP w=0.5u l=10.3u model=rhigh body=VSS spiceprefix=X b=15 m=1}
 N 1000 -270 1000 -300 {lab=VDD}
 N 1000 -210 1000 -160 {lab=P}
-T {about 0.5 uA, no start-up circuit needed} 1010 -280 0 0 0.2 0.2 {}
+T {about 0.5 uA in 16 folded segments, no start-up circuit needed} 1010 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=MF w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1000 -160 1060 -160 {lab=P}
 N 1060 -160 1060 -200 {lab=P}
