@@ -94,7 +94,7 @@ def main():
     parser.add_argument("--schematic", type=Path, default=ROOT / "build" / "netlist" / "bias.spice")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "extracted" / "bias.merged.spice")
     arguments = parser.parse_args()
-    raw = ROOT / "build" / "extracted" / "magic" / "bias.spice"
+    raw = ROOT / "build" / "extracted" / "magic-bias" / "bias.spice"
     try:
         print(f"bias_extract: Magic on {arguments.gds}")
         extract(arguments.gds, "bias", raw, ROOT / "build" / "extracted" / "magic-bias")
@@ -105,7 +105,7 @@ def main():
     except (OSError, NetlistError) as error:
         print(f"bias_extract: {error}", file=sys.stderr)
         return 1
-    arguments.out.write_text("* written by layout/bias_extract.py from Magic's bias.spice\n" + "\n".join(text) + "\n")
+    arguments.out.write_text("* written by layout/bias_extract.py from Magic's extraction\n" + "\n".join(text) + "\n")
     print(f"bias_extract: {before} fingers joined into {after} devices, wrote {arguments.out}")
     return 0
 
