@@ -14,7 +14,7 @@ rref vrefsrc vref 1k
 
 * gate lines from the replica and the bias block
 xreplica 0 vg vc iref replica
-xbias vdd 0 iref vref vg vc vd ibp bias
+xbias vdd 0 iref vg vc vd ibp bias
 xwvg vg 0 cparasitic c=120f
 xwvc vc 0 cparasitic c=120f
 
