@@ -97,8 +97,11 @@ def main():
     except (OSError, NetlistError) as error:
         print(f"merge: {error}", file=sys.stderr)
         return 1
-    if not before:
-        print(f"merge: {arguments.extracted} holds no MOS device", file=sys.stderr)
+    # A leaf of passive devices alone (the feedback resistor and its capacitor) passes through
+    # unchanged; a netlist with no device at all is a failed extraction
+    others = sum(1 for line in lines if line[:1].lower() == "x" and device(line.split(), 0) is None)
+    if not before and not others:
+        print(f"merge: {arguments.extracted} holds no MOS device and no other device", file=sys.stderr)
         return 1
     arguments.merged.write_text("* written by layout/merge.py from " + arguments.extracted.name + "\n"
                                 + "\n".join(text) + "\n")
