@@ -37,7 +37,7 @@ DRAWN := $(filter $(CELLS),$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
 
 layout: $(DRAWN:%=$(GDS)/%.gds)
 
-$(GDS)/%.gds: layout/%.py layout/cells.py
+$(GDS)/%.gds: layout/%.py layout/cells.py layout/block.py
 	@mkdir -p $(GDS)
 	rm -f $@
 	$(KLAYOUT) -zz -rd output=$@ -r layout/$*.py
