@@ -59,9 +59,11 @@ rules: layout
 	    $(KLAYOUT_PYTHON) layout/rules.py $(GDS)/$$cell.gds $$cell || status=1; \
 	done; exit $$status
 
-# Picture of the core for doc/
+# Picture of every drawn leaf for doc/
 layout-png: layout
-	$(KLAYOUT) -zz -rd gds=$(GDS)/core.gds -rd png=doc/core_layout.png -r layout/plot.py
+	for cell in $(DRAWN); do \
+	    $(KLAYOUT) -zz -rd gds=$(GDS)/$$cell.gds -rd png=doc/$${cell}_layout.png -rd width=$$( [ $$cell = feedback ] && echo 300 || echo 1000 ) -r layout/plot.py || exit 1; \
+	done
 
 # Compile the trim register for the benches' d_cosim instance (startup and settling)
 RTL := build/rtl

@@ -1,4 +1,4 @@
-# Core layout picture
+# Layout picture of a drawn leaf (the core's by default)
 
 import pya
 
@@ -7,9 +7,10 @@ OUTPUT = globals().get("png", "doc/core_layout.png")
 WIDTH = int(globals().get("width", 1000))
 
 # Layers drawn, bottom first: (layer, name, colour, stipple)
-LAYERS = [((1, 0), "Activ", 0x30a030, 0), ((14, 0), "pSD", 0xc8b400, 1), ((5, 0), "GatPoly", 0xf08080, 2),
+LAYERS = [((31, 0), "NWell", 0xe0e0e0, 0), ((1, 0), "Activ", 0x30a030, 0), ((14, 0), "pSD", 0xc8b400, 1), ((5, 0), "GatPoly", 0xf08080, 2),
           ((8, 0), "Metal1", 0x2040ff, 0), ((10, 0), "Metal2", 0xb000b0, 9), ((30, 0), "Metal3", 0xff8000, 0),
-          ((50, 0), "Metal4", 0x00b0c0, 0), ((67, 0), "Metal5", 0x606060, 0)]
+          ((50, 0), "Metal4", 0x00b0c0, 0), ((67, 0), "Metal5", 0x606060, 0),
+          ((36, 0), "MIM", 0x000000, 5), ((126, 0), "TopMetal1", 0x804000, 14)]
 
 # Load the layout and replace the kit's layer list with the layers above
 view = pya.LayoutView()

@@ -73,3 +73,17 @@ def test_empty_netlist_fails(tmp_path):
                              str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert result.returncode == 1
     assert "no MOS device" in result.stderr
+
+
+def test_passive_netlist_passes_through(tmp_path):
+    # the feedback leaf has resistors and a capacitor and no MOS
+    source = tmp_path / "feedback.spice"
+    lines = [".subckt feedback OUT SUM VSS", "X0 VSS VSS VSS rhigh l=45.05u w=2u b=0",
+             "X1 SUM mid VSS rhigh l=45.05u w=2u b=0", "X3 OUT SUM cap_cmim l=12u w=12u",
+             "Cw0 OUT SUM 1.0939e-15", ".ends feedback"]
+    source.write_text("\n".join(lines) + "\n")
+    merged = tmp_path / "out.spice"
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "merge.py"), str(source), str(merged)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert merged.read_text().splitlines()[1:] == lines

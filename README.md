@@ -94,7 +94,7 @@ The 57 runs of the page took 6 minutes at eight at a time, 42 CPU-minutes in all
 
 ## Core layout
 
-The core is the one block drawn so far. `layout/core.py` places the kit's nmos PCells one at a time and wires them, and `make layout` writes `build/gds/core.gds`. Its device sizes are constants at the top of the script and must equal those of the core schematic, which LVS checks.
+The core was the first block drawn; the feedback, dump and OTA leaves follow under Leaf layouts. `layout/core.py` places the kit's nmos PCells one at a time and wires them, and `make layout` writes `build/gds/core.gds`. Its device sizes are constants at the top of the script and must equal those of the core schematic, which LVS checks.
 
 ![Core layout](doc/core_layout.png)
 
@@ -114,6 +114,36 @@ The first four rows come from `signoff run signoff/kirtrim_core.toml -j 2` on co
 
 Magic extracts every finger as a device of its own, 488 in all, which made a linearity sweep three to four times slower. `make extract` runs `signoff extract` and then `layout/merge.py`, which joins parallel fingers of equal width and length into one device with their junction areas summed. The result, `build/extracted/core.merged.spice`, holds 126 devices, the schematic's 125 and one for the shorted dummies, and all of Magic's wiring capacitance. Both configurations name it as the core's extracted netlist, so LVS compares it with the schematic. On the nets of bit 0 the extraction gives the same junction areas as the model computes for the schematic (3.8 um2 and 20.76 um of junction on the last section, 0.34 um2 and 2.68 um on the cascode) and adds 102 fF of wiring.
 
+## Leaf layouts
+
+The feedback, dump and OTA leaves are drawn by `layout/feedback.py`, `layout/dump.py` and `layout/ota.py`, and `make layout` writes them beside the core. Each is signed off on its own by its configuration, `signoff/kirtrim_feedback.toml`, `signoff/kirtrim_dump.toml` and `signoff/kirtrim_ota.toml`, which take the four corners from `signoff/include/corners.toml` and simulate the leaf's extraction with wiring capacitance. The whole circuit's configuration still simulates these leaves as schematics.
+
+The dump and OTA scripts draw on `layout/block.py`: rows of MOS PCells, each with its sources joined on a Metal1 bus below the active, its gates strapped in poly and joined on a Metal2 bar above it, and its drains on a Metal1 bus above that. Every net has one Metal4 trunk in a channel between the NMOS and PMOS rows, and every bus reaches its trunk on a Metal3 stub at an x of its own in the whole leaf, so no two stubs can meet. A dummy's gate, drain and source are joined beside it and take one stub to their rail. The MIM capacitor lies over the rows, with only Metal4 and below under it, its bottom plate reaching its trunk on a Metal5 tongue and its top plate on a TopMetal1 tongue, TopVia1 and Via4.
+
+| Leaf | Placement | Area (budget) | Wiring capacitance |
+|---|---|---|---|
+| feedback | the two rhigh halves of 2 x 45.05 um side by side between two dummy strips with their ends on VSS, in a tie ring; Cf over their upper ends, SUM on its bottom plate and OUT on its top plate | 683 um2 (1,500) | 55 fF |
+| dump | the pair MFA/MFB and the mirror MFC/MFD each as two single-finger halves A B B A between dummies, the mirror under the pair; MFQ and the tail in the top row, MFN beside the mirror, RFZ along the bottom, CFC over the rows; VG is a labelled Metal4 port that reaches no device, as in the schematic, and LVS takes it | 1,803 um2 (2,000) | 182 fF |
+| ota | M1/M2 each as two halves of two fingers, A B B A between dummies; the stacked mirror M3a M4a M4b M3b between dummies, so that M3 and M4 share their centroid; M7 and MT in the top row, M6 beside the mirror; RZ as four straight rppd pieces of 67.5 um in series, which LVS joins; CC over the rows | 3,487 um2 (5,000) | 362 fF |
+
+DRC (the kit's deck), LVS (Magic and netgen) and `make rules` find nothing in any of the three. The rows of each configuration:
+
+| Row | Limit | tt | slow | fast | rhigh | Status |
+|---|---|---|---|---|---|---|
+| feedback_resistance: drawn R(OUT-SUM) against the schematic's two rhigh devices, codes 1 to 255 | ≤ 1 % | 0.000 | 0.000 | 0.000 | 0.000 | met |
+| dump_follow: worst \|V(DUMP) - V(SUM)\|, SUM at VREF, 0 to 8 uA drawn out of DUMP in 1 uA steps | ≤ 20 mV | 4.289 | 3.878 | 5.091 | 4.288 | met |
+| ota_gain: open-loop DC gain at OUT = VREF + 255 LSB sourcing 255/256 of IREF | ≥ 70 dB | 70.63 | 68.05 | 65.27 | 70.63 | missed, pending |
+
+The figures come from `signoff run` on each configuration on this branch (feedback and dump SIGNOFF PASS, ota SIGNOFF OPEN). The feedback bench holds SUM at VREF and OUT at the output of codes 1, 64, 128 and 255, and instantiates the schematic's two rhigh halves beside the drawn leaf at the same corner (63.98 kOhm at tt, 68.05 at slow, 43.46 at fast, 79.94 at rhigh for both). The limit of 1 % follows from the gain error budget: R_fb sets the gain, so 1 % of drawn resistance is 1 % of gain error, and the schematic's worst, 0.55 % at slow, leaves 1.45 % of the 3 % limit beside it. The drawn resistance equals the schematic's, since the extraction carries capacitance only and the resistor path's own metal (two pins and the Metal1 join at MID) is well under 1 Ohm, under 0.002 %; both halves drawn 0.55 um too long (1.2 %) are refused by the extraction's match (fault feedback_long). The dump bench takes VD from the bias and replica schematics as the ladder bench does (0.723 V at tt, 0.549 V at slow, 0.907 V at fast); the schematic gives 4.73, 4.43, 5.42 and 4.73 mV. The OTA bench takes IBP from the same schematics, and a servo of 1000 x OUT's error through 1 GOhm and 1 kF holds OUT at 0.910 V and leaves the loop open at 0.1 Hz, where the gain is flat from 0.1 mHz to 1 Hz. The schematic gives 70.60, 68.04, 65.17 and 70.60 dB, so the layout is not what misses the row: the OTA's design misses the architecture's 70 dB budget at the slow and fast corners, and `signoff/pending` says so.
+
+![Feedback layout](doc/feedback_layout.png)
+
+![Dump layout](doc/dump_layout.png)
+
+![OTA layout](doc/ota_layout.png)
+
+`make layout-png` draws every drawn leaf's picture.
+
 ## Trim register
 
 `rtl/kirtrim_reg.sv` holds the code in an 8-bit shift register on SCK and a code register that takes the word at a rising SCK edge while LOAD is high, with an asynchronous reset to code 128. `make logic` runs its Icarus testbench, `benches/kirtrim_reg_tb.sv`, which checks two chained registers against a reference model. `make flow` runs `flow/run.sh`, the stock OpenROAD flow for ihp-sg13g2 at a 25 ns SCK period, in `build/flow`, and prints the figures of the flow bench. `signoff run` runs both benches afresh. The datasheet, `doc/datasheet.rst`, gives the register's function and timing.
@@ -126,9 +156,9 @@ Magic extracts every finger as a device of its own, 488 in all, which made a lin
 | bias | PMOS level shift and VG follower with varactor compensation, VC generator, VD and IBP lines | `xschem/bias.sch`, drawn |
 | drivers | eight complementary switch drivers | `xschem/drivers.sch`, written by `xschem/generate.py` |
 | core | M-2M ladder, one cascode a branch and one for the termination, 16 steering switches | `xschem/core.sch`, written by `xschem/generate.py`, and `layout/core.py` |
-| dump | follower that holds DUMP at SUM, with a fixed source from VDD and an NMOS sink that it controls | `xschem/dump.sch`, drawn |
-| ota | two-stage Miller OTA with a PMOS input pair | `xschem/ota.sch`, drawn |
-| feedback | 64 kOhm rhigh with Cf | `xschem/feedback.sch`, drawn |
+| dump | follower that holds DUMP at SUM, with a fixed source from VDD and an NMOS sink that it controls | `xschem/dump.sch`, drawn, and `layout/dump.py` |
+| ota | two-stage Miller OTA with a PMOS input pair | `xschem/ota.sch`, drawn, and `layout/ota.py` |
+| feedback | 64 kOhm rhigh with Cf | `xschem/feedback.sch`, drawn, and `layout/feedback.py` |
 
 `spice/kirtrim.spice` is the hand-written top level. The X nodes of the ladder sit at about 181 mV at tt, below the knee of the ladder units, because the division error from the drain conductance of saturated shunts is larger than the sensitivity that the lower drain voltage brings (`doc/design_review.rst`, finding C1).
 
@@ -197,15 +227,16 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | ota_weak_source | the OTA's PMOS output load with 6 fingers instead of 24, too weak for full scale | kirtrim | model_agreement | 878 LSB |
 | reg_ignores_load | the code register loads at every SCK edge | kirtrim | logic_failures | 24,443 |
 | reg_ignores_load_settle | the same patch | kirtrim | settle | 10.9 to 11.4 us |
+| feedback_long | both feedback rhigh halves drawn 45.6 um long instead of 45.05 um | kirtrim_feedback | the extraction's match (`make extract`) | does not match the schematic (L 91.2 against 90.1) |
 
-The figures come from the clean-clone CI run that the results name.
+The figures come from the clean-clone CI run that the results name, feedback_long's from `signoff run signoff/kirtrim_feedback.toml` on this branch.
 
 ## Layout of the repository
 
 | Path | Content |
 |---|---|
 | `xschem/` | leaf schematics, drawn in xschem or written by `xschem/generate.py` |
-| `layout/` | the core's layout script, the project's rule script and the layout picture script |
+| `layout/` | the layout scripts of the core and the feedback, dump and OTA leaves, their helpers, the project's rule script and the layout picture script |
 | `spice/kirtrim.spice` | hand-written top level |
 | `benches/` | ngspice testbenches, one for each figure group |
 | `measure/` | Python measurements that the benches' posts run |
