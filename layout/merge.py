@@ -105,7 +105,10 @@ def main():
         return 1
     arguments.merged.write_text("* written by layout/merge.py from " + arguments.extracted.name + "\n"
                                 + "\n".join(text) + "\n")
-    print(f"merge: {before} fingers joined into {after} devices, wrote {arguments.merged}")
+    if before:
+        print(f"merge: {before} fingers joined into {after} devices, wrote {arguments.merged}")
+    else:
+        print(f"merge: no MOS fingers, {others} other devices passed through, wrote {arguments.merged}")
     return 0
 
 
