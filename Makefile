@@ -8,12 +8,12 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all netlist schematics layout extract rules layout-png test pytest signoff main crossings clean
+.PHONY: all netlist schematics layout lef extract rules layout-png test pytest signoff main crossings clean
 .PHONY: guesses datasheet logic flow model model-fit model-staircase model-noise model-records
 
 all: netlist
 
-netlist: $(CELLS:%=$(NETLIST)/%.spice)
+netlist: $(CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/kirtrim.spice
 
 # Netlist one leaf. xschem needs its user folder, and runs one at a time so that none exits early.
 $(NETLIST)/%.spice: xschem/%.sch
@@ -23,6 +23,11 @@ $(NETLIST)/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 .NOTPARALLEL:
+
+# The whole DAC for LVS of the assembled layout: the top level and every leaf below it
+$(NETLIST)/kirtrim.spice: spice/kirtrim.spice $(CELLS:%=$(NETLIST)/%.spice)
+	@mkdir -p $(NETLIST)
+	cat $^ > $@
 
 schematics:
 	cd xschem && $(PYTHON) generate.py
@@ -35,27 +40,42 @@ guesses:
 # PCells with the helpers of layout/cells.py.
 DRAWN := $(filter $(CELLS),$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
 
-layout: $(DRAWN:%=$(GDS)/%.gds)
+layout: $(DRAWN:%=$(GDS)/%.gds) $(GDS)/kirtrim.gds
 
 $(GDS)/%.gds: layout/%.py layout/cells.py
 	@mkdir -p $(GDS)
 	rm -f $@
 	$(KLAYOUT) -zz -rd output=$@ -r layout/$*.py
 
+# The whole DAC, assembled from the seven leaves' layouts, and its abstract for the chip's floorplan
+$(GDS)/kirtrim.gds: layout/kirtrim.py layout/cells.py $(CELLS:%=$(GDS)/%.gds)
+	rm -f $@
+	$(KLAYOUT) -zz -rd output=$@ -r layout/kirtrim.py
+
+lef: build/lef/kirtrim.lef
+
+build/lef/kirtrim.lef: $(GDS)/kirtrim.gds layout/lef.py
+	$(KLAYOUT_PYTHON) layout/lef.py $< kirtrim $@
+
 # Extract a drawn leaf with Magic, then join its parallel fingers so that the benches run the
 # schematic's device count. Each leaf's configuration signoff/kirtrim_LEAF.toml names the joined
 # netlist, so the raw extraction runs with that entry cleared.
 EXTRACTED := build/extracted
 
-extract: $(DRAWN:%=$(EXTRACTED)/%.merged.spice)
+extract: $(DRAWN:%=$(EXTRACTED)/%.merged.spice) $(EXTRACTED)/kirtrim.merged.spice
 
 $(EXTRACTED)/%.merged.spice: $(GDS)/%.gds $(NETLIST)/%.spice layout/merge.py signoff/kirtrim_%.toml
 	signoff extract -D extracted= --out build/signoff/extract-$* --to $(EXTRACTED)/magic signoff/kirtrim_$*.toml $*
 	$(PYTHON) layout/merge.py $(EXTRACTED)/magic/$*.spice $@
 
-# The project's own LU.b and wide-metal spacing rules on every drawn leaf
+# The whole DAC, through its own configuration
+$(EXTRACTED)/kirtrim.merged.spice: $(GDS)/kirtrim.gds $(NETLIST)/kirtrim.spice layout/merge.py signoff/kirtrim_dac.toml
+	signoff extract -D extracted= --out build/signoff/extract-kirtrim --to $(EXTRACTED)/magic signoff/kirtrim_dac.toml kirtrim
+	$(PYTHON) layout/merge.py $(EXTRACTED)/magic/kirtrim.spice $@
+
+# The project's own LU.b and wide-metal spacing rules on every drawn leaf and on the whole DAC
 rules: layout
-	@status=0; for cell in $(DRAWN); do \
+	@status=0; for cell in $(DRAWN) kirtrim; do \
 	    $(KLAYOUT_PYTHON) layout/rules.py $(GDS)/$$cell.gds $$cell || status=1; \
 	done; exit $$status
 
@@ -92,7 +112,7 @@ $(MODEL)/kirtrim.osdi: model/kirtrim.va
 # another, each on every core of the machine, so that the jobs of two runs never share a core.
 JOBS_SIGNOFF ?= $(shell nproc)
 
-signoff: netlist layout extract model
+signoff: netlist layout lef extract model
 	@status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \

@@ -129,3 +129,41 @@ class Sheet:
         box = self.top.dbbox()
         name = self.top.name
         print(f"wrote {path}: {name} {box.width():.2f} um x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+
+
+# Assembly: leaves read from their GDS, and their port labels
+def read_leaf(sheet, path):
+    """The top cell of a leaf's GDS, copied into the sheet's layout as a cell of its own"""
+    source = pya.Layout()
+    source.read(path)
+    cell = sheet.layout.create_cell(source.top_cell().name)
+    cell.copy_tree(source.top_cell())
+    return cell
+
+
+def leaf_pins(sheet, cell):
+    """Each port label of a leaf's top cell: name -> [(metal level, DPoint)]"""
+    levels = {LAYERS[name][0]: level for level, name in enumerate(METAL) if name}
+    pins = {}
+    for index in sheet.layout.layer_indexes():
+        info = sheet.layout.get_info(index)
+        if info.datatype != LABEL_DATATYPE or info.layer not in levels:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                text = shape.dtext
+                pins.setdefault(text.string, []).append((levels[info.layer], pya.DPoint(text.x, text.y)))
+    return pins
+
+
+def wire(sheet, points, levels, width=TRACK):
+    """A wire through points, each segment straight on its own metal level, with a via stack
+    wherever the level changes"""
+    for (start, end), level in zip(zip(points, points[1:]), levels):
+        if start.y == end.y:
+            sheet.hline(level, start.x, end.x, start.y, width)
+        else:
+            sheet.vline(level, start.x, start.y, end.y, width)
+    for point, low, high in zip(points[1:-1], levels, levels[1:]):
+        if low != high:
+            sheet.stack(point.x, point.y, min(low, high), max(low, high))

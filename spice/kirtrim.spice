@@ -9,11 +9,4 @@ xcore VSS VG VC DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 
 xdump VDD VSS VG VD SUM DUMP dump
 xota VDD VSS VREF SUM OUT IBP ota
 xfeedback OUT SUM VSS feedback
-
-* estimated wire loads between the blocks
-xwsum SUM VSS cparasitic c=60f
-xwdump DUMP VSS cparasitic c=60f
-xwout OUT VSS cparasitic c=40f
-xwvg VG VSS cparasitic c=120f
-xwvc VC VSS cparasitic c=120f
 .ends kirtrim
