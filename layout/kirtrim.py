@@ -12,15 +12,15 @@ FOLDER = globals().get("leaves", "build/gds")
 OUTPUT = globals().get("output", "build/gds/kirtrim.gds")
 
 # Channel between the core's top edge and the row of the other leaves, in um above the core
-CHANNEL = 9.4
+CHANNEL = 8.8
 # Signal trunks along the channel on Metal4: height above the core's top edge, and width
 TRUNK = 4
-TRACKS = {"SUM": (1.6, 0.3), "DUMP": (2.2, 0.3), "OUT": (2.8, 0.3), "VG": (3.7, 0.8), "VC": (4.9, 0.8),
-          "VD": (5.8, 0.3), "IBP": (6.4, 0.3), "IREF": (7.0, 0.3), "VREF": (7.6, 0.3)}
+TRACKS = {"SUM": (1.6, 0.3), "DUMP": (2.15, 0.3), "VG": (2.95, 0.8), "VC": (4.05, 0.8), "VD": (4.85, 0.3),
+          "IBP": (5.4, 0.3), "IREF": (5.95, 0.3), "VREF": (6.5, 0.3), "OUT": (7.05, 0.3)}
 # Supply straps on Metal5 along the channel, below and above the signal trunks, so that the pads of
 # their stacks never meet a trunk
 STRAP = 5
-SUPPLIES = {"VSS": (0.9, 1.4), "VDD": (8.6, 1.4)}
+SUPPLIES = {"VSS": (0.9, 1.4), "VDD": (8.0, 1.4)}
 # Places along the core's top edge where its substrate ring rises to the VSS strap
 CORE_VSS = [20.0, 80.0, 140.0, 200.0, 260.0, 360.0, 420.0]
 # Gaps between leaves in the row
@@ -30,10 +30,13 @@ VG_WIDTH = 1.0
 VG_X = -2.4
 # Bit lines between the core's right edge and the drivers: Metal4 out of the core, then each on its
 # own vertical Metal3 track at this pitch, then Metal2 into the driver
-BIT_PITCH = 0.6
+BIT_PITCH = 0.45
+BIT_WIDTH = 0.2
 BIT_OUT, BIT_TRACK = 4, 3
-# Dump follower ports leave its left side on Metal4 and turn down on Metal3 at this pitch
+# The dump follower's and the OTA's ports leave their sides on Metal4 and turn down on Metal3 at
+# this pitch, into the gap between the two
 EXIT_PITCH = 0.6
+EXIT_GAP = 2.0 + 12 * EXIT_PITCH
 
 sheet = Sheet("kirtrim")
 leaves = {name: read_leaf(sheet, os.path.join(FOLDER, f"{name}.gds"))
@@ -41,12 +44,13 @@ leaves = {name: read_leaf(sheet, os.path.join(FOLDER, f"{name}.gds"))
 pins = {}
 
 
-def place(name, rotation, left, bottom):
-    """Place a leaf turned by rotation (a multiple of 90 degrees) with its box's lower left corner
-    at (left, bottom), and keep its pins in the top cell's coordinates"""
+def place(name, rotation, left, bottom, mirror=False):
+    """Place a leaf turned by rotation (a multiple of 90 degrees), or mirrored left to right, with
+    its box's lower left corner at (left, bottom), and keep its pins in the top cell's coordinates"""
     cell = leaves[name]
-    box = cell.dbbox().transformed(pya.DTrans(rotation // 90, False, 0, 0))
-    trans = pya.DTrans(rotation // 90, False, snap(left - box.left, 0.005), snap(bottom - box.bottom, 0.005))
+    turn = pya.DTrans(2, True, 0, 0) if mirror else pya.DTrans(rotation // 90, False, 0, 0)
+    box = cell.dbbox().transformed(turn)
+    trans = pya.DTrans(snap(left - box.left, 0.005), snap(bottom - box.bottom, 0.005)) * turn
     sheet.place(cell, trans)
     pins[name] = {net: [(level, trans * point) for level, point in places]
                   for net, places in leaf_pins(sheet, cell).items()}
@@ -95,43 +99,52 @@ def connect(name, port, net=None, exit_x=None, leg=None, drop=None):
 # outputs SUM and DUMP leave through its top edge, and the bit lines arrive at its right edge.
 core = place("core", 0, 0, 0)
 
-# Place the drivers upright beside the core's right edge, level with its bit line pins, beyond
-# the sixteen bit tracks
+# Place the drivers upright in the row, above the sixteen bit tracks that rise beside the core's
+# right edge. The drivers have no metal above Metal2, so the tracks run on over them to their pins,
+# and their VSS line comes down just right of the last track.
 bit_nets = [f"{kind}{bit}" for bit in range(8) for kind in ("DP", "DN")]
-bit_left = core.right + 1.0
-drivers = place("drivers", 90, bit_left + len(bit_nets) * BIT_PITCH + 1.0, core.bottom + 12.0)
+bit_left = core.right + 0.6
+bit_right = bit_left + (len(bit_nets) - 1) * BIT_PITCH
+drivers = place("drivers", 90, bit_right + 0.8 - leaves["drivers"].dbbox().height(), core.top + CHANNEL + 0.5)
 
 # Place the row above the channel. The replica and bias sit above the core's left end, where VG
-# enters, so that the gate line and the IREF node stay short. The dump follower, the OTA and the
-# feedback sit above the core's right end, over SUM and DUMP, so that the two nets at VREF stay a
-# few um long and apart from OUT. The feedback is turned so that its ports face the channel.
+# enters, so that the gate line and the IREF node stay short. The feedback, the OTA and the dump
+# follower sit above the core's right end, over SUM and DUMP, the follower mirrored so that its
+# ports and the OTA's face each other across one gap: SUM and DUMP then stay short and leave the
+# channel at its right end. The feedback is turned so that its ports face the channel.
 row = core.top + CHANNEL
 replica = place("replica", 0, core.left, row)
 bias = place("bias", 0, replica.right + GAP, row)
 feedback = place("feedback", 180, core.right - leaves["feedback"].dbbox().width(), row)
 ota = place("ota", 0, feedback.left - GAP - leaves["ota"].dbbox().width(), row)
-dump_ports = ["VSS", "DUMP", "SUM", "VG", "VD", "VDD"]
-dump = place("dump", 0, ota.left - GAP - leaves["dump"].dbbox().width(), row)
+dump = place("dump", 0, ota.left - EXIT_GAP - leaves["dump"].dbbox().width(), row, mirror=True)
 
-# Join each signal net: the drops from every leaf, then its trunk. The OTA's inputs are SUM and VREF.
+# Join each signal net: the drops from every leaf, then its trunk
 places = {net: [] for net in TRACKS}
 places["VSS"], places["VDD"] = [], []
-for name, port, net in [("replica", "VC", None), ("replica", "IREF", None), ("replica", "VSS", None),
-                        ("bias", "VG", None), ("bias", "VC", None), ("bias", "VD", None), ("bias", "IBP", None),
-                        ("bias", "IREF", None), ("bias", "VREF", None), ("bias", "VSS", None), ("bias", "VDD", None),
-                        ("ota", "IBP", None), ("ota", "INP", "VREF"), ("ota", "INN", "SUM"), ("ota", "OUT", None),
-                        ("ota", "VSS", None), ("ota", "VDD", None),
-                        ("feedback", "SUM", None), ("feedback", "OUT", None), ("feedback", "VSS", None)]:
-    places[net or port].append(connect(name, port, net))
+for name, port in [("replica", "VC"), ("replica", "IREF"), ("replica", "VSS"), ("bias", "VG"), ("bias", "VC"),
+                   ("bias", "VD"), ("bias", "IBP"), ("bias", "IREF"), ("bias", "VREF"), ("bias", "VSS"),
+                   ("bias", "VDD")]:
+    places[port].append(connect(name, port))
 
-# The dump follower's ports leave its left edge on Metal4 and turn down on Metal3, the lowest
-# port nearest to the leaf, so that no turn crosses another port's lead on its own metal
-for index, port in enumerate(sorted(dump_ports, key=lambda port: pin("dump", port)[1].y)):
-    places[port].append(connect("dump", port, exit_x=dump.left - 1.0 - index * EXIT_PITCH, leg=4, drop=3))
+# The feedback's ports rise through its substrate ring on Metal2
+for port in ("SUM", "OUT"):
+    places[port].append(connect("feedback", port, drop=2))
+places["VSS"].append(connect("feedback", "VSS"))
+
+# The dump follower's and the OTA's ports leave on Metal4 and turn down on Metal3 into the gap,
+# each on its own vertical. The OTA's inputs are SUM and VREF.
+dump_ports = {"VSS": "VSS", "DUMP": "DUMP", "SUM": "SUM", "VG": "VG", "VD": "VD", "VDD": "VDD"}
+ota_ports = {"VSS": "VSS", "OUT": "OUT", "INP": "VREF", "INN": "SUM", "IBP": "IBP", "VDD": "VDD"}
+for index, (port, net) in enumerate(dump_ports.items()):
+    places[net].append(connect("dump", port, net, exit_x=dump.right + 1.0 + index * EXIT_PITCH, leg=4, drop=3))
+for index, (port, net) in enumerate(ota_ports.items()):
+    places[net].append(connect("ota", port, net, exit_x=ota.left - 1.0 - index * EXIT_PITCH, leg=4, drop=3))
 
 # Take the core's steering outputs and VC straight up from its top edge, on their own metals
 for net in ("SUM", "DUMP", "VC"):
     places[net].append(connect("core", net))
+
 
 # Run VG up the left side in one wide Metal2 line from the core's gate line to the replica's, and
 # tap the trunk from it
@@ -153,16 +166,15 @@ for net in TRACKS:
 sheet.label(TRUNK, "OUT", max(places["OUT"]), track("OUT")[0])
 
 # Join each bit line: Metal4 out of the core's pin to its own vertical Metal3 track, then Metal2 into
-# the driver's pin. The tracks are in the drivers' pin order, so no two leads on one metal cross.
-bit_nets.sort(key=lambda net: pin("drivers", net)[1].y)
-for index, net in enumerate(bit_nets):
+# the driver's pin. Each lead crosses the others only on another metal.
+for index, net in enumerate(sorted(bit_nets, key=lambda net: pin("drivers", net)[1].y)):
     x = bit_left + index * BIT_PITCH
     core_level, core_point = pin("core", net)
     driver_level, driver_point = pin("drivers", net)
     start = pya.DPoint(core.right - 0.15, core_point.y)
     sheet.stack(start.x, start.y, core_level, BIT_OUT)
     wire(sheet, [start, pya.DPoint(x, start.y), pya.DPoint(x, driver_point.y), driver_point],
-         [BIT_OUT, BIT_TRACK, driver_level])
+         [BIT_OUT, BIT_TRACK, driver_level], BIT_WIDTH)
 
 # Take the code inputs straight out of the drivers' right side on their own metal, to the edge
 edge = drivers.right + 1.0
@@ -178,13 +190,18 @@ for x in CORE_VSS:
     sheet.stack(x, vss_y, 1, STRAP)
     places["VSS"].append(x)
 
-# Raise the drivers' supply lines on Metal1 from their top ends to the straps
-for net in ("VSS", "VDD"):
-    level, point = pin("drivers", net)
-    y = track(net)[0]
-    sheet.vline(level, point.x, drivers.top - 0.5, y)
-    sheet.stack(point.x, y, level, STRAP)
-    places[net].append(point.x)
+# Bring the drivers' VSS line down on Metal1 to its strap, and their VDD line up over their top end
+# and back down on Metal5, clear of the bit tracks
+level, point = pin("drivers", "VSS")
+sheet.vline(level, point.x, drivers.bottom + 0.5, vss_y)
+sheet.stack(point.x, vss_y, level, STRAP)
+places["VSS"].append(point.x)
+level, point = pin("drivers", "VDD")
+lead_y = drivers.top + 1.0
+sheet.vline(level, point.x, drivers.top - 0.5, lead_y)
+sheet.stack(point.x, lead_y, level, STRAP)
+sheet.vline(STRAP, point.x, lead_y, track("VDD")[0], 1.0)
+places["VDD"].append(point.x)
 
 for net in SUPPLIES:
     y, width = track(net)
