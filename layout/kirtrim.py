@@ -123,10 +123,15 @@ dump = place("dump", 0, ota.left - EXIT_GAP - leaves["dump"].dbbox().width(), ro
 # Join each signal net: the drops from every leaf, then its trunk
 places = {net: [] for net in TRACKS}
 places["VSS"], places["VDD"] = [], []
-for name, port in [("replica", "VC"), ("replica", "IREF"), ("replica", "VSS"), ("bias", "VG"), ("bias", "VC"),
-                   ("bias", "VD"), ("bias", "IBP"), ("bias", "IREF"), ("bias", "VREF"), ("bias", "VSS"),
-                   ("bias", "VDD")]:
-    places[port].append(connect(name, port))
+for port in ("VC", "IREF", "VSS"):
+    places[port].append(connect("replica", port))
+
+# The bias has no metal above Metal2, so its ports drop on Metal3 over it. Those on its right
+# edge lie too close for that, and leave on Metal4 to their own Metal3 verticals beyond it.
+for port in ("VG", "IREF", "VDD", "VSS"):
+    places[port].append(connect("bias", port, drop=3))
+for index, port in enumerate(("VD", "IBP", "VREF", "VC")):
+    places[port].append(connect("bias", port, exit_x=bias.right + 1.0 + index * EXIT_PITCH, leg=4, drop=3))
 
 # The feedback's ports rise through its substrate ring on Metal2
 for port in ("SUM", "OUT"):
@@ -216,9 +221,8 @@ sheet.write(OUTPUT)
 
 # Write a copy without the bias's hv varicaps for Magic, which cannot extract them; the extraction
 # of this copy gets them back from the schematic
-varicaps = [cell for cell in sheet.layout.each_cell() if "varicap" in cell.name.lower()]
-for cell in varicaps:
-    for instance in list(cell.each_parent_inst()):
-        instance.inst().delete()
+varicaps = [cell.cell_index() for cell in sheet.layout.each_cell() if "varicap" in cell.name.lower()]
+for index in varicaps:
+    sheet.layout.delete_cell(index)
 sheet.layout.write(MAGIC)
 print(f"wrote {MAGIC}: {len(varicaps)} varicap cells left out")
