@@ -53,6 +53,7 @@ def place(name, rotation, left, bottom, mirror=False):
     box = cell.dbbox().transformed(turn)
     trans = pya.DTrans(snap(left - box.left, 0.005), snap(bottom - box.bottom, 0.005)) * turn
     sheet.place(cell, trans)
+    print(f"kirtrim: {name} placed at ({left:.2f}, {bottom:.2f}), {box.width():.2f} um by {box.height():.2f} um")
     pins[name] = {net: [(level, trans * point) for level, point in places]
                   for net, places in leaf_pins(sheet, cell).items()}
     return cell.dbbox().transformed(trans)
@@ -209,6 +210,8 @@ sheet.stack(point.x, lead_y, level, STRAP)
 sheet.vline(STRAP, point.x, lead_y, track("VDD")[0], 1.0)
 places["VDD"].append(point.x)
 
+print(f"kirtrim: {len(TRACKS)} trunks and {len(SUPPLIES)} supply straps in a {CHANNEL} um channel, "
+      f"{len(bit_nets)} bit lines")
 for net in SUPPLIES:
     y, width = track(net)
     sheet.hline(STRAP, min(places[net]), max(places[net]), y, width)
