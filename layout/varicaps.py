@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-# kirtrim extraction: the hv varicaps back from the schematic
+# kirtrim extraction: the devices that Magic cannot read, back from the schematic
 
 import re
 import sys
 from pathlib import Path
 
-MODEL = "sg13_hv_svaricap"
+VARICAP = "sg13_hv_svaricap"
+RESISTORS = {"rppd", "rhigh", "rsil"}
 
 
 def statements(path):
@@ -34,17 +35,16 @@ def subcircuits(lines):
     return found
 
 
-def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: varicaps.py SCHEMATIC EXTRACTED OUTPUT")
-    schematic, extracted, output = sys.argv[1:]
-    print(f"varicaps: reading {schematic} and {extracted}")
-    parts = subcircuits(statements(schematic))
-    top_ports, top_lines = parts["kirtrim"]
+def split(fields):
+    """(nodes, model index) of an element line whose parameters follow its model"""
+    model = next((index for index, field in enumerate(fields) if "=" in field), len(fields)) - 1
+    return fields[1:model], model
 
-    # Name each varicap's nets as the flat extraction does: a port by the top level's net, any
-    # other net by the instance name and its own, joined by an underscore
-    added = []
+
+def flat_devices(parts):
+    """Every leaf device of the top level as the flat extraction names it: a port by the top level's
+    net, any other net by the instance name and its own, joined by an underscore"""
+    _, top_lines = parts["kirtrim"]
     for line in top_lines:
         words = line.split()
         instance, nets, cell = words[0], words[1:-1], words[-1].lower()
@@ -52,25 +52,48 @@ def main():
         outside = dict(zip((port.lower() for port in ports), nets))
         for element in body:
             fields = element.split()
-            model = next((index for index, field in enumerate(fields) if field.lower() == MODEL), None)
-            if model is None:
-                continue
-            nodes = [outside.get(node.lower(), f"{instance}_{node}") for node in fields[1:model]]
-            added.append(" ".join([f"X{instance}_{fields[0]}", *nodes, *fields[model:]]))
+            nodes, model = split(fields)
+            yield instance, fields[0], [outside.get(node.lower(), f"{instance}_{node}") for node in nodes], fields[model:]
 
-    # Check that every net exists in the extraction, and insert the varicaps before its end
+
+def main():
+    if len(sys.argv) != 4:
+        sys.exit("usage: varicaps.py SCHEMATIC EXTRACTED OUTPUT")
+    schematic, extracted, output = sys.argv[1:]
+    print(f"varicaps: reading {schematic} and {extracted}")
+    devices = list(flat_devices(subcircuits(statements(schematic))))
     text = Path(extracted).read_text()
     known = {word.lower() for word in re.findall(r"[^\s=]+", text)}
+
+    # Give each bent resistor its schematic's size: Magic reads a bent body as one long strip
+    bent = {(rest[0].lower(), frozenset(node.lower() for node in nodes[:2])): rest for _, _, nodes, rest in devices
+            if rest[0].lower() in RESISTORS and any(field.lower().startswith("b=") and field[2:] != "0" for field in rest)}
+    lines, resized = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Xx":
+            nodes, model = split(fields)
+            key = (fields[model].lower(), frozenset(node.lower() for node in nodes[:2]))
+            if key in bent:
+                line = " ".join([fields[0], *nodes, *bent.pop(key)])
+                resized += 1
+        lines.append(line)
+    if bent:
+        sys.exit(f"varicaps: the extraction has no resistor for the bent {', '.join(sorted(rest[0] for rest in bent.values()))}")
+
+    # Add the varicaps on the extracted nets, before the end of the subcircuit
+    added = [" ".join([f"X{instance}_{name}", *nodes, *rest]) for instance, name, nodes, rest in devices
+             if rest[0].lower() == VARICAP]
     for line in added:
         missing = [node for node in line.split()[1:5] if node.lower() not in known]
         if missing:
             sys.exit(f"varicaps: the extraction has no net {', '.join(missing)} for '{line}'")
-    end = re.search(r"(?im)^\.ends\b.*$", text)
-    if not end:
+    end = next((index for index, line in enumerate(lines) if line.lower().startswith(".ends")), None)
+    if end is None:
         sys.exit(f"varicaps: {extracted} has no .ends")
-    lines = ["* hv varicaps from the schematic, which Magic cannot extract", *added]
-    Path(output).write_text(text[:end.start()] + "\n".join(lines) + "\n" + text[end.start():])
-    print(f"varicaps: {len(added)} varicaps added, wrote {output}")
+    lines[end:end] = ["* hv varicaps from the schematic, which Magic cannot extract", *added]
+    Path(output).write_text("\n".join(lines) + "\n")
+    print(f"varicaps: {resized} bent resistors resized, {len(added)} varicaps added, wrote {output}")
 
 
 if __name__ == "__main__":
