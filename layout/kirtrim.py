@@ -128,10 +128,12 @@ for port in ("VC", "IREF", "VSS"):
     places[port].append(connect("replica", port))
 
 # The bias has no metal above Metal2, so its ports drop on Metal3 over it. Those on its right
-# edge lie too close for that, and leave on Metal4 to their own Metal3 verticals beyond it.
-for port in ("VG", "IREF", "VDD", "VSS"):
+# edge lie too close for that, and leave on Metal4 to their own Metal3 verticals beyond it. VSS
+# comes down its substrate ring on Metal1, where a via would sit on the ring's corner.
+for port in ("VG", "IREF", "VDD"):
     places[port].append(connect("bias", port, drop=3))
-for index, port in enumerate(("VD", "IBP", "VREF", "VC")):
+places["VSS"].append(connect("bias", "VSS"))
+for index, port in enumerate(("VD", "IBP", "VC")):
     places[port].append(connect("bias", port, exit_x=bias.right + 1.0 + index * EXIT_PITCH, leg=4, drop=3))
 
 # The feedback's ports rise through its substrate ring on Metal2
@@ -154,11 +156,13 @@ for net in ("SUM", "DUMP", "VC"):
 
 
 # Run VG up the left side in one wide Metal2 line from the core's gate line to the replica's, and
-# tap the trunk from it
+# tap the trunk from it. The lead into the replica keeps the width of its gate line, which runs
+# close above the replica's inner Metal2.
 core_level, core_point = pin("core", "VG")
 replica_level, replica_point = pin("replica", "VG")
-wire(sheet, [core_point, pya.DPoint(VG_X, core_point.y), pya.DPoint(VG_X, replica_point.y), replica_point],
-     [core_level, core_level, replica_level], VG_WIDTH)
+corner = pya.DPoint(VG_X, replica_point.y)
+wire(sheet, [core_point, pya.DPoint(VG_X, core_point.y), corner], [core_level, core_level], VG_WIDTH)
+wire(sheet, [corner, replica_point], [replica_level])
 sheet.stack(VG_X, track("VG")[0], core_level, TRUNK)
 places["VG"].append(VG_X)
 
