@@ -20,9 +20,10 @@ TOP = ["iref", "out"]
 DUT = ["sum", "dump", "vg", "vc", "vd", "ibp"]
 # the bias: the IREF pin's filter, the follower's source, the stacked mirrors' inner nodes
 BIAS = ["cz", "p", "vp"] + [f"net{index}" for index in range(1, 13)]
-# the replica: two strings of two units, each unit a stack of four
-REPLICA = (["xr", "r0n1", "r1n1"]
-           + [f"r{string}u{unit}_m{inner}" for string in (0, 1) for unit in (0, 1) for inner in (1, 2, 3)])
+# The replica's drain alone. Its two strings of two units are interchangeable, so LVS names none of
+# their inner nodes in the whole DAC's extraction, and a nodeset on a net that is not there stops
+# ngspice.
+REPLICA = ["xr"]
 DUMP = ["fa", "fb", "ft", "ftm", "fz"]
 OTA = ["y", "z", "tail", "nz", "m3m", "m4m"]
 # the core: the branch drains held by the cascodes, the switch sources and the ladder's rungs

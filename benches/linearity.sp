@@ -1,7 +1,5 @@
 * kirtrim linearity, all 256 codes
 
-.include $ROOT/spice/kirtrim.spice
-
 * supplies and sources
 vdd vdd 0 {vdd}
 .include $ROOT/benches/reference_current.spice
@@ -17,6 +15,7 @@ xdut vdd 0 iref vref d7 d6 d5 d4 d3 d2 d1 d0 out kirtrim
 cload out 0 {cload}
 
 * feedback resistor forced by IREF, for the gain error
+.include $ROOT/build/netlist/feedback.spice
 xfbcopy rfout rfsum 0 feedback
 irf 0 rfout {iref}
 vrfsum rfsum 0 {vref}

@@ -1,6 +1,7 @@
 """kirtrim model bench"""
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -61,6 +62,15 @@ def header(environment, transistors):
     if transistors:
         lines.append(f".include {environment['SIGNOFF_NETLIST']}")
     return lines
+
+
+def flat_nodes(lines, netlist):
+    """The guesses' nodes as the netlist names them: xdut.xbias.cz is xdut.xbias_cz once the whole
+    DAC is one extracted subcircuit, which signoff renames only in its own decks"""
+    if re.search(r"(?im)^\.subckt\s+core\b", Path(netlist).read_text()):
+        return lines
+    return [re.sub(r"(?i)(?<![\w.])(xdut\.)((?:x\w*\.)+)", lambda match: match[1] + match[2].replace(".", "_"), line)
+            for line in lines]
 
 
 def fit(folder, vref, iref):
@@ -131,8 +141,8 @@ def main():
         # The model has no inner nets, so only the transistor sweep takes the nodeset guesses, whose
         # first operating point adds a step marker.
         transistors = simulate(folder / "transistor", "* kirtrim transistor sweep for the model",
-                               header(environment, True) + [f".include {ROOT / 'spice' / 'kirtrim.spice'}",
-                                                             f"xdut {DUT_PORTS} kirtrim"] + body("guesses.spice")
+                               header(environment, True) + [f"xdut {DUT_PORTS} kirtrim"]
+                               + flat_nodes(body("guesses.spice"), environment["SIGNOFF_NETLIST"])
                                + body("model_sweep.sp"), model.CODES + 1)
         measured = model.read_sweep(transistors / "sweep.txt")
 

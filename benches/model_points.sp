@@ -1,6 +1,5 @@
 * kirtrim model fit, transistor level: code 0 and single bits, noise at 128, step 127 to 128
 
-.include $ROOT/spice/kirtrim.spice
 .param code_from=127 code_to=128 t_step=1u vdd_start={vdd} t_ramp=1u iref_scale=1 t_iref=1
 .include $ROOT/benches/stimulus.spice
 

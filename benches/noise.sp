@@ -1,6 +1,5 @@
 * kirtrim output noise at code 128
 
-.include $ROOT/spice/kirtrim.spice
 .param code_from=128 code_to=128 t_step=1u vdd_start={vdd} t_ramp=1u iref_scale=1 t_iref=1m
 .include $ROOT/benches/stimulus.spice
 

@@ -1,6 +1,5 @@
 * kirtrim reference after the supply, a reference interruption and a supply dip
 
-.include $ROOT/spice/kirtrim.spice
 .param vdd_start=0 t_ramp=10u iref_scale=1 t_iref=1
 .param t_reset=12u t_edge=1n code_preset=128
 .include $ROOT/benches/register.spice
@@ -32,6 +31,7 @@
 .csparam supply_edge={t_supply_edge}
 
 * feedback resistor forced by IREF, for the ideal LSB
+.include $ROOT/build/netlist/feedback.spice
 xfbcopy rfout rfsum 0 feedback
 irf 0 rfout {iref}
 vrfsum rfsum 0 {vref}

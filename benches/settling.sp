@@ -1,6 +1,5 @@
 * kirtrim code step 127 to 128 into 10 pF, loaded through the trim register
 
-.include $ROOT/spice/kirtrim.spice
 .param vdd_start={vdd} t_ramp=1u iref_scale=1 t_iref=1
 * The second word is shifted at 1.5 us a bit, so that its shift lasts longer than the settle
 * limit. A code that moves before its load edge then shows in settle_us, which counts from the
@@ -21,6 +20,7 @@
 
 * feedback resistor forced by IREF, for the ideal LSB; the post takes the code 127 level from OUT
 * before the second word and checks both levels against VREF + code x LSB
+.include $ROOT/build/netlist/feedback.spice
 xfbcopy rfout rfsum 0 feedback
 irf 0 rfout {iref}
 vrfsum rfsum 0 {vref}

@@ -4,8 +4,6 @@
 * at SUM, G = v(sum)/v(vref) = L/(1+L); the dump follower follows SUM at DUMP, in the same run;
 * the VG loop turns IREF into VG, G = H/H(0) with H = v(vg)/i(iref). The post solves L = G/(1-G).
 
-.include $ROOT/spice/kirtrim.spice
-
 * supply, reference current with a small-signal source beside it, reference voltage
 vdd vdd 0 {vdd}
 .include $ROOT/benches/reference_current.spice

@@ -1,6 +1,5 @@
 * kirtrim start-up from a supply ramp with the trim register in reset, then a reference current step
 
-.include $ROOT/spice/kirtrim.spice
 .param vdd_start=0 t_ramp=10u iref_scale=1.1 t_iref=150u
 .param t_reset=12u t_edge=1n code_preset=128
 .include $ROOT/benches/register.spice
@@ -10,6 +9,7 @@
 
 * feedback resistor forced by IREF, for the ideal LSB; the post takes the code 128 level from OUT
 * before the reference step and checks it against VREF + 128 LSB
+.include $ROOT/build/netlist/feedback.spice
 xfbcopy rfout rfsum 0 feedback
 irf 0 rfout {iref}
 vrfsum rfsum 0 {vref}

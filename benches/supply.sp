@@ -1,6 +1,5 @@
 * kirtrim supply current at code 255
 
-.include $ROOT/spice/kirtrim.spice
 .param code_from=255 code_to=255 t_step=1u vdd_start={vdd} t_ramp=1u iref_scale=1 t_iref=1
 .include $ROOT/benches/stimulus.spice
 

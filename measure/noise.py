@@ -2,11 +2,18 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 TOTAL = "onoise_total"
 BLOCKS = {"rfb": "xfeedback", "replica": "xreplica"}
+# In the flat extraction of the whole DAC the devices lose their blocks' names, so a device belongs
+# to a block by its nets: the feedback's two rhigh halves are the only ones on OUT or SUM (their
+# middle node has no name of its own once LVS joins them), and every replica device touches a net
+# that the replica names.
+FLAT = {"xfeedback": lambda model, nets: model == "rhigh" and bool({"out", "sum"} & set(nets)),
+        "xreplica": lambda model, nets: any(net.startswith("xreplica_") for net in nets)}
 
 
 class NoiseError(ValueError):
@@ -46,10 +53,31 @@ def generators(totals):
     return found
 
 
-def block_share(totals, block):
+def flat_devices(netlist, block):
+    """The devices of a block in a flat kirtrim subcircuit, by their lower-case names"""
+    text = Path(netlist).read_text().lower().replace("\n+", " ")
+    body = re.search(r"^\.subckt kirtrim\b.*?$(.*?)^\.ends", text, re.M | re.S)
+    if not body:
+        return set()
+    found = set()
+    for line in body[1].splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] != "x":
+            continue
+        model = next((index for index, field in enumerate(fields) if "=" in field), len(fields)) - 1
+        if FLAT[block](fields[model], fields[1:model]):
+            found.add(fields[0])
+    return found
+
+
+def block_share(totals, block, netlist=None):
     """A block's noise power over the total, in percent, and its rms"""
     prefix = f"{TOTAL}_n.xdut.{block}."
     found = [name for name in generators(totals) if name.startswith(prefix)]
+    if not found and netlist and Path(netlist).is_file():
+        devices = flat_devices(netlist, block)
+        found = [name for name in generators(totals)
+                 if name.startswith(f"{TOTAL}_n.xdut.") and name[len(f"{TOTAL}_n.xdut."):].split(".")[0] in devices]
     if not found:
         raise NoiseError(f"no device of {block} in the noise totals")
     power = sum(totals[name] ** 2 for name in found)
@@ -61,7 +89,7 @@ def main():
     print(f"noise: reading {folder / 'noise_totals.txt'}")
     try:
         totals = read_totals(folder / "noise_totals.txt")
-        shares = {name: block_share(totals, block) for name, block in BLOCKS.items()}
+        shares = {name: block_share(totals, block, folder / "cells.spice") for name, block in BLOCKS.items()}
     except (OSError, NoiseError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
