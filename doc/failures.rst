@@ -348,3 +348,18 @@ Idle copies of the DAC in the transients
 
 The copies of "No operating point beside the register" are gone. Startup and settling take the LSB and VREF from a copy of the feedback resistor forced by IREF, as linearity does, and the levels of codes 127 and 128 from OUT where it must hold within a quarter LSB, each checked against VREF + code x LSB within 3 % x code + 2 LSB. Settling at fast took 21 s against 69 s with its copies. The first cut took the code 127 level over the last microsecond before the second word. With the register that loads at every SCK edge, OUT still moved 0.28 LSB there, so the post stopped without a figure, which is no catch ("LOAD fault left the settle row without a figure"). Over the last half microsecond it moves 0.17 LSB with the fault and 0.007 LSB without, and the fault gives a settle_us of 10.9 us at tt.
 
+
+Assembled DAC
+-------------
+
+VG shorted to the replica's inner nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first assembly ran VG up the left side in one Metal2 line 1 um wide, into the replica's gate line at the replica's top edge. That line is 0.3 um wide and runs 0.34 um above the Metal2 pads of the replica's inner nodes, so the 1 um lead covered two of them. LVS found one NMOS too few (a section with both ends on VG is dropped as a shorted dummy) and left VG and the inner nodes unmatched. The lead into the replica now keeps the gate line's 0.3 um, and only the line up the side is 1 um wide.
+
+Nodesets on nets that the extraction does not name
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once every bench simulated the whole DAC's flat extraction, linearity and stability stopped at once with ".nodeset syntax error". The guesses held 14 inner nodes of the replica, and LVS names none of them in the flat extraction, because the replica's two strings of two units are interchangeable. Those nodes left the guesses, which now hold 59 nets for the DAC and 45 for the ladder bench. Linearity at slow, the corner that had needed the inner nets of the bias and the replica, still used gmin stepping only for its first operating point (74 s on the extraction), and the ladder bench at slow likewise (36 s, core_dnl 0.0372 LSB).
+
+The noise post took the shares of the feedback resistor and the replica from the device names of the hierarchy, which the flat extraction renumbers, and stopped. It now finds them by their nets. The feedback's two rhigh halves are the only rhigh on OUT or SUM. A replica device touches a net that the replica names, or is a section on VG whose ends are VSS or unnamed nets, since the replica's inner nodes are the only ones that LVS leaves unnamed. At tt the shares are 10.73 uVrms for the feedback and 9.56 uVrms for the replica, as on the schematics (10.73 and 9.558).

@@ -9,11 +9,19 @@ from pathlib import Path
 TOTAL = "onoise_total"
 BLOCKS = {"rfb": "xfeedback", "replica": "xreplica"}
 # In the flat extraction of the whole DAC the devices lose their blocks' names, so a device belongs
-# to a block by its nets: the feedback's two rhigh halves are the only ones on OUT or SUM (their
-# middle node has no name of its own once LVS joins them), and every replica device touches a net
-# that the replica names.
+# to a block by its nets. The feedback's two rhigh halves are the only ones on OUT or SUM (their
+# middle node has no name of its own once LVS joins them). A replica device touches a net that the
+# replica names, or is a section on VG whose ends are VSS or nets that LVS leaves unnamed: the
+# replica's strings are interchangeable, so none of their inner nodes gets a name, while every
+# other block's inner nodes do.
+def unnamed(net):
+    return net.startswith("net_")
+
+
 FLAT = {"xfeedback": lambda model, nets: model == "rhigh" and bool({"out", "sum"} & set(nets)),
-        "xreplica": lambda model, nets: any(net.startswith("xreplica_") for net in nets)}
+        "xreplica": lambda model, nets: any(net.startswith("xreplica_") for net in nets)
+        or (model == "sg13_lv_nmos" and nets[1] == "vg" and any(map(unnamed, nets[::2]))
+            and all(unnamed(net) or net == "vss" for net in nets[::2]))}
 
 
 class NoiseError(ValueError):
