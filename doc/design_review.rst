@@ -175,7 +175,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
    * - G4
      - Linearity took 7.4 to 9.2 minutes a run and stability 10.1 to 14.9, because every operating point went through gmin stepping from scratch, and the side configuration ran with its own three jobs beside the main run's eight.
      - serious
-     - Each sweep's operating points start from nodeset guesses on the 73 nets that do not follow the code, taken from the first code's solution (``benches/guesses.py``), and one code level sets the eight bits. The operating-point fallback check of E3 stays the guard. ``make signoff`` runs the configurations one after another, each with one job a core.
+     - Each sweep's operating points start from nodeset guesses on the 59 nets that do not follow the code, taken from the first code's solution (``benches/guesses.py``), and one code level sets the eight bits. The operating-point fallback check of E3 stays the guard. ``make signoff`` runs the configurations one after another, each with one job a core.
      - the time table of the CI run; one gmin stepping in each sweep's log, for its first operating point
    * - G5
      - The startup and settling decks solved two and three idle copies of the DAC for their reference values, which would each cost as much as the DUT once the DAC is extracted.

@@ -114,6 +114,31 @@ The first four rows come from `signoff run signoff/kirtrim_core.toml -j 2` on co
 
 Magic extracts every finger as a device of its own, 488 in all, which made a linearity sweep three to four times slower. `make extract` runs `signoff extract` and then `layout/merge.py`, which joins parallel fingers of equal width and length into one device with their junction areas summed. The result, `build/extracted/core.merged.spice`, holds 126 devices, the schematic's 125 and one for the shorted dummies, and all of Magic's wiring capacitance. Both configurations name it as the core's extracted netlist, so LVS compares it with the schematic. On the nets of bit 0 the extraction gives the same junction areas as the model computes for the schematic (3.8 um2 and 20.76 um of junction on the last section, 0.34 um2 and 2.68 um on the cascode) and adds 102 fF of wiring.
 
+## Assembled DAC
+
+`layout/kirtrim.py` places the seven leaves' layouts as cells and joins them with straight wires, each net on its own metal and track, named by the constants at the top of the script. `make layout` writes `build/gds/kirtrim.gds` after the leaves, and `make lef` its abstract `build/lef/kirtrim.lef` (`layout/lef.py`), with each port on its own net's metal and all other metal under OBS.
+
+| Part | Placement | Reason |
+|---|---|---|
+| core | along the bottom | it sets the width; VG enters at its left end, VC, SUM and DUMP leave through its top edge and the bit lines arrive at its right edge |
+| channel | 8.8 um above the core | nine Metal4 trunks, SUM and DUMP nearest the core and OUT farthest from them, with the VSS and VDD straps on Metal5 below and above them |
+| replica and bias | the row above, at the left | next to VG's line up the left side, which is 1 um wide, so the gate line and the IREF node stay short |
+| dump follower, OTA and feedback | the row above, at the right | over the core's SUM and DUMP; the follower mirrored so that its ports and the OTA's leave into one gap, and the feedback turned so that its ports face the channel |
+| drivers | upright above the bit tracks at the right | the sixteen bit lines rise on their own Metal3 tracks beside the core, over the drivers, which have no metal above Metal2 |
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation |
+| LVS, against `build/netlist/kirtrim.spice` | 230 devices and 13 ports match |
+| LEF check | size, pins and cover pass |
+| Area (kirtrim.area_um2) | 52,820 um2 (475.8 um by 111.0 um), against a budget of 53,000 um2 and an aim of 34,000 um2 |
+| MIM | 1,240 um2 (OTA 900, dump 196, feedback 144), against 3,000 um2 |
+| Wiring capacitance (kirtrim.wiring_fF) | 6,154 fF |
+| LU.b and wide-metal spacing (`make rules`) | no violation |
+| midscale_dnl (127 to 128 step) | 0.0841, 0.0384, 0.2478 and 0.0841 LSB at tt, slow, fast and rhigh, against 0.5 LSB |
+
+The DAC has its own configuration, `signoff/kirtrim_dac.toml`, whose one row judges the 127 to 128 step from four operating points (`benches/midscale.sp`). Magic cannot extract the bias's hv varicaps, so the DAC's extraction is the project's own: `make extract` has signoff extract a copy of the layout without the varicap cells against the schematic without them, joins the parallel fingers (`layout/merge.py`, 920 fingers into 218 devices) and adds the varicaps back on the extracted nets, with the bias's bent resistors given their schematic sizes, since Magic reads a bent body as one strip (`layout/varicaps.py`). signoff then compares the result with the whole schematic and with Magic's capacitance. `signoff/kirtrim.toml` lists the top cell `kirtrim` alone with this extraction, so every row sees the wiring between the blocks.
+
 ## Trim register
 
 `rtl/kirtrim_reg.sv` holds the code in an 8-bit shift register on SCK and a code register that takes the word at a rising SCK edge while LOAD is high, with an asynchronous reset to code 128. `make logic` runs its Icarus testbench, `benches/kirtrim_reg_tb.sv`, which checks two chained registers against a reference model. `make flow` runs `flow/run.sh`, the stock OpenROAD flow for ihp-sg13g2 at a 25 ns SCK period, in `build/flow`, and prints the figures of the flow bench. `signoff run` runs both benches afresh. The datasheet, `doc/datasheet.rst`, gives the register's function and timing.
@@ -144,7 +169,7 @@ Every bench takes IREF from `benches/reference_current.spice`, a source on VDD t
 
 ## Simulation time
 
-Each of the 256 operating points of the linearity, stability, ladder and model sweeps starts from nodeset guesses on the 73 nets that do not follow the code, taken from the first code's solution (`benches/guesses.py` writes `benches/guesses.spice` and `benches/ladder_guesses.spice`; `make guesses`). Each code then solves in about 20 Newton iterations, where a start from scratch takes about 900 through gmin stepping. Every deck bench's post first fails on an operating point that ngspice found only by its transient fallback (`measure/oplog.py`), so a guess that stops holding shows. The transient decks converge currents to 0.1 nA (`abstol=1e-10` in `benches/transient_options.spice`, which each includes), because the kit's hv varactor model has narrow windows of bias where Newton's method converges only so, and a transient that lands in one cuts its time step again and again (`doc/failures.rst`, "Slow transients from the varactor model"). `make signoff` runs the configurations one after another, each with one job a core.
+Each of the 256 operating points of the linearity, stability, ladder and model sweeps starts from nodeset guesses on the 59 nets that do not follow the code and that the extraction names, taken from the first code's solution (`benches/guesses.py` writes `benches/guesses.spice` and `benches/ladder_guesses.spice`; `make guesses`). Each code then solves in about 20 Newton iterations, where a start from scratch takes about 900 through gmin stepping. Every deck bench's post first fails on an operating point that ngspice found only by its transient fallback (`measure/oplog.py`), so a guess that stops holding shows. The transient decks converge currents to 0.1 nA (`abstol=1e-10` in `benches/transient_options.spice`, which each includes), because the kit's hv varactor model has narrow windows of bias where Newton's method converges only so, and a transient that lands in one cuts its time step again and again (`doc/failures.rst`, "Slow transients from the varactor model"). `make signoff` runs the configurations one after another, each with one job a core.
 
 The clean-clone CI run that the results name took 8 min 12 s on 8 cores and 40.3 CPU-minutes in all (2,353 s of user time and 62 s of system time, from `/usr/bin/time -v`). signoff ran `kirtrim` in 6 min 46 s (its rows 266 s, its faults 139 s) and `kirtrim_core` in 78 s. The longest run of each bench, with eight runs at a time, against the budgets of the architecture:
 
@@ -205,7 +230,7 @@ The figures come from the clean-clone CI run that the results name.
 | Path | Content |
 |---|---|
 | `xschem/` | leaf schematics, drawn in xschem or written by `xschem/generate.py` |
-| `layout/` | the core's layout script, the project's rule script and the layout picture script |
+| `layout/` | the leaves' layout scripts, the assembly, its abstract and extraction steps, the project's rule script and the layout picture script |
 | `spice/kirtrim.spice` | hand-written top level |
 | `benches/` | ngspice testbenches, one for each figure group |
 | `measure/` | Python measurements that the benches' posts run |
