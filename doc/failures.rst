@@ -363,3 +363,8 @@ Nodesets on nets that the extraction does not name
 Once every bench simulated the whole DAC's flat extraction, linearity and stability stopped at once with ".nodeset syntax error". The guesses held 14 inner nodes of the replica, and LVS names none of them in the flat extraction, because the replica's two strings of two units are interchangeable. Those nodes left the guesses, which now hold 59 nets for the DAC and 45 for the ladder bench. Linearity at slow, the corner that had needed the inner nets of the bias and the replica, still used gmin stepping only for its first operating point (74 s on the extraction), and the ladder bench at slow likewise (36 s, core_dnl 0.0372 LSB).
 
 The noise post took the shares of the feedback resistor and the replica from the device names of the hierarchy, which the flat extraction renumbers, and stopped. It now finds them by their nets. The feedback's two rhigh halves are the only rhigh on OUT or SUM. A replica device touches a net that the replica names, or is a section on VG whose ends are VSS or unnamed nets, since the replica's inner nodes are the only ones that LVS leaves unnamed. At tt the shares are 10.73 uVrms for the feedback and 9.56 uVrms for the replica, as on the schematics (10.73 and 9.558).
+
+Mismatch stretch on the whole extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every row on the whole extracted DAC (``signoff run signoff/kirtrim.toml --only spec -j 2``), dnl_mismatch_stretch is missed: 0.741 LSB at sample 13, against 0.5 LSB, while the other 19 samples lie between 0.053 and 0.346 LSB. The same 20 seeds on the schematics (``signoff sim signoff/kirtrim.toml linearity --corner tt --schematic --samples 20``) give at most 0.391 LSB, 0.191 LSB at sample 13, and the two runs agree within 0.1 LSB at most other samples. Both worst codes are 127, the MSB split. The extraction holds the same devices, so the difference is most likely which draw each device gets, since the draws follow the devices' order in the netlist, which the flat extraction changes; that is not yet shown. dnl_mismatch itself is met, 0.741 LSB against 0.9 LSB.
