@@ -378,3 +378,23 @@ Bias extraction refused for its varicaps
 ----------------------------------------
 
 ``signoff extract`` does not run Magic on a cell with hv varicaps and asks for the project's own extracted netlist, so the extract rule of the build fails for the bias. Magic, run on the flattened cell, reads each varicap's gate fingers over its well as about four thin 0.16/0.17 um lv PMOS, and each folded resistor as one strip 187 um long (180 um in the model). ``layout/bias_extract.py`` runs Magic, drops every MOS of a length that no schematic device has and the capacitors on their nodes, takes the eight varicaps and the resistors' drawn length and bends from the schematic, and joins parallel fingers. The result matches the schematic and holds 275 fF of the 381 fF that Magic finds.
+
+Assembled DAC
+-------------
+
+VG shorted to the replica's inner nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first assembly ran VG up the left side in one Metal2 line 1 um wide, into the replica's gate line at the replica's top edge. That line is 0.3 um wide and runs 0.34 um above the Metal2 pads of the replica's inner nodes, so the 1 um lead covered two of them. LVS found one NMOS too few (a section with both ends on VG is dropped as a shorted dummy) and left VG and the inner nodes unmatched. The lead into the replica now keeps the gate line's 0.3 um, and only the line up the side is 1 um wide.
+
+Nodesets on nets that the extraction does not name
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once every bench simulated the whole DAC's flat extraction, linearity and stability stopped at once with ".nodeset syntax error". The guesses held 14 inner nodes of the replica, and LVS names none of them in the flat extraction, because the replica's two strings of two units are interchangeable. Those nodes left the guesses, which now hold 59 nets for the DAC and 45 for the ladder bench. Linearity at slow, the corner that had needed the inner nets of the bias and the replica, still used gmin stepping only for its first operating point (74 s on the extraction), and the ladder bench at slow likewise (36 s, core_dnl 0.0372 LSB).
+
+The noise post took the shares of the feedback resistor and the replica from the device names of the hierarchy, which the flat extraction renumbers, and stopped. It now finds them by their nets. The feedback's two rhigh halves are the only rhigh on OUT or SUM. A replica device touches a net that the replica names, or is a section on VG whose ends are VSS or unnamed nets, since the replica's inner nodes are the only ones that LVS leaves unnamed. At tt the shares are 10.73 uVrms for the feedback and 9.56 uVrms for the replica, as on the schematics (10.73 and 9.558).
+
+Mismatch stretch on the whole extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every row on the whole extracted DAC (``signoff run signoff/kirtrim.toml --only spec -j 2``), dnl_mismatch_stretch is missed: 0.741 LSB at sample 13, against 0.5 LSB, while the other 19 samples lie between 0.053 and 0.346 LSB. The same 20 seeds on the schematics (``signoff sim signoff/kirtrim.toml linearity --corner tt --schematic --samples 20``) give at most 0.391 LSB, 0.191 LSB at sample 13, and the two runs agree within 0.1 LSB at most other samples. Both worst codes are 127, the MSB split. The extraction holds the same devices, so the difference is most likely which draw each device gets, since the draws follow the devices' order in the netlist, which the flat extraction changes; that is not yet shown. dnl_mismatch itself is met, 0.741 LSB against 0.9 LSB.
