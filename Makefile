@@ -47,11 +47,10 @@ $(GDS)/%.gds: layout/%.py layout/cells.py layout/block.py
 	rm -f $@
 	$(KLAYOUT) -zz -rd output=$@ -r layout/$*.py
 
-# The whole DAC, assembled from the seven leaves' layouts, with a copy for Magic that leaves out the
-# hv varicaps, and the abstract for the chip's floorplan
-$(GDS)/kirtrim.gds $(GDS)/kirtrim_magic.gds &: layout/kirtrim.py layout/cells.py $(CELLS:%=$(GDS)/%.gds)
-	rm -f $(GDS)/kirtrim.gds $(GDS)/kirtrim_magic.gds
-	$(KLAYOUT) -zz -rd output=$(GDS)/kirtrim.gds -rd magic=$(GDS)/kirtrim_magic.gds -r layout/kirtrim.py
+# The whole DAC, assembled from the seven leaves' layouts, and its abstract for the chip's floorplan
+$(GDS)/kirtrim.gds: layout/kirtrim.py layout/cells.py $(CELLS:%=$(GDS)/%.gds)
+	rm -f $@
+	$(KLAYOUT) -zz -rd output=$@ -r layout/kirtrim.py
 
 lef: build/lef/kirtrim.lef
 
@@ -69,18 +68,26 @@ $(EXTRACTED)/%.merged.spice: $(GDS)/%.gds $(NETLIST)/%.spice layout/merge.py sig
 	signoff extract -D extracted= --out build/signoff/extract-$* --to $(EXTRACTED)/magic signoff/kirtrim_$*.toml $*
 	$(PYTHON) layout/merge.py $(EXTRACTED)/magic/$*.spice $@
 
-# The whole DAC, through its own configuration. Magic cannot extract the bias's hv varicaps, so the
-# extraction is the project's own: Magic's of the copy without them, against the schematic without
-# them, with the varicaps' schematic lines added back on the extracted nets.
-$(NETLIST)/kirtrim_magic.spice: $(NETLIST)/kirtrim.spice
+# Magic cannot extract the bias's hv varicaps, so the bias and the whole DAC are extracted from
+# copies without them, against schematics without them. layout/varicaps.py then puts the
+# schematic's varicaps back on the extracted nets and gives the bent resistors their schematic
+# sizes. Each configuration names the result, which signoff compares with the whole schematic.
+VARICAP_CELLS := bias kirtrim
+CONFIG_bias := signoff/kirtrim_bias.toml
+CONFIG_kirtrim := signoff/kirtrim_dac.toml
+
+$(GDS)/%_magic.gds: $(GDS)/%.gds layout/magic_copy.py
+	$(KLAYOUT_PYTHON) layout/magic_copy.py $< $@
+
+$(NETLIST)/%_magic.spice: $(NETLIST)/%.spice
 	grep -v -i svaricap $< > $@
 
-$(EXTRACTED)/kirtrim.merged.spice: $(GDS)/kirtrim_magic.gds $(NETLIST)/kirtrim_magic.spice $(NETLIST)/kirtrim.spice \
-	    layout/merge.py layout/varicaps.py signoff/kirtrim_dac.toml
-	signoff extract -D extracted= -D layout=$(GDS)/kirtrim_magic.gds -D schematic=$(NETLIST)/kirtrim_magic.spice \
-	    --out build/signoff/extract-kirtrim --to $(EXTRACTED)/magic signoff/kirtrim_dac.toml kirtrim
-	$(PYTHON) layout/merge.py $(EXTRACTED)/magic/kirtrim.spice $(EXTRACTED)/kirtrim.joined.spice
-	$(PYTHON) layout/varicaps.py $(NETLIST)/kirtrim.spice $(EXTRACTED)/kirtrim.joined.spice $@
+$(VARICAP_CELLS:%=$(EXTRACTED)/%.merged.spice): $(EXTRACTED)/%.merged.spice: $(GDS)/%_magic.gds \
+	    $(NETLIST)/%_magic.spice $(NETLIST)/%.spice layout/merge.py layout/varicaps.py
+	signoff extract -D extracted= -D layout=$(GDS)/$*_magic.gds -D schematic=$(NETLIST)/$*_magic.spice \
+	    --out build/signoff/extract-$* --to $(EXTRACTED)/magic $(CONFIG_$*) $*
+	$(PYTHON) layout/merge.py $(EXTRACTED)/magic/$*.spice $(EXTRACTED)/$*.joined.spice
+	$(PYTHON) layout/varicaps.py $* $(NETLIST)/$*.spice $(EXTRACTED)/$*.joined.spice $@
 
 # The project's own LU.b and wide-metal spacing rules on every drawn leaf and on the whole DAC
 rules: layout

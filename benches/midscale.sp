@@ -14,6 +14,8 @@ rref vrefsrc vref 1k
 xdut vdd 0 iref vref d7 d6 d5 d4 d3 d2 d1 d0 out kirtrim
 cload out 0 {cload}
 
+.include $ROOT/benches/guesses.spice
+
 .control
 set numdgt=8
 

@@ -13,7 +13,7 @@ rref vrefsrc vref 1k
 
 * IBP from the bias block's schematic, with the replica closing its VG loop
 xreplica 0 vg vc iref replica
-xbias vdd 0 iref vref vg vc vd ibp bias
+xbias vdd 0 iref vg vc vd ibp bias
 xwvg vg 0 cparasitic c=120f
 xwvc vc 0 cparasitic c=120f
 

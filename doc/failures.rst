@@ -377,7 +377,7 @@ The first bias layout broke six rules. The MPF gate strap started at the edge of
 Bias extraction refused for its varicaps
 ----------------------------------------
 
-``signoff extract`` does not run Magic on a cell with hv varicaps and asks for the project's own extracted netlist, so the extract rule of the build fails for the bias. Magic, run on the flattened cell, reads each varicap's gate fingers over its well as about four thin 0.16/0.17 um lv PMOS, and each folded resistor as one strip 187 um long (180 um in the model). ``layout/bias_extract.py`` runs Magic, drops every MOS of a length that no schematic device has and the capacitors on their nodes, takes the eight varicaps and the resistors' drawn length and bends from the schematic, and joins parallel fingers. The result matches the schematic and holds 275 fF of the 381 fF that Magic finds.
+``signoff extract`` does not run Magic on a cell with hv varicaps and asks for the project's own extracted netlist, so the extract rule of the build fails for the bias. Magic, run on the flattened cell, reads each varicap's gate fingers over its well as about four thin 0.16/0.17 um lv PMOS, and each folded resistor as one strip 187 um long (180 um in the model). A first fix ran Magic by its own script and dropped those PMOS by their length. The bias is now extracted as the whole DAC is: ``make extract`` has signoff extract a copy of the layout without the varicap cells (``layout/magic_copy.py``) against the schematic without the varicaps, joins the parallel fingers, and ``layout/varicaps.py`` puts the eight varicaps back and gives the bent resistors their schematic sizes. signoff then matches the result against the whole schematic.
 
 Assembled DAC
 -------------

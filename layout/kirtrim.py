@@ -10,7 +10,6 @@ from cells import Sheet, leaf_pins, read_leaf, snap, wire  # noqa: E402  (the he
 
 FOLDER = globals().get("leaves", "build/gds")
 OUTPUT = globals().get("output", "build/gds/kirtrim.gds")
-MAGIC = globals().get("magic", "build/gds/kirtrim_magic.gds")
 
 # Channel between the core's top edge and the row of the other leaves, in um above the core
 CHANNEL = 8.8
@@ -225,11 +224,3 @@ for net in SUPPLIES:
 box = sheet.top.dbbox()
 sheet.top.transform(pya.DTrans(-box.left, -box.bottom))
 sheet.write(OUTPUT)
-
-# Write a copy without the bias's hv varicaps for Magic, which cannot extract them; the extraction
-# of this copy gets them back from the schematic
-varicaps = [cell.cell_index() for cell in sheet.layout.each_cell() if "varicap" in cell.name.lower()]
-for index in varicaps:
-    sheet.layout.delete_cell(index)
-sheet.layout.write(MAGIC)
-print(f"wrote {MAGIC}: {len(varicaps)} varicap cells left out")

@@ -41,14 +41,19 @@ def split(fields):
     return fields[1:model], model
 
 
-def flat_devices(parts):
-    """Every leaf device of the top level as the flat extraction names it: a port by the top level's
-    net, any other net by the instance name and its own, joined by an underscore"""
-    _, top_lines = parts["kirtrim"]
+def flat_devices(parts, cell):
+    """Every device of cell and of the leaves that it instantiates, as the flat extraction names it:
+    a device of the cell by its own nets, a leaf's net by the cell's net on its port or else by the
+    instance name and its own, joined by an underscore"""
+    _, top_lines = parts[cell]
     for line in top_lines:
         words = line.split()
-        instance, nets, cell = words[0], words[1:-1], words[-1].lower()
-        ports, body = parts.get(cell, ([], []))
+        if "=" in line or words[-1].lower() not in parts:
+            nodes, model = split(words)
+            yield "", words[0], nodes, words[model:]
+            continue
+        instance, nets, leaf = words[0], words[1:-1], words[-1].lower()
+        ports, body = parts[leaf]
         outside = dict(zip((port.lower() for port in ports), nets))
         for element in body:
             fields = element.split()
@@ -57,11 +62,14 @@ def flat_devices(parts):
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: varicaps.py SCHEMATIC EXTRACTED OUTPUT")
-    schematic, extracted, output = sys.argv[1:]
-    print(f"varicaps: reading {schematic} and {extracted}")
-    devices = list(flat_devices(subcircuits(statements(schematic))))
+    if len(sys.argv) != 5:
+        sys.exit("usage: varicaps.py CELL SCHEMATIC EXTRACTED OUTPUT")
+    cell, schematic, extracted, output = sys.argv[1:]
+    print(f"varicaps: reading {schematic} and {extracted}, cell {cell}")
+    parts = subcircuits(statements(schematic))
+    if cell.lower() not in parts:
+        sys.exit(f"varicaps: {schematic} has no subcircuit {cell}")
+    devices = list(flat_devices(parts, cell.lower()))
     text = Path(extracted).read_text()
     known = {word.lower() for word in re.findall(r"[^\s=]+", text)}
 
@@ -82,7 +90,7 @@ def main():
         sys.exit(f"varicaps: the extraction has no resistor for the bent {', '.join(sorted(rest[0] for rest in bent.values()))}")
 
     # Add the varicaps on the extracted nets, before the end of the subcircuit
-    added = [" ".join([f"X{instance}_{name}", *nodes, *rest]) for instance, name, nodes, rest in devices
+    added = [" ".join([f"X{instance}_{name}" if instance else name, *nodes, *rest]) for instance, name, nodes, rest in devices
              if rest[0].lower() == VARICAP]
     for line in added:
         missing = [node for node in line.split()[1:5] if node.lower() not in known]
