@@ -95,11 +95,9 @@ rules: layout
 	    $(KLAYOUT_PYTHON) layout/rules.py $(GDS)/$$cell.gds $$cell || status=1; \
 	done; exit $$status
 
-# Picture of every drawn leaf for doc/
+# Picture of the assembled DAC for doc/
 layout-png: layout
-	for cell in $(DRAWN); do \
-	    $(KLAYOUT) -zz -rd gds=$(GDS)/$$cell.gds -rd png=doc/$${cell}_layout.png -rd width=$$( [ $$cell = feedback ] && echo 300 || echo 1000 ) -r layout/plot.py || exit 1; \
-	done
+	$(KLAYOUT) -zz -rd gds=$(GDS)/kirtrim.gds -rd png=doc/kirtrim_layout.png -rd width=1000 -r layout/plot.py
 
 # Compile the trim register for the benches' d_cosim instance (startup and settling)
 RTL := build/rtl

@@ -123,7 +123,7 @@ fast    ff   bcs  bcs  1.32     70 C
 rhigh   tt   wcs  wcs  1.20     27 C
 ======  ===  ===  ===  =======  ===========
 
-Every figure is simulated with VREF at 0.40 V through 1 kOhm, IREF at 8 uA with 100 MOhm in parallel from a source on VDD that gives no current once the IREF pin reaches VDD, the code driven through 2 kOhm with 0.2 ns edges, and 10 pF on OUT. In the startup and settling runs the code comes from the trim register, simulated in Icarus through ngspice's d_cosim, with its outputs at VDD level driving the same 2 kOhm. The core (ladder, cascodes and switches) is simulated from its extracted layout with wiring capacitance, and the other blocks from their schematics with the kit's junction areas and estimated wire loads, which the Netlist column says. The mismatch row uses 20 fixed seeds at tt. The model row compares the behavioural model with the transistors, and the logic and flow rows come from Icarus and from the OpenROAD flow at the cell library's own corners.
+Every figure is simulated with VREF at 0.40 V through 1 kOhm, IREF at 8 uA with 100 MOhm in parallel from a source on VDD that gives no current once the IREF pin reaches VDD, the code driven through 2 kOhm with 0.2 ns edges, and 10 pF on OUT. In the startup and settling runs the code comes from the trim register, simulated in Icarus through ngspice's d_cosim, with its outputs at VDD level driving the same 2 kOhm. The whole DAC is simulated from its extracted layout with wiring capacitance, which the Netlist column says. The mismatch row uses 20 fixed seeds at tt. The model row compares the behavioural model with the transistors, and the logic and flow rows come from Icarus and from the OpenROAD flow at the cell library's own corners.
 
 .. results: written by scripts/results.py, do not edit
 
@@ -475,33 +475,50 @@ Over all 256 codes the model lies within 0.065 LSB of the transistor sweep (at c
 Layout
 ------
 
-The core (ladder, cascodes and switches) is drawn with the kit's PCells by ``layout/core.py``. The other blocks are not drawn yet. Each ladder unit is four sections in series, and its sections form two pairs that lie point-symmetric about the array centre, so a linear gradient moves every unit alike. A substrate tie stands beside every column of sections, within a tie ring.
+Every block is drawn with the kit's PCells, and ``layout/kirtrim.py`` assembles them into one cell, ``kirtrim``, 475.8 um by 111.0 um. The core lies along the bottom, the replica and bias above its left end, and the dump follower, OTA and feedback resistor above its right end, with a channel of Metal4 trunks and the VSS and VDD straps on Metal5 between the two rows. The abstract for your floorplan is written by ``make lef`` to ``build/lef/kirtrim.lef``.
 
-.. figure:: core_layout.png
+.. figure:: kirtrim_layout.png
 
-   Core layout, 463 um x 51 um.
+   Assembled DAC, 475.8 um x 111.0 um.
 
-===========================  =============================
+=========  ======  ================================================================
+Pin        Metal   Place in the abstract
+=========  ======  ================================================================
+D0 to D7   Metal2  right edge, y = 83.5 um (D0) down to 61.1 um (D7), 3.2 um apart
+IREF       Metal4  channel track from the left edge, y = 57.1 um
+VREF       Metal4  channel track from the left edge, y = 57.7 um
+OUT        Metal4  channel track, x = 372.6 um to 461.2 um, y = 58.2 um
+VSS        Metal5  strap below the channel, y = 51.5 um to 52.9 um
+VDD        Metal5  strap above the channel, y = 58.6 um to 60.0 um, and up the right side
+=========  ======  ================================================================
+
+===========================  =================================================
 Check                        Result
-===========================  =============================
+===========================  =================================================
 DRC, the kit's KLayout deck  no violation
-LVS, Magic and netgen        125 devices and 21 ports match
-Area                         23,768 um2 (0.0238 mm2)
-Wiring capacitance           4,217 fF
+LVS, Magic and netgen        230 devices and 13 ports match
+LEF check                    size, pins and cover pass
+Area                         52,820 um2 (0.0528 mm2)
+Wiring capacitance           6,235 fF
 LU.b and wide-metal rules    no violation (``make rules``)
-===========================  =============================
+===========================  =================================================
 
 Area and capacitors
 ~~~~~~~~~~~~~~~~~~~
 
-Every column of the readout chip holds a DAC, so the capacitors are kept small. The kit's rule MIM.gR recommends at most 174,800 um2 of MIM on a chip, and a channel holds 1,240 um2. The VG loop's capacitor needs no linearity and sits on the IREF node, where a thin-oxide gate would leak reference current, so it is built from thick-oxide varactors in accumulation. The blocks other than the core are not drawn yet, so their areas are the sums of their devices.
+Every column of the readout chip holds a DAC, so the capacitors are kept small. The kit's rule MIM.gR recommends at most 174,800 um2 of MIM on a chip, and a channel holds 1,240 um2. The VG loop's capacitor needs no linearity and sits on the IREF node, where a thin-oxide gate would leak reference current, so it is built from thick-oxide varactors in accumulation.
 
 ==================================  ==============================================  ===========================
 Part                                Size                                            Budget
 ==================================  ==============================================  ===========================
-core, drawn                         23,768 um2                                      26,000 um2
-replica                             1,728 um2 of sections, 2,048 um2 of cascode      9,000 um2 drawn
-VG loop capacitor (bias)            eight hv varactors, 6.2 pF, 1,247 um2 of gate   bias 4,000 um2 drawn
+core                                23,768 um2                                      26,000 um2
+replica                             6,927 um2                                       9,000 um2
+bias, with eight hv varactors       3,770 um2                                       4,000 um2
+OTA                                 3,487 um2                                       5,000 um2
+dump follower                       1,803 um2                                       2,000 um2
+feedback resistor and Cf            683 um2                                         1,500 um2
+drivers                             138 um2                                         800 um2
+assembled DAC                       52,820 um2                                      53,000 um2, aim 34,000 um2
 OTA Miller capacitor                MIM 30 um x 30 um, 1.35 pF, 900 um2
 dump follower capacitor             MIM 14 um x 14 um, 0.30 pF, 196 um2
 Cf across the feedback resistor     MIM 12 um x 12 um, 0.22 pF, 144 um2
@@ -513,7 +530,8 @@ Known limits
 
 - With rhigh at wcs, 1.08 V and 0 C only codes 0 to 248 meet INL, as given under Operating limit with rhigh at wcs.
 - The worst DNL over the 20 mismatch samples is 0.372 LSB, within the 0.5 LSB goal of the specification, on 20 fixed seeds; another draw of seeds can give more. The DAC is untrimmed.
-- Only the core is drawn. The bias, the replica, the drivers, the dump follower, the OTA and the feedback resistor are simulated from their schematics with estimated wire loads, and their figures can move when they are drawn. Their areas under Area and capacitors are estimates from their devices.
+- The assembled DAC is 52,820 um2, within its 53,000 um2 budget but above the 34,000 um2 aim, because the core's single array sets its width.
+- The OTA's open-loop gain at full scale is 68 dB at slow and 65 dB at fast, below the 70 dB of its budget. The INL rows are met at every corner.
 - The output noise comes from ``.noise`` at code 128. ngspice has no periodic noise analysis, so the noise of the register while SCK runs is not included.
 - The model holds the weights that it was fitted with. It does not follow IREF, the supply or the temperature, and it has been fitted and compared at tt only.
 - The register is timed at an SCK period of 25 ns. A shorter period is not covered.

@@ -34,9 +34,15 @@ def worst(row, figures):
 
 
 def read_rows():
+    """Every row of every configuration, the whole circuit's first, each with its locked limits"""
     rows = []
-    for name in ("kirtrim.limits.toml", "kirtrim.toml", "kirtrim_core.limits.toml", "kirtrim_core.toml"):
-        rows += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
+    configs = sorted((ROOT / "signoff").glob("kirtrim*.toml"), key=lambda path: (path.stem != "kirtrim", path.stem))
+    for path in configs:
+        if not path.name.endswith(".limits.toml"):
+            limits = path.with_name(path.stem + ".limits.toml")
+            for name in (limits, path):
+                if name.is_file():
+                    rows += tomllib.loads(name.read_text()).get("spec", [])
     return rows
 
 
@@ -58,30 +64,23 @@ def status(row, figures):
     return "missed" if failed else "met"
 
 
-def drawn_cells():
-    """Cells that the whole circuit's configuration simulates from their layout"""
-    config = tomllib.loads((ROOT / "signoff" / "kirtrim.toml").read_text())
-    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
-
-
-def netlist_label(netlist, drawn):
-    """signoff calls a run "schematic" when any of its cells is one, so name the drawn ones"""
+def netlist_label(netlist, row):
+    """The drawn block that a run simulated, from its extraction"""
     if netlist == "layout":
-        return "extracted core"
-    if netlist == "schematic" and drawn:
-        return f"{', '.join(drawn)} extracted, the rest schematic"
+        cell = row.get("cell", "kirtrim")
+        return "extracted DAC" if cell == "kirtrim" else f"extracted {cell}"
     return netlist
 
 
 # what the command benches simulate, which signoff reports as "configured"
 COMMAND_NETLISTS = {
-    "model": "model against the transistors, core extracted, the rest schematic",
+    "model": "model against the extracted DAC",
     "logic": "RTL in Icarus",
     "flow": "routed register, OpenROAD",
 }
 
 
-def columns(row, values, drawn):
+def columns(row, values):
     """The figure at each corner, the netlists and the status of one row"""
     cells, figures, netlists = [], [], set()
     for corner in CORNERS:
@@ -98,17 +97,16 @@ def columns(row, values, drawn):
         cells.append(f"{figure:.4g}{seeds}")
         figures.append(figure)
         bench = row["figure"].partition(".")[0]
-        netlists.update(COMMAND_NETLISTS.get(bench) or netlist_label(netlist, drawn) for _, netlist in found)
+        netlists.update(COMMAND_NETLISTS.get(bench) or netlist_label(netlist, row) for _, netlist in found)
     return cells, ", ".join(sorted(netlists)), status(row, figures)
 
 
 def table(rows, values, run):
-    drawn = drawn_cells()
     lines = [BEGIN, "", run, "",
              "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist | Status |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows:
-        cells, netlists, verdict = columns(row, values, drawn)
+        cells, netlists, verdict = columns(row, values)
         lines.append(f"| {row['name']} | {bound(row)} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {netlists} | {verdict} |")
     lines += ["", END]
@@ -117,12 +115,11 @@ def table(rows, values, run):
 
 def sheet_table(rows, values, run):
     """The same figures as an RST list table, with each row's description"""
-    drawn = drawn_cells()
     lines = [SHEET_BEGIN, "", run.replace("`", "``"), "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Parameter", "     - Row", "     - Limit"] + [f"     - {corner}" for corner in CORNERS] \
         + ["     - Netlist", "     - Status"]
     for row in rows:
-        cells, netlists, verdict = columns(row, values, drawn)
+        cells, netlists, verdict = columns(row, values)
         unit = f" {row['unit']}" if row.get("unit") else ""
         about = row.get("about", row["name"]).replace("|", "\\|")
         lines += [f"   * - {about}", f"     - {row['name']}",

@@ -18,7 +18,7 @@ The datasheet, `doc/datasheet.rst`, is the user guide: ports, the trim register 
 
 ## Results
 
-The core (ladder, cascodes and switches) is drawn, and every bench simulates its extraction with wiring capacitance. The other leaves are simulated as schematics, with the kit's junction areas and estimated wire loads on the nets between the blocks. The Netlist column says which the figures come from.
+Every block is drawn, and every bench of the specification's rows simulates the extraction of the whole assembled DAC with its wiring capacitance. Each drawn block also has a row of its own on its own extraction. The Netlist column says which netlist each figure comes from.
 
 <!-- results: written by scripts/results.py, do not edit -->
 
@@ -92,82 +92,76 @@ The 57 runs of the page took 6 minutes at eight at a time, 42 CPU-minutes in all
 | D7 to D0 | input | 0 or VDD | code, D7 is the MSB |
 | OUT | output | VREF + code x LSB | up to 10 pF |
 
-## Core layout
+## Layout
 
-The core was the first block drawn; the feedback, dump and OTA leaves follow under Leaf layouts. `layout/core.py` places the kit's nmos PCells one at a time and wires them, and `make layout` writes `build/gds/core.gds`. Its device sizes are constants at the top of the script and must equal those of the core schematic, which LVS checks.
+Every leaf is drawn by a short KLayout script of the kit's PCells placed one at a time, and `layout/kirtrim.py` assembles the seven leaves into the DAC. `make layout` writes `build/gds/LEAF.gds` for each leaf and then `build/gds/kirtrim.gds`, and `make lef` writes the DAC's abstract `build/lef/kirtrim.lef` (`layout/lef.py`), with each port on its own net's metal and all other metal under OBS. The scripts share the helpers of `layout/cells.py` (a sheet with rectangles, labels, tracks, via stacks, PCells placed at a point and substrate tie strips), and the dump and OTA scripts also the device rows and trunk channel of `layout/block.py`. Each script's device sizes must equal those of its schematic, which LVS checks.
 
-![Core layout](doc/core_layout.png)
+![Assembled DAC](doc/kirtrim_layout.png)
 
-The 100 ladder sections stand in two rows of 27 columns, and every column holds two sections, one next to the centre and one beyond it. The end column of each row holds two dummy sections. A unit's four sections are a to d in series order, as the suffixes of their schematic instances. Sections a and b share a column of one row, c and d the mirrored column of the other row, so a and d, and b and c, lie point-symmetric about the array centre. Every unit then has its centroid there, and a linear gradient moves all 25 units alike. The script checks both pairs of every unit against the centre before it draws them. The two sections of a column are joined on a Metal2 bar, and sections a and d have their drain side on the middle strip, where the kit's model puts it. Each row joins its ladder nodes on Metal3, and the units' middle nodes cross the array on Metal4 and Metal5. VG runs on Metal2 between the rows, under the gate straps of both. A substrate tie column stands beside every column of sections, inside a tie ring and with a tie row along the centre.
+The core lies along the bottom and sets the width. The replica and bias sit above its left end, next to VG's line up the left side, and the dump follower, OTA and feedback above its right end, over SUM and DUMP. A channel of Metal4 trunks runs between the two rows, with SUM and DUMP nearest the core and OUT farthest from them, and the VSS and VDD straps on Metal5 below and above it. The drivers stand upright at the right, where the sixteen bit lines rise on their own Metal3 tracks to the core's switches.
 
-The array is 305 um long, so the cascodes stand beside it rather than below it, and the branch drains reach their Metal4 trunks on Metal5 tracks. The cascodes are 16 rows of 1 um fingers, with the rows of the bits interleaved (7, 6, 7, 5, 7, 6, 7, 4 and again), and bits 3 to 0 share the last row with the termination. The switches stand beside the cascode drains, with SUM and DUMP on two straight Metal2 tracks.
-
-| Check | Result |
-|---|---|
-| DRC, the kit's KLayout deck | no violation |
-| LVS, Magic and netgen | 125 devices and 21 ports match |
-| Area (core.area_um2) | 23,768 um2 (463.0 um by 51.3 um), against a budget of 26,000 um2 |
-| Wiring capacitance (core.wiring_fF) | 4,217 fF |
-| LU.b and wide-metal spacing (`make rules`) | no violation |
-
-The first four rows come from `signoff run signoff/kirtrim_core.toml -j 2` on commit 987cb27, which ended in SIGNOFF PASS. `make rules` runs `layout/rules.py`, the project's own measure of LU.b and of the wide-metal spacing rules of the specification. It is stricter than the kit's deck in two places: the deck reports LU.b only for an N+ area that lies wholly out of a tie's reach, and it misses a space under the wide-metal limit between two lines that are both wide. `tests/test_rules.py` runs the script on a passing and a failing case for each rule, which `tests/cases/rule_cases.py` writes. `layout/plot.py` draws the picture (`make layout-png`).
-
-Magic extracts every finger as a device of its own, 488 in all, which made a linearity sweep three to four times slower. `make extract` runs `signoff extract` and then `layout/merge.py`, which joins parallel fingers of equal width and length into one device with their junction areas summed. The result, `build/extracted/core.merged.spice`, holds 126 devices, the schematic's 125 and one for the shorted dummies, and all of Magic's wiring capacitance. Both configurations name it as the core's extracted netlist, so LVS compares it with the schematic. On the nets of bit 0 the extraction gives the same junction areas as the model computes for the schematic (3.8 um2 and 20.76 um of junction on the last section, 0.34 um2 and 2.68 um on the cascode) and adds 102 fF of wiring.
-
-## Leaf layouts
-
-The feedback, dump and OTA leaves are drawn by `layout/feedback.py`, `layout/dump.py` and `layout/ota.py`, and `make layout` writes them beside the core. Each is signed off on its own by its configuration, `signoff/kirtrim_feedback.toml`, `signoff/kirtrim_dump.toml` and `signoff/kirtrim_ota.toml`, which take the four corners from `signoff/include/corners.toml` and simulate the leaf's extraction with wiring capacitance. The whole circuit's configuration still simulates these leaves as schematics.
-
-The dump and OTA scripts draw on `layout/block.py`: rows of MOS PCells, each with its sources joined on a Metal1 bus below the active, its gates strapped in poly and joined on a Metal2 bar above it, and its drains on a Metal1 bus above that. Every net has one Metal4 trunk in a channel between the NMOS and PMOS rows, and every bus reaches its trunk on a Metal3 stub at an x of its own in the whole leaf, so no two stubs can meet. A dummy's gate, drain and source are joined beside it and take one stub to their rail. The MIM capacitor lies over the rows, with only Metal4 and below under it, its bottom plate reaching its trunk on a Metal5 tongue and its top plate on a TopMetal1 tongue, TopVia1 and Via4.
-
-| Leaf | Placement | Area (budget) | Wiring capacitance |
-|---|---|---|---|
-| feedback | the two rhigh halves of 2 x 45.05 um side by side between two dummy strips with their ends on VSS, in a tie ring; Cf over their upper ends, SUM on its bottom plate and OUT on its top plate | 683 um2 (1,500) | 55 fF |
-| dump | the pair MFA/MFB and the mirror MFC/MFD each as two single-finger halves A B B A between dummies, the mirror under the pair; MFQ and the tail in the top row, MFN beside the mirror, RFZ along the bottom, CFC over the rows; VG is a labelled Metal4 port that reaches no device, as in the schematic, and LVS takes it | 1,803 um2 (2,000) | 182 fF |
-| ota | M1/M2 each as two halves of two fingers, A B B A between dummies; the stacked mirror M3a M4a M4b M3b between dummies, so that M3 and M4 share their centroid; M7 and MT in the top row, M6 beside the mirror; RZ as four straight rppd pieces of 67.5 um in series, which LVS joins; CC over the rows | 3,487 um2 (5,000) | 362 fF |
-
-DRC (the kit's deck), LVS (Magic and netgen) and `make rules` find nothing in any of the three. The rows of each configuration:
-
-| Row | Limit | tt | slow | fast | rhigh | Status |
-|---|---|---|---|---|---|---|
-| feedback_resistance: drawn R(OUT-SUM) against the schematic's two rhigh devices, codes 1 to 255 | ≤ 1 % | 0.000 | 0.000 | 0.000 | 0.000 | met |
-| dump_follow: worst \|V(DUMP) - V(SUM)\|, SUM at VREF, 0 to 8 uA drawn out of DUMP in 1 uA steps | ≤ 20 mV | 4.289 | 3.878 | 5.091 | 4.288 | met |
-| ota_gain: open-loop DC gain at OUT = VREF + 255 LSB sourcing 255/256 of IREF | ≥ 70 dB | 70.63 | 68.05 | 65.27 | 70.63 | missed, pending |
-
-The figures come from `signoff run` on each configuration on this branch (feedback and dump SIGNOFF PASS, ota SIGNOFF OPEN). The feedback bench holds SUM at VREF and OUT at the output of codes 1, 64, 128 and 255, and instantiates the schematic's two rhigh halves beside the drawn leaf at the same corner (63.98 kOhm at tt, 68.05 at slow, 43.46 at fast, 79.94 at rhigh for both). The limit of 1 % follows from the gain error budget: R_fb sets the gain, so 1 % of drawn resistance is 1 % of gain error, and the schematic's worst, 0.55 % at slow, leaves 1.45 % of the 3 % limit beside it. The drawn resistance equals the schematic's, since the extraction carries capacitance only and the resistor path's own metal (two pins and the Metal1 join at MID) is well under 1 Ohm, under 0.002 %; both halves drawn 0.55 um too long (1.2 %) are refused by the extraction's match (fault feedback_long). The dump bench takes VD from the bias and replica schematics as the ladder bench does (0.723 V at tt, 0.549 V at slow, 0.907 V at fast); the schematic gives 4.73, 4.43, 5.42 and 4.73 mV. The OTA bench takes IBP from the same schematics, and a servo of 1000 x OUT's error through 1 GOhm and 1 kF holds OUT at 0.910 V and leaves the loop open at 0.1 Hz, where the gain is flat from 0.1 mHz to 1 Hz. The schematic gives 70.60, 68.04, 65.17 and 70.60 dB, so the layout is not what misses the row: the OTA's design misses the architecture's 70 dB budget at the slow and fast corners, and `signoff/pending` says so.
-
-![Feedback layout](doc/feedback_layout.png)
-
-![Dump layout](doc/dump_layout.png)
-
-![OTA layout](doc/ota_layout.png)
-
-`make layout-png` draws every drawn leaf's picture.
-
-## Assembled DAC
-
-`layout/kirtrim.py` places the seven leaves' layouts as cells and joins them with straight wires, each net on its own metal and track, named by the constants at the top of the script. `make layout` writes `build/gds/kirtrim.gds` after the leaves, and `make lef` its abstract `build/lef/kirtrim.lef` (`layout/lef.py`), with each port on its own net's metal and all other metal under OBS.
-
-| Part | Placement | Reason |
+| Port | Metal | Place in the abstract |
 |---|---|---|
-| core | along the bottom | it sets the width; VG enters at its left end, VC, SUM and DUMP leave through its top edge and the bit lines arrive at its right edge |
-| channel | 8.8 um above the core | nine Metal4 trunks, SUM and DUMP nearest the core and OUT farthest from them, with the VSS and VDD straps on Metal5 below and above them |
-| replica and bias | the row above, at the left | next to VG's line up the left side, which is 1 um wide, so the gate line and the IREF node stay short |
-| dump follower, OTA and feedback | the row above, at the right | over the core's SUM and DUMP; the follower mirrored so that its ports and the OTA's leave into one gap, and the feedback turned so that its ports face the channel |
-| drivers | upright above the bit tracks at the right | the sixteen bit lines rise on their own Metal3 tracks beside the core, over the drivers, which have no metal above Metal2 |
+| D0 to D7 | Metal2 | right edge, y = 83.5 um (D0) down to 61.1 um (D7), 3.2 um apart |
+| IREF | Metal4 | channel track from the left edge, y = 57.1 um |
+| VREF | Metal4 | channel track from the left edge, y = 57.7 um |
+| OUT | Metal4 | channel track, x = 372.6 um to 461.2 um, y = 58.2 um |
+| VSS | Metal5 | strap below the channel, y = 51.5 um to 52.9 um |
+| VDD | Metal5 | strap above the channel, y = 58.6 um to 60.0 um, and up the right side |
 
-| Check | Result |
+### Drawn blocks
+
+| Block | Script | Placement and matching | Area (budget) | Row on the block alone |
+|---|---|---|---|---|
+| core | `layout/core.py` | ladder sections point-symmetric about the array centre, cascode rows interleaved by bit, switches beside the cascode drains (below) | 23,768 um2 (26,000) | core_dnl |
+| replica | `layout/replica.py` | its 16 sections in the ladder's orientation and pitch, one row of ten columns of two with a dummy column at each end and every unit common-centroid, over its 256 cascode fingers in 16 rows of 16 | 6,927 um2 (9,000) | replica_noise |
+| bias | `layout/bias.py` | the eight hv varicaps in two columns of four, the four VG stacks as rows of sections, the PMOS in one well, RZ and RP folded into 16 segments | 3,770 um2 (4,000) | bias_iref_headroom |
+| drivers | `layout/drivers.py` | eight slices of two inverters on one substrate and one n-well tie row | 138 um2 (800) | drivers_skew |
+| dump | `layout/dump.py` | the pair MFA/MFB and the mirror MFC/MFD each as two halves A B B A between dummies, CFC over the rows | 1,803 um2 (2,000) | dump_follow |
+| ota | `layout/ota.py` | M1/M2 as two halves of two fingers each, A B B A between dummies, the stacked mirror M3a M4a M4b M3b between dummies, RZ as four straight rppd pieces, CC over the rows with only Metal4 and below under it | 3,487 um2 (5,000) | ota_gain |
+| feedback | `layout/feedback.py` | the two rhigh halves of 2 x 45.05 um side by side between dummy strips tied to VSS, Cf over them | 683 um2 (1,500) | feedback_resistance |
+| kirtrim | `layout/kirtrim.py` | the leaves as cells, joined by straight wires on the metals and tracks named at the top of the script | 52,820 um2 (53,000, aim 34,000) | midscale_dnl |
+
+Each drawn block has its own configuration, `signoff/kirtrim_BLOCK.toml` (`kirtrim_dac.toml` for the whole DAC), of kind analog at the four corners of `signoff/include/corners.toml`, with zero DRC errors in the kit's deck, an LVS match, its extraction with wiring capacitance, its area budget as a goal and one row on that block alone. The rows' benches take the blocks around them as schematics. The results table gives each row's figures.
+
+| Row | Bench | What it judges |
+|---|---|---|
+| core_dnl | `benches/ladder.sp` | DNL of the current steered into SUM, SUM and DUMP held at VREF |
+| replica_noise | `benches/replica_noise.sp` | the replica's drain-current noise from 1 Hz to 100 kHz times R_fb / 2 of the corner, its share of the output noise at code 128, against the noise budget's 12 uVrms |
+| bias_iref_headroom | `benches/bias_headroom.sp` | VDD - V(IREF) at the reference current, with the replica's schematic as the load |
+| drivers_skew | `benches/drivers_skew.sp` | the largest spread between bits of the VDD/2 crossings, all bits stepping together, each output loaded by one switch gate of the core |
+| dump_follow | `benches/dump.sp` | the worst \|V(DUMP) - V(SUM)\|, SUM at VREF, 0 to 8 uA drawn out of DUMP in 1 uA steps |
+| ota_gain | `benches/ota.sp` | the open-loop DC gain at OUT = VREF + 255 LSB while the output sources 255/256 of IREF, held there by a slow servo and read at 0.1 Hz |
+| feedback_resistance | `benches/feedback.sp` | the drawn resistance between OUT and SUM against the schematic's two rhigh halves at the same corner, codes 1 to 255 |
+| midscale_dnl | `benches/midscale.sp` | the 127 to 128 step of the whole extracted DAC, from operating points at codes 0, 255, 127 and 128 |
+
+| Check of the assembled DAC | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
 | LVS, against `build/netlist/kirtrim.spice` | 230 devices and 13 ports match |
 | LEF check | size, pins and cover pass |
 | Area (kirtrim.area_um2) | 52,820 um2 (475.8 um by 111.0 um), against a budget of 53,000 um2 and an aim of 34,000 um2 |
-| MIM | 1,240 um2 (OTA 900, dump 196, feedback 144), against 3,000 um2 |
-| Wiring capacitance (kirtrim.wiring_fF) | 6,154 fF |
+| MIM | 1,240 um2 a channel (OTA 900, dump 196, feedback 144), against 3,000 um2 |
+| Wiring capacitance (kirtrim.wiring_fF) | 6,235 fF |
 | LU.b and wide-metal spacing (`make rules`) | no violation |
-| midscale_dnl (127 to 128 step) | 0.0841, 0.0384, 0.2478 and 0.0841 LSB at tt, slow, fast and rhigh, against 0.5 LSB |
 
-The DAC has its own configuration, `signoff/kirtrim_dac.toml`, whose one row judges the 127 to 128 step from four operating points (`benches/midscale.sp`). Magic cannot extract the bias's hv varicaps, so the DAC's extraction is the project's own: `make extract` has signoff extract a copy of the layout without the varicap cells against the schematic without them, joins the parallel fingers (`layout/merge.py`, 920 fingers into 218 devices) and adds the varicaps back on the extracted nets, with the bias's bent resistors given their schematic sizes, since Magic reads a bent body as one strip (`layout/varicaps.py`). signoff then compares the result with the whole schematic and with Magic's capacitance. `signoff/kirtrim.toml` lists the top cell `kirtrim` alone with this extraction, so every row sees the wiring between the blocks.
+The height is the core's 51.3 um, the channel's 8.8 um and the replica's 50.9 um, and the width the core's 463 um, so the DAC stays above the 34,000 um2 aim while the core keeps its single array. The upper row leaves a gap between the bias and the dump follower.
+
+### Extraction
+
+Magic extracts every finger as a device of its own, 920 in the whole DAC, which made a linearity sweep three to four times slower. `make extract` runs `signoff extract` on each drawn block and then `layout/merge.py`, which joins parallel fingers of equal width and length into one device with their junction areas summed (218 devices for the whole DAC, and eight varicaps). Each configuration names the joined netlist as its extraction, so LVS compares it with the schematic and signoff checks that it holds at least half of Magic's capacitance. Magic cannot extract the bias's hv varicaps, so the bias and the whole DAC are extracted from a copy in which the varicap cells keep only their metal (`layout/magic_copy.py`), against the schematic without them, and `layout/varicaps.py` puts the schematic's varicaps back on the extracted nets and gives the bent resistors their schematic sizes, since Magic reads a bent body as one strip. `signoff/kirtrim.toml` lists the top cell `kirtrim` alone with this extraction, so every row of the specification sees the wiring between the blocks.
+
+`make rules` runs `layout/rules.py`, the project's own measure of LU.b and of the wide-metal spacing rules of the specification, on every drawn leaf and on the assembled DAC. It is stricter than the kit's deck in two places: the deck reports LU.b only for an N+ area that lies wholly out of a tie's reach, and it misses a space under the wide-metal limit between two lines that are both wide. `tests/test_rules.py` runs the script on a passing and a failing case for each rule, which `tests/cases/rule_cases.py` writes. `layout/plot.py` draws the picture (`make layout-png`).
+
+### Core
+
+The 100 ladder sections stand in two rows of 27 columns, and every column holds two sections, one next to the centre and one beyond it. The end column of each row holds two dummy sections. A unit's four sections are a to d in series order, as the suffixes of their schematic instances. Sections a and b share a column of one row, c and d the mirrored column of the other row, so a and d, and b and c, lie point-symmetric about the array centre. Every unit then has its centroid there, and a linear gradient moves all 25 units alike. The script checks both pairs of every unit against the centre before it draws them. The two sections of a column are joined on a Metal2 bar, and sections a and d have their drain side on the middle strip, where the kit's model puts it. Each row joins its ladder nodes on Metal3, and the units' middle nodes cross the array on Metal4 and Metal5. VG runs on Metal2 between the rows, under the gate straps of both. A substrate tie column stands beside every column of sections, inside a tie ring and with a tie row along the centre.
+
+The array is 305 um long, so the cascodes stand beside it rather than below it, and the branch drains reach their Metal4 trunks on Metal5 tracks. The cascodes are 16 rows of 1 um fingers, with the rows of the bits interleaved (7, 6, 7, 5, 7, 6, 7, 4 and again), and bits 3 to 0 share the last row with the termination. The switches stand beside the cascode drains, with SUM and DUMP on two straight Metal2 tracks. On the nets of bit 0 the extraction gives the same junction areas as the model computes for the schematic (3.8 um2 and 20.76 um of junction on the last section, 0.34 um2 and 2.68 um on the cascode) and adds 102 fF of wiring.
+
+### Dump follower and OTA
+
+The dump and OTA scripts draw rows of MOS PCells with `layout/block.py`, each device with its sources joined on a Metal1 bus below the active, its gates strapped in poly and joined on a Metal2 bar above it, and its drains on a Metal1 bus above that. Every net has one Metal4 trunk in a channel between the NMOS and PMOS rows, and every bus reaches its trunk on a Metal3 stub at an x of its own in the whole leaf, so no two stubs can meet. A dummy's gate, drain and source are joined beside it and take one stub to their rail. The MIM capacitor lies over the rows, with only Metal4 and below under it, its bottom plate reaching its trunk on a Metal5 tongue and its top plate on a TopMetal1 tongue, TopVia1 and Via4. The dump follower's VG port reaches no device, as in its schematic, and LVS takes it as a labelled Metal4 pad.
 
 ## Trim register
 
@@ -175,17 +169,18 @@ The DAC has its own configuration, `signoff/kirtrim_dac.toml`, whose one row jud
 
 ## Blocks
 
-| Block | Content | Source |
-|---|---|---|
-| replica | two strings of two ladder units, the aspect ratio of the whole ladder, behind a 256-finger cascode | `xschem/replica.sch`, written by `xschem/generate.py` |
-| bias | PMOS level shift and VG follower with varactor compensation, VC generator, VD and IBP lines | `xschem/bias.sch`, drawn |
-| drivers | eight complementary switch drivers | `xschem/drivers.sch`, written by `xschem/generate.py` |
-| core | M-2M ladder, one cascode a branch and one for the termination, 16 steering switches | `xschem/core.sch`, written by `xschem/generate.py`, and `layout/core.py` |
-| dump | follower that holds DUMP at SUM, with a fixed source from VDD and an NMOS sink that it controls | `xschem/dump.sch`, drawn, and `layout/dump.py` |
-| ota | two-stage Miller OTA with a PMOS input pair | `xschem/ota.sch`, drawn, and `layout/ota.py` |
-| feedback | 64 kOhm rhigh with Cf | `xschem/feedback.sch`, drawn, and `layout/feedback.py` |
+| Block | Content | Schematic | Layout |
+|---|---|---|---|
+| replica | two strings of two ladder units, the aspect ratio of the whole ladder, behind a 256-finger cascode | `xschem/replica.sch`, written by `xschem/generate.py` | `layout/replica.py` |
+| bias | PMOS level shift and VG follower with varactor compensation, VC generator, VD and IBP lines | `xschem/bias.sch`, drawn | `layout/bias.py` |
+| drivers | eight complementary switch drivers | `xschem/drivers.sch`, written by `xschem/generate.py` | `layout/drivers.py` |
+| core | M-2M ladder, one cascode a branch and one for the termination, 16 steering switches | `xschem/core.sch`, written by `xschem/generate.py` | `layout/core.py` |
+| dump | follower that holds DUMP at SUM, with a fixed source from VDD and an NMOS sink that it controls | `xschem/dump.sch`, drawn | `layout/dump.py` |
+| ota | two-stage Miller OTA with a PMOS input pair | `xschem/ota.sch`, drawn | `layout/ota.py` |
+| feedback | 64 kOhm rhigh with Cf | `xschem/feedback.sch`, drawn | `layout/feedback.py` |
+| kirtrim | the seven leaves, wired | `spice/kirtrim.spice`, hand-written | `layout/kirtrim.py` |
 
-`spice/kirtrim.spice` is the hand-written top level. The X nodes of the ladder sit at about 181 mV at tt, below the knee of the ladder units, because the division error from the drain conductance of saturated shunts is larger than the sensitivity that the lower drain voltage brings (`doc/design_review.rst`, finding C1).
+`spice/kirtrim.spice` is the hand-written top level, and `make netlist` joins it with the leaves' netlists into `build/netlist/kirtrim.spice`, the schematic of the whole DAC. The X nodes of the ladder sit at about 181 mV at tt, below the knee of the ladder units, because the division error from the drain conductance of saturated shunts is larger than the sensitivity that the lower drain voltage brings (`doc/design_review.rst`, finding C1).
 
 ## Trim register in the benches
 
@@ -254,7 +249,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | reg_ignores_load_settle | the same patch | kirtrim | settle | 10.9 to 11.4 us |
 | feedback_long | both feedback rhigh halves drawn 45.6 um long instead of 45.05 um | kirtrim_feedback | the extraction's match (`make extract`) | does not match the schematic (L 91.2 against 90.1) |
 
-The figures come from the clean-clone CI run that the results name, feedback_long's from `signoff run signoff/kirtrim_feedback.toml` on this branch.
+The figures come from the clean-clone CI run that the results name.
 
 ## Layout of the repository
 
