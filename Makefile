@@ -143,7 +143,7 @@ test: signoff pytest rules
 main: netlist extract model
 	signoff sim signoff/kirtrim.toml linearity --corner tt --samples 0
 	$(PYTHON) scripts/plot.py transfer build/signoff/kirtrim.sim.linearity/spec/linearity/tt/linearity.txt \
-	    doc/transfer.png --title "kirtrim at tt, extracted core, signoff sim linearity --corner tt"
+	    doc/transfer.png --title "kirtrim at tt, extracted DAC, signoff sim linearity --corner tt"
 
 # Datasheet plots from a whole signoff run, such as CI's
 RUN ?= build/signoff/kirtrim

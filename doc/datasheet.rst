@@ -533,7 +533,7 @@ Known limits
 - The assembled DAC is 52,820 um2, within its 53,000 um2 budget but above the 34,000 um2 aim, because the core's single array sets its width.
 - The OTA's open-loop gain at full scale is 68 dB at slow and 65 dB at fast, below the 70 dB of its budget. The INL rows are met at every corner.
 - The output noise comes from ``.noise`` at code 128. ngspice has no periodic noise analysis, so the noise of the register while SCK runs is not included.
-- The model holds the weights that it was fitted with. It does not follow IREF, the supply or the temperature, and it has been fitted and compared at tt only.
+- The model holds the weights that it was fitted with. It does not follow IREF, the supply or the temperature, so use the fit of the corner that you simulate (``model/kirtrim_model_CORNER.spice``).
 - The register is timed at an SCK period of 25 ns. A shorter period is not covered.
 - The routed register is checked without the kit's density rules, which apply to the whole chip.
 - At power-up OUT rises up to about 120 mV above its code before it settles, and without a reference OUT drifts towards VREF.

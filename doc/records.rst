@@ -51,7 +51,7 @@ The example loads the OSDI file with ``pre_osdi``, steps the code from 0 to 128 
 How the parameters are fitted
 -----------------------------
 
-The ``model`` bench of ``signoff/kirtrim.toml`` fits the model to the transistor level at the corner it runs at, with the extracted core and the other blocks as schematics, as every bench of that configuration does. It runs three ngspice decks in turn.
+The ``model`` bench of ``signoff/kirtrim.toml`` fits the model to the transistor level at the corner it runs at, on the whole extracted DAC, as every bench of that configuration does. It runs three ngspice decks in turn.
 
 #. ``benches/model_points.sp`` solves operating points at code 0 and each single bit, runs ``.noise`` at code 128, and steps the code from 127 to 128. The offset is the output at code 0 less VREF, and each weight is the output at its bit less the output at code 0. nwhite and nflicker are a fit of white plus flicker to the noise power density from 1 Hz to 100 kHz, each point weighed by its own power. tau is the time after the step at which the output first covers 1 - 1/e of the step between the operating points at 127 and 128.
 #. ``benches/model_sweep.sp`` sweeps all 256 codes on the transistor level.
@@ -74,7 +74,28 @@ fit_noise_uvrms         31.71 uVrms
 transistor_noise_uvrms  31.80 uVrms
 ======================  =======================
 
-superposition_lsb is the same comparison against the sum of the fitted weights computed in Python, without the model. Both agree, so the error is the transistor level's departure from superposition, not the model's. The model has been fitted and compared at tt only. The slow, fast and rhigh corners have not been run.
+superposition_lsb is the same comparison against the sum of the fitted weights computed in Python, without the model. Both agree, so the error is the transistor level's departure from superposition, not the model's.
+
+Fits at every corner
+--------------------
+
+``make model-corners`` runs the model bench at each of the four corners (``signoff sim signoff/kirtrim.toml model --corner CORNER --samples 0 --out build/records/model-CORNER``) and copies each fit beside the model subcircuit as ``model/kirtrim_model_CORNER.spice``, a list of ``.param model_NAME`` lines. To simulate a column at another corner, include that file and pass its parameters to ``kirtrim_model``, as ``scripts/model_records.py`` does (``w0={model_w0}`` and so on). The four runs on commit 1eb9f6e, on the whole extracted DAC, took 4 min 44 s one after another and printed:
+
+======================  ==========  ==========  ==========  ==========
+Figure                  tt          slow        fast        rhigh
+======================  ==========  ==========  ==========  ==========
+error_lsb               0.0124      0.0158      0.0561      0.0120
+at code                 235         247         253         235
+lsb_mv                  1.9954      2.1149      1.3570      2.4926
+w7 (mV)                 255.50      270.76      173.89      319.17
+offset (mV)             0.441       0.533       0.419       0.441
+tau (ns)                163.3       100.7       186.2       171.1
+fit_noise_uvrms         31.71       31.39       30.50       34.61
+transistor_noise_uvrms  31.80       31.49       30.57       34.73
+idd (uA)                42.9        40.8        45.8        42.7
+======================  ==========  ==========  ==========  ==========
+
+Every fit lies within 0.06 LSB of its transistor sweep over all 256 codes, against the 0.2 LSB that model_agreement asks at tt. The LSB follows the feedback resistor's corner (bcs at fast, wcs at rhigh), and the weights hold only for the corner that they were fitted at.
 
 Long records
 ------------

@@ -119,9 +119,9 @@ def main():
     try:
         # transfer and mismatch at typical
         transfer_plot(spec / "linearity/tt/linearity.txt", out / "datasheet_transfer.png",
-                      f"transfer, DNL, INL at tt, extracted core, {label}")
+                      f"transfer, DNL, INL at tt, extracted DAC, {label}")
         mismatch_plot(spec, out / "datasheet_mismatch.png",
-                      f"DNL of 20 mismatch samples at tt, extracted core, {label}")
+                      f"DNL of 20 mismatch samples at tt, extracted DAC, {label}")
 
         # noise, step and start-up
         noise_plot(spec / "noise/tt/noise_spectrum.txt", out / "datasheet_noise.png",
