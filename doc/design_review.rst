@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how serious it is, what changed, and the bench or run that shows it. Findings R1 to R8 and m1 to m7 come from the first review, S1 and S2 from the second, D1 to D6 from a review of the first cut on transistors, E1 to E6 from a review of the built specification, and G1 to G6 from a review of the margins work, its clean-clone CI run of 8798f60 and its logs. C1 is a change made after D3 that moves the plan's node budget for X; it was worked through in the runs named in its row, but no reviewer outside the design has read it yet.
+The plan was reviewed twice before design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how serious it is, what changed, and the bench or run that shows it. Findings R1 to R8 and m1 to m7 come from the first review, S1 and S2 from the second, D1 to D6 from a review of the first cut on transistors, E1 to E6 from a review of the built specification, F1 to F5 from a review of the plan for drawing the whole DAC, and G1 to G6 from a review of the margins work, its clean-clone CI run of 8798f60 and its logs. C1 is a change made after D3 that moves the plan's node budget for X; it was worked through in the runs named in its row, but no reviewer outside the design has read it yet.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,36 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
      - minor
      - ``make crossings`` runs again on the final design, and ``doc/crossings.rst`` and the datasheet's operating limit come from it.
      - ``doc/crossings.rst``
+   * - E6
+     - The model was fitted at tt only, so a column simulation at another corner had no parameters to use.
+     - minor
+     - ``make model-corners``, outside CI, fits the model at each of the four corners and writes each parameter set beside the model subcircuit (``model/kirtrim_model_CORNER.spice``).
+     - the model records, section "Fits at every corner", with error_lsb at each corner on the whole extracted DAC
+   * - F1
+     - The first leaf budgets left 1,200 um2 of a 50,000 um2 DAC for wiring, and 45,200 um2 of MIM a channel would let fewer than four channels fit under MIM.gR.
+     - serious
+     - The DAC's budget is its leaves plus 10 % (53,000 um2, aim 34,000 um2), and a channel holds 1,240 um2 of MIM against 3,000 um2, the VG loop's capacitor being hv varactors. The assembled DAC is 52,820 um2, above the aim because the core's single array sets its width.
+     - the area goal of every leaf's configuration and of the DAC's (kirtrim.area_um2 at most 53,000 um2); the MIM table of the datasheet
+   * - F2
+     - A replica of one unit would raise the output noise about fivefold through VG.
+     - serious
+     - The replica is two strings of two units, and its own configuration judges its share of the output noise at code 128 against 12 uVrms on its extraction.
+     - replica_noise at the four corners (11.9 uVrms at rhigh, the closest); noise and noise_stretch on the whole extraction
+   * - F3
+     - More overdrive had no room for the IREF pin at slow and moved the cascode window at fast.
+     - serious
+     - Taken under E2: the PMOS level shift gives the room, and the bias's own configuration judges the pin's headroom on its extraction.
+     - iref_headroom on the whole extraction and bias_iref_headroom on the bias's extraction, at least 0.30 V at every corner
+   * - F4
+     - A capacitor over another leaf would belong to neither leaf's LVS, the rows would be judged on leaf extractions joined by ideal wires, and the kit's deck misses partial LU.b violations.
+     - serious
+     - Every MIM lies over its own leaf's devices, so each leaf's LVS sees its whole schematic. ``signoff/kirtrim.toml`` lists the top cell ``kirtrim`` alone with the assembled layout, and ``layout/rules.py`` runs on every leaf and on the assembled DAC.
+     - LVS of every leaf and of the DAC (230 devices); every row of ``signoff/kirtrim.toml`` on the whole extraction; ``make rules``
+   * - F5
+     - An extraction with every finger would hold about 800 devices and push CI past 30 minutes.
+     - serious
+     - ``layout/merge.py`` joins parallel fingers in every extraction, 920 fingers into 218 devices for the whole DAC, and the DAC's own row is one bench of five operating points.
+     - the time table of the clean-clone CI run that the README's results name
    * - G1
      - The startup transient at fast took 28 minutes, two short of signoff's limit for one run, and once OUT had settled its time step was cut eightfold 2,341 times.
      - serious

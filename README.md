@@ -244,7 +244,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|---|---|
 | core_unit_fingers | one MSB ladder half with three fingers instead of four, in schematic and layout | kirtrim_core | core_dnl | 14.05 to 14.16 LSB |
 | core_ties | the substrate ties of the upper side left out of the layout | kirtrim_core | `make rules` | FAIL LU.b |
-| ota_weak_source | the OTA's PMOS output load with 6 fingers instead of 24, too weak for full scale | kirtrim | model_agreement | 878 LSB |
+| ota_weak_source | the OTA's PMOS output load with 6 fingers instead of 24, too weak for full scale, in schematic and layout | kirtrim | model_agreement | 878 LSB |
 | reg_ignores_load | the code register loads at every SCK edge | kirtrim | logic_failures | 24,443 |
 | reg_ignores_load_settle | the same patch | kirtrim | settle | 10.9 to 11.4 us |
 | feedback_long | both feedback rhigh halves drawn 45.6 um long instead of 45.05 um | kirtrim_feedback | the extraction's match (`make extract`) | does not match the schematic (L 91.2 against 90.1) |
