@@ -167,3 +167,28 @@ def wire(sheet, points, levels, width=TRACK):
     for point, low, high in zip(points[1:-1], levels, levels[1:]):
         if low != high:
             sheet.stack(point.x, point.y, min(low, high), max(low, high))
+
+
+def ladder_section(sheet, section, x, y, ties, dummy):
+    """Place a ladder section turned so that its fingers run across the row, its left edge at x and
+    its bottom at y, and strap its gates in poly on its right-hand side. A dummy's gate, source and
+    drain go to the tie columns at the two x places of ties, its own and the next column's.
+    Returns the lower and upper end of the strap's contacts."""
+    width, height = section.width, section.length
+    section.place(pya.DTrans(pya.DVector(x + width, y)) * pya.DTrans.R90)
+
+    # Strap the gates on the right-hand side
+    sheet.rect("GatPoly", x + width + 0.1, y + section.gates[0][0], x + width + 0.46, y + section.gates[-1][1])
+    contacts = [y + snap(low + (high - low) * share) for low, high in section.gates for share in (0.2, 0.5, 0.8)]
+    for contact in contacts:
+        sheet.rect("Cont", x + width + 0.22, contact - 0.08, x + width + 0.38, contact + 0.08)
+    strap = min(contacts) - 0.13, max(contacts) + 0.13
+
+    # Short a dummy's gate, source and drain to the tie columns beside it
+    if dummy:
+        own, following = ties
+        sheet.rect("Metal1", x + width + 0.22, strap[0], x + width + 0.38, strap[1])
+        sheet.rect("Metal1", x + width + 0.22, y + height / 2 - 0.08, following + 0.08, y + height / 2 + 0.08)
+        sheet.rect("Metal1", x, y, x + 0.16, y + height)
+        sheet.rect("Metal1", own - 0.08, y + height / 2 - 0.08, x + 0.16, y + height / 2 + 0.08)
+    return strap

@@ -26,7 +26,7 @@ TIE_AFTER_ROWS = {3, 7, 11}
 OUTPUT = globals().get("output", "build/gds/core.gds")
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cells import Sheet, snap  # noqa: E402  (the helper module lies beside this script)
+from cells import Sheet, ladder_section, snap  # noqa: E402  (the helper module lies beside this script)
 
 sheet = Sheet("core")
 rect, label, hline, vline, via, stack, tie = sheet.rect, sheet.label, sheet.hline, sheet.vline, sheet.via, sheet.stack, sheet.tie
@@ -131,21 +131,8 @@ print(f"core: {len(sections)} ladder sections of {UNIT_W:g}/{UNIT_L:g} um, the d
       f"in two rows of {COLUMNS} columns of two")
 for item in sections:
     x, y = hx(item["column"]), section_y(item["row"], item["place"])
-    section.place(pya.DTrans(pya.DVector(x + FW, y)) * pya.DTrans.R90)
-
-    # Strap the gates on the right-hand side
-    rect("GatPoly", x + FW + 0.1, y + section.gates[0][0], x + FW + 0.46, y + section.gates[-1][1])
-    contacts = [y + snap(low + (high - low) * share) for low, high in section.gates for share in (0.2, 0.5, 0.8)]
-    for contact in contacts:
-        rect("Cont", x + FW + 0.22, contact - 0.08, x + FW + 0.38, contact + 0.08)
-    strap_low, strap_high = min(contacts) - 0.13, max(contacts) + 0.13
-
-    # Short a dummy's gate, source and drain to the tie columns beside it
+    strap_low, strap_high = ladder_section(sheet, section, x, y, (x + TIE_X, x + PITCH + TIE_X), item["nets"] is None)
     if item["nets"] is None:
-        rect("Metal1", x + FW + 0.22, strap_low, x + FW + 0.38, strap_high)
-        rect("Metal1", x + FW + 0.22, y + H / 2 - 0.08, x + PITCH + TIE_X + 0.08, y + H / 2 + 0.08)
-        rect("Metal1", x, y, x + 0.16, y + H)
-        rect("Metal1", x + TIE_X - 0.08, y + H / 2 - 0.08, x + 0.16, y + H / 2 + 0.08)
         continue
 
     # Run the gate strap on Metal1 through the column, and take it to VG beyond the active edge
