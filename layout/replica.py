@@ -19,7 +19,7 @@ ROW_FINGERS = 16
 OUTPUT = globals().get("output", "build/gds/replica.gds")
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cells import Sheet, ladder_section, snap  # noqa: E402  (the helper module lies beside this script)
+from cells import Sheet, ladder_section  # noqa: E402  (the helper module lies beside this script)
 
 sheet = Sheet("replica")
 rect, label, hline, vline, via, stack, tie = sheet.rect, sheet.label, sheet.hline, sheet.vline, sheet.via, sheet.stack, sheet.tie
