@@ -397,4 +397,10 @@ The noise post took the shares of the feedback resistor and the replica from the
 Mismatch stretch on the whole extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With every row on the whole extracted DAC (``signoff run signoff/kirtrim.toml --only spec -j 2``), dnl_mismatch_stretch is missed: 0.741 LSB at sample 13, against 0.5 LSB, while the other 19 samples lie between 0.053 and 0.346 LSB. The same 20 seeds on the schematics (``signoff sim signoff/kirtrim.toml linearity --corner tt --schematic --samples 20``) give at most 0.391 LSB, 0.191 LSB at sample 13, and the two runs agree within 0.1 LSB at most other samples. Both worst codes are 127, the MSB split. The extraction holds the same devices, so the difference is most likely which draw each device gets, since the draws follow the devices' order in the netlist, which the flat extraction changes; that is not yet shown. dnl_mismatch itself is met, 0.741 LSB against 0.9 LSB.
+With every row on the whole extracted DAC (``signoff run signoff/kirtrim.toml --only spec -j 2``), dnl_mismatch_stretch is missed: 0.741 LSB at sample 13, against 0.5 LSB, while the other 19 samples lie between 0.053 and 0.346 LSB. The same 20 seeds on the schematics (``signoff sim signoff/kirtrim.toml linearity --corner tt --schematic --samples 20``) give at most 0.391 LSB, 0.191 LSB at sample 13, and the two runs agree within 0.1 LSB at most other samples. Both worst codes are 127, the MSB split. The extraction holds the same devices, so the difference was taken to be which draw each device gets, since the draws follow the devices' order in the netlist, which the flat extraction changes. dnl_mismatch itself is met, 0.741 LSB against 0.9 LSB.
+
+The cause is a different draw, not an error of the extraction. The kit's MOS subcircuit draws a threshold shift (3.9 mV um over the square root of the area for sg13_lv_nmos), a mobility factor, a width and a length for each instance, and ngspice hands the draws out in the order in which it expands the instances. Two small decks at seed 13 showed that swapping two subcircuit instances swaps their draws whatever their names, that alterparam and reset keep them, and that an sg13_lv_nmos whose line gives its junction areas takes other draws than the same device whose areas the kit computes from the finger count. The flat extraction lists its devices in Magic's order and gives each its areas, so every device draws differently from the schematics.
+
+The deck that ``signoff sim signoff/kirtrim.toml linearity --corner tt --samples 2`` wrote for sample 1, with its seed set to 13 and run by ngspice in a copy under build/, gives 0.741 LSB at code 127 as the sign-off did. Its operating points are sound. The log holds no transient fallback, X0 to X7 and XT lie within 1.1 mV of each other at codes 127 and 128, SUM is at 0.4002 V and V(DUMP) - V(SUM) is 4.0 mV. The step from code 127 to 128 is 1.749 LSB, so the MSB carries too much current. Each MOS device's delvto and factuo were read from ngspice after one operating point of that deck and of the schematic's, at seeds 1 to 20. The 2320 threshold draws of the ladder sections have a standard deviation of 1.002 times the kit's sigma on the schematics and 1.004 on the extraction. At sample 13 the extraction gives XML7sbd of the core, the upper section of the MSB's second unit with its drain on X7, a threshold shift of -1.65 mV. That is -4.4 sigma, the largest of the extraction's 2320 draws, and a lower threshold raises the MSB's current. The same deck with only that shift set to zero by alter gives 0.424 LSB at code 127.
+
+``scripts/draw_order.py`` writes the extracted subcircuit with its devices in the schematic's order. With its output as the cells of the sample-13 deck, the run gave 0.260 LSB at code 127 with the extracted areas, since the kit still takes other draws for devices with given areas. With the areas left to the kit (``--kit-areas``), 209 of the 213 MOS devices get the schematic's draws, every ladder section among them, and sample 13 gives 0.192 LSB at code 191 against 0.191 LSB at code 191 on the schematics. The four devices whose draws still differ are the dump follower's 2/8 devices, drawn as two fingers and in the schematic as one. The schematic's deck that ``signoff sim signoff/kirtrim.toml linearity --corner tt --schematic --samples 2`` wrote for sample 1 and the extracted deck with the reordered cells and the kit's areas, each run at seeds 1 to 20, agree within 0.002 LSB at every seed, with no transient fallback, and give at most 0.391 and 0.392 LSB, both at sample 16 and code 127. The extraction therefore adds no error to the MSB split, and the stretch row is missed on a rare but legitimate draw. Nothing in the design was changed, and the row stays missed on the 20 extracted samples.
