@@ -514,7 +514,7 @@ Part                                Size                                        
 core                                23,768 um2                                      26,000 um2
 replica                             6,927 um2                                       9,000 um2
 bias, with eight hv varactors       3,770 um2                                       4,000 um2
-OTA                                 3,487 um2                                       5,000 um2
+OTA                                 4,866 um2                                       5,000 um2
 dump follower                       1,803 um2                                       2,000 um2
 feedback resistor and Cf            683 um2                                         1,500 um2
 drivers                             138 um2                                         800 um2
@@ -531,7 +531,6 @@ Known limits
 - With rhigh at wcs, 1.08 V and 0 C only codes 0 to 248 meet INL, as given under Operating limit with rhigh at wcs.
 - The worst DNL over the 20 mismatch samples is 0.372 LSB, within the 0.5 LSB goal of the specification, on 20 fixed seeds; another draw of seeds can give more. The DAC is untrimmed.
 - The assembled DAC is 52,820 um2, within its 53,000 um2 budget but above the 34,000 um2 aim, because the core's single array sets its width.
-- The OTA's open-loop gain at full scale is 68 dB at slow and 65 dB at fast, below the 70 dB of its budget. The INL rows are met at every corner.
 - The output noise comes from ``.noise`` at code 128. ngspice has no periodic noise analysis, so the noise of the register while SCK runs is not included.
 - The model holds the weights that it was fitted with. It does not follow IREF, the supply or the temperature, and it has been fitted and compared at tt only.
 - The register is timed at an SCK period of 25 ns. A shorter period is not covered.

@@ -398,3 +398,28 @@ Mismatch stretch on the whole extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With every row on the whole extracted DAC (``signoff run signoff/kirtrim.toml --only spec -j 2``), dnl_mismatch_stretch is missed: 0.741 LSB at sample 13, against 0.5 LSB, while the other 19 samples lie between 0.053 and 0.346 LSB. The same 20 seeds on the schematics (``signoff sim signoff/kirtrim.toml linearity --corner tt --schematic --samples 20``) give at most 0.391 LSB, 0.191 LSB at sample 13, and the two runs agree within 0.1 LSB at most other samples. Both worst codes are 127, the MSB split. The extraction holds the same devices, so the difference is most likely which draw each device gets, since the draws follow the devices' order in the netlist, which the flat extraction changes; that is not yet shown. dnl_mismatch itself is met, 0.741 LSB against 0.9 LSB.
+
+OTA open-loop gain
+------------------
+
+ota_gain was 70.60 dB at tt and rhigh, 68.04 dB at slow and 65.17 dB at fast on the schematic, against 70 dB. Each attempt below was run on copies of the decks that ``signoff sim signoff/kirtrim_ota.toml openloop --schematic`` wrote, with the OTA replaced, and its phase margin on copies of the stability decks at codes 0, 64, 128, 192, 224, 240 and 255, both outside the sign-off. The attempt that was kept was then run with the benches themselves.
+
+Where the gain was lost
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow the first stage gave 39.6 dB and the second 28.5 dB. The second stage's gds was shared between M6 (5.8 uS) and M7 (7.0 uS), which had only 0.17 V across it against a saturation voltage of 0.13 V. The first stage's output conductance was the mirror's stack, about ten times that of the pair. At fast the first stage fell to 32.7 dB. Y sits at the Vgs of M6, 0.17 V there, so the upper mirror device M4b had 0.133 V across it against a saturation voltage of 0.137 V and no longer acted as a current source.
+
+M6 as a stack
+~~~~~~~~~~~~~
+
+Two 48/2 devices in series for M6, with the mirror as four 10/5 in series on each side, gave 76.6, 72.5, 75.3 and 76.6 dB. The OTA's phase margin then fell to 49.8 degrees at tt, 49.3 at slow, 53.1 at fast and 41.6 at rhigh, with the crossing near 1.8 MHz against 1.3 MHz (``signoff sim signoff/kirtrim.toml stability --schematic`` at the four corners). The stack of M6 alone cost the same 30 degrees, and two 24/2 in series, with the gate area of the former M6, still left 57.4 degrees at fast. The stack was dropped.
+
+Longer mirror alone
+~~~~~~~~~~~~~~~~~~~
+
+Four 10/5 in series on each side of the mirror, with the gate area of the former mirror, raised the first stage by 3 dB at tt and left the phase margin unchanged, but the gain at fast stayed at 64.7 dB, because Y was still below the mirror's knee there.
+
+Narrower, longer M6 and a longer mirror and load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A narrower M6 raises its Vgs and with it Y, which keeps the mirror's output device saturated at fast, and a longer M6 and M7 lower the second stage's gds. The OTA now has the mirror as four 10/7.5 in series on each side, M6 at 24/3 in four fingers and M7 at 144/3 in 24 fingers, the W/L of the former M7, so that it still carries 24 uA from IBP. On the schematic ota_gain is 75.21, 71.85, 74.54 and 75.21 dB, and on the extraction 75.23, 71.86, 74.66 and 75.23 dB (``signoff run signoff/kirtrim_ota.toml``). The OTA's phase margin on the schematic is 75.6 degrees at tt, 77.7 at slow, 70.8 at fast and 78.8 at rhigh, all at code 255, with the crossing lowered from about 1.3 MHz to 0.9 MHz by the larger mirror. The OTA is 97.2 um by 50.1 um, 4,866 um2, and still fits the row without widening or raising the DAC.

@@ -6,9 +6,9 @@ import sys
 # Device sizes, as in the OTA schematic: (width, length, fingers)
 TAIL = (4.0, 2.0, 1)        # MT
 PAIR = (26.0, 5.0, 4)       # M1, M2
-MIRROR = (10.0, 10.0, 1)    # M3a, M3b, M4a, M4b
-SECOND = (48.0, 2.0, 8)     # M6
-LOAD = (96.0, 2.0, 24)      # M7
+MIRROR = (10.0, 7.5, 1)     # M3a to M3d, M4a to M4d
+SECOND = (24.0, 3.0, 4)     # M6
+LOAD = (144.0, 3.0, 24)     # M7
 RZ = (0.5, 270.0)           # rppd w, l
 CC = 30.0                   # cap_cmim side
 
@@ -47,16 +47,18 @@ for number, net in ((0, "Y"), (RZ_PIECES - 1, "NZ")):
 assert RZ_PIECES % 2 == 0, "both ends of RZ are taken from the left"
 y_tie = snap(pins[-1][2] + 0.45 + 0.9)
 
-# The NMOS row: the mirror A B B A between dummies (M3 is M3a and M3b, M4 is M4a and M4b, so their
-# centroids meet), then M6
+# The NMOS row: the mirror A B B A A B B A between dummies (M3 is M3a to M3d, M4 is M4a to M4d, so
+# their centroids meet), then M6
 Y_N = snap(y_tie + 0.18 + 0.6 + 0.74)
-mirror = [("DUMMY", MIRROR_DUMMY, ("VSS", "VSS", "VSS")), ("M3a", MIRROR, ("M3m", "Z", "VSS")),
-          ("M4a", MIRROR, ("M4m", "Z", "VSS")), ("M4b", MIRROR, ("Y", "Z", "M4m")),
-          ("M3b", MIRROR, ("Z", "Z", "M3m")), ("DUMMY", MIRROR_DUMMY, ("VSS", "VSS", "VSS")),
+mirror = [("DUMMY", MIRROR_DUMMY, ("VSS", "VSS", "VSS")), ("M3a", MIRROR, ("M3m3", "Z", "VSS")),
+          ("M4a", MIRROR, ("M4m3", "Z", "VSS")), ("M4b", MIRROR, ("M4m2", "Z", "M4m3")),
+          ("M3b", MIRROR, ("M3m2", "Z", "M3m3")), ("M3c", MIRROR, ("M3m", "Z", "M3m2")),
+          ("M4c", MIRROR, ("M4m", "Z", "M4m2")), ("M4d", MIRROR, ("Y", "Z", "M4m")),
+          ("M3d", MIRROR, ("Z", "Z", "M3m")), ("DUMMY", MIRROR_DUMMY, ("VSS", "VSS", "VSS")),
           ("M6", SECOND, ("OUT", "Y", "VSS"))]
 n_row = block.row("nmos", Y_N, [(w, l, ng, nets, name) for name, (w, l, ng), nets in mirror], x=X0)
 
-NETS = ["VSS", "NZ", "Y", "M3m", "M4m", "Z", "OUT", "INP", "INN", "TAIL", "IBP", "VDD"]
+NETS = ["VSS", "NZ", "Y", "M3m3", "M4m3", "M3m2", "M4m2", "M3m", "M4m", "Z", "OUT", "INP", "INN", "TAIL", "IBP", "VDD"]
 y_channel = snap(max(device.top for device in n_row) + 0.8)
 y_ntap_low = snap(y_channel + block.channel_height(len(NETS)) + 1.0)
 

@@ -118,7 +118,7 @@ The core lies along the bottom and sets the width. The replica and bias sit abov
 | bias | `layout/bias.py` | the eight hv varicaps in two columns of four, the four VG stacks as rows of sections, the PMOS in one well, RZ and RP folded into 16 segments | 3,770 um2 (4,000) | bias_iref_headroom |
 | drivers | `layout/drivers.py` | eight slices of two inverters on one substrate and one n-well tie row | 138 um2 (800) | drivers_skew |
 | dump | `layout/dump.py` | the pair MFA/MFB and the mirror MFC/MFD each as two halves A B B A between dummies, CFC over the rows | 1,803 um2 (2,000) | dump_follow |
-| ota | `layout/ota.py` | M1/M2 as two halves of two fingers each, A B B A between dummies, the stacked mirror M3a M4a M4b M3b between dummies, RZ as four straight rppd pieces, CC over the rows with only Metal4 and below under it | 3,487 um2 (5,000) | ota_gain |
+| ota | `layout/ota.py` | M1/M2 as two halves of two fingers each, A B B A between dummies, the mirror's four-device stacks as M3a M4a M4b M3b M3c M4c M4d M3d between dummies, RZ as four straight rppd pieces, CC over the rows with only Metal4 and below under it | 4,866 um2 (5,000) | ota_gain |
 | feedback | `layout/feedback.py` | the two rhigh halves of 2 x 45.05 um side by side between dummy strips tied to VSS, Cf over them | 683 um2 (1,500) | feedback_resistance |
 | kirtrim | `layout/kirtrim.py` | the leaves as cells, joined by straight wires on the metals and tracks named at the top of the script | 52,820 um2 (53,000, aim 34,000) | midscale_dnl |
 
