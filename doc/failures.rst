@@ -422,4 +422,4 @@ Four 10/5 in series on each side of the mirror, with the gate area of the former
 Narrower, longer M6 and a longer mirror and load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A narrower M6 raises its Vgs and with it Y, which keeps the mirror's output device saturated at fast, and a longer M6 and M7 lower the second stage's gds. The OTA now has the mirror as four 10/7.5 in series on each side, M6 at 24/3 in four fingers and M7 at 144/3 in 24 fingers, the W/L of the former M7, so that it still carries 24 uA from IBP. On the schematic ota_gain is 75.21, 71.85, 74.54 and 75.21 dB, and on the extraction 75.23, 71.86, 74.66 and 75.23 dB (``signoff run signoff/kirtrim_ota.toml``). The OTA's phase margin on the schematic is 75.6 degrees at tt, 77.7 at slow, 70.8 at fast and 78.8 at rhigh, all at code 255, with the crossing lowered from about 1.3 MHz to 0.9 MHz by the larger mirror. The OTA is 97.2 um by 50.1 um, 4,866 um2, and still fits the row without widening or raising the DAC.
+A narrower M6 raises its Vgs and with it Y, which keeps the mirror's output device saturated at fast, and a longer M6 and M7 lower the second stage's gds. The OTA now has the mirror as four 10/7.5 in series on each side, M6 at 24/3 in four fingers and M7 at 144/3 in 24 fingers, the W/L of the former M7, so that it still carries 24 uA from IBP. On the schematic ota_gain is 75.21, 71.85, 74.54 and 75.21 dB, and on the extraction 75.23, 71.86, 74.66 and 75.23 dB (``signoff run signoff/kirtrim_ota.toml``). The OTA's phase margin on the schematic is 75.6 degrees at tt, 77.7 at slow, 70.8 at fast and 78.8 at rhigh, all at code 255, with the crossing lowered from about 1.3 MHz to 0.9 MHz by the larger mirror. On the whole extraction the OTA's margin is 68.5 degrees at tt, 71.7 at slow, 65.3 at fast and 71.5 at rhigh, against 70.1, 74.5, 67.0 and 72.4 with the former OTA (``signoff sim signoff/kirtrim.toml stability`` at the four corners), and the lowest margin of the three loops is 63.8 degrees, the dump follower's at fast, as before. On the schematic, linearity, settling, start-up and refon stay met at the corners run, with INL of at most 0.13 LSB at fast, settle_us of at most 0.16 us and start-up within 15.8 us, and the noise at tt is 31.6 uVrms. The OTA is 97.2 um by 50.1 um, 4,866 um2, and still fits the row without widening or raising the DAC.
