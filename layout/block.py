@@ -1,11 +1,4 @@
-# kirtrim analog block helpers: rows of MOS PCells and one routing channel
-#
-# A block is rows of devices, each device a kit PCell with its fingers upright. Every device gets
-# three buses across its whole length: the sources joined on Metal1 below the active, the gates
-# strapped in poly above it and joined on a Metal2 bar, and the drains joined on Metal1 above the
-# strap. Every net then has one Metal4 trunk in a channel between the rows, and every bus reaches
-# its net's trunk on a Metal3 stub at an x of its own in the whole block, so that no two stubs
-# can meet however far they run over other devices. Nothing in the devices uses Metal3 or Metal4.
+# kirtrim device rows and trunk channel
 
 import pya
 
@@ -79,7 +72,14 @@ class Mos:
 
 
 class Block:
-    """A sheet with MOS rows, buses and one channel of trunks"""
+    """A sheet with MOS rows, buses and one channel of trunks
+
+    Every device gets three buses across its whole length: the sources on Metal1 below the
+    active, the gates strapped in poly and joined on a Metal2 bar above it, and the drains on
+    Metal1 above the strap. Every net has one Metal4 trunk in the channel, and every bus reaches
+    it on a Metal3 stub at an x of its own in the whole block, so that no two stubs meet however
+    far they run over other devices. Nothing in the devices uses Metal3 or Metal4.
+    """
 
     def __init__(self, sheet):
         self.sheet = sheet
