@@ -388,7 +388,7 @@ With rhigh at its wcs corner the feedback resistor, and with it the full scale, 
 =======  ===========  ===========  ===========  ======================
 VDD (V)  Temperature  N, MOS ss    N, MOS tt    N, MOS ff
 =======  ===========  ===========  ===========  ======================
-1.08     0 C          250          249          248
+1.08     0 C          250          249          249
 1.08     27 C         255          255          255
 1.08     70 C         255          255          255
 1.20     0 C                       255
@@ -396,9 +396,9 @@ VDD (V)  Temperature  N, MOS ss    N, MOS tt    N, MOS ff
 1.32     70 C                                   255
 =======  ===========  ===========  ===========  ======================
 
-At 1.08 V and 0 C the output at code N is 1.057 V to 1.059 V, 21 mV to 23 mV below VDD. Each combination missing from the table has a higher supply or temperature than a run that reached code 255, and the MOS corner moved N by two codes at most in the runs at 1.08 V and 0 C.
+At 1.08 V and 0 C the output at code N is 1.059 V to 1.060 V, 20 mV to 21 mV below VDD. Each combination missing from the table has a higher supply or temperature than a run that reached code 255, and the MOS corner moved N by one code at most in the runs at 1.08 V and 0 C.
 
-The figures come from the crossing runs of ``make crossings`` on commit 379f09f, which simulate the linearity bench at each combination with the same netlists as the characteristics above. At every other supply and temperature of the range the whole range meets INL. If your chip can see 1.08 V at 0 C with a high rhigh sheet resistance, keep the thresholds at or below code 248, or supply the DAC from 1.20 V.
+The figures come from the crossing runs of ``make crossings`` on commit c5abba8, which simulate the linearity bench at each combination with the same netlists as the characteristics above. At every other supply and temperature of the range the whole range meets INL. If your chip can see 1.08 V at 0 C with a high rhigh sheet resistance, keep the thresholds at or below code 249, or supply the DAC from 1.20 V.
 
 Power-up
 --------
@@ -445,7 +445,7 @@ OUT without the reference (out_idle_v)     0.412 V   0.287 V   0.430 V   0.413 V
 VDD current without it (idd_idle_ua)       3.8 uA    1.7 uA    9.3 uA    3.3 uA
 =========================================  ========  ========  ========  ========
 
-The row refon holds the longest recovery at 100 us or less; at the 14 crossings of ``doc/crossings.rst`` it is 4.7 us to 8.1 us. At slow OUT is still moving by 48 mV in the last 5 us before the reference arrives, so its idle level depends on how long the reference stays away. The DAC rides through a dip to 0.80 V for 2 us and is back within 0.5 LSB 2.8 us to 4.1 us after VDD returns. The trim register in the benches, which runs in Icarus, keeps its code through any dip. Real flip-flops lose their state below their retention voltage, so after a dip below the logic's retention, assert RST_N or write the code again.
+The row refon holds the longest recovery at 100 us or less; at the 14 crossings of the crossing runs it is 4.9 us to 8.3 us. At slow OUT is still moving by 48 mV in the last 5 us before the reference arrives, so its idle level depends on how long the reference stays away. The DAC rides through a dip to 0.80 V for 2 us and is back within 0.5 LSB 2.8 us to 4.1 us after VDD returns. The trim register in the benches, which runs in Icarus, keeps its code through any dip. Real flip-flops lose their state below their retention voltage, so after a dip below the logic's retention, assert RST_N or write the code again.
 
 Behavioural model
 -----------------
@@ -528,7 +528,7 @@ MIM of a channel                    1,240 um2                                   
 Known limits
 ------------
 
-- With rhigh at wcs, 1.08 V and 0 C only codes 0 to 248 meet INL, as given under Operating limit with rhigh at wcs.
+- With rhigh at wcs, 1.08 V and 0 C only codes 0 to 249 meet INL, as given under Operating limit with rhigh at wcs.
 - The worst DNL over the 20 mismatch samples is 0.372 LSB, within the 0.5 LSB goal of the specification, on 20 fixed seeds; another draw of seeds can give more. The DAC is untrimmed.
 - The assembled DAC is 52,820 um2, within its 53,000 um2 budget but above the 34,000 um2 aim, because the core's single array sets its width.
 - The output noise comes from ``.noise`` at code 128. ngspice has no periodic noise analysis, so the noise of the register while SCK runs is not included.

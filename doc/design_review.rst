@@ -21,7 +21,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
      - At ss, 1.08 V and 0 C full scale is 138 mV below VDD, and with rhigh at wcs the top codes clip at 1.08 V.
      - serious
      - The OTA's PMOS load runs in weak inversion, 20 uA from IBP, so it keeps its gain within 0.1 V of VDD. The supply limit at res wcs goes in the datasheet.
-     - inl and gain_error at slow and rhigh; the crossing runs in ``doc/crossings.rst``, where res wcs at 1.08 V and 0 C clips above code 248 and stands in the pending list
+     - inl and gain_error at slow and rhigh; the crossing runs in ``doc/crossings.rst``, where res wcs at 1.08 V and 0 C clips above code 249 and stands in the pending list
    * - R3
      - Dumping to VDD shorts VDD to SUM during a switch overlap and moves X with the bit state.
      - serious
@@ -201,7 +201,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
      - No bench showed the reference arriving after the supply, which a readout chip does, and an "absent" reference would still have fed 11 to 13 nA through its 100 MOhm.
      - serious
      - The refon bench ramps VDD with RST_N low and no reference, switches the reference on 30 us after the ramp, removes it for 10 us (no current at all) and restores it. refon_us, the longest recovery to OUT within 0.5 LSB, is a project row at 100 us or less, and the bench prints out_idle_v and idd_idle_ua while the reference is absent. The bias started and recovered within about 8 us as it was, so it was not changed.
-     - refon at the four corners of the CI run and at the 14 crossings of ``make crossings`` (4.7 us to 8.1 us); tests/test_refon.py
+     - refon at the four corners of the CI run and at the 14 crossings of ``make crossings`` (4.9 us to 8.3 us on commit c5abba8); tests/test_refon.py
    * - G4
      - Linearity took 7.4 to 9.2 minutes a run and stability 10.1 to 14.9, because every operating point went through gmin stepping from scratch, and the side configuration ran with its own three jobs beside the main run's eight.
      - serious

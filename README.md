@@ -79,7 +79,7 @@ Run the crossings of supply, temperature, resistor and MOS corners that CI leave
 
     make crossings
 
-The 57 runs of the page took 6 minutes at eight at a time, 42 CPU-minutes in all, and are never part of `make test`. `python3 scripts/crossings.py --report` rewrites the page from the existing runs.
+The 57 runs of the page took 7 min 38 s at seven at a time, 51 CPU-minutes in all (commit c5abba8), and are never part of `make test`. `python3 scripts/crossings.py --report` rewrites the page from the existing runs.
 
 ## Ports
 
@@ -226,11 +226,11 @@ The bias has no start-up circuit of its own, so the reference starts it, and a r
 | OUT without the reference, out_idle_v (V) | 0.412 | 0.287 | 0.430 | 0.413 |
 | VDD current without the reference, idd_idle_ua (uA) | 3.77 | 1.70 | 9.33 | 3.32 |
 
-Without a reference VG rests near 0.21 V, both amplifiers are barely biased and OUT drifts towards VREF. At slow it is still rising by 48 mV in the last 5 us before the reference arrives. The DAC rides through the dip to 0.80 V for 2 us, and OUT is back within 0.5 LSB 2.8 us to 4.1 us after VDD returns. The register in d_cosim keeps its code through any dip, while real flip-flops below their retention voltage lose it, so after a dip below the logic's retention RST_N must be asserted or the code written again. The figures come from the clean-clone CI run that the results name, with the core extracted and the other leaves as schematics; at the 14 crossings of `doc/crossings.rst` refon_us is 4.7 us to 8.1 us.
+Without a reference VG rests near 0.21 V, both amplifiers are barely biased and OUT drifts towards VREF. At slow it is still rising by 48 mV in the last 5 us before the reference arrives. The DAC rides through the dip to 0.80 V for 2 us, and OUT is back within 0.5 LSB 2.8 us to 4.1 us after VDD returns. The register in d_cosim keeps its code through any dip, while real flip-flops below their retention voltage lose it, so after a dip below the logic's retention RST_N must be asserted or the code written again. The figures come from the clean-clone CI run that the results name, with the core extracted and the other leaves as schematics; at the 14 crossings of the crossing runs refon_us is 4.9 us to 8.3 us.
 
 ## Crossings
 
-The corners of CI do not reach every combination of process, supply, temperature and passives that the specification's ranges allow. `make crossings` runs the shortest bench of each block and the refon bench at the 14 crossings and writes `doc/crossings.rst`, which also gives the highest code that meets INL at res wcs for each supply and temperature. In the runs that the page names, every block works and meets its rows at every crossing but one, and refon_us is 4.7 us to 8.1 us. With rhigh at wcs, 1.08 V and 0 C the full scale (1.078 V) is more than the output can swing, so the top codes clip at every MOS corner, and only codes 0 to 248 meet INL (249 at tt, 250 at ss). That is an operating limit of the specification's ranges, and `signoff/pending` lists it.
+The corners of CI do not reach every combination of process, supply, temperature and passives that the specification's ranges allow. `make crossings` runs the shortest bench of each block and the refon bench at the 14 crossings and writes `doc/crossings.rst`, which also gives the highest code that meets INL at res wcs for each supply and temperature. In the runs that the page names, every block works and meets its rows at every crossing but one, and refon_us is 4.9 us to 8.3 us. With rhigh at wcs, 1.08 V and 0 C the full scale (1.078 V) is more than the output can swing, so the top codes clip at every MOS corner, and only codes 0 to 249 meet INL (250 at ss). That is an operating limit of the specification's ranges, and `signoff/pending` lists it.
 
 ## Model
 
