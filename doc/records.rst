@@ -79,23 +79,23 @@ superposition_lsb is the same comparison against the sum of the fitted weights c
 Fits at every corner
 --------------------
 
-``make model-corners`` runs the model bench at each of the four corners (``signoff sim signoff/kirtrim.toml model --corner CORNER --samples 0 --out build/records/model-CORNER``) and copies each fit beside the model subcircuit as ``model/kirtrim_model_CORNER.spice``, a list of ``.param model_NAME`` lines. To simulate a column at another corner, include that file and pass its parameters to ``kirtrim_model``, as ``scripts/model_records.py`` does (``w0={model_w0}`` and so on). The four runs on commit 1eb9f6e, on the whole extracted DAC, took 4 min 44 s one after another and printed:
+``make model-corners`` runs the model bench at each of the four corners (``signoff sim signoff/kirtrim.toml model --corner CORNER --samples 0 --out build/records/model-CORNER``) and copies each fit beside the model subcircuit as ``model/kirtrim_model_CORNER.spice``, a list of ``.param model_NAME`` lines. To simulate a column at another corner, include that file and pass its parameters to ``kirtrim_model``, as ``scripts/model_records.py`` does (``w0={model_w0}`` and so on). The four runs on commit c5abba8, on the whole extracted DAC, took 5 min 18 s one after another and printed:
 
 ======================  ==========  ==========  ==========  ==========
 Figure                  tt          slow        fast        rhigh
 ======================  ==========  ==========  ==========  ==========
-error_lsb               0.0124      0.0158      0.0561      0.0120
-at code                 235         247         253         235
-lsb_mv                  1.9954      2.1149      1.3570      2.4926
-w7 (mV)                 255.50      270.76      173.89      319.17
-offset (mV)             0.441       0.533       0.419       0.441
-tau (ns)                163.3       100.7       186.2       171.1
-fit_noise_uvrms         31.71       31.39       30.50       34.61
-transistor_noise_uvrms  31.80       31.49       30.57       34.73
-idd (uA)                42.9        40.8        45.8        42.7
+error_lsb               0.0131      0.0153      0.0173      0.0129
+at code                 235         235         235         235
+lsb_mv                  1.9958      2.1153      1.3577      2.4931
+w7 (mV)                 255.55      270.81      173.96      319.23
+offset (mV)             0.493       0.483       0.572       0.492
+tau (ns)                191.3       124.1       217.2       199.2
+fit_noise_uvrms         31.40       31.10       30.14       34.34
+transistor_noise_uvrms  31.55       31.26       30.27       34.51
+idd (uA)                43.0        40.9        45.6        42.7
 ======================  ==========  ==========  ==========  ==========
 
-Every fit lies within 0.06 LSB of its transistor sweep over all 256 codes, against the 0.2 LSB that model_agreement asks at tt. The LSB follows the feedback resistor's corner (bcs at fast, wcs at rhigh), and the weights hold only for the corner that they were fitted at.
+Every fit lies within 0.02 LSB of its transistor sweep over all 256 codes, against the 0.2 LSB that model_agreement asks at tt. The LSB follows the feedback resistor's corner (bcs at fast, wcs at rhigh), and the weights hold only for the corner that they were fitted at.
 
 Long records
 ------------
