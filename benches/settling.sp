@@ -7,7 +7,7 @@
 .param t_edge=1n
 .param code_preset=128 t_preset=200n
 .param word_first=127 t_first=0.5u t_sck_first=100n
-.param word_second=128 t_second=4u t_sck_second=1.5u
+.param word_second=128 t_second=6u t_sck_second=1.5u
 .func tsdi(start, period, bit) {start + (bit - 0.5) * period - t_edge / 2}
 .func tload(start, period) {start + 8 * period}
 .csparam t_first_load = {tload(t_first, t_sck_first)}
@@ -68,7 +68,7 @@ set xtrtol=7
 
 save out iref vdd rfout rfsum
 echo "kirtrim step: initial operating point of the transient"
-tran 2n 22u 0 10n
+tran 2n 24u 0 10n
 wrdata settling.txt v(out)
 wrdata reference_pin.txt v(iref) v(vdd)
 

@@ -403,7 +403,7 @@ The cause is a different draw, not an error of the extraction. The kit's MOS sub
 
 The deck that ``signoff sim signoff/kirtrim.toml linearity --corner tt --samples 2`` wrote for sample 1, with its seed set to 13 and run by ngspice in a copy under build/, gives 0.741 LSB at code 127 as the sign-off did. Its operating points are sound. The log holds no transient fallback, X0 to X7 and XT lie within 1.1 mV of each other at codes 127 and 128, SUM is at 0.4002 V and V(DUMP) - V(SUM) is 4.0 mV. The step from code 127 to 128 is 1.749 LSB, so the MSB carries too much current. Each MOS device's delvto and factuo were read from ngspice after one operating point of that deck and of the schematic's, at seeds 1 to 20. The 2320 threshold draws of the ladder sections have a standard deviation of 1.002 times the kit's sigma on the schematics and 1.004 on the extraction. At sample 13 the extraction gives XML7sbd of the core, the upper section of the MSB's second unit with its drain on X7, a threshold shift of -1.65 mV. That is -4.4 sigma, the largest of the extraction's 2320 draws, and a lower threshold raises the MSB's current. The same deck with only that shift set to zero by alter gives 0.424 LSB at code 127.
 
-``scripts/draw_order.py`` writes the extracted subcircuit with its devices in the schematic's order. With its output as the cells of the sample-13 deck, the run gave 0.260 LSB at code 127 with the extracted areas, since the kit still takes other draws for devices with given areas. With the areas left to the kit (``--kit-areas``), 209 of the 213 MOS devices get the schematic's draws, every ladder section among them, and sample 13 gives 0.192 LSB at code 191 against 0.191 LSB at code 191 on the schematics. The four devices whose draws still differ are the dump follower's 2/8 devices, drawn as two fingers and in the schematic as one. The schematic's deck that ``signoff sim signoff/kirtrim.toml linearity --corner tt --schematic --samples 2`` wrote for sample 1 and the extracted deck with the reordered cells and the kit's areas, each run at seeds 1 to 20, agree within 0.002 LSB at every seed, with no transient fallback, and give at most 0.391 and 0.392 LSB, both at sample 16 and code 127. The extraction therefore adds no error to the MSB split, and the stretch row is missed on a rare but legitimate draw. Nothing in the design was changed, and the row stays missed on the 20 extracted samples.
+``scripts/draw_order.py`` writes the extracted subcircuit with its devices in the schematic's order. With its output as the cells of the sample-13 deck, the run gave 0.260 LSB at code 127 with the extracted areas, since the kit still takes other draws for devices with given areas. With the areas left to the kit (``--kit-areas``), 209 of the 213 MOS devices get the schematic's draws, every ladder section among them, and sample 13 gives 0.192 LSB at code 191 against 0.191 LSB at code 191 on the schematics. The four devices whose draws still differ are the dump follower's 2/8 devices, drawn as two fingers and in the schematic as one. The schematic's deck that ``signoff sim signoff/kirtrim.toml linearity --corner tt --schematic --samples 2`` wrote for sample 1 and the extracted deck with the reordered cells and the kit's areas, each run at seeds 1 to 20, agree within 0.002 LSB at every seed, with no transient fallback, and give at most 0.391 and 0.392 LSB, both at sample 16 and code 127. The extraction therefore adds no error to the MSB split, and the stretch row is missed on a rare but legitimate draw. Nothing in the design was changed, and the row stays missed on the 20 extracted samples. The OTA's later mirror of four devices a side moved the draws once more, and the clean-clone CI run of 6b8c0ee gave at most 0.372 LSB over the 20 extracted samples, so the stretch row is met there.
 
 OTA open-loop gain
 ------------------
@@ -429,3 +429,8 @@ Narrower, longer M6 and a longer mirror and load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A narrower M6 raises its Vgs and with it Y, which keeps the mirror's output device saturated at fast, and a longer M6 and M7 lower the second stage's gds. The OTA now has the mirror as four 10/7.5 in series on each side, M6 at 24/3 in four fingers and M7 at 144/3 in 24 fingers, the W/L of the former M7, so that it still carries 24 uA from IBP. On the schematic ota_gain is 75.21, 71.85, 74.54 and 75.21 dB, and on the extraction 75.23, 71.86, 74.66 and 75.23 dB (``signoff run signoff/kirtrim_ota.toml``). The OTA's phase margin on the schematic is 75.6 degrees at tt, 77.7 at slow, 70.8 at fast and 78.8 at rhigh, all at code 255, with the crossing lowered from about 1.3 MHz to 0.9 MHz by the larger mirror. On the whole extraction the OTA's margin is 68.5 degrees at tt, 71.7 at slow, 65.3 at fast and 71.5 at rhigh, against 70.1, 74.5, 67.0 and 72.4 with the former OTA (``signoff sim signoff/kirtrim.toml stability`` at the four corners), and the lowest margin of the three loops is 63.8 degrees, the dump follower's at fast, as before. On the schematic, linearity, settling, start-up and refon stay met at the corners run, with INL of at most 0.13 LSB at fast, settle_us of at most 0.16 us and start-up within 15.8 us, and the noise at tt is 31.6 uVrms. The OTA is 97.2 um by 50.1 um, 4,866 um2, and still fits the row without widening or raising the DAC.
+
+Register fault without a figure after the OTA change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the OTA above, the fault reg_ignores_load_settle was no longer caught in the clean-clone CI run of 6b8c0ee. The faulty register steps the code through 0, 1, 3 and on to 127 at every SCK edge of the first word, so OUT slews behind it until about 2 us, overshoots the code 127 level by 4 mV and decays with a time constant of about 0.5 us. It still moved 0.8 LSB over the half microsecond before the second word at 4 us, so the post found no code 127 level and gave no figure, which is no catch. The second word now starts at 6 us. The fault then gives settle_us of 11.8 us at tt, and the clean design 0.176 us (``signoff sim signoff/kirtrim.toml settling --corner tt``, with and without the patch).
