@@ -127,7 +127,7 @@ Every figure is simulated with VREF at 0.40 V through 1 kOhm, IREF at 8 uA with 
 
 .. results: written by scripts/results.py, do not edit
 
-Figures from ``signoff run on each configuration in signoff/, from .ci/run on a clean clone (8 min 12 s)`` on 2026-12-25, on the tree after commit f37998e.
+Figures from ``signoff run on each configuration in signoff/, from .ci/run on a clean clone (10 min 28 s)`` on 2026-12-25, on the tree after commit 9850319.
 
 .. list-table::
    :header-rows: 1
@@ -144,119 +144,119 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
    * - Maximum \|DNL\| over all 256 codes, extracted core
      - dnl
      - ≤ 0.5 LSB
-     - 0.08422
-     - 0.03857
-     - 0.2479
-     - 0.08424
-     - core extracted, the rest schematic
+     - 0.08407
+     - 0.03836
+     - 0.2477
+     - 0.08409
+     - extracted DAC
      - met
    * - Maximum endpoint \|INL\| over all 256 codes, extracted core
      - inl
      - ≤ 0.75 LSB
-     - 0.0457
-     - 0.03187
-     - 0.1502
-     - 0.0469
-     - core extracted, the rest schematic
+     - 0.04565
+     - 0.03165
+     - 0.1326
+     - 0.04655
+     - extracted DAC
      - met
    * - Worst \|DNL\| over 20 mismatch seeds at typical, untrimmed, extracted core
      - dnl_mismatch
      - ≤ 0.9 LSB
-     - 0.3719 (20 seeds)
+     - 0.3718 (20 seeds)
      - 
      - 
      - 
-     - core extracted, the rest schematic
+     - extracted DAC
      - met
    * - Stretch: worst \|DNL\| over 20 mismatch seeds at typical
      - dnl_mismatch_stretch
      - ≤ 0.5 LSB
-     - 0.3719 (20 seeds)
+     - 0.3718 (20 seeds)
      - 
      - 
      - 
-     - core extracted, the rest schematic
+     - extracted DAC
      - stretch, met
    * - Endpoint LSB, (V(255) - V(0)) / 255, at typical
      - lsb_typ
      - ≥ 1.94 and ≤ 2.06 mV
-     - 1.995
+     - 1.996
      - 
      - 
      - 
-     - core extracted, the rest schematic
+     - extracted DAC
      - met
    * - \|Endpoint full scale / (255/256 x IREF x measured Rfb) - 1\|, at every corner
      - gain_error
      - ≤ 3 %
-     - 0.2026
-     - 0.5514
-     - 0.09141
-     - 0.2171
-     - core extracted, the rest schematic
+     - 0.182
+     - 0.5329
+     - 0.03742
+     - 0.1978
+     - extracted DAC
      - met
    * - Output noise at code 128, 1 Hz to 100 kHz
      - noise
      - ≤ 120 uVrms
-     - 31.8
-     - 31.49
-     - 30.56
-     - 34.72
-     - core extracted, the rest schematic
+     - 31.55
+     - 31.26
+     - 30.27
+     - 34.51
+     - extracted DAC
      - met
    * - Stretch: output noise at code 128, 1 Hz to 100 kHz
      - noise_stretch
      - ≤ 60 uVrms
-     - 31.8
-     - 31.49
-     - 30.56
-     - 34.72
-     - core extracted, the rest schematic
+     - 31.55
+     - 31.26
+     - 30.27
+     - 34.51
+     - extracted DAC
      - stretch, met
    * - Code 127 to 128 step, settled to 0.5 LSB, 10 pF load, extracted core
      - settle
      - ≤ 10 us
-     - 0.1533
-     - 0.1385
-     - 0.1721
-     - 0.1601
-     - core extracted, the rest schematic
+     - 0.1756
+     - 0.1105
+     - 0.2127
+     - 0.1829
+     - extracted DAC
      - met
    * - OTA loop phase margin, worst over all 256 codes
      - phase_margin
      - ≥ 55 deg
-     - 70.72
-     - 74.19
-     - 66.96
-     - 73.73
-     - core extracted, the rest schematic
+     - 68.46
+     - 71.71
+     - 63.81
+     - 71.47
+     - extracted DAC
      - met
    * - Supply ramp to output within 0.5 LSB of its final value, code 128
      - startup
      - ≤ 100 us
-     - 14.36
-     - 16.04
-     - 12.99
-     - 14.47
-     - core extracted, the rest schematic
+     - 14.51
+     - 16.2
+     - 13.2
+     - 14.6
+     - extracted DAC
      - met
    * - Current from VDD and IREF at code 255, from a transient
      - supply_current
      - ≤ 80 uA
-     - 50.48
+     - 50.6
      - 
      - 
      - 
-     - core extracted, the rest schematic
+     - extracted DAC
      - met
    * - Verilog-A model against transistors, worst over all 256 codes
      - model_agreement
      - ≤ 0.2 LSB
-     - 0.01265
+     - 0.01314
      - 
      - 
      - 
-     - model against the transistors, core extracted, the rest schematic
+     - model against the extracted DAC
      - met
    * - Self-checking register bench, mismatches
      - logic_failures
@@ -324,11 +324,11 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
    * - VG follower loop phase margin, worst over all 256 codes
      - vg_loop_margin
      - ≥ 55 deg
-     - 77.25
-     - 76.1
-     - 77.21
-     - 73.73
-     - core extracted, the rest schematic
+     - 76.18
+     - 74.87
+     - 76.5
+     - 72.52
+     - extracted DAC
      - met
    * - Smallest VDD - V(IREF) at the IREF pin over all 256 codes, the reference source's headroom
      - iref_headroom
@@ -337,16 +337,25 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
      - 0.5441
      - 0.9334
      - 0.7374
-     - core extracted, the rest schematic
+     - extracted DAC
      - met
    * - Longest time from the reference switched on, the reference restored or the supply back from a 0.80 V dip to OUT within 0.5 LSB of its final value
      - refon
      - ≤ 100 us
-     - 6.474
-     - 7.897
-     - 4.564
-     - 6.66
-     - core extracted, the rest schematic
+     - 6.623
+     - 8.069
+     - 4.751
+     - 6.785
+     - extracted DAC
+     - met
+   * - VDD - V(IREF) at the reference current, the reference source's headroom, with the replica's schematic as the bias's load
+     - bias_iref_headroom
+     - ≥ 0.3 V
+     - 0.7446
+     - 0.5441
+     - 0.9339
+     - 0.7376
+     - extracted bias
      - met
    * - Maximum \|DNL\| of the current steered into SUM over all 256 codes, extracted core, SUM and DUMP held at VREF
      - core_dnl
@@ -356,6 +365,60 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
      - 0.2463
      - 0.0829
      - extracted core
+     - met
+   * - DNL of the 127 to 128 step, the MSB transition, against the end-point LSB, whole extracted DAC
+     - midscale_dnl
+     - ≤ 0.5 LSB
+     - 0.08407
+     - 0.03836
+     - 0.2477
+     - 0.08409
+     - extracted DAC
+     - met
+   * - Largest spread between the bits of the times at which DP, or DN, crosses VDD/2, for either edge of the code, each output loaded by one switch gate of the core
+     - drivers_skew
+     - ≤ 0.2 ns
+     - 0.02433
+     - 0.03162
+     - 0.02027
+     - 0.02433
+     - extracted drivers
+     - met
+   * - Largest \|V(DUMP) - V(SUM)\| with SUM at VREF and 0 to 8 uA drawn out of DUMP in 1 uA steps, VD from the bias schematic
+     - dump_follow
+     - ≤ 20 mV
+     - 4.289
+     - 3.878
+     - 5.091
+     - 4.288
+     - extracted dump
+     - met
+   * - Largest \|R(OUT-SUM) drawn / R of the schematic's two rhigh halves - 1\| at codes 1, 64, 128 and 255
+     - feedback_resistance
+     - ≤ 1 %
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted feedback
+     - met
+   * - Open-loop DC gain (at 0.1 Hz) at OUT = VREF + 255 LSB while sourcing 255/256 of IREF, IBP from the bias schematic
+     - ota_gain
+     - ≥ 70 dB
+     - 75.23
+     - 71.86
+     - 74.66
+     - 75.23
+     - extracted ota
+     - met
+   * - The replica's own noise, 1 Hz to 100 kHz, as its drain-current noise (referred to the IREF current through the VG loop that the bias schematic closes) times R_fb / 2, the share that reaches OUT at code 128 through half of a ladder of the replica's aspect ratio
+     - replica_noise
+     - ≤ 12 uVrms
+     - 9.54
+     - 10.06
+     - 6.529
+     - 11.91
+     - extracted replica
      - met
 
 .. end of results
@@ -408,15 +471,15 @@ The register is reset while RST_N is low, and the DAC then runs at code 128. The
 ===================================  ========  ========  ========  ========
 Figure                               tt        slow      fast      rhigh
 ===================================  ========  ========  ========  ========
-OUT within 0.5 LSB of code 128       14.4 us   16.0 us   13.0 us   14.5 us
-OUT peak                             0.760 V   0.773 V   0.630 V   0.841 V
-OUT peak above code 128              104 mV    102 mV    56 mV     122 mV
-time of the OUT peak                 9.6 us    11.5 us   8.4 us    9.6 us
-VG peak                              0.523 V   0.536 V   0.476 V   0.522 V
-VG peak above its final value        111 mV    86 mV     101 mV    110 mV
-VG overshoot after a 10 % IREF step  21.1 %    23.4 %    22.0 %    19.6 %
-peak current from VDD and IREF       104 uA    91 uA     95 uA     104 uA
-time of the current peak             9.1 us    11.0 us   7.7 us    9.1 us
+OUT within 0.5 LSB of code 128       14.5 us   16.2 us   13.2 us   14.6 us
+OUT peak                             0.764 V   0.776 V   0.632 V   0.847 V
+OUT peak above code 128              108 mV    104 mV    57 mV     127 mV
+time of the OUT peak                 9.7 us    11.6 us   8.5 us    9.7 us
+VG peak                              0.525 V   0.537 V   0.477 V   0.523 V
+VG peak above its final value        112 mV    87 mV     102 mV    111 mV
+VG overshoot after a 10 % IREF step  20.9 %    23.2 %    21.7 %    19.4 %
+peak current from VDD and IREF       103 uA    91 uA     93 uA     103 uA
+time of the current peak             9.2 us    11.0 us   7.7 us    9.2 us
 ===================================  ========  ========  ========  ========
 
 The peak current counts what VDD and IREF draw together during power-up, before the IREF step at 150 us; at tt it then settles to about 50 uA at code 128. The code 128 level that the start-up time is measured against is OUT over the 20 us before the IREF step, where it must hold within a quarter LSB and lie within 3 % x 128 + 2 LSB of VREF + 128 LSB.
@@ -427,7 +490,7 @@ The OUT peak follows the VG peak. While VG is above its final value the ladder c
 
    OUT and VG during a 10 us supply ramp at tt, with RST_N low until 12 us and a 10 % step of IREF at 150 us.
 
-Take the discriminator thresholds as valid only after the start-up time, and hold the discriminators' outputs until then, because OUT can sit about 120 mV above its code while the bias settles.
+Take the discriminator thresholds as valid only after the start-up time, and hold the discriminators' outputs until then, because OUT can sit about 130 mV above its code while the bias settles.
 
 Reference after the supply, and a supply dip
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -437,15 +500,15 @@ A readout chip programs its global bias after power-up, so a channel first sees 
 =========================================  ========  ========  ========  ========
 Figure                                     tt        slow      fast      rhigh
 =========================================  ========  ========  ========  ========
-recovery after the reference switches on   6.5 us    7.9 us    4.5 us    6.7 us
-recovery after the reference is restored   4.7 us    4.9 us    4.6 us    4.6 us
-recovery after VDD returns from the dip    2.8 us    3.2 us    4.1 us    3.1 us
-largest OUT error in and after the dip     55 mV     105 mV    26 mV     66 mV
-OUT without the reference (out_idle_v)     0.412 V   0.287 V   0.430 V   0.413 V
+recovery after the reference switches on   6.6 us    8.1 us    4.8 us    6.8 us
+recovery after the reference is restored   4.9 us    5.0 us    4.7 us    4.7 us
+recovery after VDD returns from the dip    2.9 us    3.3 us    4.1 us    3.1 us
+largest OUT error in and after the dip     51 mV     115 mV    25 mV     62 mV
+OUT without the reference (out_idle_v)     0.411 V   0.191 V   0.430 V   0.412 V
 VDD current without it (idd_idle_ua)       3.8 uA    1.7 uA    9.3 uA    3.3 uA
 =========================================  ========  ========  ========  ========
 
-The row refon holds the longest recovery at 100 us or less; at the 14 crossings of the crossing runs it is 4.9 us to 8.3 us. At slow OUT is still moving by 48 mV in the last 5 us before the reference arrives, so its idle level depends on how long the reference stays away. The DAC rides through a dip to 0.80 V for 2 us and is back within 0.5 LSB 2.8 us to 4.1 us after VDD returns. The trim register in the benches, which runs in Icarus, keeps its code through any dip. Real flip-flops lose their state below their retention voltage, so after a dip below the logic's retention, assert RST_N or write the code again.
+The row refon holds the longest recovery at 100 us or less; at the 14 crossings of the crossing runs it is 4.9 us to 8.3 us. At slow OUT is still moving by 64 mV in the last 5 us before the reference arrives, so its idle level depends on how long the reference stays away. The DAC rides through a dip to 0.80 V for 2 us and is back within 0.5 LSB 2.9 us to 4.1 us after VDD returns. The trim register in the benches, which runs in Icarus, keeps its code through any dip. Real flip-flops lose their state below their retention voltage, so after a dip below the logic's retention, assert RST_N or write the code again.
 
 Behavioural model
 -----------------
@@ -462,15 +525,15 @@ The defaults of ``kirtrim_model`` are fitted to the transistors at tt by the mod
 ==========  ===========================  ============================
 Parameter   Fit at tt                    Meaning
 ==========  ===========================  ============================
-w0 to w7    1.98041 mV to 254.000 mV     output step of each bit
-offset      0.448 mV                     output at code 0 less VREF
-tau         313.7 ns                     output time constant
-nwhite      80.1 nV/rtHz                 white output noise density
-nflicker    6.72 uV/rtHz at 1 Hz         flicker output noise density
-idd         39.5 uA                      current from VDD
+w0 to w7    1.99155 mV to 255.549 mV     output step of each bit
+offset      0.493 mV                     output at code 0 less VREF
+tau         191.3 ns                     output time constant
+nwhite      92.3 nV/rtHz                 white output noise density
+nflicker    3.42 uV/rtHz at 1 Hz         flicker output noise density
+idd         43.0 uA                      current from VDD
 ==========  ===========================  ============================
 
-Over all 256 codes the model lies within 0.065 LSB of the transistor sweep (at code 255), against the 0.2 LSB of the model_agreement row, and its noise fit gives 34.1 uVrms from 1 Hz to 100 kHz against 34.2 uVrms from the transistors. The model does not follow IREF or the supply, so its weights hold only for the reference current and the corner that they were fitted at. The Behavioural model document describes its parameters, its fit and the long records made with it.
+Over all 256 codes the model lies within 0.013 LSB of the transistor sweep (at code 235), against the 0.2 LSB of the model_agreement row, and its noise fit gives 31.4 uVrms from 1 Hz to 100 kHz against 31.6 uVrms from the transistors. The model does not follow IREF or the supply, so its weights hold only for the reference current and the corner that they were fitted at. ``make model-corners`` writes the fit of each corner to ``model/kirtrim_model_CORNER.spice``. The Behavioural model document describes its parameters, its fit and the long records made with it.
 
 Layout
 ------
@@ -496,10 +559,10 @@ VDD        Metal5  strap above the channel, y = 58.6 um to 60.0 um, and up the r
 Check                        Result
 ===========================  =================================================
 DRC, the kit's KLayout deck  no violation
-LVS, Magic and netgen        230 devices and 13 ports match
+LVS, Magic and netgen        234 devices and 13 ports match
 LEF check                    size, pins and cover pass
 Area                         52,820 um2 (0.0528 mm2)
-Wiring capacitance           6,235 fF
+Wiring capacitance           6,339 fF
 LU.b and wide-metal rules    no violation (``make rules``)
 ===========================  =================================================
 
@@ -535,5 +598,5 @@ Known limits
 - The model holds the weights that it was fitted with. It does not follow IREF, the supply or the temperature, so use the fit of the corner that you simulate (``model/kirtrim_model_CORNER.spice``).
 - The register is timed at an SCK period of 25 ns. A shorter period is not covered.
 - The routed register is checked without the kit's density rules, which apply to the whole chip.
-- At power-up OUT rises up to about 120 mV above its code before it settles, and without a reference OUT drifts towards VREF.
+- At power-up OUT rises up to about 130 mV above its code before it settles, and without a reference OUT drifts towards VREF.
 - The register in the benches keeps its code through any supply dip; after a dip below the logic's retention, RST_N must be asserted or the code written again.

@@ -181,11 +181,11 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
      - A capacitor over another leaf would belong to neither leaf's LVS, the rows would be judged on leaf extractions joined by ideal wires, and the kit's deck misses partial LU.b violations.
      - serious
      - Every MIM lies over its own leaf's devices, so each leaf's LVS sees its whole schematic. ``signoff/kirtrim.toml`` lists the top cell ``kirtrim`` alone with the assembled layout, and ``layout/rules.py`` runs on every leaf and on the assembled DAC.
-     - LVS of every leaf and of the DAC (230 devices); every row of ``signoff/kirtrim.toml`` on the whole extraction; ``make rules``
+     - LVS of every leaf and of the DAC (234 devices); every row of ``signoff/kirtrim.toml`` on the whole extraction; ``make rules``
    * - F5
      - An extraction with every finger would hold about 800 devices and push CI past 30 minutes.
      - serious
-     - ``layout/merge.py`` joins parallel fingers in every extraction, 920 fingers into 218 devices for the whole DAC, and the DAC's own row is one bench of five operating points.
+     - ``layout/merge.py`` joins parallel fingers in every extraction, 920 fingers into 222 devices for the whole DAC, and the DAC's own row is one bench of five operating points.
      - the time table of the clean-clone CI run that the README's results name
    * - G1
      - The startup transient at fast took 28 minutes, two short of signoff's limit for one run, and once OUT had settled its time step was cut eightfold 2,341 times.

@@ -23,17 +23,17 @@ OUT       VREF + offset + code weights, through the pole and 10 Ohm
 Parameters
 ----------
 
-Every parameter is an instance parameter. The defaults of ``kirtrim_model`` are the fit at tt that the model bench printed in the run named under `Agreement with the transistors`_.
+Every parameter is an instance parameter. The defaults of ``kirtrim_model`` are the fit at tt that the model bench printed in the clean-clone CI run of commit 9850319, on the whole extracted DAC.
 
 =========  ==================================================  ===========
 Parameter  Meaning                                             Fit at tt
 =========  ==================================================  ===========
-w0 to w7   output step of each bit (V)                         1.99103 mV to 255.497 mV
-offset     output at code 0 less VREF (V)                      0.441 mV
-tau        output time constant (s)                            167.0 ns
-nwhite     white output noise density (V²/Hz)                  8.63e-15 (92.9 nV/√Hz)
-nflicker   flicker output noise density at 1 Hz (V²/Hz)        1.24e-11 (3.52 uV/√Hz)
-idd        current from VDD at code 128, without IREF (A)      42.9 uA
+w0 to w7   output step of each bit (V)                         1.99155 mV to 255.549 mV
+offset     output at code 0 less VREF (V)                      0.493 mV
+tau        output time constant (s)                            191.3 ns
+nwhite     white output noise density (V²/Hz)                  8.52e-15 (92.3 nV/√Hz)
+nflicker   flicker output noise density at 1 Hz (V²/Hz)        1.17e-11 (3.42 uV/√Hz)
+idd        current from VDD at code 128, without IREF (A)      43.0 uA
 =========  ==================================================  ===========
 
 The VA module also takes ``dwidth`` (threshold width, 20 mV), ``rout`` (10 Ohm) and ``riref`` (57 kOhm).
@@ -46,7 +46,7 @@ Build the OSDI file and run the example deck from the project's root:
     make model
     ngspice -b model/example.sp
 
-The example loads the OSDI file with ``pre_osdi``, steps the code from 0 to 128 and 255 through the 2 kOhm source resistors of the benches, and prints the three output levels and the output noise from 1 Hz to 100 kHz. It printed 0.400441 V, 0.655938 V and 0.909268 V, and 31.7 uVrms.
+The example loads the OSDI file with ``pre_osdi``, steps the code from 0 to 128 and 255 through the 2 kOhm source resistors of the benches, and prints the three output levels and the output noise from 1 Hz to 100 kHz. With the defaults above it printed 0.400493 V, 0.656042 V and 0.909427 V, and 31.4 uVrms.
 
 How the parameters are fitted
 -----------------------------
@@ -136,6 +136,6 @@ The output record was 1.0 % above the transistor figure, so the record passed.
 Planted fault
 -------------
 
-``tests/faults/ota_weak_source.patch`` is a deliberate test bug. The OTA's PMOS output load is entered with six 4 um fingers instead of twenty-four, so it carries about 6 uA and cannot source the 8 uA of full scale. Code 0 and every single bit stay in range, so the fitted weights look normal, but above about code 192 the output no longer follows the code. The fault entry ``ota_weak_source`` in ``signoff/kirtrim.toml`` expects the model_agreement row to fail.
+``tests/faults/ota_weak_source.patch`` is a deliberate test bug. The OTA's PMOS output load is entered and drawn with six 6 um fingers instead of twenty-four, so it carries about 6 uA and cannot source the 8 uA of full scale. Code 0 and every single bit stay in range, so the fitted weights look normal, but above about code 192 the output no longer follows the code. The fault entry ``ota_weak_source`` in ``signoff/kirtrim.toml`` expects the model_agreement row to fail.
 
-The patch was applied to a copy of the project at commit f27e9c9, followed by ``make netlist`` and ``signoff sim signoff/kirtrim.toml model --corner tt --samples 0 --out build/sim-fault``. The bench printed error_lsb = 878 LSB at code 255, against 0.0127 LSB without the patch, so the row missed its 0.2 LSB limit. The transistor output rose to 0.773 V at code 192 and fell back to 0.514 V at code 255. In the clean-clone CI run on commit f37998e, signoff's fault check applied the same patch and caught it through the model_agreement row with 878 LSB.
+The patch was applied to a copy of the project at commit f27e9c9, followed by ``make netlist`` and ``signoff sim signoff/kirtrim.toml model --corner tt --samples 0 --out build/sim-fault``. The bench printed error_lsb = 878 LSB at code 255, against 0.0127 LSB without the patch, so the row missed its 0.2 LSB limit. The transistor output rose to 0.773 V at code 192 and fell back to 0.514 V at code 255. That run predates the drawn OTA and its last sizes. In the clean-clone CI run on commit 9850319, signoff's fault check applied the patch, which now changes the schematic and the OTA's layout alike, rebuilt the extraction with ``make netlist layout extract`` and caught it through the model_agreement row with 877 LSB.

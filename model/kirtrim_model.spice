@@ -2,12 +2,13 @@
 
 * Swaps with the transistor level kirtrim: the ports and their order are the same. Load
 * kirtrim.osdi first (pre_osdi in .control, or osdi in .spiceinit). The defaults are the fit
-* printed by signoff sim signoff/kirtrim.toml model --corner tt --samples 0, extracted core.
+* printed by signoff sim signoff/kirtrim.toml model --corner tt --samples 0 on the extracted DAC;
+* model/kirtrim_model_CORNER.spice holds the fit of each corner.
 .model kirtrim_va kirtrim_va
 
 .subckt kirtrim_model VDD VSS IREF VREF D7 D6 D5 D4 D3 D2 D1 D0 OUT
-+ w0=1.99103m w1=3.98363m w2=7.97119m w3=15.9492m w4=31.9073m w5=63.8244m w6=127.703m w7=255.497m
-+ offset=0.440939m tau=166.95n nwhite=8.6287e-15 nflicker=1.2367e-11 idd=42.947u
++ w0=1.99155m w1=3.98464m w2=7.97314m w3=15.9530m w4=31.9146m w5=63.8384m w6=127.730m w7=255.549m
++ offset=0.493075m tau=191.26n nwhite=8.5166e-15 nflicker=1.1685e-11 idd=42.962u
 nmodel VDD VSS IREF VREF D7 D6 D5 D4 D3 D2 D1 D0 OUT kirtrim_va
 + w0={w0} w1={w1} w2={w2} w3={w3} w4={w4} w5={w5} w6={w6} w7={w7}
 + offset={offset} tau={tau} nwhite={nwhite} nflicker={nflicker} idd={idd}

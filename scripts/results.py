@@ -65,8 +65,9 @@ def status(row, figures):
 
 
 def netlist_label(netlist, row):
-    """The drawn block that a run simulated, from its extraction"""
-    if netlist == "layout":
+    """The drawn block that a run simulated, from its extraction. signoff calls the whole circuit's
+    netlists "configured", and they are the whole DAC's extraction."""
+    if netlist in ("layout", "configured"):
         cell = row.get("cell", "kirtrim")
         return "extracted DAC" if cell == "kirtrim" else f"extracted {cell}"
     return netlist

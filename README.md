@@ -22,23 +22,23 @@ Every block is drawn, and every bench of the specification's rows simulates the 
 
 <!-- results: written by scripts/results.py, do not edit -->
 
-Figures from `signoff run on each configuration in signoff/, from .ci/run on a clean clone (8 min 12 s)` on 2026-12-25, on the tree after commit f37998e.
+Figures from `signoff run on each configuration in signoff/, from .ci/run on a clean clone (10 min 28 s)` on 2026-12-25, on the tree after commit 9850319.
 
 | Row | Limit | Unit | tt | slow | fast | rhigh | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| dnl | ≤ 0.5 | LSB | 0.08422 | 0.03857 | 0.2479 | 0.08424 | core extracted, the rest schematic | met |
-| inl | ≤ 0.75 | LSB | 0.0457 | 0.03187 | 0.1502 | 0.0469 | core extracted, the rest schematic | met |
-| dnl_mismatch | ≤ 0.9 | LSB | 0.3719 (20 seeds) |  |  |  | core extracted, the rest schematic | met |
-| dnl_mismatch_stretch | ≤ 0.5 | LSB | 0.3719 (20 seeds) |  |  |  | core extracted, the rest schematic | stretch, met |
-| lsb_typ | ≥ 1.94 and ≤ 2.06 | mV | 1.995 |  |  |  | core extracted, the rest schematic | met |
-| gain_error | ≤ 3 | % | 0.2026 | 0.5514 | 0.09141 | 0.2171 | core extracted, the rest schematic | met |
-| noise | ≤ 120 | uVrms | 31.8 | 31.49 | 30.56 | 34.72 | core extracted, the rest schematic | met |
-| noise_stretch | ≤ 60 | uVrms | 31.8 | 31.49 | 30.56 | 34.72 | core extracted, the rest schematic | stretch, met |
-| settle | ≤ 10 | us | 0.1533 | 0.1385 | 0.1721 | 0.1601 | core extracted, the rest schematic | met |
-| phase_margin | ≥ 55 | deg | 70.72 | 74.19 | 66.96 | 73.73 | core extracted, the rest schematic | met |
-| startup | ≤ 100 | us | 14.36 | 16.04 | 12.99 | 14.47 | core extracted, the rest schematic | met |
-| supply_current | ≤ 80 | uA | 50.48 |  |  |  | core extracted, the rest schematic | met |
-| model_agreement | ≤ 0.2 | LSB | 0.01265 |  |  |  | model against the transistors, core extracted, the rest schematic | met |
+| dnl | ≤ 0.5 | LSB | 0.08407 | 0.03836 | 0.2477 | 0.08409 | extracted DAC | met |
+| inl | ≤ 0.75 | LSB | 0.04565 | 0.03165 | 0.1326 | 0.04655 | extracted DAC | met |
+| dnl_mismatch | ≤ 0.9 | LSB | 0.3718 (20 seeds) |  |  |  | extracted DAC | met |
+| dnl_mismatch_stretch | ≤ 0.5 | LSB | 0.3718 (20 seeds) |  |  |  | extracted DAC | stretch, met |
+| lsb_typ | ≥ 1.94 and ≤ 2.06 | mV | 1.996 |  |  |  | extracted DAC | met |
+| gain_error | ≤ 3 | % | 0.182 | 0.5329 | 0.03742 | 0.1978 | extracted DAC | met |
+| noise | ≤ 120 | uVrms | 31.55 | 31.26 | 30.27 | 34.51 | extracted DAC | met |
+| noise_stretch | ≤ 60 | uVrms | 31.55 | 31.26 | 30.27 | 34.51 | extracted DAC | stretch, met |
+| settle | ≤ 10 | us | 0.1756 | 0.1105 | 0.2127 | 0.1829 | extracted DAC | met |
+| phase_margin | ≥ 55 | deg | 68.46 | 71.71 | 63.81 | 71.47 | extracted DAC | met |
+| startup | ≤ 100 | us | 14.51 | 16.2 | 13.2 | 14.6 | extracted DAC | met |
+| supply_current | ≤ 80 | uA | 50.6 |  |  |  | extracted DAC | met |
+| model_agreement | ≤ 0.2 | LSB | 0.01314 |  |  |  | model against the extracted DAC | met |
 | logic_failures | ≤ 0 |  | 0 |  |  |  | RTL in Icarus | met |
 | logic_unknowns | ≤ 0 |  | 0 |  |  |  | RTL in Icarus | met |
 | flow_violations | ≤ 0 |  | 0 |  |  |  | routed register, OpenROAD | met |
@@ -46,10 +46,17 @@ Figures from `signoff run on each configuration in signoff/, from .ci/run on a c
 | flow_hold_slack | ≥ 0 | ns | 0.13 |  |  |  | routed register, OpenROAD | met |
 | flow_period | ≤ 25 | ns | 25 |  |  |  | routed register, OpenROAD | met |
 | flow_derate | ≥ 5 | % | 5 |  |  |  | routed register, OpenROAD | met |
-| vg_loop_margin | ≥ 55 | deg | 77.25 | 76.1 | 77.21 | 73.73 | core extracted, the rest schematic | met |
-| iref_headroom | ≥ 0.3 | V | 0.7445 | 0.5441 | 0.9334 | 0.7374 | core extracted, the rest schematic | met |
-| refon | ≤ 100 | us | 6.474 | 7.897 | 4.564 | 6.66 | core extracted, the rest schematic | met |
+| vg_loop_margin | ≥ 55 | deg | 76.18 | 74.87 | 76.5 | 72.52 | extracted DAC | met |
+| iref_headroom | ≥ 0.3 | V | 0.7445 | 0.5441 | 0.9334 | 0.7374 | extracted DAC | met |
+| refon | ≤ 100 | us | 6.623 | 8.069 | 4.751 | 6.785 | extracted DAC | met |
+| bias_iref_headroom | ≥ 0.3 | V | 0.7446 | 0.5441 | 0.9339 | 0.7376 | extracted bias | met |
 | core_dnl | ≤ 0.5 | LSB | 0.0829 | 0.03719 | 0.2463 | 0.0829 | extracted core | met |
+| midscale_dnl | ≤ 0.5 | LSB | 0.08407 | 0.03836 | 0.2477 | 0.08409 | extracted DAC | met |
+| drivers_skew | ≤ 0.2 | ns | 0.02433 | 0.03162 | 0.02027 | 0.02433 | extracted drivers | met |
+| dump_follow | ≤ 20 | mV | 4.289 | 3.878 | 5.091 | 4.288 | extracted dump | met |
+| feedback_resistance | ≤ 1 | % | 0 | 0 | 0 | 0 | extracted feedback | met |
+| ota_gain | ≥ 70 | dB | 75.23 | 71.86 | 74.66 | 75.23 | extracted ota | met |
+| replica_noise | ≤ 12 | uVrms | 9.54 | 10.06 | 6.529 | 11.91 | extracted replica | met |
 
 <!-- end of results -->
 
@@ -138,18 +145,18 @@ Each drawn block has its own configuration, `signoff/kirtrim_BLOCK.toml` (`kirtr
 | Check of the assembled DAC | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
-| LVS, against `build/netlist/kirtrim.spice` | 230 devices and 13 ports match |
+| LVS, against `build/netlist/kirtrim.spice` | 234 devices and 13 ports match |
 | LEF check | size, pins and cover pass |
 | Area (kirtrim.area_um2) | 52,820 um2 (475.8 um by 111.0 um), against a budget of 53,000 um2 and an aim of 34,000 um2 |
 | MIM | 1,240 um2 a channel (OTA 900, dump 196, feedback 144), against 3,000 um2 |
-| Wiring capacitance (kirtrim.wiring_fF) | 6,235 fF |
+| Wiring capacitance (kirtrim.wiring_fF) | 6,339 fF |
 | LU.b and wide-metal spacing (`make rules`) | no violation |
 
-The height is the core's 51.3 um, the channel's 8.8 um and the replica's 50.9 um, and the width the core's 463 um, so the DAC stays above the 34,000 um2 aim while the core keeps its single array. The upper row leaves a gap between the bias and the dump follower.
+The areas, device counts and wiring capacitances of this section come from the clean-clone CI run that the results name. The height is the core's 51.3 um, the channel's 8.8 um and the replica's 50.9 um, and the width the core's 463 um, so the DAC stays above the 34,000 um2 aim while the core keeps its single array. The upper row leaves a gap between the bias and the dump follower.
 
 ### Extraction
 
-Magic extracts every finger as a device of its own, 920 in the whole DAC, which made a linearity sweep three to four times slower. `make extract` runs `signoff extract` on each drawn block and then `layout/merge.py`, which joins parallel fingers of equal width and length into one device with their junction areas summed (218 devices for the whole DAC, and eight varicaps). Each configuration names the joined netlist as its extraction, so LVS compares it with the schematic and signoff checks that it holds at least half of Magic's capacitance. Magic cannot extract the bias's hv varicaps, so the bias and the whole DAC are extracted from a copy in which the varicap cells keep only their metal (`layout/magic_copy.py`), against the schematic without them, and `layout/varicaps.py` puts the schematic's varicaps back on the extracted nets and gives the bent resistors their schematic sizes, since Magic reads a bent body as one strip. `signoff/kirtrim.toml` lists the top cell `kirtrim` alone with this extraction, so every row of the specification sees the wiring between the blocks.
+Magic extracts every finger as a device of its own, 920 in the whole DAC, which made a linearity sweep three to four times slower. `make extract` runs `signoff extract` on each drawn block and then `layout/merge.py`, which joins parallel fingers of equal width and length into one device with their junction areas summed (222 devices for the whole DAC, and eight varicaps). Each configuration names the joined netlist as its extraction, so LVS compares it with the schematic and signoff checks that it holds at least half of Magic's capacitance. Magic cannot extract the bias's hv varicaps, so the bias and the whole DAC are extracted from a copy in which the varicap cells keep only their metal (`layout/magic_copy.py`), against the schematic without them, and `layout/varicaps.py` puts the schematic's varicaps back on the extracted nets and gives the bent resistors their schematic sizes, since Magic reads a bent body as one strip. `signoff/kirtrim.toml` lists the top cell `kirtrim` alone with this extraction, so every row of the specification sees the wiring between the blocks.
 
 `make rules` runs `layout/rules.py`, the project's own measure of LU.b and of the wide-metal spacing rules of the specification, on every drawn leaf and on the assembled DAC. It is stricter than the kit's deck in two places: the deck reports LU.b only for an N+ area that lies wholly out of a tie's reach, and it misses a space under the wide-metal limit between two lines that are both wide. `tests/test_rules.py` runs the script on a passing and a failing case for each rule, which `tests/cases/rule_cases.py` writes. `layout/plot.py` draws the picture (`make layout-png`).
 
@@ -196,19 +203,20 @@ Every bench takes IREF from `benches/reference_current.spice`, a source on VDD t
 
 Each of the 256 operating points of the linearity, stability, ladder and model sweeps starts from nodeset guesses on the 59 nets that do not follow the code and that the extraction names, taken from the first code's solution (`benches/guesses.py` writes `benches/guesses.spice` and `benches/ladder_guesses.spice`; `make guesses`). Each code then solves in about 20 Newton iterations, where a start from scratch takes about 900 through gmin stepping. Every deck bench's post first fails on an operating point that ngspice found only by its transient fallback (`measure/oplog.py`), so a guess that stops holding shows. The transient decks converge currents to 0.1 nA (`abstol=1e-10` in `benches/transient_options.spice`, which each includes), because the kit's hv varactor model has narrow windows of bias where Newton's method converges only so, and a transient that lands in one cuts its time step again and again (`doc/failures.rst`, "Slow transients from the varactor model"). `make signoff` runs the configurations one after another, each with one job a core.
 
-The clean-clone CI run that the results name took 8 min 12 s on 8 cores and 40.3 CPU-minutes in all (2,353 s of user time and 62 s of system time, from `/usr/bin/time -v`). signoff ran `kirtrim` in 6 min 46 s (its rows 266 s, its faults 139 s) and `kirtrim_core` in 78 s. The longest run of each bench, with eight runs at a time, against the budgets of the architecture:
+The clean-clone CI run that the results name took 10 min 28 s on 8 cores and 48.4 CPU-minutes in all (2,822 s of user time and 79 s of system time, from `/usr/bin/time -v`). signoff ran the rows of `kirtrim` in 289 s and its faults in 158 s, `kirtrim_core`'s rows and faults in 75 s, and each other configuration in under 40 s. The longest run of each bench, with eight runs at a time, against the budgets of the architecture:
 
 | Bench | Runs | Longest run | Budget a run |
 |---|---|---|---|
-| linearity | 4 corners and 20 mismatch samples | 64 s | 4 min |
-| stability | 4 | 61 s | 5 min |
-| model | 1, and 1 with the OTA fault | 50 s, 135 s with the fault | 5 min |
-| startup | 4 | 17 s | 3 min |
-| settling | 4, and 4 with the register fault | 14 s, 17 s with the fault | 2 min |
-| refon | 4 | 18 s | 3 min |
-| noise, supply | 4 and 1 | 8 s | 1 min |
-| flow | 1 | 56 s | |
+| linearity | 4 corners and 20 mismatch samples | 68 s | 4 min |
+| stability | 4 | 71 s | 5 min |
+| model | 1, and 1 with the OTA fault | 59 s, 140 s with the fault | 5 min |
+| startup | 4 | 16 s | 3 min |
+| settling | 4, and 4 with the register fault | 13 s, 19 s with the fault | 2 min |
+| refon | 4 | 19 s | 3 min |
+| noise, supply | 4 and 1 | 9 s | 1 min |
+| flow | 1 | 52 s | |
 | ladder (kirtrim_core) | 4, and 4 with the core fault | 27 s | |
+| the rows of the other drawn blocks | 4 each | 5 s | |
 
 The run times come from the start and end of each run's files in the run's folders.
 
@@ -218,15 +226,15 @@ The bias has no start-up circuit of its own, so the reference starts it, and a r
 
 | Figure | tt | slow | fast | rhigh |
 |---|---|---|---|---|
-| refon_us (us) | 6.47 | 7.90 | 4.56 | 6.66 |
-| reference switched on (us) | 6.47 | 7.90 | 4.53 | 6.66 |
-| reference restored (us) | 4.75 | 4.85 | 4.56 | 4.62 |
-| VDD back from the dip (us) | 2.84 | 3.24 | 4.09 | 3.05 |
-| largest OUT error from the dip (mV) | 55.2 | 104.6 | 26.1 | 66.3 |
-| OUT without the reference, out_idle_v (V) | 0.412 | 0.287 | 0.430 | 0.413 |
-| VDD current without the reference, idd_idle_ua (uA) | 3.77 | 1.70 | 9.33 | 3.32 |
+| refon_us (us) | 6.62 | 8.07 | 4.75 | 6.79 |
+| reference switched on (us) | 6.62 | 8.07 | 4.75 | 6.79 |
+| reference restored (us) | 4.85 | 4.96 | 4.69 | 4.68 |
+| VDD back from the dip (us) | 2.89 | 3.30 | 4.13 | 3.09 |
+| largest OUT error from the dip (mV) | 51.4 | 114.7 | 24.5 | 62.4 |
+| OUT without the reference, out_idle_v (V) | 0.411 | 0.191 | 0.430 | 0.412 |
+| VDD current without the reference, idd_idle_ua (uA) | 3.79 | 1.65 | 9.34 | 3.34 |
 
-Without a reference VG rests near 0.21 V, both amplifiers are barely biased and OUT drifts towards VREF. At slow it is still rising by 48 mV in the last 5 us before the reference arrives. The DAC rides through the dip to 0.80 V for 2 us, and OUT is back within 0.5 LSB 2.8 us to 4.1 us after VDD returns. The register in d_cosim keeps its code through any dip, while real flip-flops below their retention voltage lose it, so after a dip below the logic's retention RST_N must be asserted or the code written again. The figures come from the clean-clone CI run that the results name, with the core extracted and the other leaves as schematics; at the 14 crossings of the crossing runs refon_us is 4.9 us to 8.3 us.
+Without a reference VG rests near 0.21 V, both amplifiers are barely biased and OUT drifts towards VREF. At slow it is still moving by 64 mV in the last 5 us before the reference arrives. The DAC rides through the dip to 0.80 V for 2 us, and OUT is back within 0.5 LSB 2.9 us to 4.1 us after VDD returns. The register in d_cosim keeps its code through any dip, while real flip-flops below their retention voltage lose it, so after a dip below the logic's retention RST_N must be asserted or the code written again. The figures come from the clean-clone CI run that the results name, on the whole extracted DAC. At the 14 crossings of the crossing runs refon_us is 4.9 us to 8.3 us.
 
 ## Crossings
 
@@ -242,11 +250,11 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | Fault | Slip | Configuration | Caught by | Figure with the fault |
 |---|---|---|---|---|
-| core_unit_fingers | one MSB ladder half with three fingers instead of four, in schematic and layout | kirtrim_core | core_dnl | 14.05 to 14.16 LSB |
+| core_unit_fingers | the first section of the MSB shunt with one finger instead of two, in schematic and layout | kirtrim_core | core_dnl | 14.05 to 14.16 LSB |
 | core_ties | the substrate ties of the upper side left out of the layout | kirtrim_core | `make rules` | FAIL LU.b |
-| ota_weak_source | the OTA's PMOS output load with 6 fingers instead of 24, too weak for full scale, in schematic and layout | kirtrim | model_agreement | 878 LSB |
+| ota_weak_source | the OTA's PMOS output load with 6 fingers instead of 24, too weak for full scale, in schematic and layout | kirtrim | model_agreement | 877 LSB |
 | reg_ignores_load | the code register loads at every SCK edge | kirtrim | logic_failures | 24,443 |
-| reg_ignores_load_settle | the same patch | kirtrim | settle | 10.9 to 11.4 us |
+| reg_ignores_load_settle | the same patch | kirtrim | settle | 11.8 to 11.9 us |
 | feedback_long | both feedback rhigh halves drawn 45.6 um long instead of 45.05 um | kirtrim_feedback | the extraction's match (`make extract`) | does not match the schematic (L 91.2 against 90.1) |
 
 The figures come from the clean-clone CI run that the results name.
