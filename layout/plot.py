@@ -2,8 +2,8 @@
 
 import pya
 
-SOURCE = globals().get("gds", "build/gds/core.gds")
-OUTPUT = globals().get("png", "doc/core_layout.png")
+SOURCE = globals().get("gds", "build/gds/kirtrim.gds")
+OUTPUT = globals().get("png", "doc/kirtrim_layout.png")
 WIDTH = int(globals().get("width", 1000))
 
 # Layers drawn, bottom first: (layer, name, colour, stipple)
