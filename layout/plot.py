@@ -1,4 +1,4 @@
-# Layout picture of a drawn leaf (the core's by default)
+# Layout picture of the assembled DAC or a drawn leaf
 
 import pya
 
