@@ -1,8 +1,4 @@
-# kirtrim layout helpers: the drawing sheet that every block's script draws on
-#
-# A block's script makes one Sheet, places the kit's PCells on it one at a time, draws its wires
-# with the shape helpers below and writes the sheet. There is no routing here: every wire is a
-# rectangle that the script places itself.
+# kirtrim layout helpers
 
 import pya
 
@@ -192,3 +188,14 @@ def ladder_section(sheet, section, x, y, ties, dummy):
         sheet.rect("Metal1", x, y, x + 0.16, y + height)
         sheet.rect("Metal1", own - 0.08, y + height / 2 - 0.08, x + 0.16, y + height / 2 + 0.08)
     return strap
+
+
+def section_bar(sheet, section, left, bar, y, parity):
+    """Join every other source/drain strip of a turned section (parity 0 the end strips, 1 the
+    middle ones) on a Metal2 bar of width bar from x = left, with Via1 along each strip"""
+    sheet.rect("Metal2", left, y + section.columns[0] - 0.145, left + bar, y + section.columns[-1] + 0.145)
+    for number, centre in enumerate(section.columns):
+        if number % 2 == parity:
+            sheet.rect("Metal1", left + 0.005, y + centre - 0.105, left + bar - 0.005, y + centre + 0.105)
+            for step in range(int((bar + 0.11) / 0.41)):
+                sheet.via(1, left + 0.15 + 0.41 * step, y + centre)

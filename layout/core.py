@@ -26,7 +26,7 @@ TIE_AFTER_ROWS = {3, 7, 11}
 OUTPUT = globals().get("output", "build/gds/core.gds")
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cells import Sheet, ladder_section, snap  # noqa: E402  (the helper module lies beside this script)
+from cells import Sheet, ladder_section, section_bar, snap  # noqa: E402  (the helper module lies beside this script)
 
 sheet = Sheet("core")
 rect, label, hline, vline, via, stack, tie = sheet.rect, sheet.label, sheet.hline, sheet.vline, sheet.via, sheet.stack, sheet.tie
@@ -147,13 +147,7 @@ for item in sections:
 
     # Join the end strips on the left Metal2 bar and the middle strip on the right one
     for side, parity in (("end", 0), ("middle", 1)):
-        left = bar_x(item["column"], side)
-        rect("Metal2", left, y + section.columns[0] - 0.145, left + BAR, y + section.columns[-1] + 0.145)
-        for number, centre in enumerate(section.columns):
-            if number % 2 == parity:
-                rect("Metal1", left + 0.005, y + centre - 0.105, left + BAR - 0.005, y + centre + 0.105)
-                for step in range(int((BAR + 0.11) / 0.41)):
-                    via(1, left + 0.15 + 0.41 * step, y + centre)
+        section_bar(sheet, section, bar_x(item["column"], side), BAR, y, parity)
 
     # Bridge the gap to the inner section on the bar that the two share
     if item["place"] == "outer":

@@ -19,7 +19,7 @@ ROW_FINGERS = 16
 OUTPUT = globals().get("output", "build/gds/replica.gds")
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cells import Sheet, ladder_section  # noqa: E402  (the helper module lies beside this script)
+from cells import Sheet, ladder_section, section_bar  # noqa: E402  (the helper module lies beside this script)
 
 sheet = Sheet("replica")
 rect, label, hline, vline, via, stack, tie = sheet.rect, sheet.label, sheet.hline, sheet.vline, sheet.via, sheet.stack, sheet.tie
@@ -129,12 +129,7 @@ for item in sections:
     # Join the end strips on the left Metal2 bar and the middle strip on the right one
     for side, parity in (("end", 0), ("middle", 1)):
         left = bar_x(item["column"], side)
-        rect("Metal2", left, y + section.columns[0] - 0.145, left + BAR, y + section.columns[-1] + 0.145)
-        for number, centre_y in enumerate(section.columns):
-            if number % 2 == parity:
-                rect("Metal1", left + 0.005, y + centre_y - 0.105, left + BAR - 0.005, y + centre_y + 0.105)
-                for step in range(int((BAR + 0.11) / 0.41)):
-                    via(1, left + 0.15 + 0.41 * step, y + centre_y)
+        section_bar(sheet, section, left, BAR, y, parity)
         pins.setdefault(item["nets"][side], []).append((item["level"], left + BAR / 2))
 
     # Bridge the gap to the upper section on the bar that the two share
