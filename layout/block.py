@@ -102,8 +102,11 @@ class Block:
             x += device.length + gap
         return placed
 
-    def route(self, nets, y0, x_start):
-        """One trunk a net, upwards from y0 in the order given, and a stub from every bus"""
+    def route(self, nets, y0, x_start, ports=()):
+        """One trunk a net, upwards from y0 in the order given, and a stub from every bus. Each
+        port's trunk reaches the left end, x_start + 0.3, and carries its label there."""
+        for net in ports:
+            self.extra.setdefault(net, []).append(x_start + 0.3)
         self.trunks = {net: snap(y0 + 0.3 + SLOT * number) for number, net in enumerate(nets)}
         taken = []
         reach = {net: list(self.extra.get(net, [])) for net in nets}
@@ -131,6 +134,8 @@ class Block:
         for net, places in reach.items():
             if places:
                 self.sheet.hline(4, min(places), max(places), self.trunks[net])
+        for net in ports:
+            self.sheet.label(4, net, x_start + 0.3, self.trunks[net])
         return self.trunks
 
     def channel_height(self, count):

@@ -22,7 +22,7 @@ from block import Block, nwell_tap, sub_tap  # noqa: E402
 
 sheet = Sheet("dump")
 block = Block(sheet)
-rect, label = sheet.rect, sheet.label
+rect = sheet.rect
 
 
 def halves(size):
@@ -99,18 +99,11 @@ rect("TopMetal1", cap_x + CFC - 1.0, trunk("FZ") - 0.9, fz_x + 0.9, trunk("FZ") 
 rect("TopVia1", fz_x - 0.21, trunk("FZ") - 0.21, fz_x + 0.21, trunk("FZ") + 0.21)
 rect("Metal5", fz_x - 0.6, trunk("FZ") - 0.6, fz_x + 0.6, trunk("FZ") + 0.6)
 sheet.via(4, fz_x, trunk("FZ"))
-PORTS = ("VDD", "VSS", "VG", "VD", "SUM", "DUMP")
+# Ports labelled on their trunks at the left. VG reaches no device in the schematic, and is a
+# labelled trunk of its own here.
 block.extra = {"DUMP": [dump_x], "FZ": [fz_x], "VG": [X0 + 2.0]}
-for net in PORTS:
-    block.extra.setdefault(net, []).append(X0 + 0.3)
-
-trunks = block.route(NETS, y_channel, X0)
+trunks = block.route(NETS, y_channel, X0, ports=("VDD", "VSS", "VG", "VD", "SUM", "DUMP"))
 assert all(abs(trunks[net] - trunk(net)) < 1e-6 for net in NETS)
-
-# Ports on their trunks at the left. VG reaches no device in the schematic, and is a labelled
-# trunk of its own here.
-for net in PORTS:
-    label(4, net, X0 + 0.3, trunks[net])
 
 sheet.draw_ties()
 sheet.write(OUTPUT)

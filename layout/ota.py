@@ -26,7 +26,7 @@ from block import Block, mim, nwell_tap, resistor_along_x, sub_tap  # noqa: E402
 
 sheet = Sheet("ota")
 block = Block(sheet)
-rect, label = sheet.rect, sheet.label
+rect = sheet.rect
 X0 = 1.5
 
 # RZ at the bottom: four pieces along x, joined at alternate ends, Y on the first piece's left end
@@ -92,13 +92,9 @@ cap_x = snap((X0 + right) / 2 - CC / 2)
 cap_y = snap(trunk("VDD") / 2 + trunk("VSS") / 2 - CC / 2)
 mim(sheet, block, CC, cap_x, cap_y, trunk("NZ"), trunk("OUT"), "NZ", "OUT")
 
-PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBP")
-for net in PORTS:
-    block.extra.setdefault(net, []).append(X0 + 0.3)
-trunks = block.route(NETS, y_channel, X0)
+# Ports labelled on their trunks at the left
+trunks = block.route(NETS, y_channel, X0, ports=("VDD", "VSS", "INP", "INN", "OUT", "IBP"))
 assert all(abs(trunks[net] - trunk(net)) < 1e-6 for net in NETS)
-for net in PORTS:
-    label(4, net, X0 + 0.3, trunks[net])
 
 sheet.draw_ties()
 sheet.write(OUTPUT)
