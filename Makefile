@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 .PHONY: all netlist schematics layout lef extract rules layout-png test pytest signoff main crossings clean
-.PHONY: guesses datasheet logic flow model model-fit model-staircase model-noise model-records model-corners
+.PHONY: psrr-paths guesses datasheet logic flow model model-fit model-staircase model-noise model-records model-corners
 
 all: netlist
 
@@ -157,6 +157,16 @@ JOBS ?= 3
 
 crossings: netlist model
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# Supply paths on the schematics outside CI, each leaf's VDD driven apart, at the four corners
+PSRR_CORNERS := tt slow fast rhigh
+
+psrr-paths: netlist model
+	@mkdir -p $(RECORDS)
+	@status=0; for corner in $(PSRR_CORNERS); do \
+	    signoff sim diagnosis/kirtrim_paths.toml psrr_paths --schematic --corner $$corner --samples 0 -j 1 \
+	        --out $(RECORDS)/psrr-paths-$$corner || status=1; \
+	done; exit $$status
 
 # Trim register in Icarus, and through the OpenROAD flow on two cores
 logic:
