@@ -126,7 +126,7 @@ The core lies along the bottom and sets the width. The replica and bias sit abov
 | drivers | `layout/drivers.py` | eight slices of two inverters on one substrate and one n-well tie row | 138 um2 (800) | drivers_skew |
 | dump | `layout/dump.py` | the pair MFA/MFB and the mirror MFC/MFD each as two halves A B B A between dummies, CFC over the rows | 1,803 um2 (2,000) | dump_follow |
 | ota | `layout/ota.py` | M1/M2 as two halves of two fingers each, A B B A between dummies, the mirror's four-device stacks as M3a M4a M4b M3b M3c M4c M4d M3d between dummies, RZ as four straight rppd pieces, CC over the rows with only Metal4 and below under it | 4,866 um2 (5,000) | ota_gain |
-| feedback | `layout/feedback.py` | the two rhigh halves of 2 x 45.05 um side by side between dummy strips tied to VSS, Cf over them | 683 um2 (1,500) | feedback_resistance |
+| feedback | `layout/feedback.py` | the two rhigh halves of 2 x 45.05 um side by side between dummy strips tied to VSS, Cf over them | 683 um2 (1,500) | feedback_sum_wiring |
 | kirtrim | `layout/kirtrim.py` | the leaves as cells, joined by straight wires on the metals and tracks named at the top of the script | 52,820 um2 (53,000, aim 34,000) | midscale_dnl |
 
 Each drawn block has its own configuration, `signoff/kirtrim_BLOCK.toml` (`kirtrim_dac.toml` for the whole DAC), of kind analog at the four corners of `signoff/include/corners.toml`, with zero DRC errors in the kit's deck, an LVS match, its extraction with wiring capacitance, its area budget as a goal and one row on that block alone. The rows' benches take the blocks around them as schematics. The results table gives each row's figures.
@@ -139,7 +139,7 @@ Each drawn block has its own configuration, `signoff/kirtrim_BLOCK.toml` (`kirtr
 | drivers_skew | `benches/drivers_skew.sp` | the largest spread between bits of the VDD/2 crossings, all bits stepping together, each output loaded by one switch gate of the core |
 | dump_follow | `benches/dump.sp` | the worst \|V(DUMP) - V(SUM)\|, SUM at VREF, 0 to 8 uA drawn out of DUMP in 1 uA steps |
 | ota_gain | `benches/ota.sp` | the open-loop DC gain at OUT = VREF + 255 LSB while the output sources 255/256 of IREF, held there by a slow servo and read at 0.1 Hz |
-| feedback_resistance | `benches/feedback.sp` | the drawn resistance between OUT and SUM against the schematic's two rhigh halves at the same corner, codes 1 to 255 |
+| feedback_sum_wiring | `benches/feedback.sp` | the capacitance that the drawn leaf adds on SUM over its schematic at 1 MHz, OUT at AC ground, against 50 fF of the OTA's phase-margin budget (0.6 degrees at fast) |
 | midscale_dnl | `benches/midscale.sp` | the 127 to 128 step of the whole extracted DAC, from operating points at codes 0, 255, 127 and 128 |
 
 | Check of the assembled DAC | Result |
