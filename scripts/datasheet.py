@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.linearity import read_sweep, transfer  # noqa: E402
+from measure.psrr import CODES  # noqa: E402
 from measure.stability import loop_gain, read_sweeps  # noqa: E402
 from measure.waveform import WaveformError, read_columns, read_values  # noqa: E402
 from scripts.plot import transfer_plot  # noqa: E402
@@ -107,6 +108,38 @@ def loop_plot(path, code, output, title):
     save(figure, output)
 
 
+def psrr_plot(spec, output, title, code=255):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner in ("tt", "slow", "fast", "rhigh"):
+        sweeps = read_sweeps(spec / "psrr" / corner / "psrr_vdd.txt")
+        if len(sweeps) != len(CODES):
+            raise PlotError(f"psrr at {corner}: {len(sweeps)} sweeps, expected {len(CODES)}")
+        sweep = sweeps[CODES.index(code)]
+        axis.semilogx([point[0] for point in sweep],
+                      [-20 * math.log10(abs(point[1])) for point in sweep], lw=1, label=corner)
+    axis.axhline(30, color="red", lw=0.6)
+    axis.axvline(100e3, color="grey", lw=0.6)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("-20 log|V(OUT)/V(VDD)| (dB)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    save(figure, output)
+
+
+def psrr_table(spec):
+    """The rejection at DC, 10 kHz and 100 kHz for each code and corner, as a list-table for the datasheet"""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Code",
+             "     - DC (dB)", "     - 10 kHz (dB)", "     - 100 kHz (dB)"]
+    for corner in ("tt", "slow", "fast", "rhigh"):
+        figures = read_values(spec / "psrr" / corner / "post.log",
+                              [f"psrr_code{code}_{point}_db" for code in CODES for point in ("dc", "10k", "100k")])
+        for index, code in enumerate(CODES):
+            lines += [f"   * - {corner}", f"     - {code}"]
+            lines += [f"     - {value:.1f}" for value in figures[3 * index:3 * index + 3]]
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="a signoff output folder, such as build/signoff/kirtrim")
@@ -137,6 +170,11 @@ def main():
         code = int(code)
         loop_plot(spec / "stability/tt/stability_ota.txt", code, out / "datasheet_loop.png",
                   f"OTA loop gain at code {code}, tt, {label}")
+
+        # supply rejection at full scale
+        psrr_plot(spec, out / "datasheet_psrr.png", f"rejection from VDD at code 255, extracted DAC, {label}")
+        print(f"datasheet: supply rejection of {label}, for the datasheet's table")
+        print(psrr_table(spec))
     except (OSError, ValueError, WaveformError, PlotError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
