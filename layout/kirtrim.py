@@ -6,7 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cells import Sheet, leaf_pins, read_leaf, snap, wire  # noqa: E402  (the helper module lies beside this script)
+from cells import LABEL_DATATYPE, METAL, Sheet, leaf_pins, read_leaf, snap, wire  # noqa: E402  (the helper module lies beside this script)
 
 FOLDER = globals().get("leaves", "build/gds")
 OUTPUT = globals().get("output", "build/gds/kirtrim.gds")
@@ -37,6 +37,24 @@ BIT_OUT, BIT_TRACK = 4, 3
 # this pitch, into the gap between the two
 EXIT_PITCH = 0.6
 EXIT_GAP = 2.0 + 12 * EXIT_PITCH
+# Signal pins at the top edge, which faces the discriminator: Metal4 lines this wide, ending this far
+# inside the outline (half of Mn.e), so that a stacked or mirrored neighbour's pin keeps the full space
+PIN_WIDTH = 0.5
+PIN_SETBACK = 0.12
+# IREF, VREF and OUT rise in the gap between the bias and the dump follower, this far apart, and
+# the code inputs beside the feedback at this pitch
+PIN_GAP = 5.0
+CODE_PITCH = 0.74
+
+# Least distance of each layer's shapes from the outline: half the least space of the kit's layout
+# rules (wide metal included), so that any neighbour that keeps the same distance is clear of it.
+# NWell and nBuLay take their rules between different nets, since a stacked neighbour has its own
+# VDD. Marker layers that carry no space rule of their own have none.
+MARGINS = {(1, 0): 0.105, (5, 0): 0.125, (6, 0): 0.09, (7, 0): 0.155, (14, 0): 0.155, (28, 0): 0.21,
+           (31, 0): 0.9, (32, 0): 1.6, (36, 0): 0.3, (44, 0): 0.43, (111, 0): 0.155,
+           (8, 0): 0.11, (19, 0): 0.11, (10, 0): 0.12, (29, 0): 0.11, (30, 0): 0.12, (49, 0): 0.11,
+           (50, 0): 0.12, (66, 0): 0.11, (67, 0): 0.12, (125, 0): 0.21, (126, 0): 0.82, (129, 0): 0.26,
+           (5, 2): 0.0, (8, 2): 0.0, (40, 0): 0.0, (51, 0): 0.0, (52, 0): 0.0, (63, 0): 0.0, (128, 0): 0.0}
 
 sheet = Sheet("kirtrim")
 leaves = {name: read_leaf(sheet, os.path.join(FOLDER, f"{name}.gds"))
@@ -165,15 +183,16 @@ wire(sheet, [corner, replica_point], [replica_level])
 sheet.stack(VG_X, track("VG")[0], core_level, TRUNK)
 places["VG"].append(VG_X)
 
-# Run the two reference inputs out to the left edge, where they are labelled
-for net in ("IREF", "VREF"):
-    places[net].append(VG_X - 1.0)
-    sheet.label(TRUNK, net, VG_X - 1.0, track(net)[0])
+# Take IREF, VREF and OUT along their trunks to the gap between the bias and the dump follower, in
+# the order of their tracks, so that each rises to the top edge without crossing a higher trunk
+middle = (bias.right + dump.left) / 2
+pin_x = {net: snap(middle + (index - 1) * PIN_GAP, 0.005) for index, net in enumerate(("IREF", "VREF", "OUT"))}
+for net, x in pin_x.items():
+    places[net].append(x)
 
 for net in TRACKS:
     y, width = track(net)
     sheet.hline(TRUNK, min(places[net]), max(places[net]), y, width)
-sheet.label(TRUNK, "OUT", max(places["OUT"]), track("OUT")[0])
 
 # Join each bit line: Metal4 out of the core's pin to its own vertical Metal3 track, then Metal2 into
 # the driver's pin. Each lead crosses the others only on another metal.
@@ -186,13 +205,6 @@ for index, net in enumerate(sorted(bit_nets, key=lambda net: pin("drivers", net)
     wire(sheet, [start, pya.DPoint(x, start.y), pya.DPoint(x, driver_point.y), driver_point],
          [BIT_OUT, BIT_TRACK, driver_level], BIT_WIDTH)
 
-# Take the code inputs straight out of the drivers' right side on their own metal, to the edge
-edge = drivers.right + 1.0
-for bit in range(8):
-    level, point = pin("drivers", f"D{bit}")
-    wire(sheet, [point, pya.DPoint(edge, point.y)], [level])
-    sheet.label(level, f"D{bit}", edge, point.y)
-
 # Raise the core's substrate ring to the VSS strap at a few places clear of its outputs
 vss_y = track("VSS")[0]
 for x in CORE_VSS:
@@ -200,27 +212,75 @@ for x in CORE_VSS:
     sheet.stack(x, vss_y, 1, STRAP)
     places["VSS"].append(x)
 
-# Bring the drivers' VSS line down on Metal1 to its strap, and their VDD line up over their top end
-# and back down on Metal5, clear of the bit tracks
+# Bring the drivers' VSS line down on Metal1 to its strap, and their VDD line up over their top end,
+# left between the drivers and the feedback and back down on Metal5, clear of the bit tracks and of
+# the code inputs that rise over the drivers
 level, point = pin("drivers", "VSS")
 sheet.vline(level, point.x, drivers.bottom + 0.5, vss_y)
 sheet.stack(point.x, vss_y, level, STRAP)
 places["VSS"].append(point.x)
 level, point = pin("drivers", "VDD")
 lead_y = drivers.top + 1.0
-sheet.vline(level, point.x, drivers.top - 0.5, lead_y)
-sheet.stack(point.x, lead_y, level, STRAP)
-sheet.vline(STRAP, point.x, lead_y, track("VDD")[0], 1.0)
-places["VDD"].append(point.x)
+lead_x = snap((feedback.right + drivers.left) / 2, 0.005)
+wire(sheet, [pya.DPoint(point.x, drivers.top - 0.5), pya.DPoint(point.x, lead_y), pya.DPoint(lead_x, lead_y)],
+     [level, level])
+sheet.stack(lead_x, lead_y, level, STRAP)
+sheet.vline(STRAP, lead_x, lead_y, track("VDD")[0], 1.0)
+places["VDD"].append(lead_x)
 
+
+def outline(margins):
+    """The box of every shape so far, each layer's grown by its margin"""
+    layout, box = sheet.layout, pya.Box()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        region = pya.Region(sheet.top.begin_shapes_rec(index))
+        if info.datatype == LABEL_DATATYPE or region.is_empty():
+            continue
+        if (info.layer, info.datatype) not in margins:
+            raise SystemExit(f"kirtrim: layer {info.layer}/{info.datatype} has no margin to the outline")
+        grow = round(margins[(info.layer, info.datatype)] / layout.dbu)
+        box += region.bbox().enlarged(grow, grow)
+    return box.to_dtype(layout.dbu)
+
+
+# Set the outline around every shape by its layer's margin. The pins below end at PIN_SETBACK, the
+# margin of Metal4, and only the supply straps reach the outline, so that they join a neighbour's in
+# a row.
+box = outline(MARGINS)
+top = box.top - PIN_SETBACK
+
+# Raise IREF, VREF and OUT from their trunks to the top edge
+for net, x in pin_x.items():
+    sheet.rect(METAL[TRUNK], x - PIN_WIDTH / 2, track(net)[0] - 0.15, x + PIN_WIDTH / 2, top)
+    sheet.label(TRUNK, net, x, top - 0.15)
+
+# Take each code input out of the drivers' right side on Metal2, up to Metal4 beyond the bit tracks,
+# and on its own Metal4 line up over the drivers to the top edge. The lower an input, the farther
+# left its line, so that no input's lead meets another's line.
+right = snap(box.right - PIN_SETBACK - PIN_WIDTH / 2, 0.005)
+if right - 0.15 - 0.21 < bit_right + BIT_WIDTH / 2:
+    raise SystemExit("kirtrim: the code inputs' vias would meet the bit tracks")
+codes = sorted((pin("drivers", f"D{bit}") + (f"D{bit}",) for bit in range(8)), key=lambda item: -item[1].y)
+for rank, (level, point, net) in enumerate(codes):
+    x = right - rank * CODE_PITCH
+    sheet.hline(level, point.x, right, point.y)
+    sheet.stack(right, point.y, level, TRUNK)
+    sheet.hline(TRUNK, x, right, point.y)
+    sheet.rect(METAL[TRUNK], x - PIN_WIDTH / 2, point.y - 0.15, x + PIN_WIDTH / 2, top)
+    sheet.label(TRUNK, net, x, top - 0.15)
+
+# Check every shape against the outline, then run the supply straps across it
+if outline(MARGINS) != box:
+    raise SystemExit(f"kirtrim: shapes reach nearer the outline {box} than their margins")
 print(f"kirtrim: {len(TRACKS)} trunks and {len(SUPPLIES)} supply straps in a {CHANNEL} um channel, "
       f"{len(bit_nets)} bit lines")
 for net in SUPPLIES:
     y, width = track(net)
-    sheet.hline(STRAP, min(places[net]), max(places[net]), y, width)
+    sheet.rect(METAL[STRAP], box.left, y - width / 2, box.right, y + width / 2)
     sheet.label(STRAP, net, min(places[net]), y)
+sheet.rect("prBoundary", box.left, box.bottom, box.right, box.top)
 
-# Move the lower left corner of the whole DAC to the origin, for the abstract, and write it
-box = sheet.top.dbbox()
+# Move the lower left corner of the outline to the origin, for the abstract, and write it
 sheet.top.transform(pya.DTrans(-box.left, -box.bottom))
 sheet.write(OUTPUT)

@@ -10,6 +10,7 @@ import klayout.db as db
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
 LABEL_DATATYPE = 25
+BOUNDARY = (189, 4)
 USE = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTION = {"OUT": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 # Obstructions are closed over gaps narrower than this, in um, which keeps the abstract short
@@ -42,8 +43,15 @@ def main():
     cell = layout.cell(name)
     if cell is None:
         sys.exit(f"lef: {source} has no cell {name}")
-    box = cell.bbox()
     print(f"lef: reading {source}, cell {name}")
+
+    # Take the size from the outline on prBoundary, which every shape must lie inside
+    boundary = layout.find_layer(*BOUNDARY)
+    if boundary is None or cell.begin_shapes_rec(boundary).at_end():
+        sys.exit(f"lef: {name} has no outline on prBoundary {BOUNDARY[0]}/{BOUNDARY[1]}")
+    box = db.Region(cell.begin_shapes_rec(boundary)).bbox()
+    if not box.contains(cell.bbox().p1) or not box.contains(cell.bbox().p2):
+        sys.exit(f"lef: shapes of {name} reach outside its outline {box}")
 
     # Find each port's wire in the top cell: the piece of its metal under its label
     pins, taken = {}, {metal: db.Region() for metal in METALS}
