@@ -13,7 +13,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 all: netlist
 
-netlist: $(CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/kirtrim.spice
+netlist: $(CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/kirtrim.spice $(NETLIST)/kirtrim_tile.spice
 
 # Netlist one leaf. xschem needs its user folder, and runs one at a time so that none exits early.
 $(NETLIST)/%.spice: xschem/%.sch
@@ -29,6 +29,10 @@ $(NETLIST)/kirtrim.spice: spice/kirtrim.spice $(CELLS:%=$(NETLIST)/%.spice)
 	@mkdir -p $(NETLIST)
 	cat $^ > $@
 
+# Copies of the whole DAC on every kind of shared edge, for DRC and LVS of the edges
+$(NETLIST)/kirtrim_tile.spice: spice/kirtrim_tile.spice $(NETLIST)/kirtrim.spice
+	cat $^ > $@
+
 schematics:
 	cd xschem && $(PYTHON) generate.py
 
@@ -40,7 +44,7 @@ guesses:
 # PCells with the helpers of layout/cells.py.
 DRAWN := $(filter $(CELLS),$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
 
-layout: $(DRAWN:%=$(GDS)/%.gds) $(GDS)/kirtrim.gds
+layout: $(DRAWN:%=$(GDS)/%.gds) $(GDS)/kirtrim.gds $(GDS)/kirtrim_tile.gds
 
 $(GDS)/%.gds: layout/%.py layout/cells.py layout/block.py
 	@mkdir -p $(GDS)
@@ -52,6 +56,10 @@ $(GDS)/kirtrim.gds: layout/kirtrim.py layout/cells.py $(CELLS:%=$(GDS)/%.gds)
 	rm -f $@
 	$(KLAYOUT) -zz -rd output=$@ -r layout/kirtrim.py
 
+$(GDS)/kirtrim_tile.gds: layout/tile.py layout/cells.py $(GDS)/kirtrim.gds
+	rm -f $@
+	$(KLAYOUT) -zz -rd output=$@ -r layout/tile.py
+
 lef: build/lef/kirtrim.lef
 
 build/lef/kirtrim.lef: $(GDS)/kirtrim.gds layout/lef.py
@@ -62,19 +70,20 @@ build/lef/kirtrim.lef: $(GDS)/kirtrim.gds layout/lef.py
 # netlist, so the raw extraction runs with that entry cleared.
 EXTRACTED := build/extracted
 
-extract: $(DRAWN:%=$(EXTRACTED)/%.merged.spice) $(EXTRACTED)/kirtrim.merged.spice
+extract: $(DRAWN:%=$(EXTRACTED)/%.merged.spice) $(EXTRACTED)/kirtrim.merged.spice $(EXTRACTED)/kirtrim_tile.merged.spice
 
 $(EXTRACTED)/%.merged.spice: $(GDS)/%.gds $(NETLIST)/%.spice layout/merge.py signoff/kirtrim_%.toml
 	signoff extract -D extracted= --out build/signoff/extract-$* --to $(EXTRACTED)/magic signoff/kirtrim_$*.toml $*
 	$(PYTHON) layout/merge.py $(EXTRACTED)/magic/$*.spice $@
 
-# Magic cannot extract the bias's hv varicaps, so the bias and the whole DAC are extracted from
-# copies without them, against schematics without them. layout/varicaps.py then puts the
+# Magic cannot extract the bias's hv varicaps, so the bias, the whole DAC and the tile are extracted
+# from copies without them, against schematics without them. layout/varicaps.py then puts the
 # schematic's varicaps back on the extracted nets and gives the bent resistors their schematic
 # sizes. Each configuration names the result, which signoff compares with the whole schematic.
-VARICAP_CELLS := bias kirtrim
+VARICAP_CELLS := bias kirtrim kirtrim_tile
 CONFIG_bias := signoff/kirtrim_bias.toml
 CONFIG_kirtrim := signoff/kirtrim_dac.toml
+CONFIG_kirtrim_tile := signoff/kirtrim_tile.toml
 
 $(GDS)/%_magic.gds: $(GDS)/%.gds layout/magic_copy.py
 	$(KLAYOUT_PYTHON) layout/magic_copy.py $< $@
@@ -89,15 +98,16 @@ $(VARICAP_CELLS:%=$(EXTRACTED)/%.merged.spice): $(EXTRACTED)/%.merged.spice: $(G
 	$(PYTHON) layout/merge.py $(EXTRACTED)/magic/$*.spice $(EXTRACTED)/$*.joined.spice
 	$(PYTHON) layout/varicaps.py $* $(NETLIST)/$*.spice $(EXTRACTED)/$*.joined.spice $@
 
-# The project's own LU.b and wide-metal spacing rules on every drawn leaf and on the whole DAC
+# The project's own LU.b and wide-metal spacing rules on every drawn leaf, the whole DAC and the tile
 rules: layout
-	@status=0; for cell in $(DRAWN) kirtrim; do \
+	@status=0; for cell in $(DRAWN) kirtrim kirtrim_tile; do \
 	    $(KLAYOUT_PYTHON) layout/rules.py $(GDS)/$$cell.gds $$cell || status=1; \
 	done; exit $$status
 
-# Picture of the assembled DAC for doc/
+# Pictures of the assembled DAC and of the tile for doc/
 layout-png: layout
 	$(KLAYOUT) -zz -rd gds=$(GDS)/kirtrim.gds -rd png=doc/kirtrim_layout.png -rd width=1000 -r layout/plot.py
+	$(KLAYOUT) -zz -rd gds=$(GDS)/kirtrim_tile.gds -rd png=doc/kirtrim_tile.png -rd width=900 -r layout/plot.py
 
 # Compile the trim register for the benches' d_cosim instance (startup and settling)
 RTL := build/rtl

@@ -41,24 +41,26 @@ def split(fields):
     return fields[1:model], model
 
 
-def flat_devices(parts, cell):
-    """Every device of cell and of the leaves that it instantiates, as the flat extraction names it:
-    a device of the cell by its own nets, a leaf's net by the cell's net on its port or else by the
-    instance name and its own, joined by an underscore"""
+def flat_devices(parts, cell, path=(), outside=None):
+    """Every device of cell and of the cells below it, as the flat extraction names it: a device of
+    the cell by its own nets, a net of a cell below by the net on its port one level up or else by
+    the instance names down to it and its own, joined by underscores"""
+    outside = outside or {}
+
+    def net(node):
+        return outside.get(node.lower(), "_".join([*path, node]))
+
     _, top_lines = parts[cell]
     for line in top_lines:
         words = line.split()
         if "=" in line or words[-1].lower() not in parts:
             nodes, model = split(words)
-            yield "", words[0], nodes, words[model:]
+            yield "_".join(path), words[0], [net(node) for node in nodes], words[model:]
             continue
         instance, nets, leaf = words[0], words[1:-1], words[-1].lower()
-        ports, body = parts[leaf]
-        outside = dict(zip((port.lower() for port in ports), nets))
-        for element in body:
-            fields = element.split()
-            nodes, model = split(fields)
-            yield instance, fields[0], [outside.get(node.lower(), f"{instance}_{node}") for node in nodes], fields[model:]
+        ports, _ = parts[leaf]
+        inner = {port.lower(): net(node) for port, node in zip(ports, nets)}
+        yield from flat_devices(parts, leaf, (*path, instance), inner)
 
 
 def main():

@@ -58,6 +58,22 @@ def test_device_of_the_cell_itself_keeps_its_nets(tmp_path):
     assert "XCZ0 IREF VSS IREF VSS sg13_hv_svaricap w=9.74u l=0.8u Nx=10" in (tmp_path / "out.spice").read_text()
 
 
+def test_copies_of_a_cell_keep_their_own_nets(tmp_path):
+    schematic = SCHEMATIC.replace(".subckt top VDD VSS IREF", ".subckt tile VDD VSS IREF_A IREF_B\n"
+                                  "xa VDD VSS IREF_A top\nxb VDD VSS IREF_B top\n.ends tile\n.subckt top VDD VSS IREF")
+    extracted = """* flat extraction of two copies without the varicap
+.subckt tile VDD VSS IREF_A IREF_B
+X0 IREF_A xa_xbias_CZ VSS rppd w=0.5u l=187u
+X1 IREF_B xb_xbias_CZ VSS rppd w=0.5u l=187u
+.ends
+"""
+    assert run(tmp_path, schematic=schematic, extracted=extracted, cell="tile").returncode == 0
+    lines = (tmp_path / "out.spice").read_text().splitlines()
+    assert "Xxa_xbias_XCZ1 xa_xbias_CZ VSS xa_xbias_CZ VSS sg13_hv_svaricap w=9.74u l=0.8u Nx=10" in lines
+    assert "Xxb_xbias_XCZ1 xb_xbias_CZ VSS xb_xbias_CZ VSS sg13_hv_svaricap w=9.74u l=0.8u Nx=10" in lines
+    assert "X1 IREF_B xb_xbias_CZ VSS rppd w=0.5u l=10.57u m=1 b=15" in lines
+
+
 def test_missing_net_fails(tmp_path):
     straight = SCHEMATIC.replace("b=15", "b=0")
     result = run(tmp_path, schematic=straight, extracted=EXTRACTED.replace("xbias_CZ", "net_7"))
