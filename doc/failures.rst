@@ -434,3 +434,13 @@ Register fault without a figure after the OTA change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the OTA above, the fault reg_ignores_load_settle was no longer caught in the clean-clone CI run of 6b8c0ee. The faulty register steps the code through 0, 1, 3 and on to 127 at every SCK edge of the first word, so OUT slews behind it until about 2 us, overshoots the code 127 level by 4 mV and decays with a time constant of about 0.5 us. It still moved 0.8 LSB over the half microsecond before the second word at 4 us, so the post found no code 127 level and gave no figure, which is no catch. The second word now starts at 6 us. The fault then gives settle_us of 11.8 us at tt, and the clean design 0.176 us (``signoff sim signoff/kirtrim.toml settling --corner tt``, with and without the patch).
+
+Copies of the DAC that did not tile
+-----------------------------------
+
+Five copies of the DAC of f9b886e, each with its bounding box as its outline and placed as in ``kirtrim_tile``, gave 52 Act.b markers in the kit's deck along the shared top and bottom edges, and LVS found D7_B to D0_B shorted to D7_C to D0_C and the VDD of each row open (``signoff run signoff/kirtrim_tile.toml --only drc,lvs`` on that tile). The Activ of the replica's and the core's tie strips lay 0.03 um from the outline with their pSD on it, the code inputs' Metal2 ran out to the right edge, and the supply straps stopped short of both sides. The outline is now set around every shape at half its layer's least space in the kit's rules (0.155 um for pSD, 0.105 um for Activ, 0.12 um for Metal2 to Metal5, 0.9 um for NWell, whose neighbour has another VDD). Every signal pin ends 0.12 um inside the top edge, and the straps run across the whole width. The DAC is 474.3 um by 111.3 um, 52,797 um2, and the tile has no DRC violation and an LVS match of 1,170 devices and 59 ports.
+
+Code inputs too close for the wide-metal rule
+---------------------------------------------
+
+The code inputs first rose to the top edge as 0.5 um Metal4 lines at a pitch of 0.71 um, 0.21 um apart over 27 um to 50 um. The kit's deck passed them, but ``make rules`` found seven M4.e violations, since a line wider than 0.39 um needs 0.24 um over a parallel run above 1 um. The pitch is now 0.74 um.
