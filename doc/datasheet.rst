@@ -538,22 +538,35 @@ Over all 256 codes the model lies within 0.013 LSB of the transistor sweep (at c
 Layout
 ------
 
-Every block is drawn with the kit's PCells, and ``layout/kirtrim.py`` assembles them into one cell, ``kirtrim``, 475.8 um by 111.0 um. The core lies along the bottom, the replica and bias above its left end, and the dump follower, OTA and feedback resistor above its right end, with a channel of Metal4 trunks and the VSS and VDD straps on Metal5 between the two rows. The abstract for your floorplan is written by ``make lef`` to ``build/lef/kirtrim.lef``.
+Every block is drawn with the kit's PCells, and ``layout/kirtrim.py`` assembles them into one cell, ``kirtrim``, 474.3 um by 111.3 um. The core lies along the bottom, the replica and bias above its left end, and the dump follower, OTA and feedback resistor above its right end, with a channel of Metal4 trunks and the VSS and VDD straps on Metal5 between the two rows. The outline is drawn on prBoundary (189/4), and the abstract that ``make lef`` writes to ``build/lef/kirtrim.lef`` takes its size from it.
 
 .. figure:: kirtrim_layout.png
 
-   Assembled DAC, 475.8 um x 111.0 um.
+   Assembled DAC, 474.3 um x 111.3 um.
+
+Every signal pin is on the top edge, so place the DAC with that edge facing the discriminator. The OTA, the feedback resistor and the replica lie in the upper row, so OUT, VREF and IREF stay short and away from the ladder along the bottom edge. Each signal pin is a Metal4 line 0.5 um wide that ends 0.12 um inside the outline (at y = 111.20 um), so it never touches the pin of a neighbour and keeps 0.24 um from it.
 
 =========  ======  ================================================================
-Pin        Metal   Place in the abstract
+Pin        Metal   Place in the abstract (x of the line's centre from the left edge)
 =========  ======  ================================================================
-D0 to D7   Metal2  right edge, y = 83.5 um (D0) down to 61.1 um (D7), 3.2 um apart
-IREF       Metal4  channel track from the left edge, y = 57.1 um
-VREF       Metal4  channel track from the left edge, y = 57.7 um
-OUT        Metal4  channel track, x = 372.6 um to 461.2 um, y = 58.2 um
-VSS        Metal5  strap below the channel, y = 51.5 um to 52.9 um
-VDD        Metal5  strap above the channel, y = 58.6 um to 60.0 um, and up the right side
+IREF       Metal4  top edge, x = 243.07 um, 0.5 um wide
+VREF       Metal4  top edge, x = 248.07 um, 0.5 um wide
+OUT        Metal4  top edge, x = 253.07 um, 0.5 um wide
+D7 to D0   Metal4  top edge, x = 468.735 um (D7) to 473.915 um (D0), 0.74 um apart, 0.5 um wide
+VSS        Metal5  strap across the whole width, y = 51.695 um to 53.095 um
+VDD        Metal5  strap across the whole width, y = 58.795 um to 60.195 um
 =========  ======  ================================================================
+
+Placing and tiling
+~~~~~~~~~~~~~~~~~~
+
+No shape lies nearer the outline than half its layer's least space in the kit's rules (0.9 um for NWell, 0.105 um for Activ, 0.12 um for Metal2 to Metal5), and ``layout/kirtrim.py`` stops the build if one does. You can therefore abut copies on either side, mirror them left to right in a row, and stack two in a column. The VSS and VDD straps cross the whole width and join those of the copies beside it, so a row of copies shares one pair of straps. When you stack two copies in one column, turn one upside down so that their bottom edges meet and both keep their pins on the outer side. A copy placed directly on top of another covers the lower copy's pins. The abstract declares SYMMETRY X Y.
+
+``kirtrim_tile`` (``layout/tile.py``) holds five copies that share every kind of edge: two meeting at their bottom edges, two mirrored side by side, two stacked, and two abutted in a row. Its schematic (``spice/kirtrim_tile.spice``) gives each copy its own pins, so LVS fails wherever the pins of two copies touch. Its configuration ``signoff/kirtrim_tile.toml`` runs the kit's DRC and LVS on the whole tile and one row on one copy inside the extracted tile, the DNL of its 127 to 128 step against IREF x R_fb / 256.
+
+.. figure:: kirtrim_tile.png
+
+   kirtrim_tile, five copies of the DAC.
 
 ===========================  =================================================
 Check                        Result
@@ -561,9 +574,11 @@ Check                        Result
 DRC, the kit's KLayout deck  no violation
 LVS, Magic and netgen        234 devices and 13 ports match
 LEF check                    size, pins and cover pass
-Area                         52,820 um2 (0.0528 mm2)
-Wiring capacitance           6,339 fF
+Area                         52,797 um2 (0.0528 mm2)
+Wiring capacitance           6,411 fF
 LU.b and wide-metal rules    no violation (``make rules``)
+kirtrim_tile DRC             no violation
+kirtrim_tile LVS             1,170 devices and 59 ports match
 ===========================  =================================================
 
 Area and capacitors
@@ -581,7 +596,7 @@ OTA                                 4,866 um2                                   
 dump follower                       1,803 um2                                       2,000 um2
 feedback resistor and Cf            683 um2                                         1,500 um2
 drivers                             138 um2                                         800 um2
-assembled DAC                       52,820 um2                                      53,000 um2, aim 34,000 um2
+assembled DAC                       52,797 um2                                      53,000 um2, aim 34,000 um2
 OTA Miller capacitor                MIM 30 um x 30 um, 1.35 pF, 900 um2
 dump follower capacitor             MIM 14 um x 14 um, 0.30 pF, 196 um2
 Cf across the feedback resistor     MIM 12 um x 12 um, 0.22 pF, 144 um2
@@ -593,7 +608,7 @@ Known limits
 
 - With rhigh at wcs, 1.08 V and 0 C only codes 0 to 249 meet INL, as given under Operating limit with rhigh at wcs.
 - The worst DNL over the 20 mismatch samples is 0.372 LSB, within the 0.5 LSB goal of the specification, on 20 fixed seeds; another draw of seeds can give more. The DAC is untrimmed.
-- The assembled DAC is 52,820 um2, within its 53,000 um2 budget but above the 34,000 um2 aim, because the core's single array sets its width.
+- The assembled DAC is 52,797 um2, within its 53,000 um2 budget but above the 34,000 um2 aim, because the core's single array sets its width.
 - The output noise comes from ``.noise`` at code 128. ngspice has no periodic noise analysis, so the noise of the register while SCK runs is not included.
 - The model holds the weights that it was fitted with. It does not follow IREF, the supply or the temperature, so use the fit of the corner that you simulate (``model/kirtrim_model_CORNER.spice``).
 - The register is timed at an SCK period of 25 ns. A shorter period is not covered.

@@ -107,14 +107,18 @@ Every leaf is drawn by a short KLayout script of the kit's PCells placed one at 
 
 The core lies along the bottom and sets the width. The replica and bias sit above its left end, next to VG's line up the left side, and the dump follower, OTA and feedback above its right end, over SUM and DUMP. A channel of Metal4 trunks runs between the two rows, with SUM and DUMP nearest the core and OUT farthest from them, and the VSS and VDD straps on Metal5 below and above it. The drivers stand upright at the right, where the sixteen bit lines rise on their own Metal3 tracks to the core's switches.
 
+The outline is drawn on prBoundary, and no shape lies nearer it than half its layer's least space, so copies abut, mirror and stack in columns. Every signal pin ends on the top edge, the edge that faces the discriminator, 0.5 um wide and 0.12 um inside the outline, and the supply straps cross the whole width. `layout/tile.py` draws `kirtrim_tile`, five copies on every kind of shared edge, with a schematic of separate copies (`spice/kirtrim_tile.spice`), and `signoff/kirtrim_tile.toml` runs the kit's DRC and LVS on it with the DNL of one copy's mid-scale step at the four corners.
+
 | Port | Metal | Place in the abstract |
 |---|---|---|
-| D0 to D7 | Metal2 | right edge, y = 83.5 um (D0) down to 61.1 um (D7), 3.2 um apart |
-| IREF | Metal4 | channel track from the left edge, y = 57.1 um |
-| VREF | Metal4 | channel track from the left edge, y = 57.7 um |
-| OUT | Metal4 | channel track, x = 372.6 um to 461.2 um, y = 58.2 um |
-| VSS | Metal5 | strap below the channel, y = 51.5 um to 52.9 um |
-| VDD | Metal5 | strap above the channel, y = 58.6 um to 60.0 um, and up the right side |
+| IREF | Metal4 | top edge, x = 243.07 um |
+| VREF | Metal4 | top edge, x = 248.07 um |
+| OUT | Metal4 | top edge, x = 253.07 um |
+| D7 to D0 | Metal4 | top edge, x = 468.735 um (D7) to 473.915 um (D0), 0.74 um apart |
+| VSS | Metal5 | strap across the whole width, y = 51.695 um to 53.095 um |
+| VDD | Metal5 | strap across the whole width, y = 58.795 um to 60.195 um |
+
+![Five copies in kirtrim_tile](doc/kirtrim_tile.png)
 
 ### Drawn blocks
 
@@ -127,7 +131,8 @@ The core lies along the bottom and sets the width. The replica and bias sit abov
 | dump | `layout/dump.py` | the pair MFA/MFB and the mirror MFC/MFD each as two halves A B B A between dummies, CFC over the rows | 1,803 um2 (2,000) | dump_follow |
 | ota | `layout/ota.py` | M1/M2 as two halves of two fingers each, A B B A between dummies, the mirror's four-device stacks as M3a M4a M4b M3b M3c M4c M4d M3d between dummies, RZ as four straight rppd pieces, CC over the rows with only Metal4 and below under it | 4,866 um2 (5,000) | ota_gain |
 | feedback | `layout/feedback.py` | the two rhigh halves of 2 x 45.05 um side by side between dummy strips tied to VSS, Cf over them | 683 um2 (1,500) | feedback_sum_wiring |
-| kirtrim | `layout/kirtrim.py` | the leaves as cells, joined by straight wires on the metals and tracks named at the top of the script | 52,820 um2 (53,000, aim 34,000) | midscale_dnl |
+| kirtrim | `layout/kirtrim.py` | the leaves as cells, joined by straight wires on the metals and tracks named at the top of the script | 52,797 um2 (53,000, aim 34,000) | midscale_dnl |
+| kirtrim_tile | `layout/tile.py` | five copies of the DAC: two meeting at their bottom edges, two mirrored side by side, two stacked and two abutted in a row | | tile_midscale_dnl |
 
 Each drawn block has its own configuration, `signoff/kirtrim_BLOCK.toml` (`kirtrim_dac.toml` for the whole DAC), of kind analog at the four corners of `signoff/include/corners.toml`, with zero DRC errors in the kit's deck, an LVS match, its extraction with wiring capacitance, its area budget as a goal and one row on that block alone. The rows' benches take the blocks around them as schematics. The results table gives each row's figures.
 
@@ -141,15 +146,16 @@ Each drawn block has its own configuration, `signoff/kirtrim_BLOCK.toml` (`kirtr
 | ota_gain | `benches/ota.sp` | the open-loop DC gain at OUT = VREF + 255 LSB while the output sources 255/256 of IREF, held there by a slow servo and read at 0.1 Hz |
 | feedback_sum_wiring | `benches/feedback.sp` | the capacitance that the drawn leaf adds on SUM over its schematic at 1 MHz, OUT at AC ground, against 50 fF of the OTA's phase-margin budget (0.6 degrees at fast) |
 | midscale_dnl | `benches/midscale.sp` | the 127 to 128 step of the whole extracted DAC, from operating points at codes 0, 255, 127 and 128 |
+| tile_midscale_dnl | `benches/tile.sp` | the 127 to 128 step of one copy inside the extracted kirtrim_tile, every copy at the same code, against IREF x R_fb / 256 |
 
 | Check of the assembled DAC | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
 | LVS, against `build/netlist/kirtrim.spice` | 234 devices and 13 ports match |
 | LEF check | size, pins and cover pass |
-| Area (kirtrim.area_um2) | 52,820 um2 (475.8 um by 111.0 um), against a budget of 53,000 um2 and an aim of 34,000 um2 |
+| Area (kirtrim.area_um2) | 52,797 um2 (474.3 um by 111.3 um), against a budget of 53,000 um2 and an aim of 34,000 um2 |
 | MIM | 1,240 um2 a channel (OTA 900, dump 196, feedback 144), against 3,000 um2 |
-| Wiring capacitance (kirtrim.wiring_fF) | 6,339 fF |
+| Wiring capacitance (kirtrim.wiring_fF) | 6,411 fF |
 | LU.b and wide-metal spacing (`make rules`) | no violation |
 
 The areas, device counts and wiring capacitances of this section come from the clean-clone CI run that the results name. The height is the core's 51.3 um, the channel's 8.8 um and the replica's 50.9 um, and the width the core's 463 um, so the DAC stays above the 34,000 um2 aim while the core keeps its single array. The upper row leaves a gap between the bias and the dump follower.
