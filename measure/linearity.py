@@ -85,7 +85,7 @@ def worst(values):
     return abs(values[index]), index
 
 
-def figures(data, iref):
+def figures(data, iref, vref):
     lsb, dnl, inl = transfer(data["code"], data["vout"])
     dnl_worst, dnl_code = worst(dnl)
     inl_worst, inl_code = worst(inl)
@@ -105,6 +105,7 @@ def figures(data, iref):
     headroom = min(data["vhead"])
     return {
         "lsb_mv": lsb * 1e3,
+        "offset_mv": (data["vout"][0] - vref) * 1e3,
         "dnl_lsb": dnl_worst,
         "dnl_code": dnl_code,
         "inl_lsb": inl_worst,
@@ -121,10 +122,11 @@ def figures(data, iref):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     iref = float(os.environ.get("SIGNOFF_IREF", "8e-6"))
+    vref = float(os.environ.get("SIGNOFF_VREF", "0.4"))
     print(f"linearity: reading {folder / 'linearity.txt'}")
     try:
         data = read_sweep(folder / "linearity.txt")
-        results = figures(data, iref)
+        results = figures(data, iref, vref)
     except (OSError, SweepError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1

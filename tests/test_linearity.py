@@ -93,7 +93,7 @@ def test_error_size_and_sign():
 def test_figures_from_file(tmp_path, monkeypatch, capsys):
     path = tmp_path / "linearity.txt"
     write_sweep(path, ramp({128: 0.2}))
-    results = figures(read_sweep(path), 8e-6)
+    results = figures(read_sweep(path), 8e-6, 0.4)
     assert results["dnl_lsb"] == pytest.approx(0.2, abs=0.01)
     assert results["dnl_code"] in (127, 128)
     assert results["rfb_kohm"] == pytest.approx(64.0)
@@ -108,7 +108,7 @@ def test_figures_from_file(tmp_path, monkeypatch, capsys):
 def test_iref_headroom_is_the_smallest_over_the_codes(tmp_path, low_code):
     path = tmp_path / "linearity.txt"
     write_sweep(path, ramp(), headroom={low_code: 0.308, (low_code + 128) % 256: 0.35})
-    assert figures(read_sweep(path), 8e-6)["iref_headroom_v"] == pytest.approx(0.308)
+    assert figures(read_sweep(path), 8e-6, 0.4)["iref_headroom_v"] == pytest.approx(0.308)
 
 
 def test_iref_headroom_is_printed_in_volts(tmp_path, monkeypatch, capsys):
@@ -137,6 +137,25 @@ def test_headroom_column_out_of_order_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(SweepError, match="expected vx0"):
         read_sweep(path)
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.61e-3, -1.19e-3])
+def test_offset_is_code_zero_less_vref(tmp_path, shift):
+    path = tmp_path / "linearity.txt"
+    write_sweep(path, [volt + shift for volt in ramp()])
+    results = figures(read_sweep(path), 8e-6, 0.4)
+    assert results["offset_mv"] == pytest.approx(shift * 1e3, abs=1e-9)
+    assert results["lsb_mv"] == pytest.approx(2.0)
+
+
+def test_offset_follows_the_corner_vref(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path / "linearity.txt", [volt + 0.0505 for volt in ramp()])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "0.45")
+    assert linearity.main() == 0
+    printed = capsys.readouterr().out
+    assert "offset_mv = 0.5\n" in printed
+    assert printed.index("lsb_mv") < printed.index("offset_mv")
 
 
 def test_missing_file_fails(tmp_path, monkeypatch):
