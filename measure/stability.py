@@ -81,6 +81,13 @@ def dc_gain(sweeps):
     return gains[code], code
 
 
+def top_gain(sweeps):
+    """Loop gain at the lowest frequency of the top code, in dB"""
+    if len(sweeps) != CODES:
+        raise StabilityError(f"{len(sweeps)} sweeps, expected {CODES}")
+    return 20 * math.log10(abs(loop_gain(sweeps[-1][:1])[0][1]))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     loops = {
@@ -89,7 +96,7 @@ def main():
         "vg": lambda sweep: loop_gain(normalised(sweep)),
     }
     worst = {}
-    gain = None
+    gain = top = None
     try:
         for name, transform in loops.items():
             path = folder / f"stability_{name}.txt"
@@ -100,6 +107,7 @@ def main():
             worst[name] = (results[code][0], code, results[code][1])
             if name == "ota":
                 gain = dc_gain(sweeps)
+                top = top_gain(sweeps)
     except (OSError, StabilityError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
@@ -109,6 +117,7 @@ def main():
         print(f"ugf_{name}_khz = {crossing * 1e-3:.4g}")
     print(f"ota_gain_db = {gain[0]:.4g}")
     print(f"ota_gain_code = {gain[1]}")
+    print(f"ota_gain_top_db = {top:.4g}")
     margin, code, _ = min(worst.values())
     print(f"pm_deg = {margin:.4g}")
     print(f"pm_worst_code = {code}")

@@ -5,7 +5,8 @@ import math
 
 import pytest
 
-from measure.stability import StabilityError, dc_gain, loop_gain, margins, normalised, phase_margin, read_sweeps
+from measure.stability import (StabilityError, dc_gain, loop_gain, margins, normalised, phase_margin, read_sweeps,
+                               top_gain)
 
 
 def frequencies():
@@ -85,3 +86,20 @@ def test_lowest_dc_gain_in_both_orders():
     low = closed(two_pole(1e3, 100, 1e7))
     assert dc_gain([high, low]) == (pytest.approx(60, abs=0.1), 1)
     assert dc_gain([low, high]) == (pytest.approx(60, abs=0.1), 0)
+
+
+def test_top_gain_is_the_last_code():
+    sweeps = [closed(two_pole(1e4, 100, 1e7))] * 255 + [closed(two_pole(316, 100, 1e7))]
+    assert top_gain(sweeps) == pytest.approx(50, abs=0.1)
+    assert dc_gain(sweeps) == (pytest.approx(50, abs=0.1), 255)
+
+
+def test_top_gain_below_one_is_negative():
+    # an output stage clipped at the top code leaves a loop gain under 1
+    sweeps = [closed(two_pole(1e4, 100, 1e7))] * 255 + [closed(two_pole(0.4, 100, 1e7))]
+    assert top_gain(sweeps) == pytest.approx(20 * math.log10(0.4), abs=0.1)
+
+
+def test_top_gain_needs_every_code():
+    with pytest.raises(StabilityError):
+        top_gain([closed(two_pole(1e4, 100, 1e7))] * 200)
