@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 .PHONY: all netlist schematics layout lef extract rules layout-png test pytest signoff main crossings clean
-.PHONY: psrr-paths guesses datasheet logic flow model model-fit model-staircase model-noise model-records model-corners
+.PHONY: psrr-paths guesses datasheet tracking logic flow model model-fit model-staircase model-noise model-records model-corners
 
 all: netlist
 
@@ -167,6 +167,11 @@ psrr-paths: netlist model
 	    signoff sim diagnosis/kirtrim_paths.toml psrr_paths --schematic --corner $$corner --samples 0 -j 1 \
 	        --out $(RECORDS)/psrr-paths-$$corner || status=1; \
 	done; exit $$status
+
+# LSB with IREF from a kit rhigh resistor, at each res corner and temperature, outside CI, at most
+# JOBS simulations at a time
+tracking: netlist extract model
+	$(PYTHON) scripts/tracking.py --jobs $(JOBS)
 
 # Trim register in Icarus, and through the OpenROAD flow on two cores
 logic:
