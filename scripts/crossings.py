@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.linearity import SweepError, operating_limit, read_sweep  # noqa: E402
+from measure.stability import StabilityError, read_sweeps, top_gain  # noqa: E402
 from scripts.results import bound  # noqa: E402
 
 CONFIG = "crossings/kirtrim_crossings.toml"
@@ -25,14 +26,16 @@ OUT = "build/crossings"
 DOC = "doc/crossings.rst"
 
 # Longest first, so that the last runs to start are short ones.
-BENCHES = ["stability", "linearity", "startup", "refon"]
+BENCHES = ["stability", "linearity", "psrr", "startup", "refon"]
 BLOCKS = {
     "linearity": "core and feedback",
     "stability": "OTA, dump follower and VG loop",
+    "psrr": "supply paths to OUT",
     "startup": "bias and replica",
     "refon": "bias start-up after the reference and after a supply dip",
 }
 RECORD = "crossing.json"
+TEMPCO_RANGE = (0, 70)
 LOG = "sim.log"
 
 
@@ -209,6 +212,37 @@ def limit_entry(corner, bound):
     return {"corner": corner, "code": top, "out": data["vout"][top], "full": data["vout"][-1]}
 
 
+def top_entry(corner):
+    """OTA loop gain at code 255 from a stability run's own sweep file, also where its post failed"""
+    path = ROOT / folder(corner, "stability") / "spec" / "stability" / corner / "stability_ota.txt"
+    try:
+        return top_gain(read_sweeps(path)), ""
+    except (OSError, StabilityError) as error:
+        return None, str(error).replace(str(ROOT) + "/", "")
+
+
+def tempco(corners, linearity):
+    """LSB temperature coefficient between 0 C and 70 C for each MOS corner, supply and res corner run at both"""
+    found = []
+    for cold in corners:
+        if cold["temp"] != TEMPCO_RANGE[0]:
+            continue
+        hot = next((corner for corner in corners if corner["temp"] == TEMPCO_RANGE[1]
+                    and all(corner.get(key, "typ") == cold.get(key, "typ") for key in ("process", "res"))
+                    and corner["vdd"] == cold["vdd"]), None)
+        if hot is None:
+            continue
+        pair = [linearity[corner["name"]] for corner in (cold, hot)]
+        if any(entry["verdict"] != "met" or entry["figures"].get("lsb_mv") is None for entry in pair):
+            continue
+        lsb_cold, lsb_hot = (entry["figures"]["lsb_mv"] for entry in pair)
+        coefficient = (lsb_hot - lsb_cold) / ((lsb_hot + lsb_cold) / 2) / (TEMPCO_RANGE[1] - TEMPCO_RANGE[0]) * 1e6
+        found.append({"cold": cold, "hot": hot, "lsb_cold": lsb_cold, "lsb_hot": lsb_hot, "ppm": coefficient})
+    found.sort(key=lambda entry: ("tbw".index(entry["cold"].get("res", "typ")[0]), entry["cold"]["vdd"],
+                                  "stf".index(entry["cold"]["process"][0])))
+    return found
+
+
 def table(headers, lines):
     """A reStructuredText simple table"""
     lines = [[str(cell) for cell in line] for line in lines]
@@ -252,8 +286,9 @@ def report(config=CONFIG, doc=DOC):
         f"{others[-1]['name']} corners. The crossings on this page "
         "combine the ends of the specification's supply, temperature, resistor and MOS ranges that those "
         "corners leave out. Every crossing runs the shortest bench of each block once: linearity for the "
-        "core and feedback, stability for the OTA, the dump follower and the VG loop, startup for the "
-        "bias and the replica, and refon for the bias's start-up after the reference and after a supply dip. "
+        "core and feedback, stability for the OTA, the dump follower and the VG loop, psrr for the supply "
+        "paths to OUT, startup for the bias and the replica, and refon for the bias's start-up after the "
+        "reference and after a supply dip. "
         "hbt stays typical, because no bipolar device is used.",
         "",
         f"The runs are signoff's own simulations of ``{config}``, which includes ``signoff/kirtrim.toml``, "
@@ -307,6 +342,54 @@ def report(config=CONFIG, doc=DOC):
             page.append(table(["Crossing"] + names,
                               [[entry["corner"]] + [number(entry["figures"].get(name)) for name in names]
                                for entry in chosen]))
+
+    # LSB, offset and top-code OTA gain of every crossing
+    listed = own + [corner for corner in others if corner.get("res") == "wcs"]
+    linearity = {entry["corner"]: entry for entry in entries if entry["bench"] == "linearity"}
+    psrr = {entry["corner"]: entry["figures"].get("psrr_db") for entry in entries if entry["bench"] == "psrr"}
+    tops = {corner["name"]: top_entry(corner["name"]) for corner in own}
+    summary = []
+    for corner in listed:
+        figures = linearity[corner["name"]]["figures"]
+        gain, reason = tops.get(corner["name"], (None, "no stability run here, a CI corner"))
+        summary.append(describe(corner) + [number(figures.get("lsb_mv")), number(figures.get("offset_mv")),
+                                           number(gain) if gain is not None else f"failed, {reason}",
+                                           number(psrr.get(corner["name"])),
+                                           linearity[corner["name"]]["verdict"]])
+        print(f"crossings: {corner['name']}: lsb_mv = {number(figures.get('lsb_mv')) or 'none'}, "
+              f"offset_mv = {number(figures.get('offset_mv')) or 'none'}, "
+              f"ota_gain_top_db = {number(gain) or 'none'}, "
+              f"psrr_db = {number(psrr.get(corner['name'])) or 'none'}", flush=True)
+    coefficients = tempco(listed, linearity)
+    page += [
+        "LSB and OTA gain at the top code",
+        "--------------------------------",
+        "",
+        "The LSB is the linearity bench's endpoint LSB, (V(255) - V(0)) / 255, with the bench's fixed 8 uA "
+        "reference, so it follows the rhigh feedback resistor's corner and temperature. The offset is OUT at code "
+        "0 less VREF. The OTA gain at code 255 is the OTA loop gain at 1 Hz that the stability bench's OTA response "
+        "gives at the top code. It is computed from the run's own sweep file, so it is given also where the "
+        "bench's post failed, and it is negative where the output stage has clipped. The supply rejection is "
+        "the psrr bench's psrr_db, the worst over codes 0, 128 and 255 from 1 Hz to 100 kHz. Where the "
+        "linearity run missed its rows, the top codes clip and the endpoint LSB includes them.",
+        "",
+        table(["Crossing", "MOS", "res", "cap", "VDD (V)", "Temperature (C)", "LSB (mV)", "Offset (mV)",
+               "OTA gain at code 255 (dB)", "psrr_db (dB)", "Linearity"], summary),
+        "LSB temperature coefficient",
+        "---------------------------",
+        "",
+        f"The coefficient is (LSB({TEMPCO_RANGE[1]} C) - LSB({TEMPCO_RANGE[0]} C)) over the mean of both LSBs and "
+        f"{TEMPCO_RANGE[1] - TEMPCO_RANGE[0]} K, for every MOS corner, supply and res corner that was run at both "
+        "temperatures. A pair with a linearity run that missed its rows is left out, because its endpoint LSB "
+        "includes clipped codes. With the fixed reference of the benches it is the temperature coefficient of the "
+        "rhigh feedback resistor.",
+        "",
+        table(["res", "MOS", "VDD (V)", f"LSB at {TEMPCO_RANGE[0]} C (mV)", f"LSB at {TEMPCO_RANGE[1]} C (mV)",
+               "Coefficient (ppm/K)", "Crossings"],
+              [[entry["cold"].get("res", "typ"), entry["cold"]["process"], f"{entry['cold']['vdd']:.2f}",
+                f"{entry['lsb_cold']:.4f}", f"{entry['lsb_hot']:.4f}", f"{entry['ppm']:.0f}",
+                f"{entry['cold']['name']}, {entry['hot']['name']}"] for entry in coefficients]),
+    ]
 
     limits = [limit_entry(corner, inl["max"]) for corner in own + others if corner.get("res") == "wcs"]
     limits.sort(key=lambda entry: (entry["corner"]["vdd"], entry["corner"]["temp"],

@@ -142,7 +142,80 @@ def test_plan_covers_every_crossing():
     script = load_script()
     own, others = script.corners()
     runs = script.plan()
-    assert len(own) == 14
+    assert len(own) == 19
     assert {bench for _, bench in runs} == set(script.BENCHES)
+    assert "psrr" in script.BENCHES
     assert ("rhigh", "linearity") in runs
-    assert len(runs) == 14 * len(script.BENCHES) + 1
+    assert len(runs) == 19 * len(script.BENCHES) + 1
+
+
+def test_every_res_corner_has_a_tempco_pair():
+    print("res corners run at 0 C and 70 C")
+    script = load_script()
+    own, _ = script.corners()
+    for res in ("typ", "bcs", "wcs"):
+        temps = {corner["temp"] for corner in own
+                 if corner.get("res", "typ") == res and corner["process"] == "tt" and corner["vdd"] == 1.20}
+        assert {0, 70} <= temps, res
+
+
+def corner(name, temp, res="wcs", process="tt", vdd=1.20):
+    return {"name": name, "process": process, "vdd": vdd, "temp": temp, "res": res}
+
+
+def entry(lsb, verdict="met"):
+    return {"verdict": verdict, "figures": {"lsb_mv": lsb}}
+
+
+def test_tempco_of_a_pair():
+    script = load_script()
+    corners = [corner("cold", 0), corner("hot", 70), corner("other", 70, res="bcs")]
+    found = script.tempco(corners, {"cold": entry(2.6529), "hot": entry(2.2544), "other": entry(1.35)})
+    assert len(found) == 1
+    assert found[0]["ppm"] == pytest.approx((2.2544 - 2.6529) / ((2.2544 + 2.6529) / 2) / 70 * 1e6)
+    assert -2400 < found[0]["ppm"] < -2200
+
+
+def test_tempco_needs_both_runs_met():
+    print("a clipped cold run gives no coefficient")
+    script = load_script()
+    corners = [corner("cold", 0, vdd=1.08), corner("hot", 70, vdd=1.08)]
+    found = script.tempco(corners, {"cold": entry(2.585, "missed dnl, inl"), "hot": entry(2.251)})
+    assert found == []
+
+
+def test_tempco_pairs_only_like_corners():
+    script = load_script()
+    corners = [corner("cold", 0, process="ss"), corner("hot", 70, process="ff"),
+               corner("cold_low", 0, vdd=1.08), corner("hot_high", 70, vdd=1.32)]
+    links = {name: entry(2.0) for name in ("cold", "hot", "cold_low", "hot_high")}
+    assert script.tempco(corners, links) == []
+
+
+def test_top_gain_from_the_sweep_file(tmp_path, monkeypatch):
+    print("OTA gain at code 255 from a stability run's sweep file")
+    script = load_script()
+    monkeypatch.setattr(script, "ROOT", tmp_path)
+    folder = tmp_path / script.folder("hot", "stability") / "spec" / "stability" / "hot"
+    gain, reason = script.top_entry("hot")
+    assert gain is None and reason
+
+    # 255 codes with 80 dB, and the top code with 50 dB
+    folder.mkdir(parents=True)
+    lines = []
+    for code in range(256):
+        loop = 1e4 if code < 255 else 316.2
+        for exponent in range(0, 41):
+            frequency = 10 ** (exponent / 5)
+            value = loop / (1 + 1j * frequency / 100)
+            closed = value / (1 + value)
+            lines.append(f" {frequency:.8e} {closed.real:.8e} {closed.imag:.8e}")
+    (folder / "stability_ota.txt").write_text("\n".join(lines) + "\n")
+    gain, reason = script.top_entry("hot")
+    assert gain == pytest.approx(50, abs=0.1)
+    assert reason == ""
+
+    # a sweep file cut short
+    (folder / "stability_ota.txt").write_text("\n".join(lines[:41 * 200]) + "\n")
+    gain, reason = script.top_entry("hot")
+    assert gain is None and "200 sweeps" in reason
