@@ -34,6 +34,7 @@ BLOCKS = {
     "startup": "bias and replica",
     "refon": "bias start-up after the reference and after a supply dip",
 }
+TITLES = {"psrr": "Supply rejection"}
 RECORD = "crossing.json"
 TEMPCO_RANGE = (0, 70)
 LOG = "sim.log"
@@ -330,7 +331,8 @@ def report(config=CONFIG, doc=DOC):
     for bench in BENCHES:
         bench_rows = [row for row in all_rows if row["figure"].startswith(bench + ".")]
         chosen = [entry for entry in entries if entry["bench"] == bench]
-        page += [bench.capitalize(), "-" * len(bench), ""]
+        title = TITLES.get(bench, bench.capitalize())
+        page += [title, "-" * len(title), ""]
         page.append(table(["Crossing"] + [f"{row['name']} ({bound(row)})" for row in bench_rows] + ["Verdict"],
                           [[entry["corner"]] + [number(entry["values"].get(row["name"])) for row in bench_rows]
                            + [entry["verdict"]] for entry in chosen]))
@@ -351,9 +353,10 @@ def report(config=CONFIG, doc=DOC):
     summary = []
     for corner in listed:
         figures = linearity[corner["name"]]["figures"]
-        gain, reason = tops.get(corner["name"], (None, "no stability run here, a CI corner"))
+        # CI's own corners run only linearity here
+        gain, reason = tops.get(corner["name"], (None, ""))
         summary.append(describe(corner) + [number(figures.get("lsb_mv")), number(figures.get("offset_mv")),
-                                           number(gain) if gain is not None else f"failed, {reason}",
+                                           f"failed, {reason}" if reason else number(gain),
                                            number(psrr.get(corner["name"])),
                                            linearity[corner["name"]]["verdict"]])
         print(f"crossings: {corner['name']}: lsb_mv = {number(figures.get('lsb_mv')) or 'none'}, "
@@ -375,6 +378,8 @@ def report(config=CONFIG, doc=DOC):
         "",
         table(["Crossing", "MOS", "res", "cap", "VDD (V)", "Temperature (C)", "LSB (mV)", "Offset (mV)",
                "OTA gain at code 255 (dB)", "psrr_db (dB)", "Linearity"], summary),
+        "The rhigh corner of CI runs only its linearity here, and CI's own run gives its other figures.",
+        "",
         "LSB temperature coefficient",
         "---------------------------",
         "",
