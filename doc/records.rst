@@ -139,3 +139,36 @@ Planted fault
 ``tests/faults/ota_weak_source.patch`` is a deliberate test bug. The OTA's PMOS output load is entered and drawn with six 6 um fingers instead of twenty-four, so it carries about 6 uA and cannot source the 8 uA of full scale. Code 0 and every single bit stay in range, so the fitted weights look normal, but above about code 192 the output no longer follows the code. The fault entry ``ota_weak_source`` in ``signoff/kirtrim.toml`` expects the model_agreement row to fail.
 
 The patch was applied to a copy of the project at commit f27e9c9, followed by ``make netlist`` and ``signoff sim signoff/kirtrim.toml model --corner tt --samples 0 --out build/sim-fault``. The bench printed error_lsb = 878 LSB at code 255, against 0.0127 LSB without the patch, so the row missed its 0.2 LSB limit. The transistor output rose to 0.773 V at code 192 and fell back to 0.514 V at code 255. That run predates the drawn OTA and its last sizes. In the clean-clone CI run on commit 9850319, signoff's fault check applied the patch, which now changes the schematic and the OTA's layout alike, rebuilt the extraction with ``make netlist layout extract`` and caught it through the model_agreement row with 877 LSB.
+
+LSB with a reference from a rhigh resistor
+------------------------------------------
+
+The benches take IREF from a fixed 8 uA source, so the LSB follows the rhigh feedback resistor over its corners and temperature. A chip makes its reference as a bias does, by forcing a fixed voltage across a resistor and mirroring the current onto IREF. With a rhigh resistor there, the LSB is set by the ratio of two rhigh resistors and should track. ``make tracking`` shows how closely it does, outside CI.
+
+The deck ``benches/tracking.sp`` forces 0.512 V across a kit rhigh resistor drawn as the feedback resistor is, two halves of 2 um x 45.05 um. That is 64 kOhm at tt and 27 C, so the resistor draws 8.00 uA there, and the ideal LSB is 0.512 V / 256 x R_fb / R_bias, 2.000 mV at every corner. A source on VDD copies the resistor's current onto the IREF pin with the compliance and output resistance of the benches' fixed reference. The deck solves codes 0 and 255 on the whole extracted DAC, first with the fixed 8 uA and then with the rhigh reference, and prints both endpoint LSBs.
+
+``scripts/tracking.py`` runs ``signoff sim crossings/kirtrim_tracking.toml tracking --corner res_typ,res_bcs,res_wcs --at temp=0,27,70 --samples 0 -j 2 --out build/tracking`` and prints the two tables below from its output. The three corners have typical MOS at 1.20 V, and each res corner takes the cap corner that goes with it in the project's corners. On commit 2315ec6 the nine runs took 20 s and printed:
+
+===  ===============  =========  ====================  ====================  =======================
+res  Temperature (C)  IREF (uA)  LSB, fixed 8 uA (mV)  LSB, rhigh IREF (mV)  Offset, rhigh IREF (mV)
+===  ===============  =========  ====================  ====================  =======================
+typ  0                7.524      2.1238                1.9984                0.432
+typ  27               8.002      1.9958                1.9964                0.493
+typ  70               8.843      1.8047                1.9928                0.609
+bcs  0                10.023     1.5944                1.9936                0.486
+bcs  27               10.661     1.4983                1.9914                0.554
+bcs  70               11.780     1.3548                1.9874                0.679
+wcs  0                6.022      2.6529                2.0023                0.396
+wcs  27               6.405      2.4931                2.0003                0.453
+wcs  70               7.078      2.2544                1.9970                0.564
+===  ===============  =========  ====================  ====================  =======================
+
+===  ====================================  ====================================
+res  LSB, fixed 8 uA, 0 C to 70 C (ppm/K)  LSB, rhigh IREF, 0 C to 70 C (ppm/K)
+===  ====================================  ====================================
+typ  -2321                                 -40
+bcs  -2321                                 -44
+wcs  -2320                                 -38
+===  ====================================  ====================================
+
+Each coefficient is the change from 0 C to 70 C over the mean of both LSBs and 70 K. With the fixed reference the LSB moves by -2320 ppm/K at every res corner, 16 % over the temperature range, and spans 1.355 mV to 2.653 mV over the res corners and temperatures. With the rhigh reference it stays within 1.987 mV to 2.002 mV, 0.75 % from end to end, and moves by -38 ppm/K to -44 ppm/K. R_bias and R_fb agree to five digits in every run, so the rest is the DAC's own: the share of IREF that the ladder steers into SUM changes with temperature and with the reference current, which here ranges from 6.0 uA (wcs, 0 C) to 11.8 uA (bcs, 70 C). The offset at code 0 follows the reference current as well, from 0.40 mV to 0.68 mV.
