@@ -171,4 +171,4 @@ bcs  -2321                                 -44
 wcs  -2320                                 -38
 ===  ====================================  ====================================
 
-Each coefficient is the change from 0 C to 70 C over the mean of both LSBs and 70 K. With the fixed reference the LSB moves by -2320 ppm/K at every res corner, 16 % over the temperature range, and spans 1.355 mV to 2.653 mV over the res corners and temperatures. With the rhigh reference it stays within 1.987 mV to 2.002 mV, 0.75 % from end to end, and moves by -38 ppm/K to -44 ppm/K. R_bias and R_fb agree to five digits in every run, so the rest is the DAC's own: the share of IREF that the ladder steers into SUM changes with temperature and with the reference current, which here ranges from 6.0 uA (wcs, 0 C) to 11.8 uA (bcs, 70 C). The offset at code 0 follows the reference current as well, from 0.40 mV to 0.68 mV.
+Each coefficient is the change from 0 C to 70 C over the mean of both LSBs and 70 K. With the fixed reference the LSB moves by -2320 ppm/K at every res corner, 16 % over the temperature range, and spans 1.355 mV to 2.653 mV over the res corners and temperatures. With the rhigh reference it stays within 1.987 mV to 2.002 mV, 0.75 % from end to end, and moves by -38 ppm/K to -44 ppm/K. R_bias and a copy of the feedback resistor forced by 8 uA agree to five digits in every run, so the rest is the DAC's own: the share of IREF that the ladder steers into SUM changes with temperature and with the reference current, which here ranges from 6.0 uA (wcs, 0 C) to 11.8 uA (bcs, 70 C). The offset at code 0 follows the reference current as well, from 0.40 mV to 0.68 mV.
