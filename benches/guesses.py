@@ -18,8 +18,9 @@ from pathlib import Path
 
 TOP = ["iref", "out"]
 DUT = ["sum", "dump", "vg", "vc", "vd", "ibp"]
-# the bias: the IREF pin's filter, the follower's source, the stacked mirrors' inner nodes
-BIAS = ["cz", "p", "vp"] + [f"net{index}" for index in range(1, 13)]
+# the bias: the IREF pin's filter, the follower's source, the VD cascode's source, the stacked
+# mirrors' inner nodes
+BIAS = ["cz", "p", "vp", "vdm"] + [f"net{index}" for index in range(1, 13)]
 # The replica's drain alone. Its two strings of two units are interchangeable, so LVS names none of
 # their inner nodes in the whole DAC's extraction, and a nodeset on a net that is not there stops
 # ngspice.

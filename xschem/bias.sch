@@ -25,7 +25,8 @@ N 1120 340 1420 340 {lab=VSS}
 N 1420 340 1680 340 {lab=VSS}
 N 1680 340 1820 340 {lab=VSS}
 N 1820 340 2300 340 {lab=VSS}
-N 0 -300 1000 -300 {lab=VDD}
+N 0 -300 920 -300 {lab=VDD}
+N 920 -300 1000 -300 {lab=VDD}
 N 1000 -300 1120 -300 {lab=VDD}
 N 1120 -300 1420 -300 {lab=VDD}
 N 1420 -300 1680 -300 {lab=VDD}
@@ -33,9 +34,9 @@ N 1680 -300 1820 -300 {lab=VDD}
 N 1820 -300 2300 -300 {lab=VDD}
 N 0 -200 160 -200 {lab=IREF}
 N 160 -200 860 -200 {lab=IREF}
-C {sg13g2_pr/rppd.sym} 160 -110 0 0 {name=RZ w=0.5u l=10.57u model=rppd body=VSS spiceprefix=X b=15 m=1}
+C {sg13g2_pr/rppd.sym} 160 -110 0 0 {name=RZ w=0.5u l=8.5u model=rppd body=VSS spiceprefix=X b=15 m=1}
 N 160 -200 160 -140 {lab=IREF}
-T {92 kOhm in 16 folded segments, zero below the loop crossing} 180 -120 0 0 0.2 0.2 {}
+T {75 kOhm in 16 folded segments, zero below the loop crossing} 180 -120 0 0 0.2 0.2 {}
 N 160 -80 160 0 {lab=CZ}
 N 160 0 160 80 {lab=CZ}
 N 160 80 160 160 {lab=CZ}
@@ -81,18 +82,28 @@ C {lab_pin.sym} 460 200 0 1 {name=l14 lab=VSS text_size_0=0.2}
 C {lab_pin.sym} 500 200 0 0 {name=l15 lab=VSS text_size_0=0.2}
 C {lab_pin.sym} 560 200 0 1 {name=l16 lab=VSS text_size_0=0.2}
 T {eight hv varactors in accumulation, 6.2 pF, thick oxide so no gate current leaves IREF} 180 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -130 0 0 {name=MPF w=40u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -130 0 0 {name=MPF w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 860 -200 860 -130 {lab=IREF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -250 0 0 {name=MST w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -250 0 1 {name=l48 lab=VSS text_size_0=0.2}
+N 920 -280 920 -300 {lab=VDD}
+N 920 -220 920 -160 {lab=P}
+N 880 -250 860 -250 {lab=IREF}
+N 860 -250 860 -200 {lab=IREF}
+T {start-up, on only while the pin sits near VDD with the loop off} 640 -330 0 0 0.2 0.2 {}
 N 860 -130 880 -130 {lab=IREF}
 N 920 -100 920 340 {lab=VSS}
-C {lab_pin.sym} 920 -130 0 1 {name=l17 lab=VDD text_size_0=0.2}
+C {lab_pin.sym} 920 -130 0 1 {name=l17 lab=P text_size_0=0.2}
 N 920 -160 950 -160 {lab=P}
 N 950 -160 1000 -160 {lab=P}
-T {wide, weak inversion, so P sits little above IREF} 700 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 -240 0 0 {name=RP w=0.5u l=10.3u model=rhigh body=VSS spiceprefix=X b=15 m=1}
+T {own well on P, so VDD has no body effect on it} 640 -100 0 0 0.2 0.2 {}
+T {narrow, so the IREF pin sits near SUM as the branch drains do} 640 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 -240 0 0 {name=MPB w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 -240 0 0 {name=l46 lab=VD text_size_0=0.2}
+C {lab_pin.sym} 1000 -240 0 1 {name=l47 lab=VDD text_size_0=0.2}
 N 1000 -270 1000 -300 {lab=VDD}
 N 1000 -210 1000 -160 {lab=P}
-T {about 0.5 uA in 16 folded segments, no start-up circuit needed} 1010 -280 0 0 0.2 0.2 {}
+T {copy of MP1, about 0.9 uA that VDD does not move} 1010 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=MF w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1000 -160 1060 -160 {lab=P}
 N 1060 -160 1060 -200 {lab=P}
@@ -104,7 +115,8 @@ T {long follower, its Vgs lifts P so that the IREF pin clears the replica cascod
 N 1060 -60 1120 -60 {lab=VG}
 N 1120 -60 1380 -60 {lab=VG}
 N 1380 -60 1640 -60 {lab=VG}
-N 1640 -60 1940 -60 {lab=VG}
+N 1620 -10 1860 -10 {lab=VG}
+N 1860 -60 1940 -60 {lab=VG}
 N 1940 -60 2300 -60 {lab=VG}
 N 1120 -60 1120 0 {lab=VG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 270 0 0 {name=MSa w=9.6u l=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -205,7 +217,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -200 0 1 {name=MP1 w=4u l=4u ng=1 m=1 model=
 N 1680 -230 1680 -300 {lab=VDD}
 C {lab_pin.sym} 1680 -200 0 0 {name=l37 lab=VDD text_size_0=0.2}
 N 1680 -170 1680 -120 {lab=VD}
-N 1680 -120 1680 0 {lab=VD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 -90 0 0 {name=MB1K w=0.5u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 -90 0 1 {name=l49 lab=VSS text_size_0=0.2}
+C {lab_pin.sym} 1640 -90 0 0 {name=l50 lab=P text_size_0=0.2}
+N 1680 -60 1680 0 {lab=VDM}
+C {lab_wire.sym} 1680 -40 0 1 {name=w3 lab=VDM}
+T {cascode on P, holds the stack's drain while VD follows VDD} 1700 -40 0 0 0.2 0.2 {}
 N 1680 -120 1740 -120 {lab=VD}
 N 1740 -120 1740 -200 {lab=VD}
 N 1720 -200 1740 -200 {lab=VD}
