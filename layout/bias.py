@@ -8,8 +8,7 @@ import pya
 # Device sizes, as in the bias schematic (xschem/bias.sch)
 VARICAP = {"w": "9.74u", "l": "0.8u", "Nx": 10}
 VARICAPS = 8
-RZ = {"w": "0.5u", "l": "10.57u", "b": 15}        # rppd, 180 um of effective length in 16 segments
-RP = {"w": "0.5u", "l": "10.3u", "b": 15}         # rhigh, 175 um of effective length in 16 segments
+RZ = {"w": "0.5u", "l": "8.5u", "b": 15}          # rppd, 147 um of effective length in 16 segments
 STACK_L = 5.4
 STACKS = [("MV1", 3.3, ["net10", "net11", "net12"], "VP"),   # bottom row first; all gates on VG
           ("MB1", 2.6, ["net7", "net8", "net9"], "VD"),
@@ -17,7 +16,10 @@ STACKS = [("MV1", 3.3, ["net10", "net11", "net12"], "VP"),   # bottom row first;
           ("MS", 9.6, ["net1", "net2", "net3"], "VG")]
 MV2 = (3.0, 8.0, 3)                               # two halves of w=6u ng=6 in parallel, L 8 um
 MF = (4.0, 4.0)
-MPF = (40.0, 0.5, 4)
+MPF = (4.0, 1.0)
+MST = (0.5, 2.0)
+MB1K = (0.5, 4.0)
+MPB = (4.0, 4.0)
 MP3 = (4.0, 2.0)
 MP1 = (4.0, 4.0)
 MP2 = (4.0, 4.0)
@@ -149,20 +151,14 @@ X_MF = X + 0.6
 mf.place(pya.DTrans(pya.DVector(X_MF, Y_TOP)))
 rect("Metal1", X_MF + mf.columns[0] - 0.08, VG_STRAP, X_MF + mf.columns[0] + 0.08, Y_TOP)
 
-# The PMOS in one NWell on VDD: the level shift MPF, then MP3, MP1 and MP2
-mpf = sheet.device("pmos", *MPF)
-X_MPF = X + 6.0
+# MP3, MP1 and MP2 in one NWell on VDD, with its tap above them
 Y_P = Y_TOP + 0.3
-mpf.place(pya.DTrans(pya.DVector(X_MPF, Y_P)))
 small = {}
 for name, size, x in (("MP3", MP3, X + 10.4), ("MP1", MP1, X + 13.7), ("MP2", MP2, X + 19.0)):
     device = sheet.device("pmos", *size)
     device.place(pya.DTrans(pya.DVector(x, Y_P)))
     small[name] = (device, x)
-NWELL = (X + 5.6, Y_P - 0.31, X + 24.0, Y_P + MPF[0] / MPF[2] + 0.31)
-rect("NWell", *NWELL)
-rect("pSD", X_MPF - 0.18, Y_P - 0.3, small["MP2"][1] + MP2[1] + 0.86, Y_P + MP1[0] + 0.3)
-rect("pSD", X_MPF - 0.18, Y_P - 0.3, X_MPF + 4.0, Y_P + MPF[0] / MPF[2] + 0.3)
+rect("pSD", small["MP3"][1] - 0.18, Y_P - 0.3, small["MP2"][1] + MP2[1] + 0.86, Y_P + MP1[0] + 0.3)
 TAP = (X + 13.7, Y_P + 5.4, X + 23.68, Y_P + 5.96)
 rect("Activ", *TAP)
 rect("Metal1", TAP[0] + 0.1, TAP[1] + 0.1, TAP[2] - 0.1, TAP[3] - 0.1)
@@ -171,6 +167,14 @@ while position + 0.16 <= TAP[2] - 0.2:
     rect("Cont", position, (TAP[1] + TAP[3]) / 2 - 0.08, position + 0.16, (TAP[1] + TAP[3]) / 2 + 0.08)
     position += 0.36
 Y_VDD = (TAP[1] + TAP[3]) / 2
+
+# MPB above the tap in the same NWell, which steps up on the right around it
+X_MPB, Y_MPB = X + 16.6, Y_P + 6.7
+mpb = sheet.device("pmos", *MPB)
+mpb.place(pya.DTrans(pya.DVector(X_MPB, Y_MPB)))
+rect("pSD", X_MPB - 0.18, Y_MPB - 0.3, X_MPB + mpb.length + 0.18, Y_MPB + MPB[0] + 0.3)
+rect("NWell", small["MP3"][1] - 0.4, Y_P - 0.31, X + 24.0, TAP[3] + 0.34)
+rect("NWell", X_MPB - 0.4, TAP[3] + 0.34, X + 24.0, Y_MPB + MPB[0] + 0.4)
 
 
 def gate_pad(x, device, top, left, right):
@@ -184,8 +188,9 @@ def gate_pad(x, device, top, left, right):
     return top + 0.43
 
 
-# MF's gate (P) joined to MPF's first source column
-mf_gate = gate_pad(X_MF, mf, Y_TOP + MF[0], X_MF + 0.6, X_MPF + mpf.columns[0] + 0.08)
+# MF's gate (P) on a strap that runs right to the P column beside MPF
+X_P = X + 9.67
+mf_gate = gate_pad(X_MF, mf, Y_TOP + MF[0], X_MF + 0.6, X_P + 0.08)
 # MP3 a diode on IBP, MP1 a diode on VD with MP2's gate
 mp3, x3 = small["MP3"]
 mp1, x1 = small["MP1"]
@@ -196,7 +201,7 @@ gate_pad(x2, mp2, Y_P + MP2[0], x2 + 0.6, x2 + 4.0)
 for device, x in ((mp3, x3), (mp1, x1)):
     rect("Metal1", x + device.columns[-1] - 0.08, Y_P + 4.0, x + device.columns[-1] + 0.08, vd_y)
 
-# VDD: the small PMOS sources, the well tap, MF's drain and RP on one Metal2 line at the tap
+# VDD: the small PMOS sources, the well tap and MF's drain on one Metal2 line at the tap
 mid = Y_P + 2.0
 for device, x in ((mp3, x3), (mp1, x1), (mp2, x2)):
     via1_pad(x + device.columns[0], mid)
@@ -207,57 +212,98 @@ via(1, x1 + 1.0, Y_VDD)
 hline(2, X_MF + mf.columns[-1], x2 + mp2.columns[0], Y_VDD)
 label(2, "VDD", x1 + 2.0, Y_VDD)
 
-# MPF: sources (columns 0, 2, 4) on P, drains (1, 3) on VSS by Metal2 to the tie column, gates on
-# IREF from a strap above
-mpf_columns = sorted(set(mpf.columns))
-Y_VSS = Y_P + 1.0
-for number, centre in enumerate(mpf_columns):
-    if number % 2:
-        via1_pad(X_MPF + centre, Y_VSS)
-hline(2, TIE_MID, X_MPF + mpf_columns[3], Y_VSS)
-for centre in mpf_columns[::2]:
-    rect("Metal1", X_MPF + centre - 0.08, Y_P - 0.5, X_MPF + centre + 0.08, Y_P)
-rect("Metal1", X_MPF + mpf_columns[0] - 0.08, Y_P - 0.5, X_MPF + mpf_columns[-1] + 0.08, Y_P - 0.2)
+# MPF in an NWell of its own on P, with its tap below it, so that VDD cannot reach P through the
+# body. Its source (left) runs down into MF's gate strap, its drain (right) goes over Metal2 to the
+# tie column, and its gate takes IREF from the strap above, which also runs to RZ.
+X_MPF = X + 6.0
+Y_F = Y_P + 6.0
+mpf = sheet.device("pmos", *MPF)
+mpf.place(pya.DTrans(pya.DVector(X_MPF, Y_F)))
+rect("pSD", X_MPF - 0.18, Y_F - 0.3, X_MPF + mpf.length + 0.18, Y_F + MPF[0] + 0.3)
+F_TAP = (X_MPF, Y_F - 0.95, X_MPF + mpf.length, Y_F - 0.55)
+rect("Activ", *F_TAP)
+rect("Metal1", F_TAP[0] + 0.05, F_TAP[1] + 0.05, F_TAP[2] - 0.05, F_TAP[3] - 0.05)
+position = F_TAP[0] + 0.1
+while position + 0.16 <= F_TAP[2] - 0.07:
+    rect("Cont", position, (F_TAP[1] + F_TAP[3]) / 2 - 0.08, position + 0.16, (F_TAP[1] + F_TAP[3]) / 2 + 0.08)
+    position += 0.36
+rect("NWell", X_MPF - 0.4, F_TAP[1] - 0.3, X_MPF + mpf.length + 0.42, Y_F + MPF[0] + 0.35)
+source, drain = X_MPF + mpf.columns[0], X_MPF + mpf.columns[-1]
+rect("Metal1", source - 0.08, mf_gate - 0.13, source + 0.08, Y_F)
+label(1, "P", source, Y_F + 2.0)
+Y_VSS = Y_F + 2.0
+via1_pad(drain, Y_VSS)
 via1_pad(TIE_MID, Y_VSS)
-top = Y_P + MPF[0] / MPF[2]
-rect("GatPoly", X_MPF + mpf.gates[0][0], top + 0.15, X_MPF + mpf.gates[-1][1], top + 0.7)
-for low, high in set(mpf.gates):
-    rect("Cont", X_MPF + (low + high) / 2 - 0.08, top + 0.35, X_MPF + (low + high) / 2 + 0.08, top + 0.51)
+hline(2, TIE_MID, drain, Y_VSS)
+top = Y_F + MPF[0]
+rect("GatPoly", X_MPF + mpf.gates[0][0], top, X_MPF + mpf.gates[-1][1], top + 0.7)
+low, high = mpf.gates[0]
+rect("Cont", X_MPF + (low + high) / 2 - 0.08, top + 0.35, X_MPF + (low + high) / 2 + 0.08, top + 0.51)
 IREF_Y = top + 0.43
 rect("Metal1", X_MPF + mpf.gates[0][0], IREF_Y - 0.15, X + 10.9, IREF_Y + 0.15)
 label(1, "IREF", X_MPF + 1.0, IREF_Y)
-label(1, "P", X_MPF + mpf_columns[2], Y_P + 5.0)
 
-# RZ and RP on top, their terminals at their lower ends
+# The start-up device MST stands upright between the two NWells: drain (top) to the VDD line on
+# Metal2, source (bottom) to the P column, gate from a poly pad on its left up to the IREF strap
+X_ST, Y_ST = X + 8.8, Y_F + 0.7
+mst = sheet.device("nmos", *MST)
+mst.place(pya.DTrans(pya.DVector(X_ST + MST[0], Y_ST)) * pya.DTrans.R90)
+st_gate = (Y_ST + mst.gates[0][0] + Y_ST + mst.gates[-1][1]) / 2
+rect("GatPoly", X_ST - 0.6, st_gate - 0.25, X_ST, st_gate + 0.25)
+rect("Cont", X_ST - 0.46, st_gate - 0.08, X_ST - 0.3, st_gate + 0.08)
+rect("Metal1", X_ST - 0.46, st_gate - 0.13, X_ST - 0.3, IREF_Y)
+st_drain, st_source = Y_ST + mst.columns[-1], Y_ST + mst.columns[0]
+via1_pad(X_ST + MST[0] / 2, st_drain)
+vline(2, X_ST + MST[0] / 2, Y_VDD, st_drain)
+rect("Metal1", X_ST + 0.05, st_source - 0.15, X_P + 0.08, st_source + 0.15)
+
+# The P column: MF's gate strap, MST's source, MPB's drain over a strap above the tap, and on a
+# Metal1 line below the PMOS row to the gate of MB1K on the right
+Y_PLINE = Y_P - 0.35
+rect("Metal1", X_P - 0.08, Y_PLINE - 0.15, X_P + 0.08, Y_MPB + 2.8 + 0.15)
+rect("Metal1", X_P - 0.08, Y_MPB + 2.8 - 0.15, X_MPB + mpb.columns[0] + 0.08, Y_MPB + 2.8 + 0.15)
+
+# MPB: source (right) down to the tap, gate on VD from a pad above
+rect("Metal1", X_MPB + mpb.columns[-1] - 0.08, TAP[3] - 0.1, X_MPB + mpb.columns[-1] + 0.08, Y_MPB)
+mpb_gate = gate_pad(X_MPB, mpb, Y_MPB + MPB[0], X_MPB + 0.8, X_MPB + 4.2)
+
+# MB1K stands upright on the right in the VD line, between the MB1 stack (VDM, below) and the VD
+# diode (above), its gate on P from a poly pad on its right
+X_K, Y_K = X_VD - MB1K[0] / 2, VG_STRAP - 0.38
+mb1k = sheet.device("nmos", *MB1K)
+mb1k.place(pya.DTrans(pya.DVector(X_K + MB1K[0], Y_K)) * pya.DTrans.R90)
+rect("GatPoly", X_K + MB1K[0], Y_PLINE - 0.25, X_K + MB1K[0] + 0.65, Y_PLINE + 0.25)
+rect("Cont", X_IBP - 0.08, Y_PLINE - 0.08, X_IBP + 0.08, Y_PLINE + 0.08)
+rect("Metal1", X_P - 0.08, Y_PLINE - 0.15, X_IBP + 0.13, Y_PLINE + 0.15)
+k_source, k_drain = Y_K + mb1k.columns[0], Y_K + mb1k.columns[-1]
+via1_pad(X_VD, k_source)
+via1_pad(X_VD, k_drain)
+
+# RZ on top, its terminals at its lower end: CZ to the varicaps' gate strips, IREF down to MPF's
+# gate strap
 Y_R = IREF_Y + 1.4
 rz = sheet.pcell("rppd", **RZ)
-rp = sheet.pcell("rhigh", **RP)
-X_RZ, X_RP = X + 0.3, X + 13.0
+X_RZ = X + 0.3
 sheet.place(rz, pya.DTrans(pya.DVector(X_RZ, Y_R)))
-sheet.place(rp, pya.DTrans(pya.DVector(X_RP, Y_R)))
 T_LEFT, T_RIGHT, T_Y = 0.25, 10.45, -0.3
-# RZ: CZ to the varicaps' gate strips, IREF down to MPF's gate strap
 via1_pad(X_RZ + T_LEFT, Y_R + T_Y)
 cz_y = YV + 2 * CAP_DY + sum(G_HIGH) / 2
 rect("Metal2", X_RZ + T_LEFT - 0.15, cz_y - 0.15, X_RZ + T_LEFT + 0.15, Y_R + T_Y)
 hline(2, XV + CAP_DX + 20.8, X_RZ + T_LEFT, cz_y)
 via(1, XV + CAP_DX + 20.8, cz_y)
 rect("Metal1", X_RZ + T_RIGHT - 0.08, IREF_Y, X_RZ + T_RIGHT + 0.08, Y_R + T_Y)
-# RP: VDD down to the VDD line, P over Metal3 to MPF's last source column
-via1_pad(X_RP + T_LEFT, Y_R + T_Y)
-vline(2, X_RP + T_LEFT, Y_VDD, Y_R + T_Y)
-stack(X_RP + T_RIGHT, Y_R + T_Y, 1, 3)
-p_x = X_MPF + mpf_columns[4]
-hline(3, p_x, X_RP + T_RIGHT, Y_R + T_Y)
-vline(3, p_x, mid + 0.5, Y_R + T_Y)
-m1_pad(p_x, mid + 0.5)
-stack(p_x, mid + 0.5, 1, 3)
 
-# VD, IBP and VC up their Metal2 lines on the right, and over Metal3 where they cross
-vline(2, X_VD, stack_rows[1][4] + stack_rows[1][1] / 2, vd_y)
+# VDM, VD, IBP and VC up their Metal2 lines on the right, and over Metal3 where they cross. VD
+# also rises on to MPB's gate.
+vline(2, X_VD, stack_rows[1][4] + stack_rows[1][1] / 2, k_source)
+label(2, "VDM", X_VD, stack_rows[1][4] + 4.0)
+vline(2, X_VD, k_drain, vd_y)
 hline(2, x2 + 3.8, X_VD, vd_y)
 via(1, x2 + 3.8, vd_y)
 label(2, "VD", X_VD, vd_y - 1.0)
+vline(2, x2 + 3.8, vd_y, mpb_gate)
+hline(2, X_MPB + 2.2, x2 + 3.8, mpb_gate)
+via(1, X_MPB + 2.2, mpb_gate)
 ibp_top = Y_VDD + 1.0
 vline(2, X_IBP, stack_rows[2][4] + stack_rows[2][1] / 2, ibp_top)
 via(2, X_IBP, ibp_top)
