@@ -309,6 +309,31 @@ Noise shares from the whole-device entries
 
 The noise post took the feedback resistor's share from the whole-device entries that ngspice prints for each device after ``.noise``. For OSDI devices those entries do not hold the sum of the device's own generators: at tt the whole-device entries of all devices added up to 39.0 uVrms against an onoise_total of 32.3 uVrms, while the generators added up to it exactly. The former rfb_share_pct (21 %) was read from them, and the generators give 11 %. The post now adds up the generators of each block and fails when all generators together differ from the total by more than 1 %.
 
+Supply rejection from VDD
+-------------------------
+
+The first bias drawn for the psrr row (attempt 1) met it on the extracted DAC at all four corners, so no attempt at the row missed. The trials below were run before it, on copies of the decks that ``signoff sim signoff/kirtrim.toml psrr --schematic`` wrote with the bias subcircuit replaced, and each missed elsewhere, so none was drawn. psrr at slow is 33.4 dB on the schematics for the design that was drawn.
+
+Filter on VC
+~~~~~~~~~~~~
+
+A resistor between the VC diode and the VC line, with the cascodes' gates as its capacitor, kept the ripple of MP2's current off VC above the loop's bandwidth. With 520 kOhm of rhigh, the size of the former resistor from VDD to P, psrr at slow rose from 33.4 dB to 35.6 dB. The replica noise post then stopped, because the gain from IREF to VG varied by 19.5 % over 1 Hz to 100 kHz at tt against its 10 % limit (``signoff sim signoff/kirtrim_replica.toml replica --schematic``). In that bench the VC line holds only the replica's cascode, so the filter's pole lies inside the band, and VC takes part in the VG loop through MB1, VD and MP2. The filter was dropped. The cascode on P for the MB1 stack (MB1K) keeps VD closer to VDD, and without it the drawn design gives 28.8 dB at slow instead of 33.4 dB.
+
+Cascode for MP2
+~~~~~~~~~~~~~~~
+
+VC still carries the ripple of MP2's current. A PMOS cascode with its gate on VG, the only quiet node near the 0.45 V that it needs at slow, gave 15.6 dB at slow when 4 um wide and 24.8 dB when 16 um wide. At 1.08 V it leaves MP2 0.15 V to 0.19 V, so MP2's current follows VG and adds a path around the VG loop. MP2 on IBP under a cascode on VD gave 28.5 dB, since IBP follows VDD less closely than VD. A cascode on a gate line of its own, a 0.5/8 PMOS diode fed by a 0.5/10 NMOS on VG, gave 1.3 dB more at slow and was not drawn, because it needs three more devices and 0.4 uA for that gain. MP2 stays a single 4/4.
+
+Rejection lost on the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+psrr at slow is 31.3 dB on the extracted DAC against 33.4 dB on the schematics, both at code 255 and 100 kHz (``signoff sim signoff/kirtrim.toml psrr --corner slow``, with and without ``--schematic``, on 9299d74). The VC and VD trunks run side by side on Metal4 in the channel, 0.25 um apart, and the extraction gives 20 fF between them. VD moves with VDD, and that capacitance injects current into VC and keeps VD from following VDD. The extracted deck at slow with only that capacitor set to 1 aF gives 32.7 dB.
+
+Follower's well on its source, with MPB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+MPF is again in a well of its own on P, which once lost operating points of the mismatch runs (see "Operating point lost with the follower's well on its source"). With the follower's current from MPB instead of a resistor, the 20 mismatch runs of ``signoff sim signoff/kirtrim.toml linearity`` at tt and at slow on the extracted DAC found every operating point without the transient fallback (on 9299d74).
+
 Reference after the supply
 --------------------------
 
