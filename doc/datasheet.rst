@@ -23,7 +23,7 @@ Port   Direction  Level                    Function
 =====  =========  =======================  ===========================================
 VDD    supply     1.08 V to 1.32 V         analog supply, also the register's supply
 VSS    ground     0 V                      ground and substrate
-IREF   input      8 uA sunk, about 0.45 V  reference current
+IREF   input      8 uA sunk, about 0.42 V  reference current
 VREF   input      0.40 V                   output reference, drives a MOS gate only
 SCK    input      0 or VDD                 shift clock of the trim register
 SDI    input      0 or VDD                 serial data in, MSB first
@@ -443,6 +443,32 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
 
    OTA loop gain and phase at tt at the code with the least phase margin. The red line marks the 55 degree limit.
 
+Supply rejection
+----------------
+
+Ripple on VDD reaches OUT by two paths. The bias sets the ladder current from the reference, and its VG loop corrects the ripple that reaches the ladder's gate and cascode lines up to about 10 kHz. Above that frequency the ripple left on those lines reaches OUT in proportion to the code, so the rejection is lowest at code 255. The OTA adds a path that is about the same at every code. The level-shift PMOS of the bias sits in an n-well of its own tied to its source and takes its current from a PMOS source referenced to VDD, so VDD moves the VG line only through that source's output resistance.
+
+The psrr row asks 30 dB or more from 1 Hz to 100 kHz at codes 0, 128 and 255 at every corner, with 40 dB as the aim. The figure and table below come from the CI run named under Electrical characteristics. The lowest figure is 31.3 dB, at code 255, 100 kHz and slow. There, 10 mV of ripple at 100 kHz moves the threshold by about 0.27 mV (0.13 LSB).
+
+Ripple on the DAC's own VSS, measured against the ground of VREF and of the reference, is rejected less (psrr_vss_db, 22 dB to 23 dB over the corners, lowest at 100 kHz). Return the DAC's VSS to the ground of VREF and of the reference with a low impedance.
+
+``make psrr-paths`` drives the VDD of each leaf from a source of its own on the schematics. At 100 kHz the bias, dump and OTA paths alone each give 11 dB to 45 dB, but they largely cancel, because the bias's IBP and VD lines follow VDD into the OTA and the dump follower. The drivers and the reference add less than 0.1 % each. The Crossing runs document gives the rejection at every crossing.
+
+.. figure:: datasheet_psrr.png
+
+   Rejection from VDD to OUT at code 255 at the four corners. The red line marks the 30 dB of the psrr row.
+
+.. include:: datasheet_psrr.rst
+
+Spread from channel to channel
+------------------------------
+
+Every column's threshold is trimmed, so what you trim against is the DAC's own offset and LSB from channel to channel, and their drift. The offset is OUT at code 0 less VREF, which the linearity bench prints as offset_mv beside lsb_mv. The first table gives both at each corner without mismatch, and the second their mean, standard deviation and worst over the 20 mismatch samples at tt. ``make datasheet RUN=... LABEL=...`` writes both tables from a whole signoff run.
+
+.. include:: datasheet_spreads.rst
+
+With a fixed IREF the LSB follows the rhigh feedback resistor, -2320 ppm/K between 0 C and 70 C at every res corner, so it moves by 16 % over the temperature range and spans 1.355 mV to 2.653 mV over the res corners and temperatures (Crossing runs, LSB temperature coefficient). If your chip makes IREF by forcing a fixed voltage across a rhigh resistor, the LSB is set by the ratio of two rhigh resistors instead. In ``make tracking``, with 0.512 V across a rhigh resistor drawn like the feedback resistor, the LSB stayed within 1.987 mV to 2.002 mV at every res corner from 0 C to 70 C (-38 to -44 ppm/K), and the offset moved from 0.40 mV to 0.68 mV with the reference current (Behavioural model document, LSB with a reference from a rhigh resistor).
+
 Operating limit with rhigh at wcs
 ---------------------------------
 
@@ -461,12 +487,14 @@ VDD (V)  Temperature  N, MOS ss    N, MOS tt    N, MOS ff
 
 At 1.08 V and 0 C the output at code N is 1.059 V to 1.060 V, 20 mV to 21 mV below VDD. Each combination missing from the table has a higher supply or temperature than a run that reached code 255, and the MOS corner moved N by one code at most in the runs at 1.08 V and 0 C.
 
-The figures come from the crossing runs of ``make crossings`` on commit c5abba8, which simulate the linearity bench at each combination with the same netlists as the characteristics above. At every other supply and temperature of the range the whole range meets INL. If your chip can see 1.08 V at 0 C with a high rhigh sheet resistance, keep the thresholds at or below code 249, or supply the DAC from 1.20 V.
+The figures come from the crossing runs of ``make crossings`` on commit e13167e, which simulate the linearity bench at each combination with the same netlists as the characteristics above. At every other supply and temperature of the range the whole range meets INL. If your chip can see 1.08 V at 0 C with a high rhigh sheet resistance, keep the thresholds at or below code 249, or supply the DAC from 1.20 V.
+
+Supply rejection needs more room below VDD than INL does. At res wcs and 1.08 V the psrr row's 30 dB holds up to code 224 at 27 C (232 at ff) and up to code 240 at 70 C (248 at tt and ff), where OUT is 0.12 V to 0.14 V below VDD, and codes 0 and 128 keep 35 dB or more at every temperature. Above those codes the OTA's PMOS load leaves saturation and the rejection at 100 kHz falls to 13 dB to 14 dB at code 255 and 27 C. The figures come from the crossing runs of ``make crossings`` on commit e13167e and from copies of their psrr decks at codes 176 to 248, run in ngspice outside the sign-off. If your thresholds sit in the top codes at res wcs, supply the DAC from 1.20 V, where the crossings keep 34.6 dB or more.
 
 Power-up
 --------
 
-The register is reset while RST_N is low, and the DAC then runs at code 128. The bias has no start-up circuit. The reference current pulls the IREF node up, a PMOS follower passes it on to the gate of the VG follower, which a resistor from VDD also pulls up, and the VG follower drives VG. The benches take IREF from a source on VDD, as a mirror on the chip's VDD gives it, so the IREF pin never rises above VDD: iref_over_vdd_mv, the most that V(IREF) passes V(VDD) by, is 0.000 mV at every corner. During a supply ramp from 0 V to VDD in 10 us with RST_N low, OUT rises above its final value before it settles. The table gives the figures of the startup bench in the CI run named under Electrical characteristics, with the ramp starting at 0 us.
+The register is reset while RST_N is low, and the DAC then runs at code 128. The reference current pulls the IREF node up. A start-up transistor that conducts only while IREF is near VDD lifts the gate of the VG follower, a PMOS follower then holds that gate one PMOS Vgs above IREF, and the VG follower drives VG. The benches take IREF from a source on VDD, as a mirror on the chip's VDD gives it, so the IREF pin never rises above VDD: iref_over_vdd_mv, the most that V(IREF) passes V(VDD) by, is 0.000 mV at every corner. During a supply ramp from 0 V to VDD in 10 us with RST_N low, OUT rises above its final value before it settles. The table gives the figures of the startup bench in the CI run named under Electrical characteristics, with the ramp starting at 0 us.
 
 ===================================  ========  ========  ========  ========
 Figure                               tt        slow      fast      rhigh

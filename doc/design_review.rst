@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how serious it is, what changed, and the bench or run that shows it. Findings R1 to R8 and m1 to m7 come from the first review, S1 and S2 from the second, D1 to D6 from a review of the first cut on transistors, E1 to E6 from a review of the built specification, F1 to F5 from a review of the plan for drawing the whole DAC, and G1 to G6 from a review of the margins work, its clean-clone CI run of 8798f60 and its logs. C1 is a change made after D3 that moves the plan's node budget for X; it was worked through in the runs named in its row, but no reviewer outside the design has read it yet.
+The plan was reviewed twice before design work, by reviewers who had no part in it and worked from the requirements and the plan alone. Each finding below names the case that fails, how serious it is, what changed, and the bench or run that shows it. Findings R1 to R8 and m1 to m7 come from the first review, S1 and S2 from the second, D1 to D6 from a review of the first cut on transistors, E1 to E6 from a review of the built specification, F1 to F5 from a review of the plan for drawing the whole DAC, G1 to G6 from a review of the margins work, its clean-clone CI run of 8798f60 and its logs, and H1 to H6 from a review of the drawn DAC (a clean-clone CI run of 89033d6 with its logs, crossings outside the plan's list, an AC run from VDD to OUT, the DAC placed from its LEF in the kit's OpenROAD flow and 2 x 2 arrays under the kit's DRC deck) and of the plan of the PMOS variant. C1 is a change made after D3 that moves the plan's node budget for X; it was worked through in the runs named in its row, but no reviewer outside the design has read it yet.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,36 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
      - serious
      - refon also dips VDD to 0.80 V for 2 us with 0.5 us edges, and its recovery counts in refon_us. The datasheet gives the dip the DAC rides through and its recovery, and says that after a dip below the logic's retention RST_N must be asserted or the code written again.
      - refon at the four corners and the crossings; the datasheet's power-up section
+   * - H1
+     - 1 V of AC on VDD at code 255 gave 22 dB of rejection at 100 kHz at tt and 18 dB at slow, against 92 dB to 95 dB at DC at code 0, so the loss grew with the code and ran through the ladder current.
+     - serious
+     - ``make psrr-paths`` drives each leaf's VDD apart on the schematics. It showed the bias's level-shift PMOS taking VDD ripple through its body on VDD and through its rhigh current source from VDD, with VG following it above the VG loop's bandwidth. That PMOS now sits in an n-well of its own tied to its source, takes its current from a PMOS source on VD, a cascode on the VD stack makes VD follow VDD, and one NMOS from VDD, on only while IREF is near VDD, starts the bias. The first drawn bias met the row, so no attempt at it missed.
+     - psrr at the four corners (31.3 dB at slow to 41.0 dB at fast on 9299d74, against 18.4 dB to 27.1 dB before) and at the crossings, where res wcs at 1.08 V stays an operating limit for the top codes in the pending list
+   * - H2
+     - Two copies stacked broke Act.b at their shared edge, since Activ came within 0.03 um of the outline at the top (replica) and the bottom (core), and two copies mirrored side by side joined their D pins, whose Metal2 reached the outline. OUT touched no edge.
+     - serious
+     - The outline is drawn on prBoundary from every shape plus half its layer's least space, and the build stops if a shape comes nearer. Every signal pin is a Metal4 line 0.5 um wide that ends 0.12 um inside the top edge, the edge that faces the discriminator, and the supply straps cross the whole width. The same tile built from the old DAC gave 52 Act.b markers and D7 to D0 of two copies shorted in LVS.
+     - kirtrim_tile's DRC and LVS (five copies on every kind of shared edge, a schematic of separate copies) and its row tile_midscale_dnl at the four corners
+   * - H3
+     - The DAC is 1.55 times the area of the seed's NMOS DAC, with a gap of about 100 um in its upper row.
+     - moderate
+     - Not fixed yet. The plan folds the core into a squarer array when both variants are drawn in one floorplan, with each DAC at 40,000 um2 or less.
+     - the area goal of each DAC's configuration, once both variants are drawn; until then the 53,000 um2 budget of kirtrim_dac
+   * - H4
+     - The datasheet gave no spread of offset or LSB from channel to channel, and nothing of the LSB's drift with rhigh.
+     - moderate
+     - The linearity post prints offset_mv. The datasheet gives the offset and the LSB at each corner and their mean, sigma and worst over the CI run's 20 mismatch samples, the LSB's temperature coefficient from the crossing runs, and the LSB with IREF from a rhigh resistor (``make tracking``).
+     - the datasheet's spread tables, written by ``make datasheet`` from the CI run, and the tracking record in the Behavioural model document
+   * - H5
+     - With rhigh at wcs, 1.08 V and 70 C at ff the OTA's gain at code 255 is about 50 dB, against the 70 dB that the ota leaf row holds at the four corners.
+     - moderate for kirtrim, serious for kirtrim_p
+     - The stability post prints ota_gain_top_db, the OTA loop gain at 1 Hz at code 255, and the crossing page gives it at every crossing. At 1.08 V and 27 C with rhigh at wcs it is 37 dB to 38 dB, with 44 mV to 47 mV between OUT and VDD at code 255, and INL there is still 0.13 LSB to 0.22 LSB. kirtrim_p's OTA must keep 70 dB down to OUT = 0.10 V.
+     - inl at the crossings (``doc/crossings.rst``); for kirtrim_p, inl at rhigh once it is built
+   * - H6
+     - A PMOS common-source output device on VDD in kirtrim_p's OTA would make OUT follow VDD at every code, about 18 dB of rejection at 100 kHz.
+     - serious, for kirtrim_p
+     - kirtrim_p's OTA takes an NMOS output device on VSS with a PMOS load, fed by a folded cascode from an NMOS pair, and its bias references to VDD every element that holds VG_p or the IREF node at 100 kHz.
+     - kirtrim_p's psrr row at the four corners, once kirtrim_p is built; it stays under pmos-variant in the pending list until then
 
 Mid-scale mismatch
 ------------------

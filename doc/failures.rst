@@ -337,7 +337,7 @@ MPF is again in a well of its own on P, which once lost operating points of the 
 Reference after the supply
 --------------------------
 
-The refon bench switches the reference on 30 us after the supply, removes it for 10 us and dips the supply to 0.80 V for 2 us. The bias started and recovered within 8 us at all four corners as it is, so it was not changed.
+The refon bench switches the reference on 30 us after the supply, removes it for 10 us and dips the supply to 0.80 V for 2 us. The bias started and recovered within 8 us at all four corners, so it was not changed for it. The bias drawn later for supply rejection recovers within 9.2 us (slow, on 9299d74).
 
 Slow refon run at fast
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -86,7 +86,15 @@ Run the crossings of supply, temperature, resistor and MOS corners that CI leave
 
     make crossings
 
-The 57 runs of the page took 7 min 38 s at seven at a time, 51 CPU-minutes in all (commit c5abba8), and are never part of `make test`. `python3 scripts/crossings.py --report` rewrites the page from the existing runs.
+The 96 runs of the page took 11 min 35 s at seven at a time, 78 CPU-minutes in all (commit e13167e), and are never part of `make test`. `python3 scripts/crossings.py --report` rewrites the page from the existing runs.
+
+Find the path by which supply ripple reaches OUT. This drives the VDD of each leaf from its own source on the schematics, at the four corners, and gives each path's rejection and its share at DC, 10 kHz and 100 kHz for codes 0, 128 and 255:
+
+    make psrr-paths
+
+Run the LSB with the reference current taken from a kit rhigh resistor under a fixed voltage, at each res corner and at 0 C, 27 C and 70 C. The Behavioural model document records it:
+
+    make tracking
 
 ## Ports
 
@@ -94,7 +102,7 @@ The 57 runs of the page took 7 min 38 s at seven at a time, 51 CPU-minutes in al
 |---|---|---|---|
 | VDD | supply | 1.08 V to 1.32 V | analog supply |
 | VSS | ground | 0 V | ground and substrate |
-| IREF | input | 8 uA sunk, about 0.45 V, at most 0.55 V | reference current |
+| IREF | input | 8 uA sunk, about 0.42 V (0.40 V to 0.45 V over the corners), at most 0.55 V | reference current |
 | VREF | input | 0.40 V | output reference, drives a MOS gate only |
 | D7 to D0 | input | 0 or VDD | code, D7 is the MSB |
 | OUT | output | VREF + code x LSB | up to 10 pF |
@@ -126,7 +134,7 @@ The outline is drawn on prBoundary, and no shape lies nearer it than half its la
 |---|---|---|---|---|
 | core | `layout/core.py` | ladder sections point-symmetric about the array centre, cascode rows interleaved by bit, switches beside the cascode drains (below) | 23,768 um2 (26,000) | core_dnl |
 | replica | `layout/replica.py` | its 16 sections in the ladder's orientation and pitch, one row of ten columns of two with a dummy column at each end and every unit common-centroid, over its 256 cascode fingers in 16 rows of 16 | 6,927 um2 (9,000) | replica_noise |
-| bias | `layout/bias.py` | the eight hv varicaps in two columns of four, the four VG stacks as rows of sections, the PMOS in one well, RZ and RP folded into 16 segments | 3,770 um2 (4,000) | bias_iref_headroom |
+| bias | `layout/bias.py` | the eight hv varicaps in two columns of four, the four VG stacks as rows of sections, the level-shift PMOS MPF in an n-well of its own tied to its source, MPB, MST and MB1K beside the stacks, RZ folded into segments | 3,770 um2 (4,000) | bias_iref_headroom |
 | drivers | `layout/drivers.py` | eight slices of two inverters on one substrate and one n-well tie row | 138 um2 (800) | drivers_skew |
 | dump | `layout/dump.py` | the pair MFA/MFB and the mirror MFC/MFD each as two halves A B B A between dummies, CFC over the rows | 1,803 um2 (2,000) | dump_follow |
 | ota | `layout/ota.py` | M1/M2 as two halves of two fingers each, A B B A between dummies, the mirror's four-device stacks as M3a M4a M4b M3b M3c M4c M4d M3d between dummies, RZ as four straight rppd pieces, CC over the rows with only Metal4 and below under it | 4,866 um2 (5,000) | ota_gain |
@@ -185,7 +193,7 @@ The dump and OTA scripts draw rows of MOS PCells with `layout/block.py`, each de
 | Block | Content | Schematic | Layout |
 |---|---|---|---|
 | replica | two strings of two ladder units, the aspect ratio of the whole ladder, behind a 256-finger cascode | `xschem/replica.sch`, written by `xschem/generate.py` | `layout/replica.py` |
-| bias | PMOS level shift and VG follower with varactor compensation, VC generator, VD and IBP lines | `xschem/bias.sch`, drawn | `layout/bias.py` |
+| bias | PMOS level shift in its own well with a current source referenced to VDD, start-up device, VG follower with varactor compensation, VC generator, VD and IBP lines | `xschem/bias.sch`, drawn | `layout/bias.py` |
 | drivers | eight complementary switch drivers | `xschem/drivers.sch`, written by `xschem/generate.py` | `layout/drivers.py` |
 | core | M-2M ladder, one cascode a branch and one for the termination, 16 steering switches | `xschem/core.sch`, written by `xschem/generate.py` | `layout/core.py` |
 | dump | follower that holds DUMP at SUM, with a fixed source from VDD and an NMOS sink that it controls | `xschem/dump.sch`, drawn | `layout/dump.py` |
@@ -228,7 +236,7 @@ The run times come from the start and end of each run's files in the run's folde
 
 ## Reference after the supply
 
-The bias has no start-up circuit of its own, so the reference starts it, and a readout chip programs that reference only after power-up. The refon bench ramps VDD from 0 V in 10 us with RST_N low and no reference current at all, releases RST_N at 12 us as startup does, and switches the reference on 30 us after the ramp with a 1 us edge. The reference is removed for 10 us 150 us later and then restored, and another 150 us later VDD dips to 0.80 V for 2 us with 0.5 us edges. The LSB comes from the deck's feedback copy, and the final value is OUT over the last 20 us of the run, which must hold still and be the code 128 level. refon_us is the longest time from the reference switching on, the reference restored or VDD back from the dip to OUT within 0.5 LSB of that value, against a limit of 100 us.
+The bias starts through one NMOS, MST, which conducts only while the reference holds the IREF node near VDD with the VG loop still off, so the reference starts it, and a readout chip programs that reference only after power-up. The refon bench ramps VDD from 0 V in 10 us with RST_N low and no reference current at all, releases RST_N at 12 us as startup does, and switches the reference on 30 us after the ramp with a 1 us edge. The reference is removed for 10 us 150 us later and then restored, and another 150 us later VDD dips to 0.80 V for 2 us with 0.5 us edges. The LSB comes from the deck's feedback copy, and the final value is OUT over the last 20 us of the run, which must hold still and be the code 128 level. refon_us is the longest time from the reference switching on, the reference restored or VDD back from the dip to OUT within 0.5 LSB of that value, against a limit of 100 us.
 
 | Figure | tt | slow | fast | rhigh |
 |---|---|---|---|---|
@@ -244,7 +252,7 @@ Without a reference VG rests near 0.21 V, both amplifiers are barely biased and 
 
 ## Crossings
 
-The corners of CI do not reach every combination of process, supply, temperature and passives that the specification's ranges allow. `make crossings` runs the shortest bench of each block and the refon bench at the 14 crossings and writes `doc/crossings.rst`, which also gives the highest code that meets INL at res wcs for each supply and temperature. In the runs that the page names, every block works and meets its rows at every crossing but one, and refon_us is 4.9 us to 8.3 us. With rhigh at wcs, 1.08 V and 0 C the full scale (1.078 V) is more than the output can swing, so the top codes clip at every MOS corner, and only codes 0 to 249 meet INL (250 at ss). That is an operating limit of the specification's ranges, and `signoff/pending` lists it.
+The corners of CI do not reach every combination of process, supply, temperature and passives that the specification's ranges allow. `make crossings` runs the shortest bench of each block, the psrr bench and the refon bench at the 19 crossings and writes `doc/crossings.rst`, which also gives the highest code that meets INL at res wcs for each supply and temperature, the LSB, offset and OTA gain at code 255 of every crossing, and the LSB's temperature coefficient at each res corner (-2320 ppm/K with the bench's fixed IREF). In the runs that the page names (commit e13167e), refon_us is 7.4 us to 9.3 us, and every row is met at every crossing except at res wcs and 1.08 V. There, at 0 C, the full scale (1.078 V) is more than the output can swing, so the top codes clip at every MOS corner, and only codes 0 to 249 meet INL (250 at ss). At 27 C and 70 C code 255 sits within 4 kT/q of VDD, so the psrr row misses at code 255 (13 dB to 27 dB) while codes 0 and 128 meet it. Both are operating limits of the specification's ranges, which `signoff/pending` lists and the datasheet gives under Operating limit with rhigh at wcs.
 
 ## Model
 
