@@ -467,7 +467,7 @@ Every column's threshold is trimmed, so what you trim against is the DAC's own o
 
 .. include:: datasheet_spreads.rst
 
-With a fixed IREF the LSB follows the rhigh feedback resistor, -2320 ppm/K between 0 C and 70 C at every res corner, so it moves by 16 % over the temperature range and spans 1.355 mV to 2.653 mV over the res corners and temperatures (Crossing runs, LSB temperature coefficient). If your chip makes IREF by forcing a fixed voltage across a rhigh resistor, the LSB is set by the ratio of two rhigh resistors instead. In ``make tracking``, with 0.512 V across a rhigh resistor drawn like the feedback resistor, the LSB stayed within 1.987 mV to 2.002 mV at every res corner from 0 C to 70 C (-38 to -44 ppm/K), and the offset moved from 0.40 mV to 0.68 mV with the reference current (Behavioural model document, LSB with a reference from a rhigh resistor).
+With a fixed IREF the LSB follows the rhigh feedback resistor, -2317 ppm/K to -2319 ppm/K between 0 C and 70 C at every res corner, so it moves by 16 % over the temperature range and spans 1.356 mV to 2.656 mV over the res corners and temperatures (Crossing runs, LSB temperature coefficient). If your chip makes IREF by forcing a fixed voltage across a rhigh resistor, the LSB is set by the ratio of two rhigh resistors instead. In ``make tracking``, with 0.512 V across a rhigh resistor drawn like the feedback resistor, the LSB stayed within 1.992 mV to 2.004 mV at every res corner from 0 C to 70 C (-30 to -34 ppm/K), and the offset moved from 0.40 mV to 0.68 mV with the reference current (Behavioural model document, LSB with a reference from a rhigh resistor).
 
 Operating limit with rhigh at wcs
 ---------------------------------

@@ -62,16 +62,16 @@ The bench prints ``error_lsb``, the worst difference between the two sweeps in L
 Agreement with the transistors
 ------------------------------
 
-``make model-fit`` runs ``signoff sim signoff/kirtrim.toml model --corner tt --samples 0 --out build/records/model``. On commit f27e9c9 it took about 7 minutes, most of it for the transistor sweep, and printed:
+``make model-fit`` runs ``signoff sim signoff/kirtrim.toml model --corner tt --samples 0 --out build/records/model``. On commit 10822c9, with the bias drawn for supply rejection, ``make model-records`` took 2 min 2 s for the fit and both records, most of it for the transistor sweep, and the fit printed:
 
 ======================  =======================
 Figure                  tt
 ======================  =======================
-error_lsb               0.0127 LSB, at code 235
-superposition_lsb       0.0127 LSB
-lsb_mv                  1.9954 mV
-fit_noise_uvrms         31.71 uVrms
-transistor_noise_uvrms  31.80 uVrms
+error_lsb               0.0142 LSB, at code 235
+superposition_lsb       0.0142 LSB
+lsb_mv                  1.9982 mV
+fit_noise_uvrms         31.35 uVrms
+transistor_noise_uvrms  31.51 uVrms
 ======================  =======================
 
 superposition_lsb is the same comparison against the sum of the fitted weights computed in Python, without the model. Both agree, so the error is the transistor level's departure from superposition, not the model's.
@@ -79,20 +79,20 @@ superposition_lsb is the same comparison against the sum of the fitted weights c
 Fits at every corner
 --------------------
 
-``make model-corners`` runs the model bench at each of the four corners (``signoff sim signoff/kirtrim.toml model --corner CORNER --samples 0 --out build/records/model-CORNER``) and copies each fit beside the model subcircuit as ``model/kirtrim_model_CORNER.spice``, a list of ``.param model_NAME`` lines. To simulate a column at another corner, include that file and pass its parameters to ``kirtrim_model``, as ``scripts/model_records.py`` does (``w0={model_w0}`` and so on). The four runs on commit c5abba8, on the whole extracted DAC, took 5 min 18 s one after another and printed:
+``make model-corners`` runs the model bench at each of the four corners (``signoff sim signoff/kirtrim.toml model --corner CORNER --samples 0 --out build/records/model-CORNER``) and copies each fit beside the model subcircuit as ``model/kirtrim_model_CORNER.spice``, a list of ``.param model_NAME`` lines. To simulate a column at another corner, include that file and pass its parameters to ``kirtrim_model``, as ``scripts/model_records.py`` does (``w0={model_w0}`` and so on). The four runs on commit 10822c9, on the whole extracted DAC with the bias drawn for supply rejection, took 5 min 37 s one after another (beside the records of ``make model-records``) and printed:
 
 ======================  ==========  ==========  ==========  ==========
 Figure                  tt          slow        fast        rhigh
 ======================  ==========  ==========  ==========  ==========
-error_lsb               0.0131      0.0153      0.0173      0.0129
+error_lsb               0.0142      0.0158      0.0185      0.0140
 at code                 235         235         235         235
-lsb_mv                  1.9958      2.1153      1.3577      2.4931
-w7 (mV)                 255.55      270.81      173.96      319.23
-offset (mV)             0.493       0.483       0.572       0.492
-tau (ns)                191.3       124.1       217.2       199.2
-fit_noise_uvrms         31.40       31.10       30.14       34.34
-transistor_noise_uvrms  31.55       31.26       30.27       34.51
-idd (uA)                43.0        40.9        45.6        42.7
+lsb_mv                  1.9982      2.1218      1.3572      2.4967
+w7 (mV)                 255.86      271.64      173.91      319.69
+offset (mV)             0.496       0.485       0.573       0.495
+tau (ns)                201.8       130.5       225.7       209.7
+fit_noise_uvrms         31.35       30.97       30.06       34.29
+transistor_noise_uvrms  31.51       31.11       30.21       34.49
+idd (uA)                43.4        41.8        45.2        43.4
 ======================  ==========  ==========  ==========  ==========
 
 Every fit lies within 0.02 LSB of its transistor sweep over all 256 codes, against the 0.2 LSB that model_agreement asks at tt. The LSB follows the feedback resistor's corner (bcs at fast, wcs at rhigh), and the weights hold only for the corner that they were fitted at.
@@ -110,12 +110,12 @@ Staircase over all 256 codes
 =================  ======================  ======================
 Figure             Transistors, DC sweep   Model, staircase
 =================  ======================  ======================
-LSB                1.9954 mV               1.9954 mV
-worst DNL          0.0842 LSB at code 127  0.0859 LSB at code 127
-worst INL          0.0457 LSB at code 128  0.0429 LSB at code 128
+LSB                1.9982 mV               1.9983 mV
+worst DNL          0.0842 LSB at code 127  0.0832 LSB at code 127
+worst INL          0.0457 LSB at code 128  0.0416 LSB at code 127
 =================  ======================  ======================
 
-The worst difference was 0.0127 LSB at code 235, so the record passed.
+The worst difference was 0.0142 LSB at code 235, so the record passed.
 
 Output noise
 ~~~~~~~~~~~~
@@ -125,13 +125,13 @@ ngspice devices are silent in a transient, so ``make model-noise`` feeds a seede
 ===================================  ======================
 Source                               Noise, 1 Hz to 100 kHz
 ===================================  ======================
-transistors, ``.noise`` at code 128  31.80 uVrms
-white plus flicker fit               31.71 uVrms
-seeded record at VREF                31.78 uVrms
-model output record                  32.12 uVrms
+transistors, ``.noise`` at code 128  31.51 uVrms
+white plus flicker fit               31.35 uVrms
+seeded record at VREF                31.42 uVrms
+model output record                  31.76 uVrms
 ===================================  ======================
 
-The output record was 1.0 % above the transistor figure, so the record passed.
+The output record was 0.8 % above the transistor figure, so the record passed.
 
 Planted fault
 -------------
@@ -147,28 +147,28 @@ The benches take IREF from a fixed 8 uA source, so the LSB follows the rhigh fee
 
 The deck ``benches/tracking.sp`` forces 0.512 V across a kit rhigh resistor drawn as the feedback resistor is, two halves of 2 um x 45.05 um. That is 64 kOhm at tt and 27 C, so the resistor draws 8.00 uA there, and the ideal LSB is 0.512 V / 256 x R_fb / R_bias, 2.000 mV at every corner. A source on VDD copies the resistor's current onto the IREF pin with the compliance and output resistance of the benches' fixed reference. The deck solves codes 0 and 255 on the whole extracted DAC, first with the fixed 8 uA and then with the rhigh reference, and prints both endpoint LSBs.
 
-``scripts/tracking.py`` runs ``signoff sim crossings/kirtrim_tracking.toml tracking --corner res_typ,res_bcs,res_wcs --at temp=0,27,70 --samples 0 -j 2 --out build/tracking`` and prints the two tables below from its output. The three corners have typical MOS at 1.20 V, and each res corner takes the cap corner that goes with it in the project's corners. On commit 2315ec6 the nine runs took 20 s and printed:
+``scripts/tracking.py`` runs ``signoff sim crossings/kirtrim_tracking.toml tracking --corner res_typ,res_bcs,res_wcs --at temp=0,27,70 --samples 0 -j 2 --out build/tracking`` and prints the two tables below from its output. The three corners have typical MOS at 1.20 V, and each res corner takes the cap corner that goes with it in the project's corners. On commit 10822c9, with the bias drawn for supply rejection, the nine runs took 26 s and printed:
 
 ===  ===============  =========  ====================  ====================  =======================
 res  Temperature (C)  IREF (uA)  LSB, fixed 8 uA (mV)  LSB, rhigh IREF (mV)  Offset, rhigh IREF (mV)
 ===  ===============  =========  ====================  ====================  =======================
-typ  0                7.524      2.1238                1.9984                0.432
-typ  27               8.002      1.9958                1.9964                0.493
-typ  70               8.843      1.8047                1.9928                0.609
-bcs  0                10.023     1.5944                1.9936                0.486
-bcs  27               10.661     1.4983                1.9914                0.554
-bcs  70               11.780     1.3548                1.9874                0.679
-wcs  0                6.022      2.6529                2.0023                0.396
-wcs  27               6.405      2.4931                2.0003                0.453
-wcs  70               7.078      2.2544                1.9970                0.564
+typ  0                7.524      2.1261                2.0004                0.434
+typ  27               8.002      1.9982                1.9988                0.496
+typ  70               8.843      1.8071                1.9959                0.612
+bcs  0                10.023     1.5958                1.9963                0.489
+bcs  27               10.661     1.4997                1.9946                0.557
+bcs  70               11.780     1.3562                1.9915                0.682
+wcs  0                6.022      2.6564                2.0037                0.398
+wcs  27               6.405      2.4967                2.0022                0.455
+wcs  70               7.078      2.2579                1.9995                0.567
 ===  ===============  =========  ====================  ====================  =======================
 
 ===  ====================================  ====================================
 res  LSB, fixed 8 uA, 0 C to 70 C (ppm/K)  LSB, rhigh IREF, 0 C to 70 C (ppm/K)
 ===  ====================================  ====================================
-typ  -2321                                 -40
-bcs  -2321                                 -44
-wcs  -2320                                 -38
+typ  -2317                                 -32
+bcs  -2319                                 -34
+wcs  -2317                                 -30
 ===  ====================================  ====================================
 
-Each coefficient is the change from 0 C to 70 C over the mean of both LSBs and 70 K. With the fixed reference the LSB moves by -2320 ppm/K at every res corner, 16 % over the temperature range, and spans 1.355 mV to 2.653 mV over the res corners and temperatures. With the rhigh reference it stays within 1.987 mV to 2.002 mV, 0.75 % from end to end, and moves by -38 ppm/K to -44 ppm/K. R_bias and a copy of the feedback resistor forced by 8 uA agree to five digits in every run, so the rest is the DAC's own: the share of IREF that the ladder steers into SUM changes with temperature and with the reference current, which here ranges from 6.0 uA (wcs, 0 C) to 11.8 uA (bcs, 70 C). The offset at code 0 follows the reference current as well, from 0.40 mV to 0.68 mV.
+Each coefficient is the change from 0 C to 70 C over the mean of both LSBs and 70 K. With the fixed reference the LSB moves by -2317 ppm/K to -2319 ppm/K at every res corner, 16 % over the temperature range, and spans 1.356 mV to 2.656 mV over the res corners and temperatures. With the rhigh reference it stays within 1.992 mV to 2.004 mV, 0.6 % from end to end, and moves by -30 ppm/K to -34 ppm/K. R_bias and a copy of the feedback resistor forced by 8 uA agree to five digits in every run, so the rest is the DAC's own: the share of IREF that the ladder steers into SUM changes with temperature and with the reference current, which here ranges from 6.0 uA (wcs, 0 C) to 11.8 uA (bcs, 70 C). The offset at code 0 follows the reference current as well, from 0.40 mV to 0.68 mV.

@@ -252,7 +252,7 @@ Without a reference VG rests near 0.21 V, both amplifiers are barely biased and 
 
 ## Crossings
 
-The corners of CI do not reach every combination of process, supply, temperature and passives that the specification's ranges allow. `make crossings` runs the shortest bench of each block, the psrr bench and the refon bench at the 19 crossings and writes `doc/crossings.rst`, which also gives the highest code that meets INL at res wcs for each supply and temperature, the LSB, offset and OTA gain at code 255 of every crossing, and the LSB's temperature coefficient at each res corner (-2320 ppm/K with the bench's fixed IREF). In the runs that the page names (commit e13167e), refon_us is 7.4 us to 9.3 us, and every row is met at every crossing except at res wcs and 1.08 V. There, at 0 C, the full scale (1.078 V) is more than the output can swing, so the top codes clip at every MOS corner, and only codes 0 to 249 meet INL (250 at ss). At 27 C and 70 C code 255 sits within 4 kT/q of VDD, so the psrr row misses at code 255 (13 dB to 27 dB) while codes 0 and 128 meet it. Both are operating limits of the specification's ranges, which `signoff/pending` lists and the datasheet gives under Operating limit with rhigh at wcs.
+The corners of CI do not reach every combination of process, supply, temperature and passives that the specification's ranges allow. `make crossings` runs the shortest bench of each block, the psrr bench and the refon bench at the 19 crossings and writes `doc/crossings.rst`, which also gives the highest code that meets INL at res wcs for each supply and temperature, the LSB, offset and OTA gain at code 255 of every crossing, and the LSB's temperature coefficient at each res corner (-2317 ppm/K to -2319 ppm/K with the bench's fixed IREF). In the runs that the page names (commit e13167e), refon_us is 7.4 us to 9.3 us, and every row is met at every crossing except at res wcs and 1.08 V. There, at 0 C, the full scale (1.078 V) is more than the output can swing, so the top codes clip at every MOS corner, and only codes 0 to 249 meet INL (250 at ss). At 27 C and 70 C code 255 sits within 4 kT/q of VDD, so the psrr row misses at code 255 (13 dB to 27 dB) while codes 0 and 128 meet it. Both are operating limits of the specification's ranges, which `signoff/pending` lists and the datasheet gives under Operating limit with rhigh at wcs.
 
 ## Model
 
