@@ -127,7 +127,7 @@ Every figure is simulated with VREF at 0.40 V through 1 kOhm, IREF at 8 uA with 
 
 .. results: written by scripts/results.py, do not edit
 
-Figures from ``signoff run on each configuration in signoff/, from .ci/run on a clean clone (10 min 28 s)`` on 2026-12-25, on the tree after commit 9850319.
+Figures from ``signoff run on each configuration in signoff/, from .ci/run on a clean clone (15 min 32 s)`` on 2026-12-25, on the tree after commit 3d99f41.
 
 .. list-table::
    :header-rows: 1
@@ -144,25 +144,25 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
    * - Maximum \|DNL\| over all 256 codes, extracted core
      - dnl
      - ≤ 0.5 LSB
-     - 0.08407
-     - 0.03836
-     - 0.2477
-     - 0.08409
+     - 0.08417
+     - 0.03807
+     - 0.2616
+     - 0.08419
      - extracted DAC
      - met
    * - Maximum endpoint \|INL\| over all 256 codes, extracted core
      - inl
      - ≤ 0.75 LSB
-     - 0.04565
-     - 0.03165
-     - 0.1326
-     - 0.04655
+     - 0.04568
+     - 0.0323
+     - 0.1431
+     - 0.04666
      - extracted DAC
      - met
    * - Worst \|DNL\| over 20 mismatch seeds at typical, untrimmed, extracted core
      - dnl_mismatch
      - ≤ 0.9 LSB
-     - 0.3718 (20 seeds)
+     - 0.3536 (20 seeds)
      - 
      - 
      - 
@@ -171,7 +171,7 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
    * - Stretch: worst \|DNL\| over 20 mismatch seeds at typical
      - dnl_mismatch_stretch
      - ≤ 0.5 LSB
-     - 0.3718 (20 seeds)
+     - 0.3536 (20 seeds)
      - 
      - 
      - 
@@ -180,7 +180,7 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
    * - Endpoint LSB, (V(255) - V(0)) / 255, at typical
      - lsb_typ
      - ≥ 1.94 and ≤ 2.06 mV
-     - 1.996
+     - 1.998
      - 
      - 
      - 
@@ -189,61 +189,61 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
    * - \|Endpoint full scale / (255/256 x IREF x measured Rfb) - 1\|, at every corner
      - gain_error
      - ≤ 3 %
-     - 0.182
-     - 0.5329
-     - 0.03742
-     - 0.1978
+     - 0.06008
+     - 0.2268
+     - 0.07091
+     - 0.0537
      - extracted DAC
      - met
    * - Output noise at code 128, 1 Hz to 100 kHz
      - noise
      - ≤ 120 uVrms
-     - 31.55
-     - 31.26
-     - 30.27
-     - 34.51
+     - 31.51
+     - 31.11
+     - 30.21
+     - 34.49
      - extracted DAC
      - met
    * - Stretch: output noise at code 128, 1 Hz to 100 kHz
      - noise_stretch
      - ≤ 60 uVrms
-     - 31.55
-     - 31.26
-     - 30.27
-     - 34.51
+     - 31.51
+     - 31.11
+     - 30.21
+     - 34.49
      - extracted DAC
      - stretch, met
    * - Code 127 to 128 step, settled to 0.5 LSB, 10 pF load, extracted core
      - settle
      - ≤ 10 us
-     - 0.1756
-     - 0.1105
-     - 0.2127
-     - 0.1829
+     - 0.1868
+     - 0.116
+     - 0.2221
+     - 0.194
      - extracted DAC
      - met
    * - OTA loop phase margin, worst over all 256 codes
      - phase_margin
      - ≥ 55 deg
-     - 68.46
-     - 71.71
-     - 63.81
-     - 71.47
+     - 67.7
+     - 67.24
+     - 62.45
+     - 67.21
      - extracted DAC
      - met
    * - Supply ramp to output within 0.5 LSB of its final value, code 128
      - startup
      - ≤ 100 us
-     - 14.51
-     - 16.2
-     - 13.2
-     - 14.6
+     - 14.83
+     - 17.6
+     - 13.84
+     - 14.92
      - extracted DAC
      - met
    * - Current from VDD and IREF at code 255, from a transient
      - supply_current
      - ≤ 80 uA
-     - 50.6
+     - 51.07
      - 
      - 
      - 
@@ -252,7 +252,7 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
    * - Verilog-A model against transistors, worst over all 256 codes
      - model_agreement
      - ≤ 0.2 LSB
-     - 0.01314
+     - 0.01416
      - 
      - 
      - 
@@ -324,55 +324,64 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
    * - VG follower loop phase margin, worst over all 256 codes
      - vg_loop_margin
      - ≥ 55 deg
-     - 76.18
-     - 74.87
-     - 76.5
-     - 72.52
+     - 67.7
+     - 67.24
+     - 63.46
+     - 67.21
      - extracted DAC
      - met
    * - Smallest VDD - V(IREF) at the IREF pin over all 256 codes, the reference source's headroom
      - iref_headroom
      - ≥ 0.3 V
-     - 0.7445
-     - 0.5441
-     - 0.9334
-     - 0.7374
+     - 0.7844
+     - 0.6324
+     - 0.9231
+     - 0.7844
      - extracted DAC
      - met
    * - Longest time from the reference switched on, the reference restored or the supply back from a 0.80 V dip to OUT within 0.5 LSB of its final value
      - refon
      - ≤ 100 us
-     - 6.623
-     - 8.069
-     - 4.751
-     - 6.785
+     - 7.839
+     - 9.145
+     - 8.561
+     - 7.902
+     - extracted DAC
+     - met
+   * - Supply rejection from VDD to OUT, worst over codes 0, 128 and 255 from 1 Hz to 100 kHz (aim 40 dB)
+     - psrr
+     - ≥ 30 dB
+     - 37.89
+     - 31.08
+     - 41
+     - 36.14
      - extracted DAC
      - met
    * - VDD - V(IREF) at the reference current, the reference source's headroom, with the replica's schematic as the bias's load
      - bias_iref_headroom
      - ≥ 0.3 V
-     - 0.7446
-     - 0.5441
-     - 0.9339
-     - 0.7376
+     - 0.7845
+     - 0.6324
+     - 0.9236
+     - 0.7845
      - extracted bias
      - met
    * - Maximum \|DNL\| of the current steered into SUM over all 256 codes, extracted core, SUM and DUMP held at VREF
      - core_dnl
      - ≤ 0.5 LSB
-     - 0.0829
-     - 0.03719
-     - 0.2463
-     - 0.0829
+     - 0.083
+     - 0.0369
+     - 0.2601
+     - 0.083
      - extracted core
      - met
    * - DNL of the 127 to 128 step, the MSB transition, against the end-point LSB, whole extracted DAC
      - midscale_dnl
      - ≤ 0.5 LSB
-     - 0.08407
-     - 0.03836
-     - 0.2477
-     - 0.08409
+     - 0.08418
+     - 0.03807
+     - 0.2616
+     - 0.08419
      - extracted DAC
      - met
    * - Largest spread between the bits of the times at which DP, or DN, crosses VDD/2, for either edge of the code, each output loaded by one switch gate of the core
@@ -387,38 +396,47 @@ Figures from ``signoff run on each configuration in signoff/, from .ci/run on a 
    * - Largest \|V(DUMP) - V(SUM)\| with SUM at VREF and 0 to 8 uA drawn out of DUMP in 1 uA steps, VD from the bias schematic
      - dump_follow
      - ≤ 20 mV
-     - 4.289
-     - 3.878
-     - 5.091
-     - 4.288
+     - 4.263
+     - 3.87
+     - 5.042
+     - 4.263
      - extracted dump
      - met
-   * - Largest \|R(OUT-SUM) drawn / R of the schematic's two rhigh halves - 1\| at codes 1, 64, 128 and 255
-     - feedback_resistance
-     - ≤ 1 %
-     - 0
-     - 0
-     - 0
-     - 0
+   * - Capacitance that the drawn leaf adds on SUM over its schematic, OUT at AC ground, at 1 MHz
+     - feedback_sum_wiring
+     - ≤ 50 fF
+     - 5.002
+     - 5.002
+     - 5.002
+     - 5.002
      - extracted feedback
      - met
    * - Open-loop DC gain (at 0.1 Hz) at OUT = VREF + 255 LSB while sourcing 255/256 of IREF, IBP from the bias schematic
      - ota_gain
      - ≥ 70 dB
-     - 75.23
-     - 71.86
-     - 74.66
-     - 75.23
+     - 75.21
+     - 71.81
+     - 74.68
+     - 75.21
      - extracted ota
      - met
    * - The replica's own noise, 1 Hz to 100 kHz, as its drain-current noise (referred to the IREF current through the VG loop that the bias schematic closes) times R_fb / 2, the share that reaches OUT at code 128 through half of a ladder of the replica's aspect ratio
      - replica_noise
      - ≤ 12 uVrms
-     - 9.54
-     - 10.06
-     - 6.529
-     - 11.91
+     - 9.575
+     - 10.1
+     - 6.552
+     - 11.96
      - extracted replica
+     - met
+   * - DNL of copy B's 127 to 128 step against IREF x R_fb / 256, inside the extracted tile of five copies
+     - tile_midscale_dnl
+     - ≤ 0.5 LSB
+     - 0.08352
+     - 0.03571
+     - 0.2607
+     - 0.0836
+     - extracted kirtrim_tile
      - met
 
 .. end of results
@@ -448,7 +466,7 @@ Supply rejection
 
 Ripple on VDD reaches OUT by two paths. The bias sets the ladder current from the reference, and its VG loop corrects the ripple that reaches the ladder's gate and cascode lines up to about 10 kHz. Above that frequency the ripple left on those lines reaches OUT in proportion to the code, so the rejection is lowest at code 255. The OTA adds a path that is about the same at every code. The level-shift PMOS of the bias sits in an n-well of its own tied to its source and takes its current from a PMOS source referenced to VDD, so VDD moves the VG line only through that source's output resistance.
 
-The psrr row asks 30 dB or more from 1 Hz to 100 kHz at codes 0, 128 and 255 at every corner, with 40 dB as the aim. The figure and table below come from the CI run named under Electrical characteristics. The lowest figure is 31.3 dB, at code 255, 100 kHz and slow. There, 10 mV of ripple at 100 kHz moves the threshold by about 0.27 mV (0.13 LSB).
+The psrr row asks 30 dB or more from 1 Hz to 100 kHz at codes 0, 128 and 255 at every corner, with 40 dB as the aim. The figure and table below come from the CI run named under Electrical characteristics. The lowest figure is 31.1 dB, at code 255, 100 kHz and slow. There, 10 mV of ripple at 100 kHz moves the threshold by about 0.28 mV (0.14 LSB).
 
 Ripple on the DAC's own VSS, measured against the ground of VREF and of the reference, is rejected less (psrr_vss_db, 22 dB to 23 dB over the corners, lowest at 100 kHz). Return the DAC's VSS to the ground of VREF and of the reference with a low impedance.
 
@@ -499,15 +517,15 @@ The register is reset while RST_N is low, and the DAC then runs at code 128. The
 ===================================  ========  ========  ========  ========
 Figure                               tt        slow      fast      rhigh
 ===================================  ========  ========  ========  ========
-OUT within 0.5 LSB of code 128       14.5 us   16.2 us   13.2 us   14.6 us
-OUT peak                             0.764 V   0.776 V   0.632 V   0.847 V
-OUT peak above code 128              108 mV    104 mV    57 mV     127 mV
-time of the OUT peak                 9.7 us    11.6 us   8.5 us    9.7 us
-VG peak                              0.525 V   0.537 V   0.477 V   0.523 V
-VG peak above its final value        112 mV    87 mV     102 mV    111 mV
-VG overshoot after a 10 % IREF step  20.9 %    23.2 %    21.7 %    19.4 %
-peak current from VDD and IREF       103 uA    91 uA     93 uA     103 uA
-time of the current peak             9.2 us    11.0 us   7.7 us    9.2 us
+OUT within 0.5 LSB of code 128       14.8 us   17.6 us   13.8 us   14.9 us
+OUT peak                             0.854 V   0.806 V   0.668 V   0.957 V
+OUT peak above code 128              198 mV    134 mV    94 mV     237 mV
+time of the OUT peak                 10.3 us   13.7 us   8.6 us    10.3 us
+VG peak                              0.575 V   0.541 V   0.511 V   0.574 V
+VG peak above its final value        161 mV    90 mV     134 mV    160 mV
+VG overshoot after a 10 % IREF step  35.2 %    37.1 %    37.9 %    32.4 %
+peak current from VDD and IREF       137 uA    93 uA     112 uA    136 uA
+time of the current peak             9.9 us    13.2 us   8.2 us    9.9 us
 ===================================  ========  ========  ========  ========
 
 The peak current counts what VDD and IREF draw together during power-up, before the IREF step at 150 us; at tt it then settles to about 50 uA at code 128. The code 128 level that the start-up time is measured against is OUT over the 20 us before the IREF step, where it must hold within a quarter LSB and lie within 3 % x 128 + 2 LSB of VREF + 128 LSB.
@@ -518,25 +536,25 @@ The OUT peak follows the VG peak. While VG is above its final value the ladder c
 
    OUT and VG during a 10 us supply ramp at tt, with RST_N low until 12 us and a 10 % step of IREF at 150 us.
 
-Take the discriminator thresholds as valid only after the start-up time, and hold the discriminators' outputs until then, because OUT can sit about 130 mV above its code while the bias settles.
+Take the discriminator thresholds as valid only after the start-up time, and hold the discriminators' outputs until then, because OUT can sit up to about 240 mV above its code while the bias settles.
 
 Reference after the supply, and a supply dip
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A readout chip programs its global bias after power-up, so a channel first sees VDD with no reference. Without a reference the bias is off: VG rests near 0.21 V, both amplifiers are barely biased and OUT drifts towards VREF. The refon bench ramps VDD in 10 us with RST_N low and no reference current at all, switches the reference on 30 us after the ramp with a 1 us edge, removes it for 10 us 150 us later (no current at all) and restores it, and another 150 us later dips VDD to 0.80 V for 2 us with 0.5 us edges. Each recovery is timed from the reference switching on, the reference restored or VDD back from the dip, to OUT within 0.5 LSB of its final value. The table gives the figures of the CI run named under Electrical characteristics.
+A readout chip programs its global bias after power-up, so a channel first sees VDD with no reference. Without a reference the bias is off: VG rests near 0.01 V to 0.05 V, both amplifiers are off and OUT falls to 0.02 V to 0.06 V. The refon bench ramps VDD in 10 us with RST_N low and no reference current at all, switches the reference on 30 us after the ramp with a 1 us edge, removes it for 10 us 150 us later (no current at all) and restores it, and another 150 us later dips VDD to 0.80 V for 2 us with 0.5 us edges. Each recovery is timed from the reference switching on, the reference restored or VDD back from the dip, to OUT within 0.5 LSB of its final value. The table gives the figures of the CI run named under Electrical characteristics.
 
 =========================================  ========  ========  ========  ========
 Figure                                     tt        slow      fast      rhigh
 =========================================  ========  ========  ========  ========
-recovery after the reference switches on   6.6 us    8.1 us    4.8 us    6.8 us
-recovery after the reference is restored   4.9 us    5.0 us    4.7 us    4.7 us
-recovery after VDD returns from the dip    2.9 us    3.3 us    4.1 us    3.1 us
-largest OUT error in and after the dip     51 mV     115 mV    25 mV     62 mV
-OUT without the reference (out_idle_v)     0.411 V   0.191 V   0.430 V   0.412 V
-VDD current without it (idd_idle_ua)       3.8 uA    1.7 uA    9.3 uA    3.3 uA
+recovery after the reference switches on   7.8 us    9.1 us    8.6 us    7.9 us
+recovery after the reference is restored   5.2 us    5.7 us    5.4 us    5.2 us
+recovery after VDD returns from the dip    3.8 us    4.4 us    3.0 us    3.7 us
+largest OUT error in and after the dip     53 mV     111 mV    18 mV     65 mV
+OUT without the reference (out_idle_v)     0.022 V   0.038 V   0.056 V   0.022 V
+VDD current without it (idd_idle_ua)       0.01 uA   0.005 uA  0.24 uA   0.01 uA
 =========================================  ========  ========  ========  ========
 
-The row refon holds the longest recovery at 100 us or less; at the 14 crossings of the crossing runs it is 4.9 us to 8.3 us. At slow OUT is still moving by 64 mV in the last 5 us before the reference arrives, so its idle level depends on how long the reference stays away. The DAC rides through a dip to 0.80 V for 2 us and is back within 0.5 LSB 2.9 us to 4.1 us after VDD returns. The trim register in the benches, which runs in Icarus, keeps its code through any dip. Real flip-flops lose their state below their retention voltage, so after a dip below the logic's retention, assert RST_N or write the code again.
+The row refon holds the longest recovery at 100 us or less; at the 19 crossings of the crossing runs (commit e13167e) it is 7.4 us to 9.3 us. OUT moves by at most 9 mV (fast) in the last 5 us before the reference arrives. The DAC rides through a dip to 0.80 V for 2 us and is back within 0.5 LSB 3.0 us to 4.4 us after VDD returns. The trim register in the benches, which runs in Icarus, keeps its code through any dip. Real flip-flops lose their state below their retention voltage, so after a dip below the logic's retention, assert RST_N or write the code again.
 
 Behavioural model
 -----------------
@@ -553,15 +571,15 @@ The defaults of ``kirtrim_model`` are fitted to the transistors at tt by the mod
 ==========  ===========================  ============================
 Parameter   Fit at tt                    Meaning
 ==========  ===========================  ============================
-w0 to w7    1.99155 mV to 255.549 mV     output step of each bit
-offset      0.493 mV                     output at code 0 less VREF
-tau         191.3 ns                     output time constant
-nwhite      92.3 nV/rtHz                 white output noise density
-nflicker    3.42 uV/rtHz at 1 Hz         flicker output noise density
-idd         43.0 uA                      current from VDD
+w0 to w7    1.99387 mV to 255.861 mV     output step of each bit
+offset      0.496 mV                     output at code 0 less VREF
+tau         201.8 ns                     output time constant
+nwhite      92.2 nV/rtHz                 white output noise density
+nflicker    3.40 uV/rtHz at 1 Hz         flicker output noise density
+idd         43.4 uA                      current from VDD
 ==========  ===========================  ============================
 
-Over all 256 codes the model lies within 0.013 LSB of the transistor sweep (at code 235), against the 0.2 LSB of the model_agreement row, and its noise fit gives 31.4 uVrms from 1 Hz to 100 kHz against 31.6 uVrms from the transistors. The model does not follow IREF or the supply, so its weights hold only for the reference current and the corner that they were fitted at. ``make model-corners`` writes the fit of each corner to ``model/kirtrim_model_CORNER.spice``. The Behavioural model document describes its parameters, its fit and the long records made with it.
+Over all 256 codes the model lies within 0.014 LSB of the transistor sweep (at code 235), against the 0.2 LSB of the model_agreement row, and its noise fit gives 31.3 uVrms from 1 Hz to 100 kHz against 31.5 uVrms from the transistors. The model does not follow IREF or the supply, so its weights hold only for the reference current and the corner that they were fitted at. ``make model-corners`` writes the fit of each corner to ``model/kirtrim_model_CORNER.spice``. The Behavioural model document describes its parameters, its fit and the long records made with it.
 
 Layout
 ------
@@ -596,17 +614,19 @@ No shape lies nearer the outline than half its layer's least space in the kit's 
 
    kirtrim_tile, five copies of the DAC.
 
+The checks below come from the CI run named under Electrical characteristics.
+
 ===========================  =================================================
 Check                        Result
 ===========================  =================================================
 DRC, the kit's KLayout deck  no violation
-LVS, Magic and netgen        234 devices and 13 ports match
+LVS, Magic and netgen        236 devices and 13 ports match
 LEF check                    size, pins and cover pass
 Area                         52,797 um2 (0.0528 mm2)
-Wiring capacitance           6,411 fF
+Wiring capacitance           6,397 fF
 LU.b and wide-metal rules    no violation (``make rules``)
 kirtrim_tile DRC             no violation
-kirtrim_tile LVS             1,170 devices and 59 ports match
+kirtrim_tile LVS             1,180 devices and 59 ports match
 ===========================  =================================================
 
 Area and capacitors
@@ -641,5 +661,5 @@ Known limits
 - The model holds the weights that it was fitted with. It does not follow IREF, the supply or the temperature, so use the fit of the corner that you simulate (``model/kirtrim_model_CORNER.spice``).
 - The register is timed at an SCK period of 25 ns. A shorter period is not covered.
 - The routed register is checked without the kit's density rules, which apply to the whole chip.
-- At power-up OUT rises up to about 130 mV above its code before it settles, and without a reference OUT drifts towards VREF.
+- At power-up OUT rises up to about 240 mV above its code before it settles, and without a reference OUT falls to near 0 V.
 - The register in the benches keeps its code through any supply dip; after a dip below the logic's retention, RST_N must be asserted or the code written again.

@@ -221,7 +221,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
      - 1 V of AC on VDD at code 255 gave 22 dB of rejection at 100 kHz at tt and 18 dB at slow, against 92 dB to 95 dB at DC at code 0, so the loss grew with the code and ran through the ladder current.
      - serious
      - ``make psrr-paths`` drives each leaf's VDD apart on the schematics. It showed the bias's level-shift PMOS taking VDD ripple through its body on VDD and through its rhigh current source from VDD, with VG following it above the VG loop's bandwidth. That PMOS now sits in an n-well of its own tied to its source, takes its current from a PMOS source on VD, a cascode on the VD stack makes VD follow VDD, and one NMOS from VDD, on only while IREF is near VDD, starts the bias. The first drawn bias met the row, so no attempt at it missed.
-     - psrr at the four corners (31.3 dB at slow to 41.0 dB at fast on 9299d74, against 18.4 dB to 27.1 dB before) and at the crossings, where res wcs at 1.08 V stays an operating limit for the top codes in the pending list
+     - psrr at the four corners (31.1 dB at slow to 41.0 dB at fast in the clean-clone CI run of 3d99f41, against 18.4 dB to 27.1 dB on d11a323) and at the crossings, where res wcs at 1.08 V stays an operating limit for the top codes in the pending list
    * - H2
      - Two copies stacked broke Act.b at their shared edge, since Activ came within 0.03 um of the outline at the top (replica) and the bottom (core), and two copies mirrored side by side joined their D pins, whose Metal2 reached the outline. OUT touched no edge.
      - serious

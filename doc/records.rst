@@ -14,7 +14,7 @@ Port      Model behaviour
 ========  ===============================================================================
 VDD       draws idd from VSS, and sets the input threshold at VDD/2
 VSS       reference of every voltage
-IREF      loaded by 57 kOhm to VSS, so the pin sits near 0.45 V at 8 uA. The output does not follow the reference current. The weights hold for the current they were fitted at.
+IREF      loaded by 52 kOhm to VSS, so the pin sits near 0.42 V at 8 uA. The output does not follow the reference current. The weights hold for the current they were fitted at.
 VREF      sensed only, no current
 D7 to D0  sensed only, no current
 OUT       VREF + offset + code weights, through the pole and 10 Ohm
@@ -23,20 +23,20 @@ OUT       VREF + offset + code weights, through the pole and 10 Ohm
 Parameters
 ----------
 
-Every parameter is an instance parameter. The defaults of ``kirtrim_model`` are the fit at tt that the model bench printed in the clean-clone CI run of commit 9850319, on the whole extracted DAC.
+Every parameter is an instance parameter. The defaults of ``kirtrim_model`` are the fit at tt that the model bench printed in the clean-clone CI run of commit 3d99f41, on the whole extracted DAC.
 
 =========  ==================================================  ===========
 Parameter  Meaning                                             Fit at tt
 =========  ==================================================  ===========
-w0 to w7   output step of each bit (V)                         1.99155 mV to 255.549 mV
-offset     output at code 0 less VREF (V)                      0.493 mV
-tau        output time constant (s)                            191.3 ns
-nwhite     white output noise density (V²/Hz)                  8.52e-15 (92.3 nV/√Hz)
-nflicker   flicker output noise density at 1 Hz (V²/Hz)        1.17e-11 (3.42 uV/√Hz)
-idd        current from VDD at code 128, without IREF (A)      43.0 uA
+w0 to w7   output step of each bit (V)                         1.99387 mV to 255.861 mV
+offset     output at code 0 less VREF (V)                      0.496 mV
+tau        output time constant (s)                            201.8 ns
+nwhite     white output noise density (V²/Hz)                  8.50e-15 (92.2 nV/√Hz)
+nflicker   flicker output noise density at 1 Hz (V²/Hz)        1.16e-11 (3.40 uV/√Hz)
+idd        current from VDD at code 128, without IREF (A)      43.4 uA
 =========  ==================================================  ===========
 
-The VA module also takes ``dwidth`` (threshold width, 20 mV), ``rout`` (10 Ohm) and ``riref`` (57 kOhm).
+The VA module also takes ``dwidth`` (threshold width, 20 mV), ``rout`` (10 Ohm) and ``riref`` (52 kOhm).
 
 Using the model
 ---------------

@@ -29,7 +29,7 @@ module kirtrim_va(VDD, VSS, IREF, VREF, D7, D6, D5, D4, D3, D2, D1, D0, OUT);
     (* type="instance" *) parameter real nflicker = 0.0 from [0:inf);
 
     // reference pin load and supply current
-    (* type="instance" *) parameter real riref = 57e3 from (0:inf);
+    (* type="instance" *) parameter real riref = 52e3 from (0:inf);
     (* type="instance" *) parameter real idd = 0.0 from [0:inf);
 
     real threshold, target;
@@ -65,7 +65,7 @@ module kirtrim_va(VDD, VSS, IREF, VREF, D7, D6, D5, D4, D3, D2, D1, D0, OUT);
         I(OUT, held) <+ V(OUT, held) / rout;
 
         // The output does not follow the reference current. IREF only sees a resistor to
-        // VSS that puts the pin near the transistor level's 0.45 V at 8 uA, and the weights
+        // VSS that puts the pin near the transistor level's 0.42 V at 8 uA, and the weights
         // hold for the reference current they were fitted at.
         I(IREF, VSS) <+ V(IREF, VSS) / riref;
 

@@ -22,23 +22,23 @@ Every block is drawn, and every bench of the specification's rows simulates the 
 
 <!-- results: written by scripts/results.py, do not edit -->
 
-Figures from `signoff run on each configuration in signoff/, from .ci/run on a clean clone (10 min 28 s)` on 2026-12-25, on the tree after commit 9850319.
+Figures from `signoff run on each configuration in signoff/, from .ci/run on a clean clone (15 min 32 s)` on 2026-12-25, on the tree after commit 3d99f41.
 
 | Row | Limit | Unit | tt | slow | fast | rhigh | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| dnl | ≤ 0.5 | LSB | 0.08407 | 0.03836 | 0.2477 | 0.08409 | extracted DAC | met |
-| inl | ≤ 0.75 | LSB | 0.04565 | 0.03165 | 0.1326 | 0.04655 | extracted DAC | met |
-| dnl_mismatch | ≤ 0.9 | LSB | 0.3718 (20 seeds) |  |  |  | extracted DAC | met |
-| dnl_mismatch_stretch | ≤ 0.5 | LSB | 0.3718 (20 seeds) |  |  |  | extracted DAC | stretch, met |
-| lsb_typ | ≥ 1.94 and ≤ 2.06 | mV | 1.996 |  |  |  | extracted DAC | met |
-| gain_error | ≤ 3 | % | 0.182 | 0.5329 | 0.03742 | 0.1978 | extracted DAC | met |
-| noise | ≤ 120 | uVrms | 31.55 | 31.26 | 30.27 | 34.51 | extracted DAC | met |
-| noise_stretch | ≤ 60 | uVrms | 31.55 | 31.26 | 30.27 | 34.51 | extracted DAC | stretch, met |
-| settle | ≤ 10 | us | 0.1756 | 0.1105 | 0.2127 | 0.1829 | extracted DAC | met |
-| phase_margin | ≥ 55 | deg | 68.46 | 71.71 | 63.81 | 71.47 | extracted DAC | met |
-| startup | ≤ 100 | us | 14.51 | 16.2 | 13.2 | 14.6 | extracted DAC | met |
-| supply_current | ≤ 80 | uA | 50.6 |  |  |  | extracted DAC | met |
-| model_agreement | ≤ 0.2 | LSB | 0.01314 |  |  |  | model against the extracted DAC | met |
+| dnl | ≤ 0.5 | LSB | 0.08417 | 0.03807 | 0.2616 | 0.08419 | extracted DAC | met |
+| inl | ≤ 0.75 | LSB | 0.04568 | 0.0323 | 0.1431 | 0.04666 | extracted DAC | met |
+| dnl_mismatch | ≤ 0.9 | LSB | 0.3536 (20 seeds) |  |  |  | extracted DAC | met |
+| dnl_mismatch_stretch | ≤ 0.5 | LSB | 0.3536 (20 seeds) |  |  |  | extracted DAC | stretch, met |
+| lsb_typ | ≥ 1.94 and ≤ 2.06 | mV | 1.998 |  |  |  | extracted DAC | met |
+| gain_error | ≤ 3 | % | 0.06008 | 0.2268 | 0.07091 | 0.0537 | extracted DAC | met |
+| noise | ≤ 120 | uVrms | 31.51 | 31.11 | 30.21 | 34.49 | extracted DAC | met |
+| noise_stretch | ≤ 60 | uVrms | 31.51 | 31.11 | 30.21 | 34.49 | extracted DAC | stretch, met |
+| settle | ≤ 10 | us | 0.1868 | 0.116 | 0.2221 | 0.194 | extracted DAC | met |
+| phase_margin | ≥ 55 | deg | 67.7 | 67.24 | 62.45 | 67.21 | extracted DAC | met |
+| startup | ≤ 100 | us | 14.83 | 17.6 | 13.84 | 14.92 | extracted DAC | met |
+| supply_current | ≤ 80 | uA | 51.07 |  |  |  | extracted DAC | met |
+| model_agreement | ≤ 0.2 | LSB | 0.01416 |  |  |  | model against the extracted DAC | met |
 | logic_failures | ≤ 0 |  | 0 |  |  |  | RTL in Icarus | met |
 | logic_unknowns | ≤ 0 |  | 0 |  |  |  | RTL in Icarus | met |
 | flow_violations | ≤ 0 |  | 0 |  |  |  | routed register, OpenROAD | met |
@@ -46,17 +46,19 @@ Figures from `signoff run on each configuration in signoff/, from .ci/run on a c
 | flow_hold_slack | ≥ 0 | ns | 0.13 |  |  |  | routed register, OpenROAD | met |
 | flow_period | ≤ 25 | ns | 25 |  |  |  | routed register, OpenROAD | met |
 | flow_derate | ≥ 5 | % | 5 |  |  |  | routed register, OpenROAD | met |
-| vg_loop_margin | ≥ 55 | deg | 76.18 | 74.87 | 76.5 | 72.52 | extracted DAC | met |
-| iref_headroom | ≥ 0.3 | V | 0.7445 | 0.5441 | 0.9334 | 0.7374 | extracted DAC | met |
-| refon | ≤ 100 | us | 6.623 | 8.069 | 4.751 | 6.785 | extracted DAC | met |
-| bias_iref_headroom | ≥ 0.3 | V | 0.7446 | 0.5441 | 0.9339 | 0.7376 | extracted bias | met |
-| core_dnl | ≤ 0.5 | LSB | 0.0829 | 0.03719 | 0.2463 | 0.0829 | extracted core | met |
-| midscale_dnl | ≤ 0.5 | LSB | 0.08407 | 0.03836 | 0.2477 | 0.08409 | extracted DAC | met |
+| vg_loop_margin | ≥ 55 | deg | 67.7 | 67.24 | 63.46 | 67.21 | extracted DAC | met |
+| iref_headroom | ≥ 0.3 | V | 0.7844 | 0.6324 | 0.9231 | 0.7844 | extracted DAC | met |
+| refon | ≤ 100 | us | 7.839 | 9.145 | 8.561 | 7.902 | extracted DAC | met |
+| psrr | ≥ 30 | dB | 37.89 | 31.08 | 41 | 36.14 | extracted DAC | met |
+| bias_iref_headroom | ≥ 0.3 | V | 0.7845 | 0.6324 | 0.9236 | 0.7845 | extracted bias | met |
+| core_dnl | ≤ 0.5 | LSB | 0.083 | 0.0369 | 0.2601 | 0.083 | extracted core | met |
+| midscale_dnl | ≤ 0.5 | LSB | 0.08418 | 0.03807 | 0.2616 | 0.08419 | extracted DAC | met |
 | drivers_skew | ≤ 0.2 | ns | 0.02433 | 0.03162 | 0.02027 | 0.02433 | extracted drivers | met |
-| dump_follow | ≤ 20 | mV | 4.289 | 3.878 | 5.091 | 4.288 | extracted dump | met |
-| feedback_resistance | ≤ 1 | % | 0 | 0 | 0 | 0 | extracted feedback | met |
-| ota_gain | ≥ 70 | dB | 75.23 | 71.86 | 74.66 | 75.23 | extracted ota | met |
-| replica_noise | ≤ 12 | uVrms | 9.54 | 10.06 | 6.529 | 11.91 | extracted replica | met |
+| dump_follow | ≤ 20 | mV | 4.263 | 3.87 | 5.042 | 4.263 | extracted dump | met |
+| feedback_sum_wiring | ≤ 50 | fF | 5.002 | 5.002 | 5.002 | 5.002 | extracted feedback | met |
+| ota_gain | ≥ 70 | dB | 75.21 | 71.81 | 74.68 | 75.21 | extracted ota | met |
+| replica_noise | ≤ 12 | uVrms | 9.575 | 10.1 | 6.552 | 11.96 | extracted replica | met |
+| tile_midscale_dnl | ≤ 0.5 | LSB | 0.08352 | 0.03571 | 0.2607 | 0.0836 | extracted kirtrim_tile | met |
 
 <!-- end of results -->
 
@@ -159,11 +161,11 @@ Each drawn block has its own configuration, `signoff/kirtrim_BLOCK.toml` (`kirtr
 | Check of the assembled DAC | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
-| LVS, against `build/netlist/kirtrim.spice` | 234 devices and 13 ports match |
+| LVS, against `build/netlist/kirtrim.spice` | 236 devices and 13 ports match |
 | LEF check | size, pins and cover pass |
 | Area (kirtrim.area_um2) | 52,797 um2 (474.3 um by 111.3 um), against a budget of 53,000 um2 and an aim of 34,000 um2 |
 | MIM | 1,240 um2 a channel (OTA 900, dump 196, feedback 144), against 3,000 um2 |
-| Wiring capacitance (kirtrim.wiring_fF) | 6,411 fF |
+| Wiring capacitance (kirtrim.wiring_fF) | 6,397 fF |
 | LU.b and wide-metal spacing (`make rules`) | no violation |
 
 The areas, device counts and wiring capacitances of this section come from the clean-clone CI run that the results name. The height is the core's 51.3 um, the channel's 8.8 um and the replica's 50.9 um, and the width the core's 463 um, so the DAC stays above the 34,000 um2 aim while the core keeps its single array. The upper row leaves a gap between the bias and the dump follower.
@@ -217,22 +219,23 @@ Every bench takes IREF from `benches/reference_current.spice`, a source on VDD t
 
 Each of the 256 operating points of the linearity, stability, ladder and model sweeps starts from nodeset guesses on the 59 nets that do not follow the code and that the extraction names, taken from the first code's solution (`benches/guesses.py` writes `benches/guesses.spice` and `benches/ladder_guesses.spice`; `make guesses`). Each code then solves in about 20 Newton iterations, where a start from scratch takes about 900 through gmin stepping. Every deck bench's post first fails on an operating point that ngspice found only by its transient fallback (`measure/oplog.py`), so a guess that stops holding shows. The transient decks converge currents to 0.1 nA (`abstol=1e-10` in `benches/transient_options.spice`, which each includes), because the kit's hv varactor model has narrow windows of bias where Newton's method converges only so, and a transient that lands in one cuts its time step again and again (`doc/failures.rst`, "Slow transients from the varactor model"). `make signoff` runs the configurations one after another, each with one job a core.
 
-The clean-clone CI run that the results name took 10 min 28 s on 8 cores and 48.4 CPU-minutes in all (2,822 s of user time and 79 s of system time, from `/usr/bin/time -v`). signoff ran the rows of `kirtrim` in 289 s and its faults in 158 s, `kirtrim_core`'s rows and faults in 75 s, and each other configuration in under 40 s. The longest run of each bench, with eight runs at a time, against the budgets of the architecture:
+The clean-clone CI run that the results name took 15 min 32 s on 8 cores and 67.4 CPU-minutes in all (3,942 s of user time and 105 s of system time, from `/usr/bin/time -v`). signoff ran the rows of `kirtrim` in 373 s and its faults in 201 s, `kirtrim_core`'s rows and faults in 131 s, `kirtrim_tile`'s DRC, LVS and row in 127 s, and each other configuration in under 45 s. The longest run of each bench, with eight runs at a time, against the budgets of the architecture:
 
 | Bench | Runs | Longest run | Budget a run |
 |---|---|---|---|
-| linearity | 4 corners and 20 mismatch samples | 68 s | 4 min |
-| stability | 4 | 71 s | 5 min |
-| model | 1, and 1 with the OTA fault | 59 s, 140 s with the fault | 5 min |
-| startup | 4 | 16 s | 3 min |
-| settling | 4, and 4 with the register fault | 13 s, 19 s with the fault | 2 min |
-| refon | 4 | 19 s | 3 min |
-| noise, supply | 4 and 1 | 9 s | 1 min |
-| flow | 1 | 52 s | |
-| ladder (kirtrim_core) | 4, and 4 with the core fault | 27 s | |
+| linearity | 4 corners and 20 mismatch samples | 92 s | 4 min |
+| stability | 4 | 85 s | 5 min |
+| model | 1, and 1 with the OTA fault | 68 s, 147 s with the fault | 5 min |
+| startup | 4 | 22 s | 3 min |
+| settling | 4, and 4 with the register fault | 19 s, 22 s with the fault | 2 min |
+| refon | 4 | 21 s | 3 min |
+| noise, supply, psrr | 4, 1 and 4 | 13 s | 1 min |
+| flow | 1 | 60 s | |
+| ladder (kirtrim_core) | 4, and 4 with the core fault | 36 s | |
+| tile (kirtrim_tile) | 4 | 18 s | |
 | the rows of the other drawn blocks | 4 each | 5 s | |
 
-The run times come from the start and end of each run's files in the run's folders.
+The run times come from the start and end of each run's own files in the run's folders (the link to the compiled register excluded).
 
 ## Reference after the supply
 
@@ -240,15 +243,15 @@ The bias starts through one NMOS, MST, which conducts only while the reference h
 
 | Figure | tt | slow | fast | rhigh |
 |---|---|---|---|---|
-| refon_us (us) | 6.62 | 8.07 | 4.75 | 6.79 |
-| reference switched on (us) | 6.62 | 8.07 | 4.75 | 6.79 |
-| reference restored (us) | 4.85 | 4.96 | 4.69 | 4.68 |
-| VDD back from the dip (us) | 2.89 | 3.30 | 4.13 | 3.09 |
-| largest OUT error from the dip (mV) | 51.4 | 114.7 | 24.5 | 62.4 |
-| OUT without the reference, out_idle_v (V) | 0.411 | 0.191 | 0.430 | 0.412 |
-| VDD current without the reference, idd_idle_ua (uA) | 3.79 | 1.65 | 9.34 | 3.34 |
+| refon_us (us) | 7.84 | 9.14 | 8.56 | 7.90 |
+| reference switched on (us) | 7.84 | 9.14 | 8.56 | 7.90 |
+| reference restored (us) | 5.22 | 5.72 | 5.44 | 5.20 |
+| VDD back from the dip (us) | 3.76 | 4.44 | 2.99 | 3.72 |
+| largest OUT error from the dip (mV) | 53.4 | 111.3 | 17.9 | 64.6 |
+| OUT without the reference, out_idle_v (V) | 0.022 | 0.038 | 0.056 | 0.022 |
+| VDD current without the reference, idd_idle_ua (uA) | 0.010 | 0.005 | 0.242 | 0.010 |
 
-Without a reference VG rests near 0.21 V, both amplifiers are barely biased and OUT drifts towards VREF. At slow it is still moving by 64 mV in the last 5 us before the reference arrives. The DAC rides through the dip to 0.80 V for 2 us, and OUT is back within 0.5 LSB 2.9 us to 4.1 us after VDD returns. The register in d_cosim keeps its code through any dip, while real flip-flops below their retention voltage lose it, so after a dip below the logic's retention RST_N must be asserted or the code written again. The figures come from the clean-clone CI run that the results name, on the whole extracted DAC. At the 14 crossings of the crossing runs refon_us is 4.9 us to 8.3 us.
+Without a reference VG rests near 0.01 V to 0.05 V, both amplifiers are off and OUT falls to 0.02 V to 0.06 V, moving by at most 9 mV (fast) in the last 5 us before the reference arrives. The DAC rides through the dip to 0.80 V for 2 us, and OUT is back within 0.5 LSB 3.0 us to 4.4 us after VDD returns. The register in d_cosim keeps its code through any dip, while real flip-flops below their retention voltage lose it, so after a dip below the logic's retention RST_N must be asserted or the code written again. The figures come from the clean-clone CI run that the results name, on the whole extracted DAC. At the 19 crossings of the crossing runs refon_us is 7.4 us to 9.3 us.
 
 ## Crossings
 
