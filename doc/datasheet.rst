@@ -470,7 +470,7 @@ The psrr row asks 30 dB or more from 1 Hz to 100 kHz at codes 0, 128 and 255 at 
 
 Ripple on the DAC's own VSS, measured against the ground of VREF and of the reference, is rejected less (psrr_vss_db, 22 dB to 23 dB over the corners, lowest at 100 kHz). Return the DAC's VSS to the ground of VREF and of the reference with a low impedance.
 
-``make psrr-paths`` drives the VDD of each leaf from a source of its own on the schematics. At 100 kHz the bias, dump and OTA paths alone each give 11 dB to 45 dB, but they largely cancel, because the bias's IBP and VD lines follow VDD into the OTA and the dump follower. The drivers and the reference add less than 0.1 % each. The Crossing runs document gives the rejection at every crossing.
+``make psrr-paths`` drives the VDD of each leaf from a source of its own on the schematics. At 100 kHz the bias, dump and OTA paths alone each give 11 dB to 45 dB, but they largely cancel, because the bias's IBP and VD lines follow VDD into the OTA and the dump follower. The drivers and the reference add 1 % or less each. The Crossing runs document gives the rejection at every crossing.
 
 .. figure:: datasheet_psrr.png
 

@@ -282,12 +282,13 @@ The figures come from the clean-clone CI run that the results name.
 |---|---|
 | `xschem/` | leaf schematics, drawn in xschem or written by `xschem/generate.py` |
 | `layout/` | the leaves' layout scripts, the assembly, its abstract and extraction steps, the project's rule script and the layout picture script |
-| `spice/kirtrim.spice` | hand-written top level |
+| `spice/kirtrim.spice` | hand-written top level, and `spice/kirtrim_tile.spice` the copies of the tile |
 | `benches/` | ngspice testbenches, one for each figure group |
 | `measure/` | Python measurements that the benches' posts run |
 | `tests/` | pytest tests and the planted faults |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `crossings/` | the configuration of the crossing runs, outside CI |
+| `crossings/` | the configurations of the crossing runs and the tracking run, outside CI |
+| `diagnosis/` | the configuration of the supply path run (`make psrr-paths`), outside CI |
 | `model/` | Verilog-A model, its subcircuit and an example deck |
 | `doc/` | design review, failure notes, model records and plots |
 
