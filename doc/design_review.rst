@@ -240,7 +240,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
    * - H5
      - With rhigh at wcs, 1.08 V and 70 C at ff the OTA's gain at code 255 is about 50 dB, against the 70 dB that the ota leaf row holds at the four corners.
      - moderate for kirtrim, serious for kirtrim_p
-     - The stability post prints ota_gain_top_db, the OTA loop gain at 1 Hz at code 255, and the crossing page gives it at every crossing. At 1.08 V and 27 C with rhigh at wcs it is 37 dB to 38 dB, with 44 mV to 47 mV between OUT and VDD at code 255, and INL there is still 0.13 LSB to 0.22 LSB. kirtrim_p's OTA must keep 70 dB down to OUT = 0.10 V.
+     - The stability post prints ota_gain_top_db, the OTA loop gain at 1 Hz at code 255, and the crossing page gives it at every crossing. At 1.08 V and 27 C with rhigh at wcs it is 36 dB to 38 dB on commit e13167e, with about 46 mV between OUT and VDD at code 255, and INL there is still met. kirtrim_p's OTA must keep 70 dB down to OUT = 0.10 V.
      - inl at the crossings (``doc/crossings.rst``); for kirtrim_p, inl at rhigh once it is built
    * - H6
      - A PMOS common-source output device on VDD in kirtrim_p's OTA would make OUT follow VDD at every code, about 18 dB of rejection at 100 kHz.
