@@ -39,12 +39,17 @@ def sweeps_of(path):
     return dict(zip(CODES, sweeps))
 
 
-def at(sweep, frequency):
-    """Rejection at the sweep point nearest a frequency on a log scale"""
+def value_at(sweep, frequency):
+    """Response at the sweep point nearest a frequency on a log scale"""
     point = min(sweep, key=lambda item: abs(math.log(item[0] / frequency)))
     if abs(math.log(point[0] / frequency)) > 0.01:
         raise PsrrError(f"no sweep point within 1 % of {frequency:g} Hz")
-    return rejection(point[1])
+    return point[1]
+
+
+def at(sweep, frequency):
+    """Rejection at the sweep point nearest a frequency"""
+    return rejection(value_at(sweep, frequency))
 
 
 def worst_in_band(sweep):

@@ -4,17 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-from measure.psrr import CODES, POINTS, PsrrError, rejection, sweeps_of
+from measure.psrr import CODES, POINTS, PsrrError, rejection, sweeps_of, value_at
 
 PATHS = ("bias", "drivers", "dump", "ota", "reference")
-
-
-def value_at(sweep, frequency):
-    """Complex response at the sweep point nearest a frequency"""
-    point = min(sweep, key=lambda item: abs(item[0] / frequency - 1))
-    if abs(point[0] / frequency - 1) > 0.01:
-        raise PsrrError(f"no sweep point within 1 % of {frequency:g} Hz")
-    return point[1]
 
 
 def shares(folder):

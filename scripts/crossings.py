@@ -222,6 +222,11 @@ def top_entry(corner):
         return None, str(error).replace(str(ROOT) + "/", "")
 
 
+def coefficient(cold, hot, span):
+    """Temperature coefficient in ppm/K, against the mean of both ends"""
+    return (hot - cold) / ((hot + cold) / 2) / span * 1e6
+
+
 def tempco(corners, linearity):
     """LSB temperature coefficient between 0 C and 70 C for each MOS corner, supply and res corner run at both"""
     found = []
@@ -237,8 +242,8 @@ def tempco(corners, linearity):
         if any(entry["verdict"] != "met" or entry["figures"].get("lsb_mv") is None for entry in pair):
             continue
         lsb_cold, lsb_hot = (entry["figures"]["lsb_mv"] for entry in pair)
-        coefficient = (lsb_hot - lsb_cold) / ((lsb_hot + lsb_cold) / 2) / (TEMPCO_RANGE[1] - TEMPCO_RANGE[0]) * 1e6
-        found.append({"cold": cold, "hot": hot, "lsb_cold": lsb_cold, "lsb_hot": lsb_hot, "ppm": coefficient})
+        ppm = coefficient(lsb_cold, lsb_hot, TEMPCO_RANGE[1] - TEMPCO_RANGE[0])
+        found.append({"cold": cold, "hot": hot, "lsb_cold": lsb_cold, "lsb_hot": lsb_hot, "ppm": ppm})
     found.sort(key=lambda entry: ("tbw".index(entry["cold"].get("res", "typ")[0]), entry["cold"]["vdd"],
                                   "stf".index(entry["cold"]["process"][0])))
     return found

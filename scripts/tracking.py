@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from scripts.crossings import commit, printed, table  # noqa: E402
+from scripts.crossings import coefficient, commit, printed, table  # noqa: E402
 
 CONFIG = "crossings/kirtrim_tracking.toml"
 OUT = "build/tracking"
@@ -44,11 +44,6 @@ def results(log):
                 raise TrackingError(f"{corner} at {temp} C: no {', '.join(missing)}")
             found[corner, temp] = figures
     return found
-
-
-def coefficient(cold, hot, span):
-    """Temperature coefficient in ppm/K, against the mean of both ends"""
-    return (hot - cold) / ((hot + cold) / 2) / span * 1e6
 
 
 def report(found):
